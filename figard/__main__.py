@@ -1,0 +1,5 @@
+import sys
+
+from figard.cli import main
+
+sys.exit(main())

@@ -1,0 +1,352 @@
+"""Cell descriptions: what each cell is and which arcs figard characterises.
+
+One TOML file per cell, named by the short cell name (DFFHQNx1.toml), in
+Liberty's own names. load() reads and validates one.
+"""
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CELLS_DIR = Path(__file__).resolve().parent
+
+SUPPLY_PORTS = ("VDD", "VSS")
+DIRECTIONS = ("input", "output")
+TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
+EDGE_TIMING_TYPES = ("rising_edge", "falling_edge")
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+
+TOP_KEYS = {"cell", "ports", "ff", "pin", "arc", "capacitance"}
+FF_KEYS = {"variables", "clocked_on", "next_state"}
+PIN_KEYS = {"name", "direction", "clock", "function", "max_capacitance"}
+ARC_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "template", "data", "side"}
+CAPACITANCE_KEYS = {"pin", "side"}
+
+_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+_IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+_EXPRESSION = re.compile(r"^[A-Za-z0-9_!'()+*^| &\s]+$")
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str  # input or output
+    clock: bool = False
+    function: str | None = None  # outputs only, Liberty syntax
+    max_capacitance: float | None = None  # outputs only, fF
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    variables: tuple  # (state, inverted state), e.g. ("IQN", "IQNN")
+    clocked_on: str
+    next_state: str
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    template: str  # lu_table_template name in the SEQ header
+    data: str | None = None  # flops only: the data pin toggled between clock edges
+    side: dict = field(default_factory=dict)  # other inputs held at 0 or 1
+
+
+@dataclass(frozen=True)
+class Capacitance:
+    pin: str
+    side: tuple = ()  # side states (dicts of pin -> 0 or 1) the capacitance is measured in
+
+
+@dataclass(frozen=True)
+class CellDescription:
+    short_name: str
+    cell: str  # full kit name
+    ports: tuple  # subcircuit port order in the kit netlist
+    pin: tuple  # Pin
+    arc: tuple  # Arc
+    capacitance: tuple  # Capacitance
+    ff: FlipFlop | None = None
+    path: Path | None = None
+
+    @property
+    def pins(self):
+        return self.pin
+
+    @property
+    def arcs(self):
+        return self.arc
+
+    def get_pin(self, name):
+        for pin in self.pin:
+            if pin.name == name:
+                return pin
+        raise KeyError(f"{self.cell} has no pin {name}")
+
+    def function(self, pin_name):
+        """Liberty function string of an output pin."""
+        pin = self.get_pin(pin_name)
+        if pin.function is None:
+            raise KeyError(f"{self.cell} pin {pin_name} has no function")
+        return pin.function
+
+    @property
+    def next_state(self):
+        return self._flip_flop().next_state
+
+    @property
+    def state_variables(self):
+        return self._flip_flop().variables
+
+    def _flip_flop(self):
+        if self.ff is None:
+            raise ValueError(f"{self.cell} has no [ff] group")
+        return self.ff
+
+    @property
+    def inputs(self):
+        return tuple(pin for pin in self.pin if pin.direction == "input")
+
+    @property
+    def outputs(self):
+        return tuple(pin for pin in self.pin if pin.direction == "output")
+
+
+def available():
+    """Short names of every cell description in the package."""
+    return sorted(path.stem for path in CELLS_DIR.glob("*.toml"))
+
+
+def load(short_name):
+    """The validated description of a cell by short name, e.g. load("DFFHQNx1")."""
+    if not _NAME.match(short_name):
+        raise ValueError(f"cell short name {short_name!r} is not a plain name")
+    path = CELLS_DIR / f"{short_name}.toml"
+    if not path.is_file():
+        raise FileNotFoundError(f"no cell description {path}; known cells: {', '.join(available())}")
+    return load_file(path)
+
+
+def load_file(path):
+    """Read and validate one cell description file."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+    except tomllib.TOMLDecodeError as e:
+        raise ValueError(f"{path}: not valid TOML: {e}") from None
+    return _Validator(path).description(data)
+
+
+class _Validator:
+    def __init__(self, path):
+        self.path = path
+
+    def fail(self, problem):
+        raise ValueError(f"{self.path}: {problem}")
+
+    def keys(self, table, allowed, where):
+        if not isinstance(table, dict):
+            self.fail(f"{where} is not a table")
+        unknown = sorted(set(table) - allowed)
+        if unknown:
+            self.fail(f"unknown key {', '.join(map(repr, unknown))} in {where}")
+
+    def string(self, table, key, where, required=True):
+        if key not in table:
+            if required:
+                self.fail(f"{where} has no {key}")
+            return None
+        value = table[key]
+        if not isinstance(value, str) or not value.strip():
+            self.fail(f"{where}: {key} must be a non-empty string, got {value!r}")
+        return value
+
+    def name(self, table, key, where, required=True):
+        value = self.string(table, key, where, required)
+        if value is not None and not _NAME.match(value):
+            self.fail(f"{where}: {key} {value!r} is not a plain name")
+        return value
+
+    def description(self, data):
+        self.keys(data, TOP_KEYS, "the file")
+        short_name = self.path.stem
+        cell = self.name(data, "cell", "the file")
+        if not cell.startswith(short_name + "_"):
+            self.fail(f"cell {cell} does not match the file name {self.path.name}")
+
+        pins = self.pins(data.get("pin"))
+        by_name = {pin.name: pin for pin in pins}
+        inputs = {pin.name for pin in pins if pin.direction == "input"}
+
+        ff = self.flip_flop(data.get("ff"), by_name) if "ff" in data else None
+        state = set(ff.variables) if ff else set()
+        for pin in pins:
+            if pin.function is not None:
+                self.expression(pin.function, inputs | state, f"pin {pin.name} function")
+
+        ports = self.ports(data.get("ports"), by_name)
+        arcs = self.arcs(data.get("arc"), by_name)
+        capacitance = self.capacitances(data.get("capacitance"), by_name)
+        return CellDescription(short_name, cell, ports, pins, arcs, capacitance, ff, self.path)
+
+    def pins(self, entries):
+        if not isinstance(entries, list) or not entries:
+            self.fail("no [[pin]] entries")
+        pins = []
+        for number, entry in enumerate(entries, 1):
+            where = f"pin #{number}"
+            self.keys(entry, PIN_KEYS, where)
+            name = self.name(entry, "name", where)
+            where = f"pin {name}"
+            if name in SUPPLY_PORTS:
+                self.fail(f"{where} is a supply; supplies are not declared as pins")
+            if any(pin.name == name for pin in pins):
+                self.fail(f"{where} is declared twice")
+            direction = entry.get("direction")
+            if direction not in DIRECTIONS:
+                self.fail(f"{where}: direction {direction!r} is not one of {', '.join(DIRECTIONS)}")
+            clock = entry.get("clock", False)
+            if not isinstance(clock, bool):
+                self.fail(f"{where}: clock must be true or false, got {clock!r}")
+            if clock and direction != "input":
+                self.fail(f"{where}: only an input can be a clock")
+            function = self.string(entry, "function", where, required=direction == "output")
+            if function is not None and direction != "output":
+                self.fail(f"{where}: only an output has a function")
+            max_capacitance = entry.get("max_capacitance")
+            if direction == "output":
+                if isinstance(max_capacitance, bool) or not isinstance(max_capacitance, (int, float)) \
+                        or not max_capacitance > 0:
+                    self.fail(f"{where}: max_capacitance must be a positive number in fF, got {max_capacitance!r}")
+                max_capacitance = float(max_capacitance)
+            elif max_capacitance is not None:
+                self.fail(f"{where}: only an output has max_capacitance")
+            pins.append(Pin(name, direction, clock, function, max_capacitance))
+        if not any(pin.direction == "output" for pin in pins):
+            self.fail("no output pin")
+        return tuple(pins)
+
+    def expression(self, text, known, where):
+        if not _EXPRESSION.match(text):
+            self.fail(f"{where} {text!r} holds characters outside a Liberty boolean expression")
+        for identifier in _IDENTIFIER.findall(text):
+            if identifier not in known:
+                self.fail(f"{where} {text!r} names {identifier}, which is not declared")
+
+    def flip_flop(self, entry, by_name):
+        where = "[ff]"
+        self.keys(entry, FF_KEYS, where)
+        variables = entry.get("variables")
+        if (not isinstance(variables, list) or len(variables) != 2
+                or not all(isinstance(v, str) and _NAME.match(v) for v in variables)
+                or variables[0] == variables[1]):
+            self.fail(f"{where}: variables must be two distinct names, got {variables!r}")
+        for variable in variables:
+            if variable in by_name or variable in SUPPLY_PORTS:
+                self.fail(f"{where}: state variable {variable} clashes with a pin")
+        inputs = {name for name, pin in by_name.items() if pin.direction == "input"}
+        clocked_on = self.string(entry, "clocked_on", where)
+        self.expression(clocked_on, inputs, f"{where} clocked_on")
+        for identifier in _IDENTIFIER.findall(clocked_on):
+            if not by_name[identifier].clock:
+                self.fail(f"{where}: clocked_on names {identifier}, which is not declared clock = true")
+        next_state = self.string(entry, "next_state", where)
+        self.expression(next_state, inputs, f"{where} next_state")
+        return FlipFlop(tuple(variables), clocked_on, next_state)
+
+    def ports(self, ports, by_name):
+        if not isinstance(ports, list) or not all(isinstance(p, str) for p in ports):
+            self.fail(f"ports must be a list of names, got {ports!r}")
+        if len(set(ports)) != len(ports):
+            self.fail(f"ports {ports} name a port twice")
+        expected = set(by_name) | set(SUPPLY_PORTS)
+        missing = sorted(expected - set(ports))
+        if missing:
+            self.fail(f"ports {ports} lack {', '.join(missing)}")
+        extra = sorted(set(ports) - expected)
+        if extra:
+            self.fail(f"ports {ports} name {', '.join(extra)}, which is not a declared pin")
+        return tuple(ports)
+
+    def side(self, side, by_name, where, excluded):
+        if not isinstance(side, dict):
+            self.fail(f"{where}: side must be a table of pin = 0 or 1, got {side!r}")
+        for name, level in side.items():
+            if name not in by_name or by_name[name].direction != "input":
+                self.fail(f"{where}: side names {name}, which is not a declared input pin")
+            if name in excluded:
+                self.fail(f"{where}: side holds {name}, which the arc itself drives")
+            if isinstance(level, bool) or level not in (0, 1):
+                self.fail(f"{where}: side level of {name} must be 0 or 1, got {level!r}")
+        return dict(side)
+
+    def arcs(self, entries, by_name):
+        if not isinstance(entries, list) or not entries:
+            self.fail("no [[arc]] entries")
+        arcs = []
+        for number, entry in enumerate(entries, 1):
+            where = f"arc #{number}"
+            self.keys(entry, ARC_KEYS, where)
+            pin = self.name(entry, "pin", where)
+            related_pin = self.name(entry, "related_pin", where)
+            where = f"arc {related_pin} -> {pin}"
+            if pin not in by_name or by_name[pin].direction != "output":
+                self.fail(f"{where}: pin {pin} is not a declared output pin")
+            if related_pin not in by_name or by_name[related_pin].direction != "input":
+                self.fail(f"{where}: related_pin {related_pin} is not a declared input pin")
+            timing_type = entry.get("timing_type")
+            if timing_type not in TIMING_TYPES:
+                self.fail(f"{where}: timing_type {timing_type!r} is not one of {', '.join(TIMING_TYPES)}")
+            timing_sense = entry.get("timing_sense")
+            if timing_sense not in TIMING_SENSES:
+                self.fail(f"{where}: timing_sense {timing_sense!r} is not one of {', '.join(TIMING_SENSES)}")
+            template = self.name(entry, "template", where)
+            data = self.name(entry, "data", where, required=False)
+            if timing_type in EDGE_TIMING_TYPES:
+                if not by_name[related_pin].clock:
+                    self.fail(f"{where}: a {timing_type} arc needs a related_pin declared clock = true")
+                if data is None:
+                    self.fail(f"{where}: a {timing_type} arc needs the data pin it toggles")
+                if data not in by_name or by_name[data].direction != "input" or by_name[data].clock:
+                    self.fail(f"{where}: data {data} is not a declared non-clock input pin")
+            elif data is not None:
+                self.fail(f"{where}: only a flop arc (rising_edge, falling_edge) has a data pin")
+            driven = {related_pin} | ({data} if data else set())
+            side = self.side(entry.get("side", {}), by_name, where, driven)
+            unset = sorted(name for name, p in by_name.items()
+                           if p.direction == "input" and name not in driven and name not in side)
+            if unset:
+                self.fail(f"{where}: side does not hold {', '.join(unset)}")
+            arc = Arc(pin, related_pin, timing_type, timing_sense, template, data, side)
+            if arc in arcs:
+                self.fail(f"{where}: {timing_type} arc is listed twice")
+            arcs.append(arc)
+        return tuple(arcs)
+
+    def capacitances(self, entries, by_name):
+        if not isinstance(entries, list):
+            self.fail("no [[capacitance]] entries")
+        found = []
+        for number, entry in enumerate(entries, 1):
+            where = f"capacitance #{number}"
+            self.keys(entry, CAPACITANCE_KEYS, where)
+            pin = self.name(entry, "pin", where)
+            where = f"capacitance of {pin}"
+            if pin not in by_name or by_name[pin].direction != "input":
+                self.fail(f"{where}: {pin} is not a declared input pin")
+            if any(c.pin == pin for c in found):
+                self.fail(f"{where} is listed twice")
+            states = entry.get("side")
+            if not isinstance(states, list) or not states:
+                self.fail(f"{where}: side must be a non-empty list of side states")
+            states = tuple(self.side(state, by_name, where, {pin}) for state in states)
+            found.append(Capacitance(pin, states))
+        missing = sorted(name for name, p in by_name.items()
+                         if p.direction == "input" and not any(c.pin == name for c in found))
+        if missing:
+            self.fail(f"no [[capacitance]] entry for input {', '.join(missing)}")
+        return tuple(found)

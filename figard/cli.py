@@ -1,0 +1,93 @@
+import argparse
+import sys
+from pathlib import Path
+
+from figard import corners
+
+
+def _corner_list(names):
+    return [corners.parse(name) for name in names]
+
+
+def characterise_command(arguments):
+    from figard.characterise import Build, characterise
+
+    build = Build(Path(arguments.build))
+    written, failed = characterise(arguments.cells, _corner_list(arguments.corners), build, arguments.jobs)
+    for path in written:
+        print(f"wrote {path}")
+    for (corner_name, cell), error in sorted(failed.items()):
+        print(f"FAILED {cell} at {corner_name}: {error}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+def netlist_command(arguments):
+    from figard import cells, netlist
+
+    for name in arguments.cells:
+        print(netlist.write(cells.load(name).cell, Path(arguments.build) / "netlist"))
+    return 0
+
+
+def signoff_config_command(arguments):
+    from figard import signoff_config
+
+    text = signoff_config.render()
+    path = Path(arguments.output)
+    if arguments.check:
+        if not path.exists() or path.read_text() != text:
+            print(f"{path} differs from what figard signoff-config writes; run it and commit the file",
+                  file=sys.stderr)
+            return 1
+        print(f"{path} is current")
+        return 0
+    path.write_text(text)
+    print(f"wrote {path}")
+    return 0
+
+
+def shift_proof_command(arguments):
+    from figard import shift
+
+    rows, failures = shift.prove(Path(arguments.build))
+    print(shift.report(rows))
+    for failure in failures:
+        print(f"FAIL {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="figard", description="Aging-aware characterisation of ASAP7 cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("characterise", help="measure cells at corners and write Liberty")
+    command.add_argument("--cells", nargs="+", default=list(corners.SAMPLE_CELLS))
+    command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
+    command.add_argument("--jobs", type=int, default=None, help="worker processes (default: every core)")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=characterise_command)
+
+    command = commands.add_parser("netlist", help="write the shifted cell netlists")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=netlist_command)
+
+    command = commands.add_parser("signoff-config", help="write signoff/figard.toml for the CI sample")
+    command.add_argument("--output", default="signoff/figard.toml")
+    command.add_argument("--check", action="store_true", help="fail if the file is not current")
+    command.set_defaults(handler=signoff_config_command)
+
+    command = commands.add_parser("shift-proof", help="show that the threshold shift lands as asked")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=shift_proof_command)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (ValueError, KeyError, FileNotFoundError) as error:
+        print(f"figard: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+from dataclasses import dataclass
+
+PROCESS = "tt"
+LOWER_SUPPLIES = (0.60, 0.50)  # volts, stated in the report
+SHIFTS_MV = (10, 20, 44)
+HELD_OUT_SHIFT_MV = 30
+MODES = ("nbti", "pbti", "both")
+
+# CI sample
+SAMPLE_CELLS = ("INVx1", "NAND2xp33", "DFFHQNx1")
+SAMPLE_CORNERS = ("tt_0p70v_fresh", "tt_0p50v_both44")
+
+
+@dataclass(frozen=True)
+class Corner:
+    vdd: float
+    mode: str = "fresh"
+    shift_mv: int = 0
+    temperature: float = 25.0
+
+    def __post_init__(self):
+        if self.mode == "fresh":
+            if self.shift_mv != 0:
+                raise ValueError("a fresh corner has no threshold shift")
+        elif self.mode not in MODES:
+            raise ValueError(f"unknown shift mode {self.mode!r}; expected fresh or one of {', '.join(MODES)}")
+        elif self.shift_mv <= 0:
+            raise ValueError(f"mode {self.mode} needs a positive shift, got {self.shift_mv} mV")
+        if not 0 < self.vdd < 2:
+            raise ValueError(f"supply {self.vdd} V is out of range")
+
+    @property
+    def name(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        aging = "fresh" if self.mode == "fresh" else f"{self.mode}{self.shift_mv}"
+        return f"{PROCESS}_{volts}v_{aging}"
+
+    @property
+    def dvthn(self):
+        """NMOS threshold increase in volts (PBTI)."""
+        return self.shift_mv * 1e-3 if self.mode in ("pbti", "both") else 0.0
+
+    @property
+    def dvthp(self):
+        """PMOS threshold magnitude increase in volts (NBTI)."""
+        return self.shift_mv * 1e-3 if self.mode in ("nbti", "both") else 0.0
+
+    @property
+    def fresh(self):
+        return self.mode == "fresh"
+
+    def params(self):
+        return {"vdd": self.vdd, "dvthn": self.dvthn, "dvthp": self.dvthp}
+
+
+def parse(name):
+    """Corner from a name such as tt_0p50v_both44."""
+    parts = name.split("_")
+    if len(parts) != 3 or parts[0] != PROCESS or not parts[1].endswith("v"):
+        raise ValueError(f"corner name {name!r} is not of the form {PROCESS}_0p70v_fresh or {PROCESS}_0p50v_both44")
+    try:
+        vdd = float(parts[1][:-1].replace("p", "."))
+    except ValueError:
+        raise ValueError(f"corner name {name!r} has no readable supply") from None
+    aging = parts[2]
+    if aging == "fresh":
+        corner = Corner(vdd)
+    else:
+        mode = aging.rstrip("0123456789")
+        digits = aging[len(mode):]
+        if not digits:
+            raise ValueError(f"corner name {name!r} has no shift in mV")
+        corner = Corner(vdd, mode, int(digits))
+    if corner.name != name:
+        raise ValueError(f"corner name {name!r} is not canonical (expected {corner.name})")
+    return corner
+
+
+def all_corners(nominal_vdd):
+    """The 30 corners of release 1: ten aging states at three supplies."""
+    corners = []
+    for vdd in (nominal_vdd, *LOWER_SUPPLIES):
+        corners.append(Corner(vdd))
+        for mode in MODES:
+            for shift in SHIFTS_MV:
+                corners.append(Corner(vdd, mode, shift))
+    return corners
+
+
+def sample_corners():
+    return [parse(name) for name in SAMPLE_CORNERS]

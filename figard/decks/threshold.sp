@@ -1,0 +1,10 @@
+* figard constant-current threshold of one $model device
+.include "$model_card"
+.param dvthn=0 dvthp=0 vds=0.05
+.temp $temperature
+.options klu
+
+$device
+vdrain drain 0 {vds}
+vgate gate 0 0
+.end

@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    """A waveform that does not give the figure asked for."""

@@ -1,0 +1,68 @@
+from pathlib import Path
+
+import numpy as np
+
+from figard.measure import MeasureError
+from figard.measure.delay import _level, render, settle_ps
+from figard.spice.runner import Run
+
+SLEW_PS = 20.0
+
+
+def capacitance_run(setup, description, pin, side, corner, load_ff):
+    """The pin is ramped up at ta and down at tb with every output loaded by the smallest grid load."""
+    ramp = SLEW_PS / 0.8
+    window = ramp + settle_ps(corner, load_ff)
+    ta = 20.0
+    tb = ta + window
+    stop = tb + window
+    outputs = [p.name for p in description.pins if p.direction == "output"]
+    fields = dict(
+        model=setup.model,
+        netlist=str(Path(setup.netlist_folder) / f"{description.cell}.sp"),
+        temperature=f"{corner.temperature:g}",
+        ports=" ".join(description.ports),
+        cell=description.cell,
+        pin=pin,
+        side="\n".join(f"vside_{name.lower()} {name} 0 {_level(value)}" for name, value in sorted(side.items())),
+        loads="\n".join(f"cload_{name.lower()} {name} 0 {load_ff:g}f" for name in outputs),
+    )
+    parameters = (
+        ("vdd", corner.vdd),
+        ("dvthn", corner.dvthn),
+        ("dvthp", corner.dvthp),
+        ("slew", SLEW_PS * 1e-12),
+        ("ta", ta * 1e-12),
+        ("tb", tb * 1e-12),
+    )
+    return Run(
+        deck=render("capacitance.sp", **fields),
+        parameters=parameters,
+        analysis=f"tran 1p {stop + 2.0:.1f}p 0 2p",
+        vectors=("time", "i(vpin)"),
+        measure="figard.measure.capacitance:charge",
+        arguments=(("vdd", corner.vdd), ("ta", ta * 1e-12), ("tb", tb * 1e-12), ("stop", stop * 1e-12)),
+    )
+
+
+def _integral(time, current, start, end):
+    inside = (time >= start) & (time <= end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(points, time, current)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2.0)
+
+
+def charge(vectors, vdd, ta, tb, stop):
+    """Charge drawn from the pin's source over each swing, as fF of capacitance."""
+    time = vectors["time"]
+    current = vectors["i(vpin)"]
+    if time[0] > ta or time[-1] < stop * 0.999:
+        raise MeasureError("pin current does not span the bench window")
+
+    # the source's branch current flows into its positive node, so charge into the pin is its negative
+    rise = -_integral(time, current, ta, tb) / vdd
+    fall = _integral(time, current, tb, stop) / vdd
+    for name, value in (("rise", rise), ("fall", fall)):
+        if not value > 0:
+            raise MeasureError(f"pin {name} capacitance {value * 1e15:.4g} fF is not positive")
+    return {"rise": rise * 1e15, "fall": fall * 1e15}

@@ -1,0 +1,58 @@
+import numpy as np
+
+from figard.measure import MeasureError
+
+
+def crossing(time, voltage, level, rising, after=0.0):
+    """First time after `after` at which the waveform crosses `level` in the given direction."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise MeasureError("waveform has fewer than two points or mismatched vectors")
+    above = voltage >= level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    edges = edges[time[edges + 1] > after]
+    if edges.size == 0:
+        sense = "rising" if rising else "falling"
+        raise MeasureError(f"no {sense} crossing of {level:.4g} V after {after * 1e12:.1f} ps")
+    i = edges[0]
+    t0, t1, v0, v1 = time[i], time[i + 1], voltage[i], voltage[i + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def value_at(time, voltage, when):
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"time {when * 1e12:.1f} ps is outside the simulated window")
+    return float(np.interp(when, time, voltage))
+
+
+def edge(time, source, target, vdd, thresholds, source_rising, target_rising, after, settle_by):
+    """Delay and transition of one output edge, in seconds.
+
+    `thresholds` holds the fractions of the supply: input, output, slew_lower, slew_upper.
+    The output must start within 2 % of its rail at `after` and, unless `settle_by` is None, reach the other
+    rail within 2 % by then.
+    """
+    input_level = thresholds["input"] * vdd
+    output_level = thresholds["output"] * vdd
+    lower = thresholds["slew_lower"] * vdd
+    upper = thresholds["slew_upper"] * vdd
+
+    start_rail = 0.0 if target_rising else vdd
+    end_rail = vdd if target_rising else 0.0
+    tolerance = 0.02 * vdd
+    if abs(value_at(time, target, after) - start_rail) > tolerance:
+        raise MeasureError(f"output is not at its starting rail at {after * 1e12:.1f} ps")
+    if settle_by is not None and abs(value_at(time, target, settle_by) - end_rail) > tolerance:
+        raise MeasureError(f"output has not settled by {settle_by * 1e12:.1f} ps; the window is too short")
+
+    start = crossing(time, source, input_level, source_rising, after)
+    middle = crossing(time, target, output_level, target_rising, after)
+    first, second = (lower, upper) if target_rising else (upper, lower)
+    slew_start = crossing(time, target, first, target_rising, after)
+    slew_end = crossing(time, target, second, target_rising, slew_start)
+    return middle - start, slew_end - slew_start
