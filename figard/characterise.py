@@ -100,13 +100,18 @@ def capacitance_job(setup, short_name, capacitance_index, corner, load):
                           rise_range=(min(rises), max(rises)), fall_range=(min(falls), max(falls)))
 
 
-def characterise(short_names, corners, build, jobs_count=None, stream=None):
-    """Measure every arc and pin of the cells at the corners and write one Liberty file per cell and corner."""
+def prepare(short_names, build):
     header = kit.read_header()
     descriptions = {name: cells.load(name) for name in short_names}
     for description in descriptions.values():
         netlist.write(description.cell, build.netlists)
     setup = Setup(str(kit.model_card()), str(build.netlists.resolve()), thresholds(header), header.nom_temperature)
+    return header, descriptions, setup
+
+
+def characterise(short_names, corners, build, jobs_count=None):
+    """Measure every arc and pin of the cells at the corners and write one Liberty file per cell and corner."""
+    header, descriptions, setup = prepare(short_names, build)
 
     tasks, slots = [], []
     for corner in corners:
@@ -151,4 +156,4 @@ def characterise(short_names, corners, build, jobs_count=None, stream=None):
         path = build.libraries / corner_name / f"{result.cell}.lib"
         liberty.write_file(path, result, descriptions[name], header)
         written.append(path)
-    return written, failed
+    return results, written, failed

@@ -13,7 +13,7 @@ def characterise_command(arguments):
     from figard.characterise import Build, characterise
 
     build = Build(Path(arguments.build))
-    written, failed = characterise(arguments.cells, _corner_list(arguments.corners), build, arguments.jobs)
+    results, written, failed = characterise(arguments.cells, _corner_list(arguments.corners), build, arguments.jobs)
     for path in written:
         print(f"wrote {path}")
     for (corner_name, cell), error in sorted(failed.items()):
@@ -56,6 +56,16 @@ def shift_proof_command(arguments):
     return 1 if failures else 0
 
 
+def grid_study_command(arguments):
+    from figard import gridstudy
+    from figard.characterise import Build
+
+    rows = gridstudy.study(arguments.cells, _corner_list(arguments.corners), Build(Path(arguments.build)),
+                           arguments.jobs)
+    print(gridstudy.report(rows))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="figard", description="Aging-aware characterisation of ASAP7 cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -66,6 +76,13 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None, help="worker processes (default: every core)")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=characterise_command)
+
+    command = commands.add_parser("grid-study", help="measure every grid-cell centre against the bilinear table")
+    command.add_argument("--cells", nargs="+", default=list(corners.SAMPLE_CELLS))
+    command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=grid_study_command)
 
     command = commands.add_parser("netlist", help="write the shifted cell netlists")
     command.add_argument("cells", nargs="+")

@@ -51,8 +51,14 @@ class Progress:
         width = 30
         filled = width * self.done // max(self.total, 1)
         bar = "#" * filled + "." * (width - filled)
-        end = "\n" if self.done == self.total else ""
-        self.stream.write(f"\r[{bar}] jobs {self.done}/{self.total}  runs {self.runs}  cache hits {self.hits}{end}")
+        text = f"[{bar}] jobs {self.done}/{self.total}  runs {self.runs}  cache hits {self.hits}"
+
+        # a log file gets one line a job, a terminal one line redrawn
+        if self.stream.isatty():
+            end = "\n" if self.done == self.total else ""
+            self.stream.write(f"\r{text}{end}")
+        else:
+            self.stream.write(text + "\n")
         self.stream.flush()
 
 

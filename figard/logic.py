@@ -53,26 +53,26 @@ def evaluate(expression, values):
             value = 1 - value
         return value
 
-    def both():
-        value = primary()
-        while peek() is not None and peek() not in ("+", "|", "^", ")"):
-            if peek() in ("*", "&"):
-                take()
-            value &= primary()
-        return value
-
     def exclusive():
-        value = both()
+        value = primary()
         while peek() == "^":
             take()
-            value ^= both()
+            value ^= primary()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() is not None and peek() not in ("+", "|", ")"):
+            if peek() in ("*", "&"):
+                take()
+            value &= exclusive()
         return value
 
     def either():
-        value = exclusive()
+        value = both()
         while peek() in ("+", "|"):
             take()
-            value |= exclusive()
+            value |= both()
         return value
 
     result = either()

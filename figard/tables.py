@@ -23,3 +23,24 @@ class Table:
 
     def array(self):
         return np.asarray(self.values, dtype=float)
+
+
+def _bracket(index, x):
+    """Interval of a sorted index that holds x; the end intervals extend outwards."""
+    position = int(np.searchsorted(index, x, side="right")) - 1
+    return min(max(position, 0), len(index) - 2)
+
+
+def bilinear(table, x, y):
+    """Bilinear interpolation as OpenSTA does it, extrapolating linearly outside the grid."""
+    index_1 = np.asarray(table.index_1, dtype=float)
+    index_2 = np.asarray(table.index_2, dtype=float)
+    values = table.array()
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise ValueError("bilinear interpolation needs at least two points on each axis")
+    i = _bracket(index_1, x)
+    j = _bracket(index_2, y)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])

@@ -100,13 +100,14 @@ def edge_run(setup, description, arc, corner, slew_ps, load_ff, stretch=1):
     settle = settle_ps(corner, load_ff) * stretch
     pulse = 1.5 * settle_ps(corner, 0.0)  # clock held active well past the minimum pulse width
 
+    # the clock stays active until the output has settled, to keep its falling edge out of the measurement
     ti = 20.0
     tih = ti + FAST_PS + pulse
     td1 = tih + FAST_PS + pulse
     ta = max(ti + FAST_PS + settle, td1 + FAST_PS + pulse)
-    tah = ta + ramp + pulse
-    td2 = tah + FAST_PS + pulse
-    tb = max(ta + ramp + settle, td2 + FAST_PS + pulse)
+    td2 = ta + ramp + pulse
+    tah = max(ta + ramp + settle, td2 + FAST_PS + pulse)
+    tb = tah + FAST_PS + pulse
     stop = tb + ramp + 0.7 * settle
 
     # output levels after storing each data value

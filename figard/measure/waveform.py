@@ -15,12 +15,13 @@ def crossing(time, voltage, level, rising, after=0.0):
     else:
         edges = np.nonzero(above[:-1] & ~above[1:])[0]
     edges = edges[time[edges + 1] > after]
-    if edges.size == 0:
-        sense = "rising" if rising else "falling"
-        raise MeasureError(f"no {sense} crossing of {level:.4g} V after {after * 1e12:.1f} ps")
-    i = edges[0]
-    t0, t1, v0, v1 = time[i], time[i + 1], voltage[i], voltage[i + 1]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    for i in edges:
+        t0, t1, v0, v1 = time[i], time[i + 1], voltage[i], voltage[i + 1]
+        when = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+        if when >= after:
+            return when
+    sense = "rising" if rising else "falling"
+    raise MeasureError(f"no {sense} crossing of {level:.4g} V after {after * 1e12:.1f} ps")
 
 
 def value_at(time, voltage, when):

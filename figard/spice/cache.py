@@ -59,7 +59,7 @@ class Cache:
             return None
         try:
             entry = json.loads(path.read_text())
-            if entry.get("key") != key or not isinstance(entry.get("values"), dict):
+            if not isinstance(entry, dict) or entry.get("key") != key or not isinstance(entry.get("values"), dict):
                 raise ValueError("entry does not match its key")
         except (ValueError, OSError):
             # a garbled entry is dropped and the run repeated

@@ -107,6 +107,7 @@ class Session:
         """Source a deck as the only circuit of the session."""
         if self.circuit is not None:
             self.command("remcirc")
+            self.circuit = None
         lines = deck.splitlines()
         if not lines or not lines[-1].strip().lower() == ".end":
             raise SpiceError("deck does not end with .end")

@@ -1,0 +1,5 @@
+* inverter built on a device model the shift rule does not know
+.subckt INVx1_ASAP7_75t_R VSS VDD A Y
+M0 Y A VSS VSS nmos_lvt L=2e-08 W=8.1e-08 nfin=3 $X=0.071 $Y=0.027
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.071 $Y=0.162
+.ends
