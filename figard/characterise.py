@@ -87,17 +87,23 @@ def arc_job(setup, short_name, arc_index, corner, slews, loads):
     return {name: Table.from_grid(slews, loads, grid) for name, grid in tables.items()}
 
 
+def worst_capacitance(measured):
+    """Pin capacitance over side states: the largest of each edge, with the range seen."""
+    if not measured:
+        raise ValueError("no side state was measured")
+    rises = [values["rise"] for values in measured]
+    falls = [values["fall"] for values in measured]
+    return PinCapacitance(rise=max(rises), fall=max(falls),
+                          rise_range=(min(rises), max(rises)), fall_range=(min(falls), max(falls)))
+
+
 def capacitance_job(setup, short_name, capacitance_index, corner, load):
     description = cells.load(short_name)
     entry = description.capacitance[capacitance_index]
     runner = jobs.runner()
-    rises, falls = [], []
-    for side in entry.side or ({},):
-        values = runner.execute(capacitance_run(setup, description, entry.pin, dict(side), corner, load))
-        rises.append(values["rise"])
-        falls.append(values["fall"])
-    return PinCapacitance(rise=max(rises), fall=max(falls),
-                          rise_range=(min(rises), max(rises)), fall_range=(min(falls), max(falls)))
+    measured = [runner.execute(capacitance_run(setup, description, entry.pin, dict(side), corner, load))
+                for side in entry.side or ({},)]
+    return worst_capacitance(measured)
 
 
 def prepare(short_names, build):

@@ -66,6 +66,13 @@ def grid_study_command(arguments):
     return 0
 
 
+def budget_command(arguments):
+    from figard import budget
+
+    print(budget.report(budget.summarise(budget.read_runs(Path(arguments.build) / "runs"))))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="figard", description="Aging-aware characterisation of ASAP7 cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -83,6 +90,10 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--build", default="build")
     command.set_defaults(handler=grid_study_command)
+
+    command = commands.add_parser("budget", help="summarise the simulations logged under build/runs")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=budget_command)
 
     command = commands.add_parser("netlist", help="write the shifted cell netlists")
     command.add_argument("cells", nargs="+")

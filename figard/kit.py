@@ -1,10 +1,3 @@
-"""Where the ASAP7 kit lies and what figard reads from it.
-
-Paths follow PDK_ROOT (default /opt/pdk) and FLOW_HOME (default
-/opt/orfs/flow). Every accessor checks that its file exists and raises
-FileNotFoundError naming the path otherwise.
-"""
-
 import functools
 import gzip
 import math
@@ -100,7 +93,7 @@ def _cached_text(path):
     return _read_text(path)
 
 
-# --- Liberty header ---------------------------------------------------------
+# LIBERTY HEADER
 
 @dataclass(frozen=True)
 class Template:
@@ -263,7 +256,7 @@ def _index_list(path, where, value):
     return numbers
 
 
-# --- LEF and netlist ----------------------------------------------------------
+# LEF AND NETLIST
 
 def cell_area(cell, lef=None):
     """Area in um^2 (width times height of the LEF SIZE), rounded to 5 decimals."""
@@ -323,7 +316,7 @@ def _subckt_ports(path):
     return ports
 
 
-# --- shipped cells ------------------------------------------------------------
+# SHIPPED CELLS
 
 def shipped_cell(cell):
     """The parsed cell group of a cell in the shipped TT Liberty (reference only, never table data)."""

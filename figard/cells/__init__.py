@@ -1,9 +1,3 @@
-"""Cell descriptions: what each cell is and which arcs figard characterises.
-
-One TOML file per cell, named by the short cell name (DFFHQNx1.toml), in
-Liberty's own names. load() reads and validates one.
-"""
-
 import re
 import tomllib
 from dataclasses import dataclass, field

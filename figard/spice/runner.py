@@ -1,5 +1,7 @@
 import importlib
 import re
+import time
+from pathlib import Path
 from dataclasses import dataclass, field
 
 from figard.spice.cache import Cache, run_key
@@ -30,6 +32,7 @@ class Runner:
 
     def __init__(self, osdi, folder, cache_folder):
         self.osdi = osdi
+        self.log = Path(folder).resolve() / "runs.csv"
         self.session = Session(osdi, folder)
         self.cache = Cache(cache_folder)
         self.runs = 0
@@ -47,11 +50,19 @@ class Runner:
         if values is not None:
             return values
 
+        start = time.perf_counter()
         if self.session.circuit != run.deck:
             self.session.load(run.deck)
         self.session.set_parameters(dict(run.parameters))
         vectors = self.session.run(run.analysis, run.vectors)
+        seconds = time.perf_counter() - start
         self.runs += 1
+
+        # one line a simulation, read by the budget report
+        title = run.deck.splitlines()[0].lstrip("* ").replace(",", ";")
+        supply = dict(run.parameters).get("vdd", "")
+        with open(self.log, "a") as stream:
+            stream.write(f"{run.measure},{title},{supply},{seconds:.4f}\n")
         values = measurement(run.measure)(vectors, **dict(run.arguments))
         if not isinstance(values, dict) or not values:
             raise SpiceError(f"measurement {run.measure} gave no values")

@@ -1,0 +1,91 @@
+from dataclasses import replace
+from types import SimpleNamespace
+
+import pytest
+
+from figard import cells, characterise, corners, jobs, kit
+from figard.measure import MeasureError
+from figard.measure.delay import STRETCHES, SettleError
+
+KIT_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+KIT_LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
+
+
+# WORST CAPACITANCE
+@pytest.mark.parametrize("measured", [
+    [{"rise": 0.61, "fall": 0.70}, {"rise": 0.65, "fall": 0.58}],
+    [{"rise": 0.65, "fall": 0.58}, {"rise": 0.61, "fall": 0.70}],
+])
+def test_worst_capacitance_takes_each_edge_apart(measured):
+    worst = characterise.worst_capacitance(measured)
+    assert (worst.rise, worst.fall) == (0.65, 0.70)
+    assert worst.rise_range == (0.61, 0.65) and worst.fall_range == (0.58, 0.70)
+
+
+def test_worst_capacitance_of_nothing_raises():
+    with pytest.raises(ValueError):
+        characterise.worst_capacitance([])
+
+
+# KIT SETTINGS
+def test_thresholds_are_fractions():
+    fractions = {"input": 0.5, "output": 0.5, "slew_lower": 0.1, "slew_upper": 0.9}
+    expected = {f"{name}_{edge}": value for name, value in fractions.items() for edge in ("rise", "fall")}
+    assert characterise.thresholds(kit.read_header()) == pytest.approx(expected)
+
+
+def test_grid_of_flip_flop_arc():
+    description = cells.load("DFFHQNx1")
+    [arc] = description.arcs
+    assert characterise.grid(description, arc) == (KIT_SLEWS, KIT_LOADS)
+
+
+@pytest.mark.parametrize("change", [{"related_pin": "D"}, {"timing_type": "falling_edge"}, {"pin": "Q"}])
+def test_grid_of_missing_arc_raises(change):
+    description = cells.load("DFFHQNx1")
+    with pytest.raises(KeyError):
+        characterise.grid(description, replace(description.arcs[0], **change))
+
+
+# WINDOW STRETCHES
+class _Runner:
+    def __init__(self, failures):
+        self.failures = failures
+        self.calls = 0
+
+    def execute(self, run):
+        self.calls += 1
+        if self.calls <= self.failures:
+            raise SettleError(f"edge A: output not settled at stretch {run}")
+        return {"stretch": run}
+
+
+def _bench(setup, description, arc, corner, slew, load, stretch):
+    return stretch
+
+
+def _point(monkeypatch, failures):
+    runner = _Runner(failures)
+    monkeypatch.setattr(jobs, "runner", lambda: runner)
+    description = SimpleNamespace(cell="DFFHQNx1_ASAP7_75t_R")
+    arc = SimpleNamespace(related_pin="CLK", pin="QN")
+    corner = corners.parse("tt_0p50v_both44")
+    return runner, lambda: characterise.measure_point(_bench, None, description, arc, corner, 40.0, 5.76)
+
+
+def test_last_stretch_answers(monkeypatch):
+    runner, measure = _point(monkeypatch, len(STRETCHES) - 1)
+    assert measure() == {"stretch": STRETCHES[-1]}
+    assert runner.calls == len(STRETCHES)
+
+
+def test_point_fails_past_last_stretch(monkeypatch):
+    runner, measure = _point(monkeypatch, len(STRETCHES))
+    with pytest.raises(MeasureError) as caught:
+        measure()
+    assert not isinstance(caught.value, SettleError)
+    message = str(caught.value)
+    for part in ("DFFHQNx1_ASAP7_75t_R", "CLK->QN", "tt_0p50v_both44", "slew 40.0 ps", "load 5.76 fF",
+                 f"stretch {STRETCHES[-1]}"):
+        assert part in message
+    assert runner.calls == len(STRETCHES)
