@@ -1,6 +1,6 @@
 # Grid study of the CI sample
 
-We measured the centre of every grid cell (both axes halfway between index points) of each delay and slew table of INVx1, NAND2xp33 and DFFHQNx1 at `tt_0p70v_fresh` and `tt_0p50v_both44`, and compared it with the bilinear value of the table written on the kit's 7x7 grid. The run was `figard grid-study --jobs 8` at commit 76c37a7, which characterised the sample afresh (484 runs) and simulated 1,764 centres (334 runs a worker pool round, 36 centres a table).
+We measured the centre of every grid cell (both axes halfway between index points) of each delay and slew table of INVx1, NAND2xp33 and DFFHQNx1 at `tt_0p70v_fresh` and `tt_0p50v_both44`, and compared it with the bilinear value of the table written on the kit's 7x7 grid. The run was `figard grid-study --jobs 8` at commit 76c37a7, which characterised the sample afresh (484 runs) and then simulated the 288 centres of the 8 arcs in 334 runs (a run that did not settle in its window was repeated with a longer one).
 
 The error is the table's bilinear value less the simulated one. A cell is counted as past half the bound where the error exceeds 2 % of the simulated value or 0.8 ps, whichever is larger.
 
