@@ -80,7 +80,7 @@ def main(argv=None):
     command = commands.add_parser("characterise", help="measure cells at corners and write Liberty")
     command.add_argument("--cells", nargs="+", default=list(corners.SAMPLE_CELLS))
     command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
-    command.add_argument("--jobs", type=int, default=None, help="worker processes (default: every core)")
+    command.add_argument("--jobs", type=int, default=None, help="worker processes (default: every core this process may use)")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=characterise_command)
 

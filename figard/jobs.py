@@ -64,7 +64,7 @@ class Progress:
 
 def run_all(context, tasks, jobs=None):
     """Run (function, arguments) tasks on a pool of single-session workers; results keep the task order."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     jobs = max(1, min(jobs, len(tasks)))
     Path(context.runs_folder).mkdir(parents=True, exist_ok=True)
     numbers = multiprocessing.Queue()

@@ -1,4 +1,4 @@
-* figard constant-current threshold of one $model device
+* figard constant-current threshold of $model, one fin
 .include "$model_card"
 .param dvthn=0 dvthp=0 vds=0.05
 .temp $temperature
