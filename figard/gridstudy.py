@@ -26,6 +26,25 @@ def exceeds(table_value, simulated):
     return abs(table_value - simulated) > max(HALF_BOUND_PCT / 100 * abs(simulated), HALF_BOUND_PS)
 
 
+def centre_errors(table, centres, figure):
+    """Largest centre error by magnitude (%, ps, slew, load) and the cells past half the bound."""
+    worst = None
+    flagged = []
+    for (i, j), measured in sorted(centres.items()):
+        slew = (table.index_1[i] + table.index_1[i + 1]) / 2
+        load = (table.index_2[j] + table.index_2[j + 1]) / 2
+        predicted = bilinear(table, slew, load)
+        error_ps = predicted - measured[figure]
+        error_pct = 100 * error_ps / measured[figure]
+        if worst is None or abs(error_pct) > abs(worst[0]):
+            worst = (error_pct, error_ps, slew, load)
+        if exceeds(predicted, measured[figure]):
+            flagged.append((i, j))
+    if worst is None:
+        raise ValueError("no grid-cell centre was measured")
+    return worst, flagged
+
+
 def study(short_names, corners, build, jobs_count=None):
     results, _, failed = characterise(short_names, corners, build, jobs_count)
     if failed:
@@ -49,19 +68,7 @@ def study(short_names, corners, build, jobs_count=None):
         arc = descriptions[name].arcs[index]
         timing = next(t for t in result.arcs if (t.pin, t.related_pin) == (arc.pin, arc.related_pin))
         for table_name, figure in FIGURES.items():
-            table = timing.tables[table_name]
-            worst = None
-            flagged = []
-            for (i, j), measured in centres.items():
-                slew = (table.index_1[i] + table.index_1[i + 1]) / 2
-                load = (table.index_2[j] + table.index_2[j + 1]) / 2
-                predicted = bilinear(table, slew, load)
-                error_ps = predicted - measured[figure]
-                error_pct = 100 * error_ps / measured[figure]
-                if worst is None or abs(error_pct) > abs(worst[0]):
-                    worst = (error_pct, error_ps, slew, load)
-                if exceeds(predicted, measured[figure]):
-                    flagged.append((i, j))
+            worst, flagged = centre_errors(timing.tables[table_name], centres, figure)
             rows.append((corner.name, descriptions[name].cell, f"{arc.related_pin}->{arc.pin}", table_name,
                          worst, flagged))
     return rows

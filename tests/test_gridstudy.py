@@ -1,6 +1,7 @@
 import pytest
 
-from figard.gridstudy import exceeds, report
+from figard.gridstudy import centre_errors, exceeds, report
+from figard.tables import Table
 
 
 # the bound is 2 % above 40 ps and 0.8 ps below it
@@ -32,3 +33,29 @@ def test_report_has_a_row_each():
     assert cells[0] == ["tt_0p70v_fresh", "INVx1_ASAP7_75t_R", "A->Y", "cell_rise", "+1.23", "+0.57", "15", "2.16", "1"]
     assert cells[1] == ["tt_0p50v_both44", "DFFHQNx1_ASAP7_75t_R", "CLK->QN", "fall_transition", "-3.50", "-1.25",
                         "240", "34.56", "2"]
+
+
+# CENTRE ERRORS
+
+def flat_table():
+    return Table.from_grid((10.0, 20.0, 30.0), (1.0, 2.0), ((100.0, 100.0), (100.0, 100.0), (100.0, 100.0)))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_centre_is_the_largest_magnitude_in_either_order(order):
+    measured = {(0, 0): {"rise_delay": 97.0}, (1, 0): {"rise_delay": 104.0}}
+    centres = {key: measured[key] for key in [list(measured)[position] for position in order]}
+    (error_pct, error_ps, slew, load), flagged = centre_errors(flat_table(), centres, "rise_delay")
+    assert error_ps == pytest.approx(-4.0)
+    assert (slew, load) == (25.0, 1.5)
+    assert flagged == [(0, 0), (1, 0)]
+
+
+def test_centre_inside_half_bound_is_not_flagged():
+    worst, flagged = centre_errors(flat_table(), {(0, 0): {"rise_delay": 98.1}}, "rise_delay")
+    assert flagged == []
+
+
+def test_no_centre_fails():
+    with pytest.raises(ValueError):
+        centre_errors(flat_table(), {}, "rise_delay")
