@@ -135,6 +135,21 @@ def test_edges_keeps_other_failures_apart():
     assert not isinstance(caught.value, SettleError)
 
 
+def test_edges_reports_an_output_that_never_crosses_as_settle_error():
+    vectors, specification = _both_edges()
+    vectors["v(y)"] = _wave([(0, VDD), (25, VDD), (45, 0), (125, 0), (145, 0.3 * VDD)])
+    with pytest.raises(SettleError, match="edge B: output: no rising crossing"):
+        edges(vectors, VDD, "a", "y", specification)
+
+
+def test_edges_reports_an_input_that_never_crosses_as_a_bench_fault():
+    vectors, specification = _both_edges()
+    vectors["v(a)"] = _wave([(0, 0), (10, 0), (30, VDD), (110, VDD), (130, 0.7 * VDD)])
+    with pytest.raises(MeasureError, match="edge B: no falling crossing") as caught:
+        edges(vectors, VDD, "a", "y", specification)
+    assert not isinstance(caught.value, SettleError)
+
+
 # PIN CAPACITANCE
 TA, TB, STOP = 20 * PS, 100 * PS, 180 * PS
 

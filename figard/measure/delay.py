@@ -3,7 +3,7 @@ from pathlib import Path
 from string import Template
 
 from figard import logic
-from figard.measure import MeasureError
+from figard.measure import MeasureError, RailError
 from figard.measure.waveform import edge
 from figard.spice.runner import Run
 
@@ -174,9 +174,9 @@ def edges(vectors, vdd, source, target, edges):
         try:
             delay, transition = edge(time, vectors[f"v({source})"], vectors[f"v({target})"], vdd, dict(levels),
                                      source_rising, target_rising, after, settle_by)
+        except RailError as error:
+            raise SettleError(f"edge {name}: {error}") from None
         except MeasureError as error:
-            if "not settled" in str(error) or "starting rail" in str(error) or "no " in str(error):
-                raise SettleError(f"edge {name}: {error}") from None
             raise MeasureError(f"edge {name}: {error}") from None
         direction = "rise" if target_rising else "fall"
         values[f"{direction}_delay"] = delay * 1e12

@@ -1,6 +1,6 @@
 import numpy as np
 
-from figard.measure import MeasureError
+from figard.measure import MeasureError, RailError
 
 
 def crossing(time, voltage, level, rising, after=0.0):
@@ -47,13 +47,16 @@ def edge(time, source, target, vdd, thresholds, source_rising, target_rising, af
     end_rail = vdd if target_rising else 0.0
     tolerance = 0.02 * vdd
     if abs(value_at(time, target, after) - start_rail) > tolerance:
-        raise MeasureError(f"output is not at its starting rail at {after * 1e12:.1f} ps")
+        raise RailError(f"output is not at its starting rail at {after * 1e12:.1f} ps")
     if settle_by is not None and abs(value_at(time, target, settle_by) - end_rail) > tolerance:
-        raise MeasureError(f"output has not settled by {settle_by * 1e12:.1f} ps; the window is too short")
+        raise RailError(f"output has not settled by {settle_by * 1e12:.1f} ps; the window is too short")
 
     start = crossing(time, source, input_level, source_rising, after)
-    middle = crossing(time, target, output_level, target_rising, after)
     first, second = (lower, upper) if target_rising else (upper, lower)
-    slew_start = crossing(time, target, first, target_rising, after)
-    slew_end = crossing(time, target, second, target_rising, slew_start)
+    try:
+        middle = crossing(time, target, output_level, target_rising, after)
+        slew_start = crossing(time, target, first, target_rising, after)
+        slew_end = crossing(time, target, second, target_rising, slew_start)
+    except MeasureError as error:
+        raise RailError(f"output: {error}") from None
     return middle - start, slew_end - slew_start
