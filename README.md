@@ -39,7 +39,7 @@ The specification allows ctypes or InSpice for libngspice. We use ctypes, so no 
 ## Kit notes
 
 - The specification names ASYNC_DFFHx1, which this kit has neither as a netlist nor as a Liberty cell. DFFASRHQNx1_ASAP7_75t_R, the kit's only flop with asynchronous set and reset, stands in for it.
-- The kit's model card fails the DC operating point of DFFHQNx1 with ngspice's default sparse solver, so every deck sets `.options klu`.
+- The DC operating point of DFFHQNx1 does not converge with ngspice's default sparse solver (Sparse 1.3), so every deck sets `.options klu`.
 - The kit netlists are read where they lie under `$PDK_ROOT/asap7`, and the shipped Liberty and LEF under `$FLOW_HOME/platforms/asap7`. Nothing of the kit is copied into the repository.
 - The shift is the BSIM-CMG instance parameter `delvtrand`, set to `-dvthn` on NMOS and `-dvthp` on PMOS. `figard shift-proof` shows it on one-fin devices before anything uses it.
 
