@@ -2,13 +2,6 @@ import csv
 from collections import defaultdict
 from pathlib import Path
 
-BENCHES = {
-    "figard.measure.delay:edges": "delay and slew",
-    "figard.measure.capacitance:charge": "pin capacitance",
-    "figard.measure.threshold:constant_current": "threshold sweep",
-}
-
-
 def read_runs(runs_folder):
     """Every simulation that the workers logged: (bench, deck title, supply, seconds)."""
     rows = []
@@ -28,12 +21,11 @@ def read_runs(runs_folder):
 
 
 def summarise(rows):
+    """Runs grouped by bench, cell and supply, read from deck titles such as "figard pin capacitance of CELL; ..."."""
     groups = defaultdict(list)
     for measure, title, supply, seconds in rows:
-        kind = BENCHES.get(measure, measure)
-        if measure == "figard.measure.delay:edges":
-            kind = "clock to output" if "clock to output" in title else "combinational delay and slew"
-        cell = title.split(" of ")[-1].split(";")[0].split(" ")[0] if " of " in title else ""
+        kind, _, rest = title.removeprefix("figard ").partition(" of ")
+        cell = rest.split(";")[0].split(" ")[0]
         groups[(kind, cell, supply)].append(seconds)
     table = []
     for (kind, cell, supply), seconds in sorted(groups.items(), key=lambda item: (item[0][0], item[0][1],

@@ -13,7 +13,7 @@ def characterise_command(arguments):
     from figard.characterise import Build, characterise
 
     build = Build(Path(arguments.build))
-    results, written, failed = characterise(arguments.cells, _corner_list(arguments.corners), build, arguments.jobs)
+    _, written, failed = characterise(arguments.cells, _corner_list(arguments.corners), build, arguments.jobs)
     for path in written:
         print(f"wrote {path}")
     for (corner_name, cell), error in sorted(failed.items()):
@@ -80,7 +80,8 @@ def main(argv=None):
     command = commands.add_parser("characterise", help="measure cells at corners and write Liberty")
     command.add_argument("--cells", nargs="+", default=list(corners.SAMPLE_CELLS))
     command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
-    command.add_argument("--jobs", type=int, default=None, help="worker processes (default: every core this process may use)")
+    command.add_argument("--jobs", type=int, default=None,
+                         help="worker processes (default: the cores this process may use)")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=characterise_command)
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from figard.measure import MeasureError
+from figard.measure import MeasureError, RailError
 from figard.measure.capacitance import charge
 from figard.measure.delay import SettleError, edges
 from figard.measure.threshold import constant_current
@@ -81,21 +81,13 @@ def test_edge_figures_for_a_rising_output():
     assert transition == pytest.approx(16 * PS, abs=1e-15)
 
 
+# 2.5 % from the rail is just past the 2 % limit, 1.5 % just inside
+@pytest.mark.parametrize("where, message", [("start_offset", "starting rail"), ("end_offset", "not settled")])
 @pytest.mark.parametrize("offset, fails", [(0.025, True), (0.015, False)])
-def test_edge_start_rail_limit(offset, fails):
-    source, target = _inverter(start_offset=offset)
+def test_edge_rail_limits(where, message, offset, fails):
+    source, target = _inverter(**{where: offset})
     if fails:
-        with pytest.raises(MeasureError, match="starting rail"):
-            edge(TIME, source, target, VDD, LEVELS, True, False, 5 * PS, 100 * PS)
-    else:
-        edge(TIME, source, target, VDD, LEVELS, True, False, 5 * PS, 100 * PS)
-
-
-@pytest.mark.parametrize("offset, fails", [(0.025, True), (0.015, False)])
-def test_edge_settle_limit(offset, fails):
-    source, target = _inverter(end_offset=offset)
-    if fails:
-        with pytest.raises(MeasureError, match="not settled"):
+        with pytest.raises(RailError, match=message):
             edge(TIME, source, target, VDD, LEVELS, True, False, 5 * PS, 100 * PS)
     else:
         edge(TIME, source, target, VDD, LEVELS, True, False, 5 * PS, 100 * PS)

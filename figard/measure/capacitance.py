@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from figard.measure import MeasureError
-from figard.measure.delay import _side_sources, render, settle_ps
+from figard.measure.delay import side_sources, render, settle_ps
 from figard.spice.runner import Run
 
 SLEW_PS = 20.0
@@ -24,7 +24,7 @@ def capacitance_run(setup, description, pin, side, corner, load_ff):
         ports=" ".join(description.ports),
         cell=description.cell,
         pin=pin,
-        side=_side_sources(side),
+        side=side_sources(side),
         loads="\n".join(f"cload_{name.lower()} {name} 0 {load_ff:g}f" for name in outputs),
     )
     parameters = (

@@ -39,7 +39,7 @@ def _level(value):
     return "{vdd}" if value else "0"
 
 
-def _side_sources(side):
+def side_sources(side):
     return "\n".join(f"vside_{pin.lower()} {pin} 0 {_level(value)}" for pin, value in sorted(side.items()))
 
 
@@ -52,7 +52,7 @@ def _common(setup, description, corner, arc):
         cell=description.cell,
         related_pin=arc.related_pin,
         pin=arc.pin,
-        side=_side_sources(arc.side),
+        side=side_sources(arc.side),
     )
 
 
