@@ -1,6 +1,6 @@
 # Budget of the CI sample
 
-These figures come from one run of `.ci/run` on a clean clone of commit 5f6dcee, with HOME empty, pinned to two cores (`taskset -c 0,1`), starting with no cache. The table is the output of `figard budget` over the simulations that the workers logged in that run. Seconds are wall time of one simulation in a worker, so they include deck loading and `reset`, and two workers shared the two cores.
+These figures come from one run of `.ci/run` on a clean clone of commit 5f6dcee, with HOME empty, pinned to two cores (`taskset -c 0,1`), starting with no cache. The table is what `figard budget`, as committed with this report, prints for the simulations that the workers logged in that run. Seconds are wall time of one simulation in a worker, so they include deck loading and `reset`, and two workers shared the two cores.
 
 | bench | cell | supply V | runs | mean s a run | core s |
 |---|---|---|---|---|---|
