@@ -24,8 +24,10 @@ def summarise(rows):
     """Runs grouped by bench, cell and supply, read from deck titles such as "figard pin capacitance of CELL; ..."."""
     groups = defaultdict(list)
     for measure, title, supply, seconds in rows:
-        kind, _, rest = title.removeprefix("figard ").partition(" of ")
+        kind, separator, rest = title.removeprefix("figard ").partition(" of ")
         cell = rest.split(";")[0].split(" ")[0]
+        if not title.startswith("figard ") or not separator or not cell:
+            raise ValueError(f"deck title {title!r} names no bench and cell")
         groups[(kind, cell, supply)].append(seconds)
     table = []
     for (kind, cell, supply), seconds in sorted(groups.items(), key=lambda item: (item[0][0], item[0][1],

@@ -40,3 +40,9 @@ def test_garbled_log_line_fails(tmp_path, line):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(ValueError, match="no simulation log"):
         budget.read_runs(tmp_path)
+
+
+@pytest.mark.parametrize("title", ["figard delay and slew", "some other deck of INVx1", "figard pin capacitance of "])
+def test_garbled_deck_title_fails(title):
+    with pytest.raises(ValueError, match="names no bench and cell"):
+        budget.summarise([("figard.measure.delay:edges", title, 0.7, 1.0)])
