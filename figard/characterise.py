@@ -2,13 +2,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from figard import cells, jobs, kit, liberty, netlist
-from figard.measure import MeasureError
+from figard.constraints import TABLES as CONSTRAINT_TABLES, pulse_job, setup_hold_job
+from figard.measure import MeasureError, SettleError
 from figard.measure.capacitance import capacitance_run
-from figard.measure.delay import STRETCHES, SettleError, Setup, combinational_run, edge_run
-from figard.results import CellResult, PinCapacitance, TimingArc
+from figard.measure.delay import STRETCHES, Setup, combinational_run
+from figard.measure.leakage import condition, leakage_run, states
+from figard.measure.sequential import clock_to_output_run
+from figard.results import CellResult, ConstraintTables, Leakage, PinCapacitance, TimingArc
 from figard.tables import Table
 
-BENCHES = {"combinational": combinational_run, "rising_edge": edge_run, "falling_edge": edge_run}
+BENCHES = {"combinational": combinational_run, "rising_edge": clock_to_output_run, "falling_edge": clock_to_output_run}
 
 
 @dataclass(frozen=True)
@@ -40,20 +43,35 @@ def thresholds(header):
     }
 
 
-def grid(description, arc):
-    """Slew and load indices of the kit's own table for this arc."""
+def kit_indices(description, pin_name, related_pin, timing_type, table_name):
+    """Indices of the kit's own table, one tuple per variable."""
     shipped = kit.shipped_cell(description.cell)
     for pin in shipped.get_groups("pin"):
-        if pin.args[0] != arc.pin:
+        if pin.args[0] != pin_name:
             continue
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
-            if related == arc.related_pin and str(timing["timing_type"]) == arc.timing_type:
-                table = timing.get_group("cell_rise")
-                slews = [float(x) for x in table.get_array("index_1")[0]]
-                loads = [float(x) for x in table.get_array("index_2")[0]]
-                return tuple(slews), tuple(loads)
-    raise KeyError(f"{description.cell}: the kit has no {arc.timing_type} table from {arc.related_pin} to {arc.pin}")
+            kind = str(timing.get("timing_type", "combinational"))
+            if related == related_pin and kind == timing_type:
+                table = timing.get_group(table_name)
+                indices = []
+                for name in ("index_1", "index_2"):
+                    if table.get(name) is not None:
+                        indices.append(tuple(float(x) for x in table.get_array(name)[0]))
+                return tuple(indices)
+    raise KeyError(f"{description.cell}: the kit has no {timing_type} {table_name} table from {related_pin} to "
+                   f"{pin_name}")
+
+
+def grid(description, arc):
+    """Slew and load indices of the kit's own table for this arc."""
+    slews, loads = kit_indices(description, arc.pin, arc.related_pin, arc.timing_type, "cell_rise")
+    return slews, loads
+
+
+def constraint_grid(description, constraint):
+    return kit_indices(description, constraint.pin, constraint.related_pin, constraint.timing_type,
+                       "rise_constraint")
 
 
 def measure_point(bench, setup, description, arc, corner, slew, load):
@@ -73,18 +91,27 @@ def arc_job(setup, short_name, arc_index, corner, slews, loads):
     bench = BENCHES[arc.timing_type]
     names = ("rise_delay", "rise_transition", "fall_delay", "fall_transition")
     grids = {name: [[None] * len(loads) for _ in slews] for name in names}
+    energies = {}
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             values = measure_point(bench, setup, description, arc, corner, slew, load)
             for name in names:
                 grids[name][i][j] = values[name]
+            energies[(i, j)] = values
     tables = {
         "cell_rise": grids["rise_delay"],
         "rise_transition": grids["rise_transition"],
         "cell_fall": grids["fall_delay"],
         "fall_transition": grids["fall_transition"],
     }
-    return {name: Table.from_grid(slews, loads, grid) for name, grid in tables.items()}
+    tables = {name: Table.from_grid(slews, loads, grid) for name, grid in tables.items()}
+
+    # internal energy: the load's own C V^2 comes out of the rising edge, where the supply charges it
+    rise = [[energies[(i, j)]["rise_energy"] - load * corner.vdd ** 2 for j, load in enumerate(loads)]
+            for i in range(len(slews))]
+    fall = [[energies[(i, j)]["fall_energy"] for j in range(len(loads))] for i in range(len(slews))]
+    power = {"rise_power": Table.from_grid(slews, loads, rise), "fall_power": Table.from_grid(slews, loads, fall)}
+    return tables, power
 
 
 def worst_capacitance(measured):
@@ -104,6 +131,16 @@ def capacitance_job(setup, short_name, capacitance_index, corner, load):
     measured = [runner.execute(capacitance_run(setup, description, entry.pin, dict(side), corner, load))
                 for side in entry.side or ({},)]
     return worst_capacitance(measured)
+
+
+def leakage_job(setup, short_name, corner):
+    description = cells.load(short_name)
+    runner = jobs.runner()
+    found = []
+    for inputs, state in states(description):
+        values = runner.execute(leakage_run(setup, description, corner, inputs, state))
+        found.append(Leakage(condition(description, inputs, state), values["leakage"]))
+    return found
 
 
 def prepare(short_names, build):
@@ -134,6 +171,18 @@ def characterise(short_names, corners, build, jobs_count=None):
             for index, _ in enumerate(description.capacitance):
                 tasks.append((capacitance_job, (setup, name, index, corner, smallest_load or 1.0)))
                 slots.append((corner.name, name, "capacitance", index))
+            for index, constraint in enumerate(description.constraints):
+                indices = constraint_grid(description, constraint)
+                for table_name in CONSTRAINT_TABLES:
+                    if constraint.timing_type == "min_pulse_width":
+                        task = (pulse_job, (setup, name, index, corner, table_name, indices[0], smallest_load))
+                    else:
+                        task = (setup_hold_job, (setup, name, index, corner, table_name, indices[0], indices[1],
+                                                 smallest_load))
+                    tasks.append(task)
+                    slots.append((corner.name, name, "constraint", (index, table_name)))
+            tasks.append((leakage_job, (setup, name, corner)))
+            slots.append((corner.name, name, "leakage", None))
 
     values, failures = jobs.run_all(build.context(), tasks, jobs_count)
 
@@ -143,7 +192,9 @@ def characterise(short_names, corners, build, jobs_count=None):
             results[(corner.name, name)] = CellResult(description.cell, corner)
     failed = {}
     for index, error in failures:
-        failed[(slots[index][0], slots[index][1])] = error
+        corner_name, name, kind, detail = slots[index]
+        what = kind if detail is None else f"{kind} {detail}"
+        failed[(corner_name, name)] = MeasureError(f"{what}: {type(error).__name__}: {error}")
     for (corner_name, name, kind, index), value in zip(slots, values):
         if (corner_name, name) in failed:
             continue
@@ -151,9 +202,24 @@ def characterise(short_names, corners, build, jobs_count=None):
         description = descriptions[name]
         if kind == "arc":
             arc = description.arcs[index]
-            result.arcs.append(TimingArc(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, value))
-        else:
+            tables, power = value
+            result.arcs.append(TimingArc(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, tables, power))
+        elif kind == "capacitance":
             result.capacitance[description.capacitance[index].pin] = value
+        elif kind == "constraint":
+            number, table_name = index
+            constraint = description.constraints[number]
+            group = next((g for g in result.constraints
+                          if (g.pin, g.related_pin, g.timing_type) ==
+                          (constraint.pin, constraint.related_pin, constraint.timing_type)), None)
+            if group is None:
+                group = ConstraintTables(constraint.pin, constraint.related_pin, constraint.timing_type)
+                result.constraints.append(group)
+            table, runs = value
+            group.tables[table_name] = table
+            result.search_runs.setdefault(constraint.timing_type, []).extend(runs)
+        else:
+            result.leakage = value
 
     written = []
     for (corner_name, name), result in results.items():

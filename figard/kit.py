@@ -140,6 +140,10 @@ class Header:
     def volts(self):
         return unit_scale("voltage_unit", self.voltage_unit)
 
+    def watts(self):
+        """Size of one leakage power unit in watts."""
+        return unit_scale("leakage_power_unit", self.leakage_power_unit)
+
     def farads(self):
         """Size of one capacitive load unit in farads."""
         number, unit = self.capacitive_load_unit

@@ -6,7 +6,13 @@ import numpy as np
 from figard import kit
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+PULSE_VARIABLES = ("constrained_pin_transition",)
+POWER_TEMPLATE = "power_template_7x7"
 INPUT_VOLTAGE = "default_VDD_VSS_input"
 OUTPUT_VOLTAGE = "default_VDD_VSS_output"
 INDENT = "  "
@@ -67,9 +73,17 @@ class _Writer:
 
     def library(self):
         arcs = self.matched_arcs()
+        constraints = self.matched_constraints()
         templates = [self.delay_template(name) for name in dict.fromkeys(arc.template for arc, _ in arcs)]
+        if any(arc.power for _, arc in arcs):
+            templates.append(self.template(POWER_TEMPLATE, "power_lut_template", POWER_VARIABLES))
+        for wanted, _ in constraints:
+            variables = PULSE_VARIABLES if wanted.timing_type == "min_pulse_width" else CONSTRAINT_VARIABLES
+            template = self.template(wanted.template, "lu_table_template", variables)
+            if template not in templates:
+                templates.append(template)
         self.header_lines(templates)
-        self.cell_lines(arcs)
+        self.cell_lines(arcs, constraints)
         self.emit(0, "}")
         return "\n".join(self.lines) + "\n"
 
@@ -97,25 +111,62 @@ class _Writer:
             if extra:
                 self.fail(f"{name} carries tables this writer does not know: {', '.join(extra)}")
             for table_name in TABLES:
-                table = arc.tables[table_name]
-                for index_name in ("index_1", "index_2"):
-                    index = getattr(table, index_name)
-                    if len(index) < 1 or any(b <= a for a, b in zip(index, index[1:])):
-                        self.fail(f"{name} {table_name} {index_name} is not strictly increasing: {index}")
+                self.check_indices(name, table_name, arc.tables[table_name])
+            if arc.power:
+                if set(arc.power) != set(POWER_TABLES):
+                    self.fail(f"{name} has power tables {sorted(arc.power)}, expected {', '.join(POWER_TABLES)}")
+                for table_name in POWER_TABLES:
+                    self.check_indices(name, table_name, arc.power[table_name])
             pairs.append((wanted, arc))
         if found:
             extra = ", ".join(f"{related} -> {pin} {kind}" for pin, related, kind, _ in found)
             self.fail(f"the result holds arcs the description does not list: {extra}")
         return pairs
 
-    def delay_template(self, name):
+    def check_indices(self, name, table_name, table):
+        for index_name in ("index_1", "index_2") if not table.one_dimensional else ("index_1",):
+            index = getattr(table, index_name)
+            if len(index) < 1 or any(b <= a for a, b in zip(index, index[1:])):
+                self.fail(f"{name} {table_name} {index_name} is not strictly increasing: {index}")
+
+    def matched_constraints(self):
+        """Pairs of (description constraint, result tables), both constraint tables present."""
+        found = {}
+        for group in self.result.constraints:
+            key = (group.pin, group.related_pin, group.timing_type)
+            if key in found:
+                self.fail(f"{group.timing_type} of {group.pin} appears twice in the result")
+            found[key] = group
+        pairs = []
+        for wanted in self.description.constraint:
+            key = (wanted.pin, wanted.related_pin, wanted.timing_type)
+            name = f"{wanted.timing_type} of {wanted.pin}"
+            group = found.pop(key, None)
+            if group is None:
+                self.fail(f"{name} is missing from the result")
+            if set(group.tables) != set(CONSTRAINT_TABLES):
+                self.fail(f"{name} has tables {sorted(group.tables)}, expected {', '.join(CONSTRAINT_TABLES)}")
+            for table_name in CONSTRAINT_TABLES:
+                table = group.tables[table_name]
+                if table.one_dimensional != (wanted.timing_type == "min_pulse_width"):
+                    self.fail(f"{name} {table_name} has the wrong number of variables")
+                self.check_indices(name, table_name, table)
+            pairs.append((wanted, group))
+        if found:
+            self.fail(f"the result holds constraints the description does not list: {', '.join(k[2] for k in found)}")
+        return pairs
+
+    def template(self, name, kind, variables):
         try:
             template = self.header.template(name)
         except KeyError as e:
             self.fail(str(e.args[0]))
-        if template.kind != "lu_table_template" or template.variables != DELAY_VARIABLES:
-            self.fail(f"template {name} is not an lu_table_template over {' x '.join(DELAY_VARIABLES)}")
+        if template.kind != kind or template.variables != variables:
+            self.fail(f"template {name} is not a {kind} over {' x '.join(variables)}")
         return template
+
+    def delay_template(self, name):
+        return self.template(name, "lu_table_template", DELAY_VARIABLES)
 
     # HEADER
 
@@ -164,7 +215,7 @@ class _Writer:
 
     # CELL
 
-    def cell_lines(self, arcs):
+    def cell_lines(self, arcs, constraints):
         d = self.description
         self.emit(1, f"cell ({d.cell}) {{")
         self.emit(2, f"area : {_number(kit.cell_area(d.cell))};")
@@ -173,8 +224,10 @@ class _Writer:
             self.emit(3, f"pg_type : {kind};")
             self.emit(3, f'voltage_name : "{name}";')
             self.emit(2, "}")
+        self.leakage_lines()
         for pin in d.pin:
-            self.pin_lines(pin, [(want, got) for want, got in arcs if want.pin == pin.name])
+            self.pin_lines(pin, [(want, got) for want, got in arcs if want.pin == pin.name],
+                           [(want, got) for want, got in constraints if want.pin == pin.name])
         if d.ff is not None:
             self.emit(2, f"ff ({', '.join(d.ff.variables)}) {{")
             self.emit(3, f'clocked_on : "{d.ff.clocked_on}";')
@@ -182,7 +235,26 @@ class _Writer:
             self.emit(2, "}")
         self.emit(1, "}")
 
-    def pin_lines(self, pin, arcs):
+    def leakage_lines(self):
+        states = self.result.leakage
+        if not states:
+            return
+        whens = [state.when for state in states]
+        if len(set(whens)) != len(whens):
+            self.fail("a leakage state is listed twice")
+        for state in states:
+            if not np.isfinite(state.value) or state.value < 0:
+                self.fail(f"leakage {state.value!r} pW in state {state.when} is not a number of at least zero")
+        scale = 1e-12 / self.header.watts()
+        self.emit(2, f"cell_leakage_power : {_number(np.mean([s.value for s in states]) * scale)};")
+        for state in states:
+            self.emit(2, "leakage_power () {")
+            self.emit(3, f'when : "{state.when}";')
+            self.emit(3, f"value : {_number(state.value * scale)};")
+            self.emit(3, "related_pg_pin : VDD;")
+            self.emit(2, "}")
+
+    def pin_lines(self, pin, arcs, constraints=()):
         self.emit(2, f"pin ({pin.name}) {{")
         self.emit(3, f"direction : {pin.direction};")
         if pin.clock:
@@ -198,6 +270,11 @@ class _Writer:
         self.emit(3, "related_ground_pin : VSS;")
         for wanted, arc in arcs:
             self.timing_lines(wanted, arc)
+        for wanted, group in constraints:
+            self.constraint_lines(wanted, group)
+        for wanted, arc in arcs:
+            if arc.power:
+                self.power_lines(wanted, arc)
         self.emit(2, "}")
 
     def capacitance_lines(self, name):
@@ -223,20 +300,48 @@ class _Writer:
         self.emit(4, f"timing_type : {wanted.timing_type};")
         self.emit(4, f"timing_sense : {wanted.timing_sense};")
         for table_name in TABLES:
-            table = arc.tables[table_name]
-            index_1 = [x * self.time_scale for x in table.index_1]
-            index_2 = [x * self.load_scale for x in table.index_2]
-            values = table.array() * self.time_scale
-            self.emit(4, f"{table_name} ({template.name}) {{")
-            if not _same(index_1, template.indices[0]) or not _same(index_2, template.indices[1]):
-                self.emit(5, f'index_1 ("{_numbers(index_1)}");')
-                self.emit(5, f'index_2 ("{_numbers(index_2)}");')
-            self.emit(5, "values ( \\")
+            self.table_lines(4, table_name, template, arc.tables[table_name], self.time_scale,
+                             (self.time_scale, self.load_scale))
+        self.emit(3, "}")
+
+    def table_lines(self, depth, table_name, template, table, scale, index_scales):
+        self.emit(depth, f"{table_name} ({template.name}) {{")
+        indices = [[x * index_scales[0] for x in table.index_1]]
+        if not table.one_dimensional:
+            indices.append([x * index_scales[1] for x in table.index_2])
+        if not all(_same(index, wanted) for index, wanted in zip(indices, template.indices)):
+            for position, index in enumerate(indices, 1):
+                self.emit(depth + 1, f'index_{position} ("{_numbers(index)}");')
+        values = table.array() * scale
+        if table.one_dimensional:
+            self.emit(depth + 1, f'values ("{_numbers(values[:, 0])}");')
+        else:
+            self.emit(depth + 1, "values ( \\")
             for row_number, row in enumerate(values):
                 end = ", \\" if row_number < len(values) - 1 else " \\"
-                self.emit(6, f'"{_numbers(row)}"{end}')
-            self.emit(5, ");")
-            self.emit(4, "}")
+                self.emit(depth + 2, f'"{_numbers(row)}"{end}')
+            self.emit(depth + 1, ");")
+        self.emit(depth, "}")
+
+    def constraint_lines(self, wanted, group):
+        template = self.header.template(wanted.template)
+        self.emit(3, "timing () {")
+        self.emit(4, f'related_pin : "{wanted.related_pin}";')
+        self.emit(4, f"timing_type : {wanted.timing_type};")
+        for table_name in CONSTRAINT_TABLES:
+            self.table_lines(4, table_name, template, group.tables[table_name], self.time_scale,
+                             (self.time_scale, self.time_scale))
+        self.emit(3, "}")
+
+    def power_lines(self, wanted, arc):
+        template = self.header.template(POWER_TEMPLATE)
+        energy_scale = 1e-15 / (self.header.farads() * self.header.volts() ** 2)
+        self.emit(3, "internal_power () {")
+        self.emit(4, f'related_pin : "{wanted.related_pin}";')
+        self.emit(4, "related_pg_pin : VDD;")
+        for table_name in POWER_TABLES:
+            self.table_lines(4, table_name, template, arc.power[table_name], energy_scale,
+                             (self.time_scale, self.load_scale))
         self.emit(3, "}")
 
 

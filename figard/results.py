@@ -1,7 +1,6 @@
 from dataclasses import dataclass, field
 
 from figard.corners import Corner
-from figard.tables import Table
 
 
 @dataclass
@@ -19,6 +18,21 @@ class TimingArc:
     timing_type: str
     timing_sense: str
     tables: dict = field(default_factory=dict)  # cell_rise, rise_transition, cell_fall, fall_transition -> Table (ps)
+    power: dict = field(default_factory=dict)  # rise_power, fall_power -> Table (fJ), by output edge
+
+
+@dataclass
+class ConstraintTables:
+    pin: str
+    related_pin: str
+    timing_type: str
+    tables: dict = field(default_factory=dict)  # rise_constraint, fall_constraint -> Table (ps)
+
+
+@dataclass
+class Leakage:
+    when: str  # Liberty condition over the pins
+    value: float  # pW
 
 
 @dataclass
@@ -27,3 +41,6 @@ class CellResult:
     corner: Corner
     capacitance: dict = field(default_factory=dict)  # pin -> PinCapacitance
     arcs: list = field(default_factory=list)  # TimingArc
+    constraints: list = field(default_factory=list)  # ConstraintTables
+    leakage: list = field(default_factory=list)  # Leakage, one per state
+    search_runs: dict = field(default_factory=dict)  # timing type -> trials of each searched point

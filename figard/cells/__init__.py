@@ -9,13 +9,15 @@ SUPPLY_PORTS = ("VDD", "VSS")
 DIRECTIONS = ("input", "output")
 TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
 EDGE_TIMING_TYPES = ("rising_edge", "falling_edge")
+CONSTRAINT_TIMING_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 
-TOP_KEYS = {"cell", "ports", "ff", "pin", "arc", "capacitance"}
+TOP_KEYS = {"cell", "ports", "ff", "storage", "floating", "pin", "arc", "constraint", "capacitance"}
 FF_KEYS = {"variables", "clocked_on", "next_state"}
 PIN_KEYS = {"name", "direction", "clock", "function", "max_capacitance"}
 ARC_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "template", "data", "side"}
 CAPACITANCE_KEYS = {"pin", "side"}
+CONSTRAINT_KEYS = {"pin", "related_pin", "timing_type", "template", "output", "data", "side"}
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 _IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -50,6 +52,17 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Constraint:
+    pin: str  # constrained pin; the clock itself for min_pulse_width
+    related_pin: str
+    timing_type: str
+    template: str
+    output: str  # output watched for the capture
+    data: str | None = None  # min_pulse_width only: the data pin given the new value
+    side: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
 class Capacitance:
     pin: str
     side: tuple = ()  # side states (dicts of pin -> 0 or 1) the capacitance is measured in
@@ -64,6 +77,9 @@ class CellDescription:
     arc: tuple  # Arc
     capacitance: tuple  # Capacitance
     ff: FlipFlop | None = None
+    storage: dict = field(default_factory=dict)  # internal node -> level with the clock at rest, Liberty syntax
+    floating: tuple = ()  # internal nodes that only hold charge in some states
+    constraint: tuple = ()  # Constraint
     path: Path | None = None
 
     @property
@@ -99,6 +115,14 @@ class CellDescription:
         if self.ff is None:
             raise ValueError(f"{self.cell} has no [ff] group")
         return self.ff
+
+    @property
+    def constraints(self):
+        return self.constraint
+
+    @property
+    def sequential(self):
+        return self.ff is not None
 
     @property
     def inputs(self):
@@ -185,7 +209,11 @@ class _Validator:
         ports = self.ports(data.get("ports"), by_name)
         arcs = self.arcs(data.get("arc"), by_name)
         capacitance = self.capacitances(data.get("capacitance"), by_name)
-        return CellDescription(short_name, cell, ports, pins, arcs, capacitance, ff, self.path)
+        storage = self.storage(data.get("storage"), ff, inputs | state)
+        floating = self.floating(data.get("floating", []), storage)
+        constraints = self.constraints(data.get("constraint", []), by_name, ff)
+        return CellDescription(short_name, cell, ports, pins, arcs, capacitance, ff, storage, floating, constraints,
+                               self.path)
 
     def pins(self, entries):
         if not isinstance(entries, list) or not entries:
@@ -320,6 +348,80 @@ class _Validator:
                 self.fail(f"{where}: {timing_type} arc is listed twice")
             arcs.append(arc)
         return tuple(arcs)
+
+    def storage(self, table, ff, known):
+        if table is None:
+            if ff is not None:
+                self.fail("a flop needs a [storage] table naming its master and slave nodes")
+            return {}
+        if ff is None:
+            self.fail("[storage] is given for a cell with no state")
+        if not isinstance(table, dict) or not table:
+            self.fail("[storage] must be a table of node = level expression")
+        for node, level in table.items():
+            if not _NAME.match(node):
+                self.fail(f"[storage]: node {node!r} is not a plain netlist name")
+            if not isinstance(level, str) or not level.strip():
+                self.fail(f"[storage]: level of {node} must be a Liberty expression, got {level!r}")
+            self.expression(level, known, f"[storage] level of {node}")
+        return dict(table)
+
+    def floating(self, nodes, storage):
+        if not isinstance(nodes, list) or not all(isinstance(node, str) and _NAME.match(node) for node in nodes):
+            self.fail(f"floating must be a list of netlist node names, got {nodes!r}")
+        if nodes and not storage:
+            self.fail("floating nodes are given for a cell with no [storage]")
+        repeated = sorted({node for node in nodes if nodes.count(node) > 1} | (set(nodes) & set(storage)))
+        if repeated:
+            self.fail(f"floating names {', '.join(repeated)} twice or as a storage node")
+        return tuple(nodes)
+
+    def constraints(self, entries, by_name, ff):
+        if not isinstance(entries, list):
+            self.fail("[[constraint]] entries must be a list of tables")
+        if entries and ff is None:
+            self.fail("[[constraint]] is given for a cell with no state")
+        found = []
+        for number, entry in enumerate(entries, 1):
+            where = f"constraint #{number}"
+            self.keys(entry, CONSTRAINT_KEYS, where)
+            pin = self.name(entry, "pin", where)
+            related_pin = self.name(entry, "related_pin", where)
+            timing_type = entry.get("timing_type")
+            where = f"constraint {timing_type} of {pin}"
+            if timing_type not in CONSTRAINT_TIMING_TYPES:
+                self.fail(f"{where}: timing_type {timing_type!r} is not one of {', '.join(CONSTRAINT_TIMING_TYPES)}")
+            for name in (pin, related_pin):
+                if name not in by_name or by_name[name].direction != "input":
+                    self.fail(f"{where}: {name} is not a declared input pin")
+            if not by_name[related_pin].clock:
+                self.fail(f"{where}: related_pin {related_pin} is not declared clock = true")
+            template = self.name(entry, "template", where)
+            output = self.name(entry, "output", where)
+            if output not in by_name or by_name[output].direction != "output":
+                self.fail(f"{where}: output {output} is not a declared output pin")
+            data = self.name(entry, "data", where, required=timing_type == "min_pulse_width")
+            if timing_type == "min_pulse_width":
+                if pin != related_pin:
+                    self.fail(f"{where}: a pulse width constrains the clock against itself")
+                if data not in by_name or by_name[data].direction != "input" or by_name[data].clock:
+                    self.fail(f"{where}: data {data} is not a declared non-clock input pin")
+            else:
+                if pin == related_pin:
+                    self.fail(f"{where}: a setup or hold check needs a pin other than its clock")
+                if data is not None:
+                    self.fail(f"{where}: only min_pulse_width names a data pin")
+            driven = {pin, related_pin} | ({data} if data else set())
+            side = self.side(entry.get("side", {}), by_name, where, driven)
+            unset = sorted(name for name, p in by_name.items()
+                           if p.direction == "input" and name not in driven and name not in side)
+            if unset:
+                self.fail(f"{where}: side does not hold {', '.join(unset)}")
+            constraint = Constraint(pin, related_pin, timing_type, template, output, data, side)
+            if any((c.pin, c.related_pin, c.timing_type) == (pin, related_pin, timing_type) for c in found):
+                self.fail(f"{where} is listed twice")
+            found.append(constraint)
+        return tuple(found)
 
     def capacitances(self, entries, by_name):
         if not isinstance(entries, list):

@@ -4,3 +4,7 @@ class MeasureError(ValueError):
 
 class RailError(MeasureError):
     """The output is away from a rail where the bench expects it, or never gets through its levels."""
+
+
+class SettleError(MeasureError):
+    """The output did not reach its rail inside the bench window."""

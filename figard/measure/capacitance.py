@@ -1,9 +1,8 @@
 from pathlib import Path
 
-import numpy as np
-
 from figard.measure import MeasureError
 from figard.measure.delay import side_sources, render, settle_ps
+from figard.measure.waveform import integral
 from figard.spice.runner import Run
 
 SLEW_PS = 20.0
@@ -38,18 +37,11 @@ def capacitance_run(setup, description, pin, side, corner, load_ff):
     return Run(
         deck=render("capacitance.sp", **fields),
         parameters=parameters,
-        analysis=f"tran 1p {stop + 2.0:.1f}p 0 2p",
+        analysis=f"tran 1p {stop + 2.0:.1f}p 0 {setup.tmax_ps:g}p",
         vectors=("time", "i(vpin)"),
         measure="figard.measure.capacitance:charge",
         arguments=(("vdd", corner.vdd), ("ta", ta * 1e-12), ("tb", tb * 1e-12), ("stop", stop * 1e-12)),
     )
-
-
-def _integral(time, current, start, end):
-    inside = (time >= start) & (time <= end)
-    points = np.concatenate(([start], time[inside], [end]))
-    values = np.interp(points, time, current)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2.0)
 
 
 def charge(vectors, vdd, ta, tb, stop):
@@ -60,8 +52,8 @@ def charge(vectors, vdd, ta, tb, stop):
         raise MeasureError("pin current does not span the bench window")
 
     # the source's branch current flows into its positive node, so charge into the pin is its negative
-    rise = -_integral(time, current, ta, tb) / vdd
-    fall = _integral(time, current, tb, stop) / vdd
+    rise = -integral(time, current, ta, tb) / vdd
+    fall = integral(time, current, tb, stop) / vdd
     for name, value in (("rise", rise), ("fall", fall)):
         if not value > 0:
             raise MeasureError(f"pin {name} capacitance {value * 1e15:.4g} fF is not positive")

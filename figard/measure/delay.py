@@ -3,17 +3,14 @@ from pathlib import Path
 from string import Template
 
 from figard import logic
-from figard.measure import MeasureError, RailError
-from figard.measure.waveform import edge
+from figard.measure import MeasureError, RailError, SettleError
+from figard.measure.waveform import edge, supply_energy
 from figard.spice.runner import Run
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 FAST_PS = 5.0  # ramp of edges that are not measured
 STRETCHES = (1, 2, 4)  # window multipliers tried before a point fails
-
-
-class SettleError(MeasureError):
-    """The output did not reach its rail inside the bench window."""
+TMAX_PS = 2.0
 
 
 @dataclass(frozen=True)
@@ -22,6 +19,7 @@ class Setup:
     netlist_folder: str
     thresholds: dict  # fractions of the supply, see Header.thresholds
     temperature: float
+    tmax_ps: float = TMAX_PS
 
 
 def render(name, **fields):
@@ -43,20 +41,7 @@ def side_sources(side):
     return "\n".join(f"vside_{pin.lower()} {pin} 0 {_level(value)}" for pin, value in sorted(side.items()))
 
 
-def _common(setup, description, corner, arc):
-    return dict(
-        model=setup.model,
-        netlist=str(Path(setup.netlist_folder) / f"{description.cell}.sp"),
-        temperature=f"{corner.temperature:g}",
-        ports=" ".join(description.ports),
-        cell=description.cell,
-        related_pin=arc.related_pin,
-        pin=arc.pin,
-        side=side_sources(arc.side),
-    )
-
-
-def _thresholds(setup, input_rising, output_rising):
+def thresholds_for(setup, input_rising, output_rising):
     t = setup.thresholds
     return {
         "input": t["input_rise"] if input_rising else t["input_fall"],
@@ -66,8 +51,14 @@ def _thresholds(setup, input_rising, output_rising):
     }
 
 
+def edge_specification(setup, name, source_rising, target_rising, after_ps, settle_by_ps):
+    levels = thresholds_for(setup, source_rising, target_rising)
+    settle_by = None if settle_by_ps is None else settle_by_ps * 1e-12
+    return (name, source_rising, target_rising, after_ps * 1e-12, settle_by, tuple(sorted(levels.items())))
+
+
 def combinational_run(setup, description, arc, corner, slew_ps, load_ff, stretch=1):
-    """Input rises at edge A and falls at edge B; both output edges come from one run."""
+    """Input rises at edge A and falls at edge B; both output edges and their energies come from one run."""
     ramp = slew_ps / 0.8
     window = ramp + settle_ps(corner, load_ff) * stretch
     ta = 20.0
@@ -84,90 +75,45 @@ def combinational_run(setup, description, arc, corner, slew_ps, load_ff, stretch
     a_rising = bool(high)
 
     edges = (
-        ("A", True, a_rising, ta * 0.5, tb),
-        ("B", False, not a_rising, tb - 1.0, None),
+        edge_specification(setup, "A", True, a_rising, ta * 0.5, tb),
+        edge_specification(setup, "B", False, not a_rising, tb - 1.0, None),
     )
-    deck = render("delay_combinational.sp", **_common(setup, description, corner, arc))
-    return _run(setup, deck, corner, slew_ps, load_ff, {"ta": ta, "tb": tb}, stop, arc, edges)
-
-
-def edge_run(setup, description, arc, corner, slew_ps, load_ff, stretch=1):
-    """An initialising clock edge, then two measured edges that store opposite data."""
-    if arc.timing_type not in ("rising_edge", "falling_edge"):
-        raise ValueError(f"{description.cell}: edge bench cannot measure {arc.timing_type}")
-    clock_rising = arc.timing_type == "rising_edge"
-    ramp = slew_ps / 0.8
-    settle = settle_ps(corner, load_ff) * stretch
-    pulse = 1.5 * settle_ps(corner, 0.0)  # clock held active well past the minimum pulse width
-
-    # the clock stays active until the output has settled, to keep its falling edge out of the measurement
-    ti = 20.0
-    tih = ti + FAST_PS + pulse
-    td1 = tih + FAST_PS + pulse
-    ta = max(ti + FAST_PS + settle, td1 + FAST_PS + pulse)
-    td2 = ta + ramp + pulse
-    tah = max(ta + ramp + settle, td2 + FAST_PS + pulse)
-    tb = tah + FAST_PS + pulse
-    stop = tb + ramp + 0.7 * settle
-
-    # output levels after storing each data value
-    stored = {}
-    for data in (0, 1):
-        values = dict(arc.side)
-        values[arc.data] = data
-        state = logic.evaluate(description.next_state, values)
-        variables = dict(zip(description.state_variables, (state, 1 - state)))
-        stored[data] = logic.evaluate(description.function(arc.pin), variables)
-    if stored[0] == stored[1]:
-        raise ValueError(f"{description.cell}: {arc.data} does not reach {arc.pin}")
-    first, second = 0, 1
-    a_rising = bool(stored[second])
-
-    edges = (
-        ("A", clock_rising, a_rising, ta - 1.0, tb),
-        ("B", clock_rising, not a_rising, tb - 1.0, None),
+    energy = (
+        (f"{'rise' if a_rising else 'fall'}_energy", (ta - 1.0) * 1e-12, ta * 1e-12, tb * 1e-12),
+        (f"{'fall' if a_rising else 'rise'}_energy", (tb - 1.0) * 1e-12, tb * 1e-12, stop * 1e-12),
     )
-    fields = _common(setup, description, corner, arc)
-    fields.update(
-        idle="0" if clock_rising else "{vdd}",
-        active="{vdd}" if clock_rising else "0",
-        data=arc.data,
-        first=_level(first),
-        second=_level(second),
+    fields = dict(
+        model=setup.model,
+        netlist=str(Path(setup.netlist_folder) / f"{description.cell}.sp"),
+        temperature=f"{corner.temperature:g}",
+        ports=" ".join(description.ports),
+        cell=description.cell,
+        related_pin=arc.related_pin,
+        pin=arc.pin,
+        side=side_sources(arc.side),
     )
-    deck = render("delay_edge.sp", **fields)
-    times = {"fast": FAST_PS, "ti": ti, "tih": tih, "td1": td1, "ta": ta, "tah": tah, "td2": td2, "tb": tb}
-    return _run(setup, deck, corner, slew_ps, load_ff, times, stop, arc, edges)
-
-
-def _run(setup, deck, corner, slew_ps, load_ff, times_ps, stop_ps, arc, edges):
-    parameters = [
+    parameters = (
         ("vdd", corner.vdd),
         ("dvthn", corner.dvthn),
         ("dvthp", corner.dvthp),
         ("slew", slew_ps * 1e-12),
         ("cload", load_ff * 1e-15),
-    ]
-    parameters += [(name, value * 1e-12) for name, value in times_ps.items()]
-    specification = []
-    for name, source_rising, target_rising, after, settle_by in edges:
-        levels = _thresholds(setup, source_rising, target_rising)
-        settle_by = None if settle_by is None else settle_by * 1e-12
-        specification.append((name, source_rising, target_rising, after * 1e-12, settle_by,
-                              tuple(sorted(levels.items()))))
+        ("ta", ta * 1e-12),
+        ("tb", tb * 1e-12),
+    )
     return Run(
-        deck=deck,
-        parameters=tuple(parameters),
-        analysis=f"tran 1p {stop_ps + 2.0:.1f}p 0 2p",
-        vectors=("time", f"v({arc.related_pin.lower()})", f"v({arc.pin.lower()})"),
+        deck=render("delay_combinational.sp", **fields),
+        parameters=parameters,
+        analysis=f"tran 1p {stop + 2.0:.1f}p 0 {setup.tmax_ps:g}p",
+        vectors=("time", f"v({arc.related_pin.lower()})", f"v({arc.pin.lower()})", "i(vsupply)"),
         measure="figard.measure.delay:edges",
         arguments=(("vdd", corner.vdd), ("source", arc.related_pin.lower()), ("target", arc.pin.lower()),
-                   ("edges", tuple(specification))),
+                   ("edges", edges), ("energy", energy)),
     )
 
 
-def edges(vectors, vdd, source, target, edges):
-    """Delay and transition of each output edge, in ps, named A_rise or B_fall after the output edge."""
+def edges(vectors, vdd, source, target, edges, energy=()):
+    """Delay and transition of each output edge in ps, named after the output edge, and its supply energy in fJ."""
     time = vectors["time"]
     values = {}
     for name, source_rising, target_rising, after, settle_by, levels in edges:
@@ -181,4 +127,6 @@ def edges(vectors, vdd, source, target, edges):
         direction = "rise" if target_rising else "fall"
         values[f"{direction}_delay"] = delay * 1e12
         values[f"{direction}_transition"] = transition * 1e12
+    if energy:
+        values.update(supply_energy(vectors, vdd, energy))
     return values

@@ -60,3 +60,27 @@ def edge(time, source, target, vdd, thresholds, source_rising, target_rising, af
     except MeasureError as error:
         raise RailError(f"output: {error}") from None
     return middle - start, slew_end - slew_start
+
+
+def integral(time, values, start, end):
+    """Trapezoidal integral of a sampled waveform between two times."""
+    time = np.asarray(time, dtype=float)
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    samples = np.interp(points, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2.0)
+
+
+def supply_energy(vectors, vdd, windows):
+    """Energy drawn from the supply over each window, less the current flowing just before it, in fJ."""
+    time = np.asarray(vectors["time"], dtype=float)
+    current = -np.asarray(vectors["i(vsupply)"], dtype=float)
+    values = {}
+    for name, quiet, begin, end in windows:
+        if not time[0] <= quiet < begin < end <= time[-1]:
+            raise MeasureError(f"energy window {name} ({begin * 1e12:.1f} to {end * 1e12:.1f} ps) lies outside the "
+                               f"run or has no quiet time before it")
+        static = value_at(time, current, quiet)
+        charge = integral(time, current, begin, end) - static * (end - begin)
+        values[name] = vdd * charge * 1e15
+    return values

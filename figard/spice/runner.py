@@ -33,8 +33,10 @@ class Runner:
     def __init__(self, osdi, folder, cache_folder):
         self.osdi = osdi
         self.log = Path(folder).resolve() / "runs.csv"
+
+        # the session moves into the run folder, so every path is made absolute first
+        self.cache = Cache(Path(cache_folder).resolve())
         self.session = Session(osdi, folder)
-        self.cache = Cache(cache_folder)
         self.runs = 0
 
     def key(self, run):

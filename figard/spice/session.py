@@ -18,8 +18,37 @@ FAILURE = re.compile(r"\berror\b|aborted|timestep too small|singular matrix|simu
                      r"solution failed|could not|no such|unknown|not found|fatal|cannot", re.IGNORECASE)
 
 
+# a singular matrix on the way to an operating point that gmin or source stepping then finds is no failure
+STEPPED = re.compile(r"^Note: ((dynamic |true )?gmin stepping|source stepping) completed", re.IGNORECASE)
+STEPPING_WARNING = re.compile(r"^Warning: singular matrix:\s+check node \S+$")
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def failure(lines):
+    """The first line of ngspice's output that marks a failure, or None."""
+    for number, line in enumerate(lines):
+        text = line.strip()
+        if any(pattern.search(text) for pattern in BENIGN):
+            continue
+        if STEPPING_WARNING.search(text) and _stepped(lines[number + 1:]):
+            continue
+        if FAILURE.search(text):
+            return text
+    return None
+
+
+def _stepped(lines):
+    """Whether stepping completes an operating point before any other failure is printed."""
+    for line in lines:
+        text = line.strip()
+        if STEPPED.search(text):
+            return True
+        if FAILURE.search(text) and not STEPPING_WARNING.search(text):
+            return False
+    return False
 
 
 class _VectorInfo(ctypes.Structure):
@@ -88,13 +117,10 @@ class Session:
     def _check(self, what, start):
         if self._exited is not None:
             raise SpiceError(f"ngspice asked to exit ({self._exited}) during {what}")
-        for line in self.output[start:]:
-            text = line.strip()
-            if any(pattern.search(text) for pattern in BENIGN):
-                continue
-            if FAILURE.search(text):
-                tail = "\n".join(self.output[max(start, len(self.output) - 20):])
-                raise SpiceError(f"ngspice failed during {what}: {text}\n{tail}")
+        text = failure(self.output[start:])
+        if text is not None:
+            tail = "\n".join(self.output[max(start, len(self.output) - 20):])
+            raise SpiceError(f"ngspice failed during {what}: {text}\n{tail}")
 
     def command(self, text):
         start = len(self.output)

@@ -1,0 +1,147 @@
+import math
+from dataclasses import dataclass
+
+from figard import cells, jobs
+from figard.measure import MeasureError, SettleError
+from figard.measure.delay import STRETCHES
+from figard.measure.sequential import constraint_run, pulse_floor, pulse_run
+from figard.search import SearchError, Trial, least_passing
+from figard.tables import Table
+
+PUSHOUT = 0.10  # clock-to-output may grow this much over its settled value
+SMALLEST_STEP_PS = 0.5
+STEP_SHARE = 0.1  # first step as a share of the change that a prediction extrapolates over
+COLD_STEP_SHARE = 0.05  # first step of an unpredicted point, as a share of the settled clock-to-output
+TABLES = ("rise_constraint", "fall_constraint")
+
+
+@dataclass(frozen=True)
+class Point:
+    value: float  # ps
+    runs: int  # trials, not counting the reference
+
+
+def judge(values, target):
+    """A trial's verdict from its measured values against the pushout target in ps."""
+    if not isinstance(values, dict) or set(values) != {"captured", "delay", "transition"}:
+        raise MeasureError(f"garbled trial values {values!r}")
+    captured, delay = values["captured"], values["delay"]
+    if not isinstance(captured, bool):
+        raise MeasureError(f"garbled trial values {values!r}: captured is not true or false")
+    if delay is not None and (isinstance(delay, bool) or not isinstance(delay, (int, float)) or not math.isfinite(delay)):
+        raise MeasureError(f"garbled trial values {values!r}: delay is not a number")
+    if delay is None:
+        return Trial(False, None)
+    return Trial(captured and delay <= target, delay - target)
+
+
+def reference(execute, make_run, where):
+    """Clock-to-output and transition with the data long settled, in ps, stretching the window if needed."""
+    for stretch in STRETCHES:
+        values = execute(make_run(stretch))
+        if values.get("captured") and values.get("delay") is not None and values.get("transition") is not None:
+            return values["delay"], values["transition"]
+    raise SettleError(f"{where}: the reference capture did not settle (window stretched {STRETCHES[-1]} times)")
+
+
+def predict(answers, i, j):
+    """Guess for point (i, j) from the points already searched, and the change it extrapolates over.
+
+    Both are None for the first point.
+    """
+    def at(a, b):
+        return answers.get((a, b))
+
+    if at(i, j - 1) is not None and at(i - 1, j) is not None and at(i - 1, j - 1) is not None:
+        across, down = at(i, j - 1) - at(i - 1, j - 1), at(i - 1, j) - at(i - 1, j - 1)
+        return at(i, j - 1) + down, max(abs(across), abs(down))
+    for previous, before in (((i, j - 1), (i, j - 2)), ((i - 1, j), (i - 2, j))):
+        if at(*previous) is not None:
+            if at(*before) is not None:
+                change = at(*previous) - at(*before)
+                return at(*previous) + change, abs(change)
+            return at(*previous), None
+    return None, None
+
+
+def search_point(execute, make_trial, target, guess, step, where, floor=None):
+    def trial(offset):
+        try:
+            return judge(execute(make_trial(offset)), target)
+        except MeasureError as error:
+            raise type(error)(f"{where}, trial at {offset:.3f} ps: {error}") from None
+
+    try:
+        answer = least_passing(trial, guess, step, floor=floor)
+    except SearchError as error:
+        raise SearchError(f"{where}: {error}") from None
+    return Point(answer.value, answer.runs)
+
+
+def setup_hold_job(setup, short_name, constraint_index, corner, table_name, constrained, related, load):
+    """One setup or hold table of one cell at one corner, searched point by point."""
+    description = cells.load(short_name)
+    constraint = description.constraints[constraint_index]
+    data_rising = table_name == "rise_constraint"
+    execute = jobs.runner().execute
+    answers, points = {}, {}
+    for i, data_slew in enumerate(constrained):
+        for j, clock_slew in enumerate(related):
+            where = (f"{description.cell} {constraint.timing_type} {table_name} at {corner.name}, "
+                     f"{constraint.pin} slew {data_slew:g} ps, {constraint.related_pin} slew {clock_slew:g} ps")
+
+            def run(offset, stretch=1, ref=None):
+                return constraint_run(setup, description, constraint, corner, data_rising, data_slew, clock_slew,
+                                      offset, load, reference=ref, stretch=stretch)
+
+            settled = reference(execute, lambda stretch: run(None, stretch), where)
+            guess, change = predict(answers, i, j)
+            if change is None:
+                change = 0.1 * max(data_slew, clock_slew)
+            if guess is None:
+                # at the smallest slews a constraint follows the cell's own delay more than the slews
+                guess = 0.0
+                step = max(SMALLEST_STEP_PS, 0.1 * max(data_slew, clock_slew), COLD_STEP_SHARE * settled[0])
+            else:
+                step = max(SMALLEST_STEP_PS, STEP_SHARE * change)
+            point = search_point(execute, lambda offset: run(offset, ref=settled), (1 + PUSHOUT) * settled[0],
+                                 guess, step, where)
+            answers[(i, j)] = point.value
+            points[(i, j)] = point
+    grid = [[answers[(i, j)] for j in range(len(related))] for i in range(len(constrained))]
+    runs = [points[key].runs for key in sorted(points)]
+    return Table.from_grid(constrained, related, grid), runs
+
+
+def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, load):
+    """Minimum pulse width of the clock, high for rise_constraint and low for fall_constraint, worst data value."""
+    description = cells.load(short_name)
+    constraint = description.constraints[constraint_index]
+    high = table_name == "rise_constraint"
+    execute = jobs.runner().execute
+    worst = []
+    runs = []
+    answers = {0: {}, 1: {}}
+    for i, slew in enumerate(slews):
+        floor = pulse_floor(setup, slew, high)
+        values = []
+        for data_value in (0, 1):
+            where = (f"{description.cell} min_pulse_width {table_name} at {corner.name}, "
+                     f"{constraint.related_pin} slew {slew:g} ps, {constraint.data} = {data_value}")
+
+            def run(width, stretch=1, ref=None):
+                return pulse_run(setup, description, constraint, corner, high, data_value, slew, width, load,
+                                 reference=ref, stretch=stretch)
+
+            settled = reference(execute, lambda stretch: run(None, stretch), where)
+            guess, change = predict({(k, 0): v for k, v in answers[data_value].items()}, i, 0)
+            if guess is None:
+                guess = max(floor, 0.6 * settled[0])
+            step = max(SMALLEST_STEP_PS, 0.1 * slew if change is None else STEP_SHARE * change)
+            point = search_point(execute, lambda width: run(width, ref=settled), (1 + PUSHOUT) * settled[0],
+                                 max(guess, floor), step, where, floor=floor)
+            answers[data_value][i] = point.value
+            values.append(point.value)
+            runs.append(point.runs)
+        worst.append(max(values))
+    return Table.from_vector(slews, worst), runs

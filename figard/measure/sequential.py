@@ -1,0 +1,529 @@
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from figard import logic
+from figard.measure import MeasureError, RailError, SettleError
+from figard.measure.delay import FAST_PS, render, settle_ps, side_sources, thresholds_for
+from figard.measure.waveform import crossing, edge, supply_energy, value_at
+from figard.spice.runner import Run
+
+CLOCK_EDGES = 3  # clock transitions in every sequential deck
+DATA_EDGES = 1
+START_PS = 20.0  # quiet time before the first edge
+FAR_PS = 1e6  # where unused transitions are parked
+START_TOLERANCE = 0.02  # of the supply, storage nodes and outputs at the start
+LEVEL_TOLERANCE = 0.10  # of the supply, output and storage nodes at the strobe
+PRELUDE_SETTLE_PS = 400.0  # initialising cycle of the full stimulus
+
+
+class StartError(MeasureError):
+    """A storage node or output is away from its expected rail when the stimulus begins."""
+
+
+@dataclass(frozen=True)
+class Transition:
+    start: float  # ps
+    ramp: float  # ps, rail to rail
+    level: float  # level reached, as a share of the supply
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """Clock and data waves of one sequential run, with the state stored at time zero."""
+    clock: str
+    data: str
+    clock_start: int
+    clock_edges: tuple  # Transition
+    data_start: int
+    data_edges: tuple  # Transition
+    state: int  # value of the first state variable at time zero
+    side: dict  # other inputs, held
+
+    def inputs(self, clock, data):
+        values = dict(self.side)
+        values[self.clock] = clock
+        values[self.data] = data
+        return values
+
+    def first_event(self):
+        return min((t.start for t in (*self.clock_edges, *self.data_edges)), default=float("inf"))
+
+
+# CELL LOGIC
+
+def clock_pin(description):
+    clocks = [pin.name for pin in description.inputs if pin.clock]
+    if len(clocks) != 1:
+        raise ValueError(f"{description.cell}: a sequential bench needs exactly one clock pin, found {clocks}")
+    return clocks[0]
+
+
+def active_level(description):
+    """Clock level at which the flop's clocked_on expression is true."""
+    return logic.evaluate(description.ff.clocked_on, {clock_pin(description): 1})
+
+
+def captured(description, inputs):
+    """First state variable after an active edge with these inputs."""
+    return logic.evaluate(description.next_state, inputs)
+
+
+def levels(description, inputs, state, output):
+    """Expected level of every storage node and of the output, by vector name."""
+    values = dict(inputs)
+    first, second = description.state_variables
+    values.update({first: state, second: 1 - state})
+    expected = {node_vector(node): logic.evaluate(level, values) for node, level in description.storage.items()}
+    expected[f"v({output.lower()})"] = logic.evaluate(description.function(output), values)
+    return expected
+
+
+def node_vector(node):
+    return f"v(xdut.{node.lower()})"
+
+
+def storing(description, data, side, state):
+    """Data value that an active edge turns into this state."""
+    for value in (0, 1):
+        inputs = dict(side)
+        inputs[data] = value
+        if captured(description, inputs) == state:
+            return value
+    raise ValueError(f"{description.cell}: no value of {data} stores state {state}")
+
+
+# DECK
+
+def _wave(prefix, count):
+    points = [f"0 {{vdd*l{prefix}0}}"]
+    for k in range(1, count + 1):
+        points.append(f"{{t{prefix}{k}}} {{vdd*l{prefix}{k - 1}}}")
+        points.append(f"{{t{prefix}{k}+r{prefix}{k}}} {{vdd*l{prefix}{k}}}")
+    return "pwl(" + "\n+ ".join(points) + ")"
+
+
+def _defaults(prefix, count):
+    names = [f"l{prefix}0=0"]
+    for k in range(1, count + 1):
+        names += [f"t{prefix}{k}={k}n", f"r{prefix}{k}=5p", f"l{prefix}{k}=0"]
+    return names
+
+
+def _wave_parameters(prefix, start, transitions, count):
+    if len(transitions) > count:
+        raise ValueError(f"a sequential deck takes at most {count} transitions on its {prefix} wave")
+    parameters = [(f"l{prefix}0", float(start))]
+    level = float(start)
+    end = 0.0
+    for k in range(1, count + 1):
+        if k <= len(transitions):
+            t = transitions[k - 1]
+            if t.start < end or not t.ramp > 0:
+                raise ValueError(f"transition {k} of the {prefix} wave starts at {t.start:.2f} ps, before the one "
+                                 f"before it ends at {end:.2f} ps, or has no ramp")
+            start_ps, ramp_ps, level = t.start, t.ramp, float(t.level)
+        else:
+            # parked transitions keep the level, so they change nothing
+            start_ps, ramp_ps = FAR_PS + k, 1.0
+        end = start_ps + ramp_ps
+        parameters += [(f"t{prefix}{k}", start_ps * 1e-12), (f"r{prefix}{k}", ramp_ps * 1e-12),
+                       (f"l{prefix}{k}", level)]
+    return parameters
+
+
+def _counts(full):
+    return (CLOCK_EDGES + 2, DATA_EDGES + 1) if full else (CLOCK_EDGES, DATA_EDGES)
+
+
+def deck(setup, description, bench, stimulus, output, full=False):
+    clock_count, data_count = _counts(full)
+    defaults = _defaults("c", clock_count) + _defaults("d", data_count)
+    if full:
+        initial = "* none: an initialising cycle stores the state"
+    else:
+        nodes = initial_nodes(description)
+        defaults += [f"ls{k}=0" for k in range(1, len(nodes) + 1)]
+        initial = ".ic " + "\n+ ".join(f"v(xdut.{node})={{ls{k}}}" for k, node in enumerate(nodes, 1))
+    lines = [".param " + " ".join(defaults[i:i + 6]) for i in range(0, len(defaults), 6)]
+    return render(
+        "sequential.sp",
+        bench=bench + (" after an initialising cycle" if full else ""),
+        model=setup.model,
+        netlist=str(Path(setup.netlist_folder) / f"{description.cell}.sp"),
+        defaults="\n".join(lines),
+        temperature=f"{setup.temperature:g}",
+        ports=" ".join(description.ports),
+        cell=description.cell,
+        related_pin=stimulus.clock,
+        pin=output,
+        clock=stimulus.clock,
+        data=stimulus.data,
+        clock_wave=_wave("c", clock_count),
+        data_wave=_wave("d", data_count),
+        side=side_sources(stimulus.side),
+        initial=initial,
+    )
+
+
+def initial_nodes(description):
+    """Nodes set at time zero: the storage nodes, then the floating stack nodes."""
+    return [*sorted(description.storage), *description.floating]
+
+
+def with_prelude(description, stimulus, corner):
+    """The stimulus behind a cycle that stores its state, and the time by which every event moved.
+
+    The data pin first holds the value that stores the state, the clock makes one active pulse, and then
+    both settle at the levels at which the short stimulus starts.
+    """
+    active = active_level(description)
+    old = storing(description, stimulus.data, stimulus.side, stimulus.state)
+    wait = max(PRELUDE_SETTLE_PS, 1.5 * settle_ps(corner, HISTORY_LOAD_FF))
+    clock_edges = [Transition(START_PS, FAST_PS, active)]
+    time = START_PS + FAST_PS + wait
+    if stimulus.clock_start != active:
+        clock_edges.append(Transition(time, FAST_PS, stimulus.clock_start))
+        time += FAST_PS + wait
+    data_edges = [Transition(time, FAST_PS, stimulus.data_start)]
+    shift = time + FAST_PS + wait
+    clock_edges += [replace(t, start=t.start + shift) for t in stimulus.clock_edges]
+    data_edges += [replace(t, start=t.start + shift) for t in stimulus.data_edges]
+    longer = replace(stimulus, clock_start=1 - active, clock_edges=tuple(clock_edges), data_start=old,
+                     data_edges=tuple(data_edges))
+    return longer, shift
+
+
+def parameters(description, stimulus, corner, load_ff, full=False, floating=None):
+    clock_count, data_count = _counts(full)
+    values = [("vdd", corner.vdd), ("dvthn", corner.dvthn), ("dvthp", corner.dvthp), ("cload", load_ff * 1e-15)]
+    values += _wave_parameters("c", stimulus.clock_start, stimulus.clock_edges, clock_count)
+    values += _wave_parameters("d", stimulus.data_start, stimulus.data_edges, data_count)
+    if not full:
+        inputs = stimulus.inputs(stimulus.clock_start, stimulus.data_start)
+        first, second = description.state_variables
+        inputs.update({first: stimulus.state, second: 1 - stimulus.state})
+        volts = [logic.evaluate(description.storage[node], inputs) * corner.vdd for node in sorted(description.storage)]
+        missing = [node for node in description.floating if node_vector(node) not in (floating or {})]
+        if missing:
+            raise ValueError(f"{description.cell}: no start voltage for floating node {', '.join(missing)}")
+        volts += [floating[node_vector(node)] for node in description.floating]
+        values += [(f"ls{k}", float(v)) for k, v in enumerate(volts, 1)]
+    return tuple(values)
+
+
+def start_levels(description, stimulus, output):
+    inputs = stimulus.inputs(stimulus.clock_start, stimulus.data_start)
+    return tuple(sorted(levels(description, inputs, stimulus.state, output).items()))
+
+
+def build(setup, description, bench, stimulus, output, corner, load_ff, stop_ps, measure, arguments, vectors=(),
+          full=False, floating=None):
+    """Run of one sequential bench; `arguments` gives the measurement's times in ps from the short start.
+
+    The short start takes its floating nodes from the history run unless `floating` gives them.
+    """
+    shift = 0.0
+    short = stimulus
+    if full:
+        stimulus, shift = with_prelude(description, stimulus, corner)
+    elif floating is None and description.floating:
+        floating = history(setup, description, short, output, corner)
+    start = start_levels(description, short, output)
+    quiet = max(min(short.first_event(), stop_ps) - 1.0, 0.0)
+    names = ["time", f"v({stimulus.clock.lower()})", f"v({output.lower()})"]
+    names += [node_vector(node) for node in sorted(description.storage)]
+    names += [name for name in vectors if name not in names]
+    timed = dict(arguments(lambda ps: (ps + shift) * 1e-12))
+    timed["start"] = start
+    timed["start_times"] = (shift * 1e-12, (quiet + shift) * 1e-12)
+    return Run(
+        deck=deck(setup, description, bench, stimulus, output, full),
+        parameters=parameters(description, stimulus, corner, load_ff, full, floating),
+        analysis=f"tran 1p {stop_ps + shift + 2.0:.2f}p 0 {setup.tmax_ps:g}p",
+        vectors=tuple(names),
+        measure=measure,
+        arguments=tuple(sorted(timed.items())),
+    )
+
+
+HISTORY_LOAD_FF = 1.0
+_histories = {}
+
+
+def history_run(setup, description, stimulus, output, corner):
+    """The initialising cycle alone, ending where a short start begins, read on every node set at time zero."""
+    resting = replace(stimulus, clock_edges=(), data_edges=())
+    longer, shift = with_prelude(description, resting, corner)
+    start = start_levels(description, resting, output)
+    names = ["time", f"v({output.lower()})", *(node_vector(node) for node in initial_nodes(description))]
+    return Run(
+        deck=deck(setup, description, "start history", longer, output, full=True),
+        parameters=parameters(description, longer, corner, HISTORY_LOAD_FF, full=True),
+        analysis=f"tran 1p {shift + 2.0:.2f}p 0 {setup.tmax_ps:g}p",
+        vectors=tuple(dict.fromkeys(names)),
+        measure="figard.measure.sequential:snapshot",
+        arguments=(("vdd", corner.vdd), ("start", start), ("when", shift * 1e-12),
+                   ("nodes", tuple(node_vector(node) for node in description.floating))),
+    )
+
+
+def history(setup, description, stimulus, output, corner):
+    """Voltages that the floating nodes hold after the initialising cycle, from the worker's session."""
+    from figard import jobs
+
+    run = history_run(setup, description, stimulus, output, corner)
+    key = (run.deck, run.parameters, run.analysis)
+    if key not in _histories:
+        _histories[key] = jobs.runner().execute(run)
+    return _histories[key]
+
+
+# MEASUREMENT
+
+def check_start(time, vectors, vdd, start, times):
+    """Every storage node and the output within 2 % of the supply from its expected rail at each time."""
+    for when in times:
+        for name, level in start:
+            value = value_at(time, vectors[name], when)
+            if abs(value - level * vdd) > START_TOLERANCE * vdd:
+                raise StartError(f"{name} is {value:.4f} V at {when * 1e12:.1f} ps, expected {level * vdd:.4f} V "
+                                 f"within {START_TOLERANCE:.0%} of the supply")
+
+
+def snapshot(vectors, vdd, start, when, nodes):
+    """Voltages of the floating nodes at the end of a history run, whose storage nodes must be at their rails."""
+    time = vectors["time"]
+    check_start(time, vectors, vdd, start, (when,))
+    return {name: value_at(time, vectors[name], when) for name in nodes}
+
+
+def trial(vectors, vdd, clock, output, start, start_times, capture_rising, after, output_rising, final, strobe,
+          thresholds):
+    """One capture: whether the stored value is right at the strobe, and its clock-to-output delay in ps."""
+    time = vectors["time"]
+    if time[-1] < strobe:
+        raise MeasureError(f"the run ends at {time[-1] * 1e12:.1f} ps, before the strobe at {strobe * 1e12:.1f} ps")
+    check_start(time, vectors, vdd, start, start_times)
+    levels_at = dict(thresholds)
+    right = all(abs(value_at(time, vectors[name], strobe) - level * vdd) <= LEVEL_TOLERANCE * vdd
+                for name, level in final)
+    edge_time = crossing(time, vectors[f"v({clock})"], levels_at["input"] * vdd, capture_rising, after)
+
+    # a trial that stores the wrong value has no clock-to-output figure at all
+    delay = transition = None
+    if right:
+        output_wave = vectors[f"v({output})"]
+        try:
+            middle = crossing(time, output_wave, levels_at["output"] * vdd, output_rising, edge_time)
+        except MeasureError:
+            middle = None
+        if middle is not None and middle <= strobe:
+            delay = (middle - edge_time) * 1e12
+            lower, upper = levels_at["slew_lower"] * vdd, levels_at["slew_upper"] * vdd
+            first, second = (lower, upper) if output_rising else (upper, lower)
+            try:
+                slew_start = crossing(time, output_wave, first, output_rising, edge_time)
+                slew_end = crossing(time, output_wave, second, output_rising, slew_start)
+                if slew_end <= strobe:
+                    transition = (slew_end - slew_start) * 1e12
+            except MeasureError:
+                transition = None
+    return {"captured": bool(right), "delay": delay, "transition": transition}
+
+
+def clock_to_output(vectors, vdd, clock, output, start, start_times, edges, energy):
+    """Delay and transition of each output edge in ps, and the supply energy of each in fJ."""
+    time = vectors["time"]
+    check_start(time, vectors, vdd, start, start_times)
+    values = {}
+    for name, source_rising, target_rising, after, settle_by, thresholds in edges:
+        try:
+            delay, slew = edge(time, vectors[f"v({clock})"], vectors[f"v({output})"], vdd, dict(thresholds),
+                               source_rising, target_rising, after, settle_by)
+        except RailError as error:
+            raise SettleError(f"edge {name}: {error}") from None
+        except MeasureError as error:
+            raise MeasureError(f"edge {name}: {error}") from None
+        direction = "rise" if target_rising else "fall"
+        values[f"{direction}_delay"] = delay * 1e12
+        values[f"{direction}_transition"] = slew * 1e12
+    values.update(supply_energy(vectors, vdd, energy))
+    return values
+
+
+# BENCHES
+
+def _edge_of(description, timing_type):
+    """Active clock level of a timing type, checked against the flop's own edge."""
+    wanted = 1 if timing_type.endswith("rising") or timing_type == "rising_edge" else 0
+    if wanted != active_level(description):
+        raise ValueError(f"{description.cell}: {timing_type} does not match clocked_on "
+                         f"{description.ff.clocked_on!r}")
+    return wanted
+
+
+def _output_after(description, output, side, data, value):
+    state = captured(description, {**side, data: value})
+    first, second = description.state_variables
+    return state, logic.evaluate(description.function(output), {first: state, second: 1 - state})
+
+
+def clock_to_output_run(setup, description, arc, corner, slew_ps, load_ff, stretch=1, full=False):
+    """Edge A captures new data from the stored state, edge B a full cycle later stores the old data again."""
+    active = _edge_of(description, arc.timing_type)
+    idle = 1 - active
+    ramp = slew_ps / 0.8
+    settle = settle_ps(corner, load_ff) * stretch
+    pulse = 1.5 * settle_ps(corner, 0.0)  # long enough for the master to take new data
+
+    first, second = 0, 1
+    first_state, first_output = _output_after(description, arc.pin, arc.side, arc.data, first)
+    _, second_output = _output_after(description, arc.pin, arc.side, arc.data, second)
+    if first_output == second_output:
+        raise ValueError(f"{description.cell}: {arc.data} does not reach {arc.pin}")
+    a_rising = bool(second_output)
+
+    # the clock stays active until the data has moved, so its falling edge never meets an output edge
+    ta = START_PS
+    td = ta + ramp + settle
+    tah = td + FAST_PS
+    tb = tah + FAST_PS + pulse
+    stop = tb + ramp + 0.7 * settle
+    stimulus = Stimulus(
+        clock=arc.related_pin, data=arc.data, clock_start=idle,
+        clock_edges=(Transition(ta, ramp, active), Transition(tah, FAST_PS, idle), Transition(tb, ramp, active)),
+        data_start=second, data_edges=(Transition(td, FAST_PS, first),),
+        state=first_state, side=dict(arc.side))
+
+    clock_rising = active == 1
+
+    def arguments(at):
+        edges = []
+        for name, target_rising, after, settle_by in (("A", a_rising, ta - 1.0, td), ("B", not a_rising, tb - 1.0, None)):
+            levels = tuple(sorted(thresholds_for(setup, clock_rising, target_rising).items()))
+            edges.append((name, clock_rising, target_rising, at(after), None if settle_by is None else at(settle_by),
+                          levels))
+        a_name = "rise_energy" if a_rising else "fall_energy"
+        b_name = "fall_energy" if a_rising else "rise_energy"
+        energy = ((a_name, at(ta - 1.0), at(ta), at(td)), (b_name, at(tb - 1.0), at(tb), at(stop)))
+        return (("vdd", corner.vdd), ("clock", arc.related_pin.lower()), ("output", arc.pin.lower()),
+                ("edges", tuple(edges)), ("energy", energy))
+
+    return build(setup, description, "clock to output", stimulus, arc.pin, corner, load_ff, stop,
+                 "figard.measure.sequential:clock_to_output", arguments, vectors=("i(vsupply)",), full=full)
+
+
+def _trial_arguments(setup, corner, stimulus, description, output, capture_rising, after_ps, output_rising, state,
+                     final_inputs, strobe_ps):
+    final = tuple(sorted(levels(description, final_inputs, state, output).items()))
+    thresholds = tuple(sorted(thresholds_for(setup, capture_rising, output_rising).items()))
+
+    def arguments(at):
+        return (("vdd", corner.vdd), ("clock", stimulus.clock.lower()), ("output", output.lower()),
+                ("capture_rising", capture_rising), ("after", at(after_ps)), ("output_rising", output_rising),
+                ("final", final), ("strobe", at(strobe_ps)), ("thresholds", thresholds))
+    return arguments
+
+
+def _window(reference, corner, load_ff, stretch):
+    """Time after the capturing edge at which a trial is judged."""
+    if reference is None:
+        return settle_ps(corner, load_ff) * stretch
+    delay, transition = reference
+    return 2.0 * delay + 2.0 * transition + 10.0
+
+
+def constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps, offset_ps,
+                   load_ff, reference=None, stretch=1, full=False):
+    """Setup or hold trial; offset_ps None gives the reference capture with the data long settled.
+
+    A setup offset is the time from the data's threshold crossing to the clock's, a hold offset the time from
+    the clock's to the data's. Both grow towards the passing side.
+    """
+    active = _edge_of(description, constraint.timing_type)
+    hold = constraint.timing_type.startswith("hold")
+    data = constraint.pin
+    value = (0 if data_rising else 1) if hold else (1 if data_rising else 0)  # the value the edge must store
+    old_state, old_output = _output_after(description, constraint.output, constraint.side, data, 1 - value)
+    new_state, new_output = _output_after(description, constraint.output, constraint.side, data, value)
+    if old_output == new_output:
+        raise ValueError(f"{description.cell}: {data} does not reach {constraint.output}")
+
+    clock_ramp = related_ps / 0.8
+    data_ramp = constrained_ps / 0.8
+    if offset_ps is None:
+        clock_middle = START_PS + clock_ramp / 2
+        data_edges = ()
+        data_start = value
+        data_end = value
+    elif hold:
+        clock_middle = START_PS + max(clock_ramp / 2, data_ramp / 2 - offset_ps)
+        data_edges = (Transition(clock_middle + offset_ps - data_ramp / 2, data_ramp, 1 - value),)
+        data_start = value
+        data_end = 1 - value
+    else:
+        clock_middle = START_PS + max(clock_ramp / 2, data_ramp / 2 + offset_ps)
+        data_edges = (Transition(clock_middle - offset_ps - data_ramp / 2, data_ramp, value),)
+        data_start = 1 - value
+        data_end = value
+    strobe = clock_middle + _window(reference, corner, load_ff, stretch)
+    if data_edges and data_edges[0].start > strobe:
+        data_end = data_start
+    stimulus = Stimulus(
+        clock=constraint.related_pin, data=data, clock_start=1 - active,
+        clock_edges=(Transition(clock_middle - clock_ramp / 2, clock_ramp, active),),
+        data_start=data_start, data_edges=data_edges, state=old_state, side=dict(constraint.side))
+
+    arguments = _trial_arguments(setup, corner, stimulus, description, constraint.output, active == 1,
+                                 clock_middle - clock_ramp / 2 - 1.0, bool(new_output), new_state,
+                                 stimulus.inputs(active, data_end), strobe)
+    kind = "hold" if hold else "setup"
+    return build(setup, description, f"{kind} constraint", stimulus, constraint.output, corner, load_ff, strobe,
+                 "figard.measure.sequential:trial", arguments, full=full)
+
+
+def pulse_floor(setup, slew_ps, high):
+    """Narrowest pulse, between threshold crossings, whose peak still reaches the upper slew threshold."""
+    t = setup.thresholds
+    lower = t["slew_lower_rise"] if high else 1 - t["slew_upper_fall"]
+    upper = t["slew_upper_rise"] if high else 1 - t["slew_lower_fall"]
+    middle = t["input_rise"] if high else 1 - t["input_fall"]
+    ramp = slew_ps / (upper - lower)
+    return 2 * (upper - middle) * ramp
+
+
+def pulse_run(setup, description, constraint, corner, high, data_value, slew_ps, width_ps, load_ff,
+              reference=None, stretch=1, full=False):
+    """Clock pulse of a given width between threshold crossings; width_ps None gives the reference capture."""
+    active = active_level(description)
+    level = 1 if high else 0
+    ramp = slew_ps / 0.8
+    old_state, old_output = _output_after(description, constraint.output, constraint.side, constraint.data,
+                                          1 - data_value)
+    new_state, new_output = _output_after(description, constraint.output, constraint.side, constraint.data,
+                                          data_value)
+    if old_output == new_output:
+        raise ValueError(f"{description.cell}: {constraint.data} does not reach {constraint.output}")
+
+    width = settle_ps(corner, load_ff) * stretch + ramp if width_ps is None else width_ps
+    start = START_PS
+    if width >= ramp:
+        edges = (Transition(start, ramp, level), Transition(start + width, ramp, 1 - level))
+    else:
+        # a pulse narrower than its ramp turns at a peak of (1 + width / ramp) / 2 of the swing
+        height = (1 + width / ramp) / 2
+        peak = height if high else 1 - height
+        edges = (Transition(start, height * ramp, peak), Transition(start + height * ramp, height * ramp, 1 - level))
+    opening = start + ramp / 2
+    closing = opening + width
+    capture = opening if level == active else closing
+    strobe = max(opening, closing) + _window(reference, corner, load_ff, stretch)
+    stimulus = Stimulus(
+        clock=constraint.related_pin, data=constraint.data, clock_start=1 - level, clock_edges=edges,
+        data_start=data_value, data_edges=(), state=old_state, side=dict(constraint.side))
+
+    arguments = _trial_arguments(setup, corner, stimulus, description, constraint.output, active == 1,
+                                 capture - ramp / 2 - 1.0 if level == active else opening,
+                                 bool(new_output), new_state, stimulus.inputs(1 - level, data_value), strobe)
+    return build(setup, description, "pulse width", stimulus, constraint.output, corner, load_ff, strobe,
+                 "figard.measure.sequential:trial", arguments, full=full)
