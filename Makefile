@@ -6,7 +6,7 @@ FIGARD := PYTHONPATH=$(CURDIR) $(PY) -m figard
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup run test characterise shift-proof signoff-config unit signoff pending
+.PHONY: setup run test characterise verify shift-proof signoff-config unit signoff pending
 
 setup: $(VENV)/installed
 
@@ -22,6 +22,9 @@ run: characterise
 characterise: setup
 	$(FIGARD) characterise $(if $(JOBS),--jobs $(JOBS))
 
+verify: setup
+	$(FIGARD) verify $(if $(JOBS),--jobs $(JOBS))
+
 shift-proof: setup
 	$(FIGARD) shift-proof
 
@@ -32,6 +35,7 @@ signoff-config: setup
 test: setup
 	$(FIGARD) signoff-config --check
 	$(MAKE) characterise
+	$(MAKE) verify
 	$(MAKE) shift-proof
 	$(MAKE) unit
 	$(MAKE) signoff

@@ -143,6 +143,18 @@ def leakage_job(setup, short_name, corner):
     return found
 
 
+def log_points(path, results, failed):
+    """One line a searched table kind: timing type, cell, corner, supply, points and trials, for the budget."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as stream:
+        for (corner_name, name), result in results.items():
+            if (corner_name, name) in failed:
+                continue
+            for timing_type, runs in sorted(result.search_runs.items()):
+                stream.write(f"{timing_type},{result.cell},{corner_name},{result.corner.vdd:g},{len(runs)},"
+                             f"{sum(runs)}\n")
+
+
 def prepare(short_names, build):
     header = kit.read_header()
     descriptions = {name: cells.load(name) for name in short_names}
@@ -220,6 +232,8 @@ def characterise(short_names, corners, build, jobs_count=None):
             result.search_runs.setdefault(constraint.timing_type, []).extend(runs)
         else:
             result.leakage = value
+
+    log_points(build.folder / "runs" / "points.csv", results, failed)
 
     written = []
     for (corner_name, name), result in results.items():

@@ -66,10 +66,38 @@ def grid_study_command(arguments):
     return 0
 
 
+def verify_command(arguments):
+    from figard import verify
+    from figard.characterise import Build
+
+    corner_list = _corner_list(arguments.corners)
+    short_names = arguments.cells or verify.constraint_cells(corners.SAMPLE_CELLS)
+    rows = verify.verify(short_names, corner_list, Build(Path(arguments.build)), arguments.jobs)
+    for row in rows:
+        for message in row.failures:
+            print(f"FAIL {row.cell} at {row.corner}: {message}", file=sys.stderr)
+    for line in verify.misses(rows):
+        print(line, file=sys.stderr)
+    if arguments.report:
+        path = Path(arguments.report)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(verify.report(rows, [corner.name for corner in corner_list]))
+        print(f"wrote {path}", file=sys.stderr)
+    print(verify.report(rows), end="")
+    return 0 if verify.passed(rows) else 1
+
+
 def budget_command(arguments):
     from figard import budget
+    from figard.characterise import Build
 
-    print(budget.report(budget.summarise(budget.read_runs(Path(arguments.build) / "runs"))))
+    if arguments.compare_starts:
+        print(budget.compare_starts(Build(Path(arguments.build)), _corner_list(arguments.corners)))
+        return 0
+    runs = Path(arguments.build) / "runs"
+    print(budget.report(budget.summarise(budget.read_runs(runs))))
+    print()
+    print(budget.points_report(budget.read_points(runs / "points.csv")))
     return 0
 
 
@@ -92,8 +120,21 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.set_defaults(handler=grid_study_command)
 
+    command = commands.add_parser("verify", help="search setup, hold and pulse width off the grid and compare with "
+                                                 "the written tables")
+    command.add_argument("--cells", nargs="+", default=None,
+                         help="default: the sample cells that have constraint tables")
+    command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--build", default="build")
+    command.add_argument("--report", default=None, help="also write the table to this markdown file")
+    command.set_defaults(handler=verify_command)
+
     command = commands.add_parser("budget", help="summarise the simulations logged under build/runs")
     command.add_argument("--build", default="build")
+    command.add_argument("--compare-starts", action="store_true",
+                         help="time every sequential bench from its operating point and after an initialising cycle")
+    command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
     command.set_defaults(handler=budget_command)
 
     command = commands.add_parser("netlist", help="write the shifted cell netlists")

@@ -44,21 +44,26 @@ def reference(execute, make_run, where):
     raise SettleError(f"{where}: the reference capture did not settle (window stretched {STRETCHES[-1]} times)")
 
 
-def predict(answers, i, j):
+def predict(answers, i, j, rows=None, columns=None):
     """Guess for point (i, j) from the points already searched, and the change it extrapolates over.
 
-    Both are None for the first point.
+    Extrapolation is linear in the index values (rows and columns, by default the positions themselves),
+    because the kit's slews double from one point to the next. Both are None for the first point.
     """
     def at(a, b):
         return answers.get((a, b))
 
+    def position(axis, k):
+        return k if axis is None else axis[k]
+
     if at(i, j - 1) is not None and at(i - 1, j) is not None and at(i - 1, j - 1) is not None:
         across, down = at(i, j - 1) - at(i - 1, j - 1), at(i - 1, j) - at(i - 1, j - 1)
         return at(i, j - 1) + down, max(abs(across), abs(down))
-    for previous, before in (((i, j - 1), (i, j - 2)), ((i - 1, j), (i - 2, j))):
+    for (previous, before), axis, k in ((((i, j - 1), (i, j - 2)), columns, j), (((i - 1, j), (i - 2, j)), rows, i)):
         if at(*previous) is not None:
             if at(*before) is not None:
-                change = at(*previous) - at(*before)
+                scale = (position(axis, k) - position(axis, k - 1)) / (position(axis, k - 1) - position(axis, k - 2))
+                change = (at(*previous) - at(*before)) * scale
                 return at(*previous) + change, abs(change)
             return at(*previous), None
     return None, None
@@ -78,38 +83,66 @@ def search_point(execute, make_trial, target, guess, step, where, floor=None):
     return Point(answer.value, answer.runs)
 
 
+def setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
+                     guess=None, change=None, full=False):
+    """Setup or hold at one pair of slews; rise_constraint has the data rising."""
+    data_rising = table_name == "rise_constraint"
+    where = (f"{description.cell} {constraint.timing_type} {table_name} at {corner.name}, "
+             f"{constraint.pin} slew {data_slew:g} ps, {constraint.related_pin} slew {clock_slew:g} ps")
+    execute = jobs.runner().execute
+
+    def run(offset, stretch=1, ref=None):
+        return constraint_run(setup, description, constraint, corner, data_rising, data_slew, clock_slew, offset, load,
+                              reference=ref, stretch=stretch, full=full)
+
+    settled = reference(execute, lambda stretch: run(None, stretch), where)
+    if guess is None:
+        # at the smallest slews a constraint follows the cell's own delay more than the slews
+        guess = 0.0
+        step = max(SMALLEST_STEP_PS, 0.1 * max(data_slew, clock_slew), COLD_STEP_SHARE * settled[0])
+    else:
+        change = 0.1 * max(data_slew, clock_slew) if change is None else change
+        step = max(SMALLEST_STEP_PS, STEP_SHARE * change)
+    return search_point(execute, lambda offset: run(offset, ref=settled), (1 + PUSHOUT) * settled[0], guess, step,
+                        where)
+
+
+def pulse_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess=None, change=None,
+                full=False):
+    """Narrowest clock pulse at one slew with one data value; rise_constraint is the high pulse."""
+    high = table_name == "rise_constraint"
+    floor = pulse_floor(setup, slew, high)
+    where = (f"{description.cell} min_pulse_width {table_name} at {corner.name}, "
+             f"{constraint.related_pin} slew {slew:g} ps, {constraint.data} = {data_value}")
+    execute = jobs.runner().execute
+
+    def run(width, stretch=1, ref=None):
+        return pulse_run(setup, description, constraint, corner, high, data_value, slew, width, load, reference=ref,
+                         stretch=stretch, full=full)
+
+    settled = reference(execute, lambda stretch: run(None, stretch), where)
+    if guess is None:
+        guess = max(floor, 0.6 * settled[0])
+        step = max(SMALLEST_STEP_PS, 0.1 * slew, COLD_STEP_SHARE * settled[0])
+    else:
+        step = max(SMALLEST_STEP_PS, 0.1 * slew if change is None else STEP_SHARE * change)
+    return search_point(execute, lambda width: run(width, ref=settled), (1 + PUSHOUT) * settled[0],
+                        max(guess, floor), step, where, floor=floor)
+
+
 def setup_hold_job(setup, short_name, constraint_index, corner, table_name, constrained, related, load):
     """One setup or hold table of one cell at one corner, searched point by point."""
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
-    data_rising = table_name == "rise_constraint"
-    execute = jobs.runner().execute
-    answers, points = {}, {}
+    answers, runs = {}, []
     for i, data_slew in enumerate(constrained):
         for j, clock_slew in enumerate(related):
-            where = (f"{description.cell} {constraint.timing_type} {table_name} at {corner.name}, "
-                     f"{constraint.pin} slew {data_slew:g} ps, {constraint.related_pin} slew {clock_slew:g} ps")
-
-            def run(offset, stretch=1, ref=None):
-                return constraint_run(setup, description, constraint, corner, data_rising, data_slew, clock_slew,
-                                      offset, load, reference=ref, stretch=stretch)
-
-            settled = reference(execute, lambda stretch: run(None, stretch), where)
-            guess, change = predict(answers, i, j)
-            if change is None:
-                change = 0.1 * max(data_slew, clock_slew)
-            if guess is None:
-                # at the smallest slews a constraint follows the cell's own delay more than the slews
-                guess = 0.0
-                step = max(SMALLEST_STEP_PS, 0.1 * max(data_slew, clock_slew), COLD_STEP_SHARE * settled[0])
-            else:
-                step = max(SMALLEST_STEP_PS, STEP_SHARE * change)
-            point = search_point(execute, lambda offset: run(offset, ref=settled), (1 + PUSHOUT) * settled[0],
-                                 guess, step, where)
+            guess, change = predict(answers, i, j, constrained, related)
+            point = setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
+                                     guess, change)
             answers[(i, j)] = point.value
-            points[(i, j)] = point
+            runs.append(point.runs)
     grid = [[answers[(i, j)] for j in range(len(related))] for i in range(len(constrained))]
-    runs = [points[key].runs for key in sorted(points)]
     return Table.from_grid(constrained, related, grid), runs
 
 
@@ -117,29 +150,14 @@ def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, lo
     """Minimum pulse width of the clock, high for rise_constraint and low for fall_constraint, worst data value."""
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
-    high = table_name == "rise_constraint"
-    execute = jobs.runner().execute
-    worst = []
-    runs = []
     answers = {0: {}, 1: {}}
+    worst, runs = [], []
     for i, slew in enumerate(slews):
-        floor = pulse_floor(setup, slew, high)
         values = []
         for data_value in (0, 1):
-            where = (f"{description.cell} min_pulse_width {table_name} at {corner.name}, "
-                     f"{constraint.related_pin} slew {slew:g} ps, {constraint.data} = {data_value}")
-
-            def run(width, stretch=1, ref=None):
-                return pulse_run(setup, description, constraint, corner, high, data_value, slew, width, load,
-                                 reference=ref, stretch=stretch)
-
-            settled = reference(execute, lambda stretch: run(None, stretch), where)
-            guess, change = predict({(k, 0): v for k, v in answers[data_value].items()}, i, 0)
-            if guess is None:
-                guess = max(floor, 0.6 * settled[0])
-            step = max(SMALLEST_STEP_PS, 0.1 * slew if change is None else STEP_SHARE * change)
-            point = search_point(execute, lambda width: run(width, ref=settled), (1 + PUSHOUT) * settled[0],
-                                 max(guess, floor), step, where, floor=floor)
+            guess, change = predict({(k, 0): v for k, v in answers[data_value].items()}, i, 0, slews)
+            point = pulse_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess,
+                                change)
             answers[data_value][i] = point.value
             values.append(point.value)
             runs.append(point.runs)

@@ -6,14 +6,11 @@ import pytest
 from figard import cells, corners, kit, logic
 from figard.characterise import grid
 
-BUILT_TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
+ARC_TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
+CONSTRAINT_PREFIXES = ("setup_", "hold_", "recovery_", "removal_")
 
-# Kit timing groups this release does not characterise: (cell, pin, timing_type).
-NOT_BUILT = {
-    ("DFFHQNx1", "D", "setup_rising"),
-    ("DFFHQNx1", "D", "hold_rising"),
-    ("DFFHQNx1", "CLK", "min_pulse_width"),
-}
+# Kit timing groups this release does not describe: (cell, pin, timing_type).
+NOT_BUILT = set()
 
 
 def _text(value):
@@ -71,27 +68,51 @@ def test_description_matches_the_kit(short):
         assert _same_function(d.ff.next_state, _text(kit_ff["next_state"]))
 
 
+def _is_constraint(timing_type):
+    return timing_type.startswith(CONSTRAINT_PREFIXES) or timing_type == "min_pulse_width"
+
+
 @pytest.mark.parametrize("short", cells.available())
-def test_no_kit_arc_is_dropped(short):
+def test_no_kit_timing_group_is_dropped(short):
     d = cells.load(short)
-    ours = {(a.pin, a.related_pin, a.timing_type, a.timing_sense) for a in d.arc}
+    arcs = {(a.pin, a.related_pin, a.timing_type, a.timing_sense) for a in d.arc}
+    constraints = {(c.pin, c.related_pin, c.timing_type) for c in d.constraint}
     kit_groups = _kit_timing_groups(kit.shipped_cell(d.cell))
     for pin, related_pin, timing_type, timing_sense in kit_groups:
-        if timing_type in BUILT_TIMING_TYPES:
-            assert (pin, related_pin, timing_type, timing_sense) in ours, \
-                f"{short}: kit arc {related_pin} -> {pin} {timing_type} {timing_sense} is not described"
+        if timing_type in ARC_TIMING_TYPES:
+            described = (pin, related_pin, timing_type, timing_sense) in arcs
+        elif _is_constraint(timing_type):
+            described = (pin, related_pin, timing_type) in constraints
         else:
-            assert (short, pin, timing_type) in NOT_BUILT, \
-                f"{short}: kit arc {related_pin} -> {pin} {timing_type} is neither built nor listed in NOT_BUILT"
-    assert ours <= set(kit_groups), f"{short}: described arcs the kit does not have: {ours - set(kit_groups)}"
+            described = False
+        assert described or (short, pin, timing_type) in NOT_BUILT, \
+            f"{short}: kit group {related_pin} -> {pin} {timing_type} is neither described nor listed in NOT_BUILT"
+    assert arcs <= set(kit_groups), f"{short}: described arcs the kit does not have: {arcs - set(kit_groups)}"
+    kit_constraints = {group[:3] for group in kit_groups if _is_constraint(group[2])}
+    assert constraints <= kit_constraints, f"{short}: described constraints the kit does not have"
 
 
-def test_not_built_names_only_real_kit_arcs():
-    for short, pin, timing_type in NOT_BUILT:
-        d = cells.load(short)
-        kit_groups = _kit_timing_groups(kit.shipped_cell(d.cell))
-        assert any(g[0] == pin and g[2] == timing_type for g in kit_groups), (short, pin, timing_type)
-        assert timing_type not in BUILT_TIMING_TYPES
+def test_flop_constraints_and_storage():
+    d = cells.load("DFFHQNx1")
+    found = {(c.pin, c.related_pin, c.timing_type): (c.output, c.data, c.side) for c in d.constraint}
+    assert found == {
+        ("D", "CLK", "setup_rising"): ("QN", None, {}),
+        ("D", "CLK", "hold_rising"): ("QN", None, {}),
+        ("CLK", "CLK", "min_pulse_width"): ("QN", "D", {}),
+    }
+    assert d.storage == {"N_M6_g": "(!CLK * !D) + (CLK * IQN)", "N_M11_g": "IQNN"}
+    assert len(d.floating) == 6 and not set(d.floating) & set(d.storage)
+
+
+@pytest.mark.parametrize("short", cells.available())
+def test_constraint_templates(short):
+    header = kit.read_header()
+    for constraint in cells.load(short).constraint:
+        template = header.template(constraint.template)
+        if constraint.timing_type == "min_pulse_width":
+            assert template.variables == ("constrained_pin_transition",)
+        else:
+            assert template.variables == ("constrained_pin_transition", "related_pin_transition")
 
 
 @pytest.mark.parametrize("short", cells.available())
@@ -151,8 +172,12 @@ def _flop_text():
     return (cells.CELLS_DIR / "DFFHQNx1.toml").read_text()
 
 
-def _fails(tmp_path, text, pattern):
-    path = _write(tmp_path, text)
+def _nand_text():
+    return (cells.CELLS_DIR / "NAND2xp33.toml").read_text()
+
+
+def _fails(tmp_path, text, pattern, name="DFFHQNx1"):
+    path = _write(tmp_path, text, name)
     with pytest.raises(ValueError, match=pattern) as caught:
         cells.load_file(path)
     assert str(path) in str(caught.value)
@@ -199,10 +224,104 @@ def test_port_missing_from_order(tmp_path):
 
 
 def test_combinational_arc_must_hold_every_other_input(tmp_path):
-    text = (cells.CELLS_DIR / "NAND2xp33.toml").read_text().replace("side = { B = 1 }", "side = {}")
-    path = _write(tmp_path, text, "NAND2xp33")
-    with pytest.raises(ValueError, match="side does not hold B"):
-        cells.load_file(path)
+    text = _nand_text().replace("side = { B = 1 }", "side = {}")
+    _fails(tmp_path, text, "side does not hold B", "NAND2xp33")
+
+
+# STORAGE AND FLOATING NODES
+
+STORAGE = '[storage]\nN_M6_g = "(!CLK * !D) + (CLK * IQN)"  # master\nN_M11_g = "IQNN"  # slave\n'
+FLOATING = 'floating = ["N_M3_s", "N_M5_s", "N_M8_d", "N_M14_d", "N_M16_d", "N_M20_d"]'
+
+
+def test_flop_without_storage(tmp_path):
+    _fails(tmp_path, _flop_text().replace(STORAGE, ""), r"a flop needs a \[storage\] table")
+
+
+def test_storage_level_naming_an_unknown_pin(tmp_path):
+    text = _flop_text().replace('N_M11_g = "IQNN"', 'N_M11_g = "IQNN * RN"')
+    _fails(tmp_path, text, r"\[storage\] level of N_M11_g 'IQNN \* RN' names RN, which is not declared")
+
+
+def test_storage_node_that_is_not_a_plain_name(tmp_path):
+    text = _flop_text().replace('N_M11_g = "IQNN"', '"xdut.N_M11_g" = "IQNN"')
+    _fails(tmp_path, text, r"node 'xdut.N_M11_g' is not a plain netlist name")
+
+
+def test_storage_on_a_cell_without_state(tmp_path):
+    text = _nand_text().replace("[[pin]]", '[storage]\nN_M1_g = "A"\n\n[[pin]]', 1)
+    _fails(tmp_path, text, r"\[storage\] is given for a cell with no state", "NAND2xp33")
+
+
+@pytest.mark.parametrize("extra", ["N_M5_s", "N_M6_g"])
+def test_floating_node_named_twice(tmp_path, extra):
+    text = _flop_text().replace('"N_M20_d"]', f'"N_M20_d", "{extra}"]')
+    _fails(tmp_path, text, f"floating names {extra} twice or as a storage node")
+
+
+# ngspice folds node names to lower case, so these name the same nodes as N_M5_s and N_M6_g
+@pytest.mark.parametrize("extra", ["n_m5_s", "n_m6_g"])
+def test_floating_node_named_twice_in_another_case(tmp_path, extra):
+    text = _flop_text().replace('"N_M20_d"]', f'"N_M20_d", "{extra}"]')
+    _fails(tmp_path, text, "twice or as a storage node")
+
+
+def test_floating_on_a_cell_without_storage(tmp_path):
+    _fails(tmp_path, 'floating = ["N_M1_d"]\n' + _nand_text(), "floating nodes are given for a cell with no",
+           "NAND2xp33")
+
+
+@pytest.mark.parametrize("value", ['"N_M3_s"', '{ node = "N_M3_s" }', '["N_M3_s", 4]', '["xdut.N_M3_s"]'])
+def test_floating_that_is_not_a_list_of_names(tmp_path, value):
+    _fails(tmp_path, _flop_text().replace(FLOATING, f"floating = {value}"), "floating must be a list")
+
+
+# CONSTRAINTS
+
+SETUP = 'pin = "D"\nrelated_pin = "CLK"\ntiming_type = "setup_rising"\ntemplate = "constraint_template_7x7"\n'
+PULSE = 'pin = "CLK"\nrelated_pin = "CLK"\ntiming_type = "min_pulse_width"\n'
+HOLD = ('\n[[constraint]]\npin = "D"\nrelated_pin = "CLK"\ntiming_type = "hold_rising"\n'
+        'template = "constraint_template_7x7"\noutput = "QN"\n')
+
+
+def test_constraint_with_an_unknown_timing_type(tmp_path):
+    text = _flop_text().replace('"hold_rising"', '"hold_sideways"')
+    _fails(tmp_path, text, "constraint hold_sideways of D: timing_type 'hold_sideways' is not one of")
+
+
+def test_setup_against_a_pin_that_is_not_a_clock(tmp_path):
+    swapped = SETUP.replace('pin = "D"\nrelated_pin = "CLK"', 'pin = "CLK"\nrelated_pin = "D"')
+    text = _flop_text().replace(SETUP, swapped)
+    _fails(tmp_path, text, "constraint setup_rising of CLK: related_pin D is not declared clock = true")
+
+
+def test_min_pulse_width_without_data(tmp_path):
+    text = _flop_text().replace('output = "QN"\ndata = "D"\n', 'output = "QN"\n')
+    _fails(tmp_path, text, "constraint min_pulse_width of CLK has no data")
+
+
+def test_min_pulse_width_on_another_pin(tmp_path):
+    text = _flop_text().replace(PULSE, PULSE.replace('pin = "CLK"\nrelated', 'pin = "D"\nrelated'))
+    _fails(tmp_path, text, "min_pulse_width of D: a pulse width constrains the clock against itself")
+
+
+def test_setup_with_a_data_pin(tmp_path):
+    _fails(tmp_path, _flop_text().replace(SETUP, SETUP + 'data = "D"\n'), "only min_pulse_width names a data pin")
+
+
+def test_constraint_output_that_is_not_an_output(tmp_path):
+    text = _flop_text().replace(SETUP + 'output = "QN"', SETUP + 'output = "D"')
+    _fails(tmp_path, text, "setup_rising of D: output D is not a declared output pin")
+
+
+def test_constraint_listed_twice(tmp_path):
+    _fails(tmp_path, _flop_text() + HOLD, "constraint hold_rising of D is listed twice")
+
+
+def test_constraint_on_a_cell_without_ff(tmp_path):
+    text = _nand_text() + ('\n[[constraint]]\npin = "A"\nrelated_pin = "B"\ntiming_type = "setup_rising"\n'
+                           'template = "constraint_template_7x7"\noutput = "Y"\n')
+    _fails(tmp_path, text, r"\[\[constraint\]\] is given for a cell with no state", "NAND2xp33")
 
 
 def test_unknown_cell():

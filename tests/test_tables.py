@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from figard.tables import Table, bilinear
+from figard.tables import Table, bilinear, linear
 
 SLEWS = (1.0, 2.0, 4.0)
 LOADS = (10.0, 20.0, 40.0)
@@ -68,3 +68,50 @@ def test_single_point_axis_raises(index_1, index_2, grid):
 def test_malformed_table_raises(grid):
     with pytest.raises(ValueError):
         Table.from_grid(SLEWS, LOADS, grid)
+
+
+# ONE VARIABLE
+# every interval has its own slope: 4 per unit, then -1.5, then 0.25
+VECTOR = Table.from_vector((1.0, 2.0, 4.0, 8.0), (3.0, 7.0, 4.0, 5.0))
+
+
+def test_from_vector_gives_one_value_per_row():
+    assert VECTOR.index_1 == (1.0, 2.0, 4.0, 8.0)
+    assert VECTOR.index_2 == ()
+    assert VECTOR.values == ((3.0,), (7.0,), (4.0,), (5.0,))
+    assert VECTOR.one_dimensional
+    assert VECTOR.array().shape == (4, 1)
+    assert not UNEVEN.one_dimensional
+
+
+@pytest.mark.parametrize("values", [((1.0, 2.0), (3.0,), (4.0,)), ((1.0,), (2.0,)), ((1.0,), (math.nan,), (2.0,))])
+def test_malformed_vector_raises(values):
+    with pytest.raises(ValueError):
+        Table((1.0, 2.0, 4.0), (), values)
+
+
+@pytest.mark.parametrize("x, expected", [
+    (1.25, 4.0),  # first interval
+    (7.0, 4.75),  # last interval
+    (3.0, 5.5),  # middle interval
+    (0.5, 1.0),  # below the grid, on the slope of the first interval
+    (10.0, 5.5),  # above the grid, on the slope of the last interval
+    (1.0, 3.0),
+    (2.0, 7.0),
+    (4.0, 4.0),
+    (8.0, 5.0),
+])
+def test_linear_matches_hand_calculation(x, expected):
+    assert linear(VECTOR, x) == pytest.approx(expected, abs=1e-12)
+
+
+def test_linear_needs_two_points():
+    with pytest.raises(ValueError, match="two points"):
+        linear(Table.from_vector((1.0,), (3.0,)), 1.0)
+
+
+def test_each_interpolation_refuses_the_other_shape():
+    with pytest.raises(ValueError, match="one variable"):
+        linear(UNEVEN, 1.5)
+    with pytest.raises(ValueError, match="two variables"):
+        bilinear(VECTOR, 1.5, 10.0)

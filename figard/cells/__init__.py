@@ -358,7 +358,10 @@ class _Validator:
             self.fail("[storage] is given for a cell with no state")
         if not isinstance(table, dict) or not table:
             self.fail("[storage] must be a table of node = level expression")
+        folded = [node.lower() for node in table]
         for node, level in table.items():
+            if folded.count(node.lower()) > 1:
+                self.fail(f"[storage]: node {node} is named twice, in another case")
             if not _NAME.match(node):
                 self.fail(f"[storage]: node {node!r} is not a plain netlist name")
             if not isinstance(level, str) or not level.strip():
@@ -371,7 +374,9 @@ class _Validator:
             self.fail(f"floating must be a list of netlist node names, got {nodes!r}")
         if nodes and not storage:
             self.fail("floating nodes are given for a cell with no [storage]")
-        repeated = sorted({node for node in nodes if nodes.count(node) > 1} | (set(nodes) & set(storage)))
+        # ngspice folds node names to lower case, so names that differ in case are one node
+        folded = [node.lower() for node in [*storage, *nodes]]
+        repeated = sorted({node for node in nodes if folded.count(node.lower()) > 1})
         if repeated:
             self.fail(f"floating names {', '.join(repeated)} twice or as a storage node")
         return tuple(nodes)

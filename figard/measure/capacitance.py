@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from figard.measure import MeasureError
-from figard.measure.delay import side_sources, render, settle_ps
+from figard.measure.delay import ramp_ps, render, settle_ps, side_sources
 from figard.measure.waveform import integral
 from figard.spice.runner import Run
 
@@ -10,7 +10,7 @@ SLEW_PS = 20.0
 
 def capacitance_run(setup, description, pin, side, corner, load_ff):
     """The pin is ramped up at ta and down at tb with every output loaded by the smallest grid load."""
-    ramp = SLEW_PS / 0.8
+    ramp = ramp_ps(setup, SLEW_PS)
     window = ramp + settle_ps(corner, load_ff)
     ta = 20.0
     tb = ta + window
@@ -30,7 +30,7 @@ def capacitance_run(setup, description, pin, side, corner, load_ff):
         ("vdd", corner.vdd),
         ("dvthn", corner.dvthn),
         ("dvthp", corner.dvthp),
-        ("slew", SLEW_PS * 1e-12),
+        ("ramp", ramp * 1e-12),
         ("ta", ta * 1e-12),
         ("tb", tb * 1e-12),
     )

@@ -26,6 +26,16 @@ def render(name, **fields):
     return Template((DECKS / name).read_text()).substitute(fields)
 
 
+def ramp_ps(setup, slew_ps):
+    """Rail-to-rail time of a straight ramp whose slew, between the header's slew thresholds, is slew_ps."""
+    t = setup.thresholds
+    rise, fall = t["slew_upper_rise"] - t["slew_lower_rise"], t["slew_upper_fall"] - t["slew_lower_fall"]
+    if abs(rise - fall) > 1e-9 or not rise > 0:
+        raise ValueError(f"slew thresholds span {rise:.3f} rising and {fall:.3f} falling; the benches ramp both "
+                         "edges alike")
+    return slew_ps / rise
+
+
 def settle_ps(corner, load_ff):
     """Generous time for an x1 output to reach its rail, from the supply and shift."""
     overdrive = corner.vdd - 0.27 - max(corner.dvthn, corner.dvthp)
@@ -59,7 +69,7 @@ def edge_specification(setup, name, source_rising, target_rising, after_ps, sett
 
 def combinational_run(setup, description, arc, corner, slew_ps, load_ff, stretch=1):
     """Input rises at edge A and falls at edge B; both output edges and their energies come from one run."""
-    ramp = slew_ps / 0.8
+    ramp = ramp_ps(setup, slew_ps)
     window = ramp + settle_ps(corner, load_ff) * stretch
     ta = 20.0
     tb = ta + window
@@ -96,7 +106,7 @@ def combinational_run(setup, description, arc, corner, slew_ps, load_ff, stretch
         ("vdd", corner.vdd),
         ("dvthn", corner.dvthn),
         ("dvthp", corner.dvthp),
-        ("slew", slew_ps * 1e-12),
+        ("ramp", ramp * 1e-12),
         ("cload", load_ff * 1e-15),
         ("ta", ta * 1e-12),
         ("tb", tb * 1e-12),

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from figard import logic
 from figard.measure import MeasureError, RailError, SettleError
-from figard.measure.delay import FAST_PS, render, settle_ps, side_sources, thresholds_for
+from figard.measure.delay import FAST_PS, ramp_ps, render, settle_ps, side_sources, thresholds_for
 from figard.measure.waveform import crossing, edge, supply_energy, value_at
 from figard.spice.runner import Run
 
@@ -372,7 +372,7 @@ def clock_to_output_run(setup, description, arc, corner, slew_ps, load_ff, stret
     """Edge A captures new data from the stored state, edge B a full cycle later stores the old data again."""
     active = _edge_of(description, arc.timing_type)
     idle = 1 - active
-    ramp = slew_ps / 0.8
+    ramp = ramp_ps(setup, slew_ps)
     settle = settle_ps(corner, load_ff) * stretch
     pulse = 1.5 * settle_ps(corner, 0.0)  # long enough for the master to take new data
 
@@ -425,12 +425,18 @@ def _trial_arguments(setup, corner, stimulus, description, output, capture_risin
     return arguments
 
 
+def crossing_share(setup, rising):
+    """Share of a ramp that passes before it crosses the header's input threshold."""
+    t = setup.thresholds
+    return t["input_rise"] if rising else 1 - t["input_fall"]
+
+
 def _window(reference, corner, load_ff, stretch):
     """Time after the capturing edge at which a trial is judged."""
     if reference is None:
         return settle_ps(corner, load_ff) * stretch
     delay, transition = reference
-    return 2.0 * delay + 2.0 * transition + 10.0
+    return 1.5 * delay + 1.5 * transition + 10.0
 
 
 def constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps, offset_ps,
@@ -449,21 +455,24 @@ def constraint_run(setup, description, constraint, corner, data_rising, constrai
     if old_output == new_output:
         raise ValueError(f"{description.cell}: {data} does not reach {constraint.output}")
 
-    clock_ramp = related_ps / 0.8
-    data_ramp = constrained_ps / 0.8
+    clock_ramp = ramp_ps(setup, related_ps)
+    data_ramp = ramp_ps(setup, constrained_ps)
+    clock_lead = crossing_share(setup, active == 1) * clock_ramp  # ramp start to threshold crossing
     if offset_ps is None:
-        clock_middle = START_PS + clock_ramp / 2
+        clock_middle = START_PS + clock_lead
         data_edges = ()
         data_start = value
         data_end = value
     elif hold:
-        clock_middle = START_PS + max(clock_ramp / 2, data_ramp / 2 - offset_ps)
-        data_edges = (Transition(clock_middle + offset_ps - data_ramp / 2, data_ramp, 1 - value),)
+        data_lead = crossing_share(setup, value == 0) * data_ramp
+        clock_middle = START_PS + max(clock_lead, data_lead - offset_ps)
+        data_edges = (Transition(clock_middle + offset_ps - data_lead, data_ramp, 1 - value),)
         data_start = value
         data_end = 1 - value
     else:
-        clock_middle = START_PS + max(clock_ramp / 2, data_ramp / 2 + offset_ps)
-        data_edges = (Transition(clock_middle - offset_ps - data_ramp / 2, data_ramp, value),)
+        data_lead = crossing_share(setup, value == 1) * data_ramp
+        clock_middle = START_PS + max(clock_lead, data_lead + offset_ps)
+        data_edges = (Transition(clock_middle - offset_ps - data_lead, data_ramp, value),)
         data_start = 1 - value
         data_end = value
     strobe = clock_middle + _window(reference, corner, load_ff, stretch)
@@ -471,11 +480,11 @@ def constraint_run(setup, description, constraint, corner, data_rising, constrai
         data_end = data_start
     stimulus = Stimulus(
         clock=constraint.related_pin, data=data, clock_start=1 - active,
-        clock_edges=(Transition(clock_middle - clock_ramp / 2, clock_ramp, active),),
+        clock_edges=(Transition(clock_middle - clock_lead, clock_ramp, active),),
         data_start=data_start, data_edges=data_edges, state=old_state, side=dict(constraint.side))
 
     arguments = _trial_arguments(setup, corner, stimulus, description, constraint.output, active == 1,
-                                 clock_middle - clock_ramp / 2 - 1.0, bool(new_output), new_state,
+                                 clock_middle - clock_lead - 1.0, bool(new_output), new_state,
                                  stimulus.inputs(active, data_end), strobe)
     kind = "hold" if hold else "setup"
     return build(setup, description, f"{kind} constraint", stimulus, constraint.output, corner, load_ff, strobe,
@@ -497,7 +506,7 @@ def pulse_run(setup, description, constraint, corner, high, data_value, slew_ps,
     """Clock pulse of a given width between threshold crossings; width_ps None gives the reference capture."""
     active = active_level(description)
     level = 1 if high else 0
-    ramp = slew_ps / 0.8
+    ramp = ramp_ps(setup, slew_ps)
     old_state, old_output = _output_after(description, constraint.output, constraint.side, constraint.data,
                                           1 - data_value)
     new_state, new_output = _output_after(description, constraint.output, constraint.side, constraint.data,
@@ -506,15 +515,16 @@ def pulse_run(setup, description, constraint, corner, high, data_value, slew_ps,
         raise ValueError(f"{description.cell}: {constraint.data} does not reach {constraint.output}")
 
     width = settle_ps(corner, load_ff) * stretch + ramp if width_ps is None else width_ps
+    lead = crossing_share(setup, high) * ramp  # ramp start to threshold crossing, both edges alike
     start = START_PS
     if width >= ramp:
         edges = (Transition(start, ramp, level), Transition(start + width, ramp, 1 - level))
     else:
-        # a pulse narrower than its ramp turns at a peak of (1 + width / ramp) / 2 of the swing
-        height = (1 + width / ramp) / 2
+        # a pulse narrower than its ramp turns at the peak that puts its crossings width apart
+        height = lead / ramp + width / (2 * ramp)
         peak = height if high else 1 - height
         edges = (Transition(start, height * ramp, peak), Transition(start + height * ramp, height * ramp, 1 - level))
-    opening = start + ramp / 2
+    opening = start + lead
     closing = opening + width
     capture = opening if level == active else closing
     strobe = max(opening, closing) + _window(reference, corner, load_ff, stretch)
@@ -523,7 +533,7 @@ def pulse_run(setup, description, constraint, corner, high, data_value, slew_ps,
         data_start=data_value, data_edges=(), state=old_state, side=dict(constraint.side))
 
     arguments = _trial_arguments(setup, corner, stimulus, description, constraint.output, active == 1,
-                                 capture - ramp / 2 - 1.0 if level == active else opening,
+                                 start - 1.0 if level == active else opening,
                                  bool(new_output), new_state, stimulus.inputs(1 - level, data_value), strobe)
     return build(setup, description, "pulse width", stimulus, constraint.output, corner, load_ff, strobe,
                  "figard.measure.sequential:trial", arguments, full=full)

@@ -1,0 +1,202 @@
+import math
+
+import pytest
+
+from figard import characterise, kit
+from figard.constraints import Point, judge, predict, reference, search_point
+from figard.measure import MeasureError, SettleError
+from figard.measure.delay import STRETCHES, Setup, ramp_ps
+from figard.measure.sequential import StartError, pulse_floor
+from figard.search import TOLERANCE_PS, Trial
+
+
+def _values(captured, delay, transition=3.5):
+    return {"captured": captured, "delay": delay, "transition": transition}
+
+
+# JUDGE
+
+@pytest.mark.parametrize("values, target, expected", [
+    (_values(True, 9.0), 10.5, Trial(True, -1.5)),
+    (_values(True, 12.5), 10.5, Trial(False, 2.0)),
+    (_values(False, 8.0), 10.5, Trial(False, -2.5)),
+    (_values(True, None, None), 10.5, Trial(False, None)),
+    (_values(False, None, None), 10.5, Trial(False, None)),
+])
+def test_judge(values, target, expected):
+    trial = judge(values, target)
+    assert trial.passed is expected.passed
+    assert trial.excess == (None if expected.excess is None else pytest.approx(expected.excess, abs=1e-12))
+
+
+@pytest.mark.parametrize("target, passed", [(10.001, True), (10.0, True), (9.999, False)])
+def test_judge_at_the_target(target, passed):
+    trial = judge(_values(True, 10.0), target)
+    assert trial.passed is passed
+    assert trial.excess == pytest.approx(10.0 - target, abs=1e-12)
+
+
+@pytest.mark.parametrize("values", [
+    [True, 10.0, 3.5],
+    None,
+    {"captured": True, "delay": 10.0},
+    {**_values(True, 10.0), "energy": 1.0},
+    _values(1, 10.0),
+    _values(None, 10.0),
+    _values(True, "10.0"),
+    _values(True, math.nan),
+    _values(True, math.inf),
+    _values(True, True),
+])
+def test_garbled_values_raise(values):
+    with pytest.raises(MeasureError, match="garbled trial values"):
+        judge(values, 10.0)
+
+
+# PREDICTION
+
+def test_first_point_has_no_prediction():
+    assert predict({}, 0, 0) == (None, None)
+
+
+@pytest.mark.parametrize("answers, i, j", [({(0, 0): 5.0}, 0, 1), ({(0, 0): 5.0}, 1, 0)])
+def test_one_neighbour_is_repeated(answers, i, j):
+    assert predict(answers, i, j) == (5.0, None)
+
+
+@pytest.mark.parametrize("answers, i, j, expected", [
+    ({(0, 0): 5.0, (0, 1): 7.5}, 0, 2, (10.0, 2.5)),
+    ({(0, 0): 7.5, (0, 1): 5.0}, 0, 2, (2.5, 2.5)),
+    ({(0, 0): 5.0, (1, 0): 6.0}, 2, 0, (7.0, 1.0)),
+])
+def test_two_neighbours_extrapolate(answers, i, j, expected):
+    guess, change = predict(answers, i, j)
+    assert (guess, change) == pytest.approx(expected, abs=1e-12)
+
+
+# a plane through the three corners, changing 1 ps down the rows and 3 ps along them, and the mirror case
+@pytest.mark.parametrize("left, above, expected", [
+    (11.0, 13.0, (14.0, 3.0)),
+    (13.0, 11.0, (14.0, 3.0)),
+    (11.0, 6.0, (7.0, 4.0)),
+    (6.0, 11.0, (7.0, 4.0)),
+])
+def test_plane_from_three_neighbours(left, above, expected):
+    answers = {(0, 0): 10.0, (0, 1): above, (1, 0): left}
+    assert predict(answers, 1, 1) == pytest.approx(expected, abs=1e-12)
+
+
+# slews that double, as in the kit's grid, double the change extrapolated along a row or a column
+@pytest.mark.parametrize("answers, i, j, expected", [
+    ({(0, 0): 5.0, (0, 1): 7.5}, 0, 2, (12.5, 5.0)),
+    ({(0, 0): 7.5, (0, 1): 5.0}, 0, 2, (0.0, 5.0)),
+    ({(0, 0): 5.0, (1, 0): 6.0}, 2, 0, (8.0, 2.0)),
+])
+def test_extrapolation_follows_the_index_values(answers, i, j, expected):
+    slews = (5.0, 10.0, 20.0)
+    assert predict(answers, i, j, slews, slews) == pytest.approx(expected, abs=1e-12)
+
+
+def test_plane_inside_a_larger_grid():
+    answers = {(i, j): 2.0 * i - 0.5 * j + 1.0 for i in range(3) for j in range(4) if (i, j) != (2, 3)}
+    assert predict(answers, 2, 3) == pytest.approx((3.5, 2.0), abs=1e-12)
+
+
+# REFERENCE
+
+def _recording(answers):
+    calls = []
+
+    def execute(run):
+        calls.append(run)
+        return answers[run]
+    return execute, calls
+
+
+def test_reference_settles_at_the_first_stretch():
+    execute, calls = _recording({1: _values(True, 12.0, 4.0)})
+    assert reference(execute, lambda stretch: stretch, "nokit cell") == (12.0, 4.0)
+    assert calls == [1]
+
+
+def test_reference_stretches_until_it_settles():
+    answers = {1: _values(False, None, None), 2: _values(True, 12.0, None), 4: _values(True, 13.5, 4.5)}
+    execute, calls = _recording(answers)
+    assert reference(execute, lambda stretch: stretch, "nokit cell") == (13.5, 4.5)
+    assert calls == [1, 2, 4] == list(STRETCHES)
+
+
+def test_reference_that_never_settles():
+    execute, calls = _recording({stretch: _values(True, None, None) for stretch in STRETCHES})
+    with pytest.raises(SettleError, match="nokit cell: the reference capture did not settle"):
+        reference(execute, lambda stretch: stretch, "nokit cell")
+    assert calls == list(STRETCHES)
+
+
+# SEARCH
+
+def _pushout(offset):
+    """Clock-to-output of 9 ps long after the data, growing 0.5 ps for each ps closer; no capture below 15 ps."""
+    if offset < 15.0:
+        return _values(False, None, None)
+    return _values(True, 9.0 + 0.5 * max(25.4 - offset, 0.0), 3.0)
+
+
+def test_search_point_converges():
+    offsets = []
+
+    def execute(offset):
+        offsets.append(offset)
+        return _pushout(offset)
+
+    point = search_point(execute, lambda offset: offset, 10.0, 30.0, 2.0, "nokit cell")
+    assert isinstance(point, Point)
+    assert 23.4 <= point.value <= 23.4 + TOLERANCE_PS
+    assert point.runs == len(offsets)
+    assert min(offsets) < 23.4
+
+
+@pytest.mark.parametrize("error", [StartError("v(qn) is 0.4100 V"), MeasureError("v(qn) is 0.4100 V")])
+def test_search_point_names_the_trial_that_failed(error):
+    def execute(run):
+        raise error
+
+    with pytest.raises(type(error), match=r"^nokit cell, trial at 30\.000 ps: v\(qn\) is 0\.4100 V$") as caught:
+        search_point(execute, lambda offset: offset, 10.0, 30.0, 2.0, "nokit cell")
+    assert type(caught.value) is type(error)
+
+
+def test_search_point_names_garbled_values():
+    with pytest.raises(MeasureError, match=r"nokit cell, trial at 30\.000 ps: garbled trial values"):
+        search_point(lambda run: {"captured": True}, lambda offset: offset, 10.0, 30.0, 2.0, "nokit cell")
+
+
+# PULSE FLOOR
+
+def _setup(thresholds):
+    return Setup(model="m", netlist_folder="n", thresholds=thresholds, temperature=25.0)
+
+
+# A pulse between 50 % crossings whose ramps take slew / (upper - lower) from rail to rail turns at
+# 0.5 + width / (2 ramp) of the swing. With 10 % and 90 % it reaches 90 % at a width of 0.8 ramp, the slew.
+@pytest.mark.parametrize("high", [True, False])
+def test_pulse_floor_on_kit_thresholds(high):
+    setup = _setup(characterise.thresholds(kit.read_header()))
+    assert pulse_floor(setup, 40.0, high) == pytest.approx(40.0, abs=1e-9)
+    assert pulse_floor(setup, 12.0, high) == pytest.approx(12.0, abs=1e-9)
+
+
+# With 20 % and 80 % a 40 ps slew ramps over 40 / 0.6 = 66.7 ps, so a peak of 80 % needs
+# 0.5 + width / 133.3 = 0.8, a width of 40 ps. A ramp of slew / 0.8 would give 30 ps instead.
+def test_pulse_floor_on_other_thresholds():
+    thresholds = {"input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall": 0.5,
+                  "slew_lower_rise": 0.2, "slew_lower_fall": 0.2, "slew_upper_rise": 0.8, "slew_upper_fall": 0.8}
+    setup = _setup(thresholds)
+    assert ramp_ps(setup, 40.0) == pytest.approx(40.0 / 0.6, abs=1e-9)
+    assert pulse_floor(setup, 40.0, True) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_ramp_needs_equal_rising_and_falling_thresholds():
+    thresholds = dict(characterise.thresholds(kit.read_header()), slew_upper_fall=0.8)
+    with pytest.raises(ValueError, match="ramp both edges alike"):
+        ramp_ps(_setup(thresholds), 40.0)

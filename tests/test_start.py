@@ -1,0 +1,114 @@
+from dataclasses import replace
+
+import pytest
+
+from figard import cells, corners, jobs, kit, netlist
+from figard.characterise import thresholds
+from figard.constraints import pulse_point, setup_hold_point
+from figard.measure.delay import TMAX_PS as BENCH_TMAX_PS, Setup
+from figard.measure.sequential import clock_to_output_run
+
+pytestmark = pytest.mark.spice
+
+CELL = "DFFHQNx1"
+CORNERS = ("tt_0p70v_fresh", "tt_0p50v_both44")
+TMAX_PS = 0.25  # fine enough that the bound measures the start, not the time step
+SETTLED_PS = 0.1
+ANSWER_PS = 0.2
+LOAD_FF = 0.72
+
+# (table, constrained slew, related slew) of each constraint search; the pulse runs off its floor at 10 ps
+SEARCHES = (
+    ("setup_rising", "rise_constraint", 40.0, 40.0, None),
+    ("setup_rising", "fall_constraint", 40.0, 40.0, None),
+    ("hold_rising", "rise_constraint", 40.0, 40.0, None),
+    ("hold_rising", "fall_constraint", 40.0, 40.0, None),
+    ("min_pulse_width", "rise_constraint", 10.0, None, 0),
+    ("min_pulse_width", "rise_constraint", 10.0, None, 1),
+    ("min_pulse_width", "fall_constraint", 10.0, None, 0),
+    ("min_pulse_width", "fall_constraint", 10.0, None, 1),
+)
+
+
+def _setup(folder, tmax=TMAX_PS):
+    return Setup(str(kit.model_card()), str(folder), thresholds(kit.read_header()), 25.0, tmax)
+
+
+# WORKER SIDE
+def _clock_to_output(folder, corner_name, full):
+    description = cells.load(CELL)
+    return jobs.runner().execute(clock_to_output_run(_setup(folder), description, description.arcs[0],
+                                                     corners.parse(corner_name), 20.0, 1.44, full=full))
+
+
+def _search(folder, corner_name, timing_type, table_name, constrained, related, data_value, guess, full):
+    """One search at the fine time step; a first search at the default one gives the guess if none is given."""
+    description = cells.load(CELL)
+    constraint = next(c for c in description.constraints if c.timing_type == timing_type)
+    corner = corners.parse(corner_name)
+    if guess is None:
+        guess = _point(_setup(folder, BENCH_TMAX_PS), description, constraint, corner, table_name, constrained,
+                       related, data_value, None, None, full)
+    return _point(_setup(folder), description, constraint, corner, table_name, constrained, related, data_value, guess,
+                  2.0, full)  # a 0.2 ps first step around a known answer
+
+
+def _point(setup, description, constraint, corner, table_name, constrained, related, data_value, guess, change, full):
+    if constraint.timing_type == "min_pulse_width":
+        point = pulse_point(setup, description, constraint, corner, table_name, constrained, data_value, LOAD_FF,
+                            guess, change, full=full)
+    else:
+        point = setup_hold_point(setup, description, constraint, corner, table_name, constrained, related, LOAD_FF,
+                                 guess, change, full=full)
+    return point.value
+
+
+# SHORT START AGAINST THE FULL STIMULUS
+@pytest.fixture(scope="module")
+def context(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("start")
+    netlist.write(cells.load(CELL).cell, folder / "netlist")
+    runs = jobs.Context(str(kit.osdi_model()), str(folder / "runs"), str(folder / "cache"))
+    return runs, folder / "netlist"
+
+
+def _run(context, tasks):
+    runs, _ = context
+    values, failures = jobs.run_all(runs, tasks, 2)
+    assert not failures, failures
+    return values
+
+
+def test_clock_to_output_matches_the_full_stimulus(context):
+    folder = str(context[1])
+    tasks = [(_clock_to_output, (folder, corner, full)) for corner in CORNERS for full in (False, True)]
+    values = _run(context, tasks)
+    for number, corner in enumerate(CORNERS):
+        short, full = values[2 * number], values[2 * number + 1]
+        for name in ("rise_delay", "fall_delay"):
+            assert abs(short[name] - full[name]) <= SETTLED_PS, (corner, name, short[name], full[name])
+
+
+def test_constraint_answers_match_the_full_stimulus(context):
+    folder = str(context[1])
+    cases = [(corner, *search) for corner in CORNERS for search in SEARCHES]
+    short = _run(context, [(_search, (folder, *case, None, False)) for case in cases])
+    full = _run(context, [(_search, (folder, *case, answer, True)) for case, answer in zip(cases, short)])
+    misses = [(case, a, b) for case, a, b in zip(cases, short, full) if abs(a - b) > ANSWER_PS]
+    assert not misses, misses
+
+
+def test_full_stimulus_differs_from_a_start_without_floating_nodes(context):
+    """The floating stack nodes are what the history run adds; without them the 0.50 V start is off by ps."""
+    folder = str(context[1])
+    description = cells.load(CELL)
+    bare = replace(description, floating=())
+    setup = _setup(context[1])
+    corner = corners.parse("tt_0p50v_both44")
+    run = clock_to_output_run(setup, bare, bare.arcs[0], corner, 20.0, 1.44)
+    values = _run(context, [(_execute, (run,)), (_clock_to_output, (folder, "tt_0p50v_both44", True))])
+    assert abs(values[0]["fall_delay"] - values[1]["fall_delay"]) > 1.0
+
+
+def _execute(run):
+    return jobs.runner().execute(run)
