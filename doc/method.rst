@@ -30,7 +30,7 @@ A one-fin ``nmos_rvt`` and ``pmos_rvt`` (L = 20 nm), written through the same de
 Delay and slew
 --------------
 
-Inputs are straight rail-to-rail ramps whose 10 % to 90 % time is the table's slew, so the full ramp lasts slew / 0.8. Loads are ideal capacitors. Delay runs from the input's 50 % crossing to the output's, and the output slew is its 10 % to 90 % time, as the shipped header states.
+Inputs are straight rail-to-rail ramps whose time between the header's slew thresholds (10 % and 90 %) is the table's slew, so the full ramp lasts slew / 0.8. Loads are ideal capacitors. Delay runs from the input's 50 % crossing to the output's, and the output slew is its 10 % to 90 % time, as the shipped header states. Every threshold is read from the header, and a header whose rising and falling slew thresholds differ is refused, because the benches ramp both edges alike.
 
 .. list-table::
    :header-rows: 1
@@ -40,14 +40,55 @@ Inputs are straight rail-to-rail ramps whose 10 % to 90 % time is the table's sl
      - figures from one run
    * - combinational
      - the related pin rises at edge A and falls at edge B, side inputs held at the levels in the cell description
-     - both output edges
+     - both output edges and their supply energies
    * - clock to output
-     - a fast initialising clock edge, then measured edges A and B that store opposite data; data changes well away from every active edge
-     - both output edges
+     - from the stored state, edge A captures new data; the data moves back while the clock is still active, and edge B a full cycle later stores the old data again
+     - both output edges and their supply energies
 
-The clock is held active after a measured edge until the output has settled. A clock that fell during a slow output transition moved DFFHQNx1's clock-to-QN by up to 3.6 % at 0.50 V.
+The clock is held active after edge A until the output has settled and the data has moved. A clock that fell during a slow output transition moved DFFHQNx1's clock-to-QN by up to 3.6 % at 0.50 V.
 
-The window after each edge is sized from the supply, the shift and the load. An output must start within 2 % of its rail and, except after the last edge, reach the other rail within 2 % before the next edge. A point whose output has not settled is run again with a window two and then four times as long, and fails with its slew and load named if it still has not settled. The table grids are the kit's own for each cell and arc.
+The window after each edge is sized from the supply, the shift and the load. An output must start within 2 % of its rail and, except after the last edge, reach the other rail within 2 % before the next change of the stimulus. A point whose output has not settled is run again with a window two and then four times as long, and fails with its slew and load named if it still has not settled. The table grids are the kit's own for each cell and arc.
+
+Starting a sequential bench
+---------------------------
+
+No sequential bench simulates an initialising cycle. Each starts from the operating point with the clock at rest, the data at its first level and the stored state set by ``.ic`` on internal nodes of the cell.
+
+* The storage nodes (the master and slave of DFFHQNx1) are named in the cell description with their level as a Liberty expression of the inputs and the state, for example ``(!CLK * !D) + (CLK * IQN)`` for a master that follows D while CLK is low. A ``.nodeset`` on the output does not serve, because the output net drives no gate inside the cell.
+* The stack nodes between two series devices of a clocked inverter float in some states and keep the charge of the phase that last drove them. Left to the operating point they settle at a leakage equilibrium instead, which moved DFFHQNx1's clock-to-QN by 0.4 ps at 0.70 V and 4.2 ps at 0.50 V and 44 mV against an initialising cycle, and at 0.50 V and 44 mV the operating point did not converge at all in one state. These nodes are listed as ``floating`` in the description. Their start voltages come from a history run, which simulates the initialising cycle once for each start condition and corner and is cached like any run.
+* A run fails when a storage node or the output is more than 2 % of the supply from its expected rail at time zero or just before the first edge.
+
+``tests/test_start.py`` holds every sequential bench of DFFHQNx1 to the same bench behind an initialising cycle, both data polarities, at 0.70 V and at 0.50 V and 44 mV, with ``tmax`` at 0.25 ps: clock-to-QN within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps.
+
+Setup, hold and pulse width
+---------------------------
+
+A constraint is the offset at which the cell still captures, judged by clock-to-output pushout. A setup offset runs from the data's 50 % crossing to the clock's, a hold offset from the clock's to the data's, and a pulse width between the two 50 % crossings of the clock. Each trial is judged at a strobe 1.5 times the settled clock-to-output plus 1.5 times its transition plus 10 ps after the capturing edge. It passes when every storage node and the output are within 10 % of the supply from the rails of the new state and the clock-to-output is no more than 10 % above its value with the data long settled, at the smallest load of the cell's grid. A trial that captures nothing is an ordinary observation of the search. Simulator errors stay failures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - trial
+   * - ``setup_rising``, rise and fall
+     - the data moves to the value to be stored before the clock edge
+   * - ``hold_rising``, rise and fall
+     - the data holds the value to be stored through the clock edge and then moves away
+   * - ``min_pulse_width``, rise (high pulse) and fall (low pulse)
+     - one clock pulse of the given width with the data long settled at 0 and at 1; the table holds the larger width
+
+A search is bracketed from a guess and closed to 0.2 ps, taking the passing end. A point's guess is the plane through its three searched neighbours, else a linear extrapolation along its row or column in the slews themselves (the kit's slews double, so the change doubles). Its first step is a tenth of the change extrapolated, at least 0.5 ps. The first point of a table starts at 0 ps (setup and hold) or 0.6 times the settled clock-to-output (pulse width), with a first step of the larger of 0.5 ps, a tenth of the larger slew and 5 % of the settled clock-to-output, because at the smallest slews a constraint follows the cell's own delay more than the slews. At most 6 doublings bracket it, and a search that has not closed within 2k + 10 trials fails with its trials printed. Closing steps are secant steps on the measured clock-to-output against its target, and bisections where a trial has no output edge.
+
+A pulse width is never searched below the width at which a pulse with straight ramps of the table's slew still reaches the upper slew threshold. With 10 % and 90 % that width is the slew itself, which is where the kit's own tables sit from 40 ps up.
+
+``figard verify`` searches the fixed unseen points of every constraint table directly (the midpoints of every interval of the first and last rows and columns and of the diagonal, and one point three quarters into the last interval of each axis) and compares them with the bilinear value of the written table. A difference over 3 ps fails the command and CI. ``tests/test_constraint_sweep.py`` compares one setup and one hold answer with a sweep of the data edge in 1 ps steps, written apart from the search on its own deck with an initialising cycle and measured with ngspice's ``meas``.
+
+Leakage and internal power
+--------------------------
+
+Leakage is taken in every state: every input combination and, for a flop, both stored states. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V, against 156 pW from this start. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
+
+Internal energy comes from the delay runs. It is the supply energy drawn from the edge to the next change of the stimulus, less the quiet current just before the edge times the window, and for a rising output less the load's C V\ :sup:`2`, which the supply delivers into the load. It is written per arc as ``rise_power`` and ``fall_power`` on the output pin, over the arc's own grid.
 
 Pin capacitance
 ---------------

@@ -93,7 +93,7 @@ def _timed(run):
 
 def start_runs(setup, corner):
     """Runs of every sequential bench of DFFHQNx1 at one corner, as (bench, short run, full run) triples."""
-    from figard import cells
+    from figard import cells, jobs
     from figard.measure.sequential import clock_to_output_run, constraint_run, pulse_run
 
     description = cells.load("DFFHQNx1")
@@ -103,14 +103,18 @@ def start_runs(setup, corner):
     for slew, load in ((10.0, 1.44), (40.0, 5.76), (160.0, 23.04)):
         runs.append(("clock to output",) + tuple(clock_to_output_run(setup, description, arc, corner, slew, load,
                                                                      full=full) for full in (False, True)))
+    # trial windows follow the settled capture at this corner, as in a search
+    settled = jobs.runner().execute(constraint_run(setup, description, setup_rule, corner, True, 40.0, 40.0, None,
+                                                   0.72))
+    reference = (settled["delay"], settled["transition"])
     for rule, kind in ((setup_rule, "setup constraint"), (hold_rule, "hold constraint")):
         for offset in (0.0, 20.0, 40.0):
             runs.append((kind,) + tuple(constraint_run(setup, description, rule, corner, True, 40.0, 40.0, offset,
-                                                       0.72, reference=(60.0, 20.0), full=full)
+                                                       0.72, reference=reference, full=full)
                                         for full in (False, True)))
-    for width in (30.0, 60.0, 120.0):
-        runs.append(("pulse width",) + tuple(pulse_run(setup, description, pulse_rule, corner, True, 1, 40.0, width,
-                                                       0.72, reference=(60.0, 20.0), full=full)
+    for width in (0.5, 1.0, 2.0):
+        runs.append(("pulse width",) + tuple(pulse_run(setup, description, pulse_rule, corner, True, 1, 40.0,
+                                                       width * reference[0], 0.72, reference=reference, full=full)
                                              for full in (False, True)))
     return runs
 

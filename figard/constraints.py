@@ -12,6 +12,8 @@ PUSHOUT = 0.10  # clock-to-output may grow this much over its settled value
 SMALLEST_STEP_PS = 0.5
 STEP_SHARE = 0.1  # first step as a share of the change that a prediction extrapolates over
 COLD_STEP_SHARE = 0.05  # first step of an unpredicted point, as a share of the settled clock-to-output
+REFINE_PS = 0.8  # midpoint error that gives an interval its midpoint
+REFINE_PASSES = 3
 TABLES = ("rise_constraint", "fall_constraint")
 
 
@@ -107,11 +109,9 @@ def setup_hold_point(setup, description, constraint, corner, table_name, data_sl
                         where)
 
 
-def pulse_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess=None, change=None,
-                full=False):
-    """Narrowest clock pulse at one slew with one data value; rise_constraint is the high pulse."""
+def _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value, load, full):
+    """Where, runner, settled capture and a trial maker for one pulse-width point."""
     high = table_name == "rise_constraint"
-    floor = pulse_floor(setup, slew, high)
     where = (f"{description.cell} min_pulse_width {table_name} at {corner.name}, "
              f"{constraint.related_pin} slew {slew:g} ps, {constraint.data} = {data_value}")
     execute = jobs.runner().execute
@@ -121,6 +121,25 @@ def pulse_point(setup, description, constraint, corner, table_name, slew, data_v
                          stretch=stretch, full=full)
 
     settled = reference(execute, lambda stretch: run(None, stretch), where)
+    return where, execute, settled, run
+
+
+def pulse_passes(setup, description, constraint, corner, table_name, slew, data_value, load, width):
+    """Whether one pulse of this width passes, which bounds the narrowest one from above."""
+    where, execute, settled, run = _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value,
+                                                 load, False)
+    try:
+        return judge(execute(run(width, ref=settled)), (1 + PUSHOUT) * settled[0]).passed
+    except MeasureError as error:
+        raise type(error)(f"{where}, trial at {width:.3f} ps: {error}") from None
+
+
+def pulse_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess=None, change=None,
+                full=False):
+    """Narrowest clock pulse at one slew with one data value; rise_constraint is the high pulse."""
+    floor = pulse_floor(setup, slew, table_name == "rise_constraint")
+    where, execute, settled, run = _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value,
+                                                 load, full)
     if guess is None:
         guess = max(floor, 0.6 * settled[0])
         step = max(SMALLEST_STEP_PS, 0.1 * slew, COLD_STEP_SHARE * settled[0])
@@ -147,19 +166,61 @@ def setup_hold_job(setup, short_name, constraint_index, corner, table_name, cons
 
 
 def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, load):
-    """Minimum pulse width of the clock, high for rise_constraint and low for fall_constraint, worst data value."""
+    """Minimum pulse width of the clock, high for rise_constraint and low for fall_constraint, worst data value.
+
+    The kit's slews are refined where the width bends: an interval gains its midpoint wherever the searched
+    midpoint lies more than 0.8 ps from the straight line between its ends.
+    """
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
-    answers = {0: {}, 1: {}}
-    worst, runs = [], []
+    answers = {0: {}, 1: {}}  # data value -> slew -> width, or the worst width where this one was not searched
+    runs = []
+    worse = [0]  # the data value that needed the wider pulse last
+
+    # Only the wider of the two pulses is written, so the other data value is searched only where a
+    # single trial at the wider one's answer fails.
+    def search(slew, guesses):
+        first, second = worse[0], 1 - worse[0]
+        guess, change = guesses(first)
+        point = pulse_point(setup, description, constraint, corner, table_name, slew, first, load, guess, change)
+        runs.append(point.runs)
+        answers[first][slew] = answers[second][slew] = point.value
+        if pulse_passes(setup, description, constraint, corner, table_name, slew, second, load, point.value):
+            runs[-1] += 1
+            return point.value
+        guess, change = guesses(second)
+        other = pulse_point(setup, description, constraint, corner, table_name, slew, second, load, guess, change)
+        runs[-1] += 1 + other.runs
+        answers[second][slew] = other.value
+        if other.value > point.value:
+            worse[0] = second
+        return max(point.value, other.value)
+
+    worst = {}
     for i, slew in enumerate(slews):
-        values = []
-        for data_value in (0, 1):
-            guess, change = predict({(k, 0): v for k, v in answers[data_value].items()}, i, 0, slews)
-            point = pulse_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess,
-                                change)
-            answers[data_value][i] = point.value
-            values.append(point.value)
-            runs.append(point.runs)
-        worst.append(max(values))
-    return Table.from_vector(slews, worst), runs
+        def from_grid(data_value):
+            known = answers[data_value]
+            return predict({(k, 0): known[slews[k]] for k in range(i)}, i, 0, slews)
+        worst[slew] = search(slew, from_grid)
+
+    checked = set()
+    for _ in range(REFINE_PASSES):
+        grid = sorted(worst)
+        added = {}
+        for low, high in zip(grid, grid[1:]):
+            middle = (low + high) / 2
+            if middle in checked:
+                continue
+            checked.add(middle)
+
+            def between(data_value):
+                known = answers[data_value]
+                return (known[low] + known[high]) / 2, abs(known[high] - known[low])
+            value = search(middle, between)
+            if abs(value - (worst[low] + worst[high]) / 2) > REFINE_PS:
+                added[middle] = value
+        if not added:
+            break
+        worst.update(added)
+    grid = sorted(worst)
+    return Table.from_vector(grid, [worst[slew] for slew in grid]), runs

@@ -4,6 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from figard import corners, jobs, kit
+from figard.characterise import thresholds
 from figard.measure.capacitance import capacitance_run
 from figard.measure.delay import Setup
 
@@ -24,7 +25,7 @@ def _measure(setup, cell, corner):
 
 
 def test_ideal_capacitor_is_measured(tmp_path):
-    setup = Setup(str(kit.model_card()), str(CELLS), {}, 25.0)
+    setup = Setup(str(kit.model_card()), str(CELLS), thresholds(kit.read_header()), 25.0)
     corner = corners.parse("tt_0p70v_fresh")
     context = jobs.Context(str(kit.osdi_model()), str(tmp_path / "runs"), str(tmp_path / "cache"))
     tasks = [(_measure, (setup, cell, corner)) for cell in ("CAPX1", "CAPX2")]

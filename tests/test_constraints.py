@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from figard import characterise, kit
+from figard import characterise, constraints, kit
 from figard.constraints import Point, judge, predict, reference, search_point
 from figard.measure import MeasureError, SettleError
 from figard.measure.delay import STRETCHES, Setup, ramp_ps
@@ -200,3 +200,69 @@ def test_ramp_needs_equal_rising_and_falling_thresholds():
     thresholds = dict(characterise.thresholds(kit.read_header()), slew_upper_fall=0.8)
     with pytest.raises(ValueError, match="ramp both edges alike"):
         ramp_ps(_setup(thresholds), 40.0)
+
+
+# PULSE-WIDTH TABLE
+
+def _pulse_job(monkeypatch, curve, extra=lambda slew: -1.0):
+    """pulse_job over three slews with fake searches: data 0 needs curve(slew), data 1 that plus extra(slew)."""
+    calls, checks = [], []
+
+    def width(slew, data_value):
+        return curve(slew) + extra(slew) * data_value
+
+    def fake_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change):
+        calls.append((slew, data_value))
+        return Point(width(slew, data_value), 3)
+
+    def fake_passes(setup, description, constraint, corner, table_name, slew, data_value, load, trial_width):
+        checks.append((slew, data_value))
+        return width(slew, data_value) <= trial_width
+
+    monkeypatch.setattr(constraints, "pulse_point", fake_point)
+    monkeypatch.setattr(constraints, "pulse_passes", fake_passes)
+    table, runs = constraints.pulse_job(None, "DFFHQNx1", 2, None, "rise_constraint", (10.0, 20.0, 40.0), 0.72)
+    return table, runs, calls, checks
+
+
+@pytest.mark.parametrize("bend", [0.79, -0.79])
+def test_a_midpoint_within_the_limit_adds_no_point(monkeypatch, bend):
+    table, runs, calls, _ = _pulse_job(monkeypatch, lambda slew: 30.0 + slew + (bend if slew in (15.0, 30.0) else 0.0))
+    assert table.index_1 == (10.0, 20.0, 40.0)
+    assert sorted(slew for slew, _ in calls) == [10.0, 15.0, 20.0, 30.0, 40.0]
+    assert runs == [3 + 1] * 5
+
+
+@pytest.mark.parametrize("bend", [0.81, -0.81])
+def test_a_midpoint_past_the_limit_is_added(monkeypatch, bend):
+    table, _, _, _ = _pulse_job(monkeypatch, lambda slew: 30.0 + slew + (bend if slew == 30.0 else 0.0))
+    assert table.index_1 == (10.0, 20.0, 30.0, 40.0)
+    assert table.values[2][0] == pytest.approx(60.0 + bend)
+
+
+# a 5 ps step between 27.5 and 30 ps is chased for the three passes allowed, each midpoint searched once
+def test_refinement_stops_after_its_passes(monkeypatch):
+    table, _, calls, _ = _pulse_job(monkeypatch, lambda slew: 30.0 + (5.0 if slew > 29.0 else 0.0) + slew)
+    assert table.index_1 == (10.0, 20.0, 25.0, 27.5, 30.0, 40.0)
+    assert [row[0] for row in table.values] == pytest.approx([40.0, 50.0, 55.0, 57.5, 65.0, 75.0])
+    assert len(calls) == len(set(calls))
+
+
+# after the first slew only the wider data value is searched, and the other is tried once at its answer
+@pytest.mark.parametrize("extra", [-1.0, 1.0])
+def test_only_the_wider_data_value_is_searched(monkeypatch, extra):
+    table, _, calls, checks = _pulse_job(monkeypatch, lambda slew: 30.0 + slew, lambda slew: extra)
+    wider = 1 if extra > 0 else 0
+    assert [row[0] for row in table.values] == pytest.approx([40.0 + max(extra, 0.0), 50.0 + max(extra, 0.0),
+                                                              70.0 + max(extra, 0.0)])
+    assert [value for slew, value in calls if slew > 10.0] == [wider] * len([c for c in calls if c[0] > 10.0])
+    assert all(value == 1 - wider for slew, value in checks if slew > 10.0)
+
+
+def test_a_failing_check_searches_the_other_value_and_keeps_the_larger(monkeypatch):
+    # data 1 needs 2 ps more than data 0 from 20 ps on, so 20 ps searches both and 40 ps starts with data 1
+    table, _, calls, _ = _pulse_job(monkeypatch, lambda slew: 30.0 + slew, lambda slew: 2.0 if slew >= 20.0 else -1.0)
+    written = dict(zip(table.index_1, (row[0] for row in table.values)))
+    assert [written[slew] for slew in (10.0, 20.0, 40.0)] == pytest.approx([40.0, 52.0, 72.0])
+    assert (20.0, 0) in calls and (20.0, 1) in calls
+    assert (40.0, 1) in calls and (40.0, 0) not in calls

@@ -17,15 +17,14 @@ SETTLED_PS = 0.1
 ANSWER_PS = 0.2
 LOAD_FF = 0.72
 
-# (table, constrained slew, related slew) of each constraint search; the pulse runs off its floor at 10 ps
+# (table, constrained slew, related slew, data value) of each search: both data edges of setup and hold, and
+# a high pulse storing 0 and a low one storing 1, off the pulse floor at 10 ps
 SEARCHES = (
     ("setup_rising", "rise_constraint", 40.0, 40.0, None),
     ("setup_rising", "fall_constraint", 40.0, 40.0, None),
     ("hold_rising", "rise_constraint", 40.0, 40.0, None),
     ("hold_rising", "fall_constraint", 40.0, 40.0, None),
     ("min_pulse_width", "rise_constraint", 10.0, None, 0),
-    ("min_pulse_width", "rise_constraint", 10.0, None, 1),
-    ("min_pulse_width", "fall_constraint", 10.0, None, 0),
     ("min_pulse_width", "fall_constraint", 10.0, None, 1),
 )
 

@@ -13,7 +13,7 @@ START_PS = 20.0  # quiet time before the first edge
 FAR_PS = 1e6  # where unused transitions are parked
 START_TOLERANCE = 0.02  # of the supply, storage nodes and outputs at the start
 LEVEL_TOLERANCE = 0.10  # of the supply, output and storage nodes at the strobe
-PRELUDE_SETTLE_PS = 400.0  # initialising cycle of the full stimulus
+PRELUDE_SETTLE_PS = 400.0  # least wait after each step of an initialising cycle
 
 
 class StartError(MeasureError):
@@ -109,11 +109,11 @@ def _defaults(prefix, count):
     return names
 
 
-def _wave_parameters(prefix, start, transitions, count):
+def _wave_parameters(prefix, first_level, transitions, count):
     if len(transitions) > count:
         raise ValueError(f"a sequential deck takes at most {count} transitions on its {prefix} wave")
-    parameters = [(f"l{prefix}0", float(start))]
-    level = float(start)
+    parameters = [(f"l{prefix}0", float(first_level))]
+    level = float(first_level)
     end = 0.0
     for k in range(1, count + 1):
         if k <= len(transitions):
@@ -121,13 +121,12 @@ def _wave_parameters(prefix, start, transitions, count):
             if t.start < end or not t.ramp > 0:
                 raise ValueError(f"transition {k} of the {prefix} wave starts at {t.start:.2f} ps, before the one "
                                  f"before it ends at {end:.2f} ps, or has no ramp")
-            start_ps, ramp_ps, level = t.start, t.ramp, float(t.level)
+            start, ramp, level = t.start, t.ramp, float(t.level)
         else:
             # parked transitions keep the level, so they change nothing
-            start_ps, ramp_ps = FAR_PS + k, 1.0
-        end = start_ps + ramp_ps
-        parameters += [(f"t{prefix}{k}", start_ps * 1e-12), (f"r{prefix}{k}", ramp_ps * 1e-12),
-                       (f"l{prefix}{k}", level)]
+            start, ramp = FAR_PS + k, 1.0
+        end = start + ramp
+        parameters += [(f"t{prefix}{k}", start * 1e-12), (f"r{prefix}{k}", ramp * 1e-12), (f"l{prefix}{k}", level)]
     return parameters
 
 

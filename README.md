@@ -11,15 +11,20 @@ Two commands do everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make run` | installs the Python packages into `build/venv`, then characterises the CI sample and prints where the files went |
-| `make test` | installs the same, then runs everything CI runs: the sample characterised afresh, the shift proof, the unit tests and `signoff run signoff/figard.toml` |
+| `make test` | installs the same, then runs everything CI runs: the sample characterised afresh, `figard verify` at unseen constraint points, the shift proof, the unit and simulation tests and `signoff run signoff/figard.toml` |
 
 `.ci/run` calls `make test`, then prints `signoff/pending` and its own wall time.
 
 The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fresh` and `tt_0p50v_both44`. Other cells and corners are chosen on the command line:
 
     build/venv/bin/python -m figard characterise --cells DFFHQNx1 --corners tt_0p60v_nbti20 --jobs 8
+    build/venv/bin/python -m figard verify --cells DFFHQNx1 --corners tt_0p60v_nbti20 --jobs 8
     build/venv/bin/python -m figard shift-proof
     build/venv/bin/python -m figard grid-study
+    build/venv/bin/python -m figard budget
+    build/venv/bin/python -m figard budget --compare-starts
+
+`figard verify` searches every setup, hold and pulse-width table directly at points the characterisation never measured and fails when one differs from the written table by more than 3 ps. `figard budget` summarises the simulations that the workers logged under `build/runs`, and with `--compare-starts` times every sequential bench from its operating point and behind an initialising cycle on one worker.
 
 Liberty files are written as `build/lib/CORNER/CELL.lib` with the library name `figard_CELL_CORNER`. A corner is named by process, supply, mode and shift in mV (`tt_0p50v_both44`, `tt_0p70v_fresh`).
 
