@@ -55,7 +55,7 @@ Starting a sequential bench
 No sequential bench simulates an initialising cycle. Each starts from the operating point with the clock at rest, the data at its first level and the stored state set by ``.ic`` on internal nodes of the cell.
 
 * The storage nodes (the master and slave of DFFHQNx1) are named in the cell description with their level as a Liberty expression of the inputs and the state, for example ``(!CLK * !D) + (CLK * IQN)`` for a master that follows D while CLK is low. A ``.nodeset`` on the output does not serve, because the output net drives no gate inside the cell.
-* The stack nodes between two series devices of a clocked inverter float in some states and keep the charge of the phase that last drove them. Left to the operating point they settle at a leakage equilibrium instead, which moved DFFHQNx1's clock-to-QN by 0.4 ps at 0.70 V and 4.2 ps at 0.50 V and 44 mV against an initialising cycle, and at 0.50 V and 44 mV the operating point did not converge at all in one state. These nodes are listed as ``floating`` in the description. Their start voltages come from a history run, which simulates the initialising cycle once for each start condition and corner and is cached like any run.
+* The stack nodes between two series devices of a clocked inverter float in some states and keep the charge of the phase that last drove them. Left to the operating point they settle at a leakage equilibrium instead, which moved DFFHQNx1's clock-to-QN by 0.4 ps at 0.70 V and 4.2 ps at 0.50 V and 44 mV against an initialising cycle in a pilot at 20 ps and 1.44 fF, and at 0.50 V and 44 mV the operating point did not converge at all in one state. These nodes are listed as ``floating`` in the description. Their start voltages come from a history run, which simulates the initialising cycle once for each start condition and corner and is cached like any run.
 * A run fails when a storage node or the output is more than 2 % of the supply from its expected rail at time zero or just before the first edge.
 
 ``tests/test_start.py`` holds every sequential bench of DFFHQNx1 to the same bench behind an initialising cycle, both data polarities, at 0.70 V and at 0.50 V and 44 mV, with ``tmax`` at 0.25 ps: clock-to-QN within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps.
@@ -81,12 +81,14 @@ A search is bracketed from a guess and closed to 0.2 ps, taking the passing end.
 
 A pulse width is never searched below the width at which a pulse with straight ramps of the table's slew still reaches the upper slew threshold. With 10 % and 90 % that width is the slew itself, which is where the kit's own tables sit from 40 ps up.
 
+A pulse-width table holds the wider pulse of the two data values. Once one value has been searched at a slew, the other gets a single trial at that answer and is searched only if it fails. The width bends where it meets its floor, and linear interpolation on the kit's seven slews missed by up to 7.9 ps there at 0.50 V and 44 mV, so every interval whose searched midpoint lies more than 0.8 ps from the straight line gains that midpoint, for up to three passes. The refined slews are written as the table's own ``index_1``, and each corner is refined on its own.
+
 ``figard verify`` searches the fixed unseen points of every constraint table directly (the midpoints of every interval of the first and last rows and columns and of the diagonal, and one point three quarters into the last interval of each axis) and compares them with the bilinear value of the written table. A difference over 3 ps fails the command and CI. ``tests/test_constraint_sweep.py`` compares one setup and one hold answer with a sweep of the data edge in 1 ps steps, written apart from the search on its own deck with an initialising cycle and measured with ngspice's ``meas``.
 
 Leakage and internal power
 --------------------------
 
-Leakage is taken in every state: every input combination and, for a flop, both stored states. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V, against 156 pW from this start. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
+Leakage is taken in every state: every input combination and, for a flop, both stored states. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW, and 155.8 pW from this start (``lib/samples``). The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
 
 Internal energy comes from the delay runs. It is the supply energy drawn from the edge to the next change of the stimulus, less the quiet current just before the edge times the window, and for a rising output less the load's C V\ :sup:`2`, which the supply delivers into the load. It is written per arc as ``rise_power`` and ``fall_power`` on the output pin, over the arc's own grid.
 

@@ -5,7 +5,7 @@ from figard import cells, jobs, kit, liberty, netlist
 from figard.constraints import TABLES as CONSTRAINT_TABLES, pulse_job, setup_hold_job
 from figard.measure import MeasureError, SettleError
 from figard.measure.capacitance import capacitance_run
-from figard.measure.delay import STRETCHES, Setup, combinational_run
+from figard.measure.delay import STRETCHES, Setup, combinational_run, settle_ps
 from figard.measure.leakage import condition, leakage_run, states
 from figard.measure.sequential import clock_to_output_run
 from figard.results import CellResult, ConstraintTables, Leakage, PinCapacitance, TimingArc
@@ -133,6 +133,21 @@ def capacitance_job(setup, short_name, capacitance_index, corner, load):
     return worst_capacitance(measured)
 
 
+def job_weight(task):
+    """Rough cost of a job: its searched or swept points times the settle time at its corner."""
+    function, arguments = task
+    corner = next(argument for argument in arguments if hasattr(argument, "vdd"))
+    if function is setup_hold_job:
+        points = len(arguments[5]) * len(arguments[6]) * 5
+    elif function is pulse_job:
+        points = len(arguments[5]) * 10
+    elif function is arc_job:
+        points = len(arguments[4]) * len(arguments[5]) * 2
+    else:
+        points = 1
+    return points * settle_ps(corner, 0.0)
+
+
 def leakage_job(setup, short_name, corner):
     description = cells.load(short_name)
     runner = jobs.runner()
@@ -196,7 +211,7 @@ def characterise(short_names, corners, build, jobs_count=None):
             tasks.append((leakage_job, (setup, name, corner)))
             slots.append((corner.name, name, "leakage", None))
 
-    values, failures = jobs.run_all(build.context(), tasks, jobs_count)
+    values, failures = jobs.run_all(build.context(), tasks, jobs_count, weight=job_weight)
 
     results = {}
     for corner in corners:

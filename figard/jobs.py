@@ -62,8 +62,11 @@ class Progress:
         self.stream.flush()
 
 
-def run_all(context, tasks, jobs=None):
-    """Run (function, arguments) tasks on a pool of single-session workers; results keep the task order."""
+def run_all(context, tasks, jobs=None, weight=None):
+    """Run (function, arguments) tasks on a pool of single-session workers; results keep the task order.
+
+    With a weight function the heaviest tasks are handed out first, so that a long one does not start last.
+    """
     jobs = jobs or len(os.sched_getaffinity(0))
     jobs = max(1, min(jobs, len(tasks)))
     Path(context.runs_folder).mkdir(parents=True, exist_ok=True)
@@ -75,7 +78,8 @@ def run_all(context, tasks, jobs=None):
     results = [None] * len(tasks)
     failures = []
     with ProcessPoolExecutor(max_workers=jobs, initializer=_start_worker, initargs=(context, numbers)) as pool:
-        pending = {pool.submit(_call, function, arguments): index for index, (function, arguments) in enumerate(tasks)}
+        order = range(len(tasks)) if weight is None else sorted(range(len(tasks)), key=lambda k: -weight(tasks[k]))
+        pending = {pool.submit(_call, *tasks[index]): index for index in order}
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:

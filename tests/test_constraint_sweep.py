@@ -107,7 +107,7 @@ def test_search_agrees_with_a_sweep_of_the_data_edge(tmp_path, kind):
     assert abs(answer - crossing) <= AGREEMENT_PS, (answer, crossing, settled, sweep)
 
 
-# CROSSING BY HAND
+# CROSSING AGAINST A HAND CALCULATION
 def test_crossing_interpolates_between_steps():
     sweep = {8: None, 9: 12.0, 10: 10.5, 11: 10.2}
     assert _crossing(10.0, sweep) == pytest.approx(9 + (12.0 - 11.0) / (12.0 - 10.5))

@@ -82,9 +82,9 @@ def _run(tmp_path, dvthn=0.0, settle_by=110e-12, **deck):
     )
 
 
-def _pool(tmp_path, tasks, jobs_count=1):
+def _pool(tmp_path, tasks, jobs_count=1, weight=None):
     context = jobs.Context(str(kit.osdi_model()), str(tmp_path / "runs"), str(tmp_path / "cache"))
-    return jobs.run_all(context, tasks, jobs=jobs_count)
+    return jobs.run_all(context, tasks, jobs=jobs_count, weight=weight)
 
 
 def _cached_entries(tmp_path):
@@ -176,3 +176,35 @@ def test_pool_keeps_task_order_and_reports_failures(tmp_path):
     assert results == ["slow", None, "fast", "last"]
     [(index, error)] = failures
     assert index == 1 and isinstance(error, ValueError) and str(error) == "planted"
+
+
+def _started(path, name):
+    with open(path, "a") as stream:
+        stream.write(name + "\n")
+    return name
+
+
+def test_heaviest_tasks_start_first_and_results_keep_task_order(tmp_path):
+    log = tmp_path / "started.txt"
+    tasks = [(_started, (str(log), name)) for name in ("light", "heaviest", "middle")]
+    tasks.insert(1, (_fail, ("planted",)))
+    weights = {"light": 1, "heaviest": 9, "middle": 5}
+
+    def weight(task):
+        function, arguments = task
+        return weights[arguments[1]] if function is _started else 3
+
+    results, failures = _pool(tmp_path, tasks, jobs_count=1, weight=weight)
+    assert results == ["light", None, "heaviest", "middle"]
+    assert [index for index, _ in failures] == [1]
+    assert log.read_text().split() == ["heaviest", "middle", "light"]
+
+
+def test_relative_cache_folder_is_shared_by_the_workers(tmp_path, monkeypatch):
+    # the session moves each worker into its own run folder, which once put a relative cache inside it
+    monkeypatch.chdir(tmp_path)
+    context = jobs.Context(str(kit.osdi_model()), "runs", "cache")
+    results, failures = jobs.run_all(context, [(_execute, (_run(tmp_path),))], jobs=1)
+    assert failures == [] and results[0]
+    assert list((tmp_path / "cache").rglob("*.json"))
+    assert not list((tmp_path / "runs").rglob("*.json"))

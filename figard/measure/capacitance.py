@@ -1,7 +1,5 @@
-from pathlib import Path
-
 from figard.measure import MeasureError
-from figard.measure.delay import ramp_ps, render, settle_ps, side_sources
+from figard.measure.delay import cell_fields, ramp_ps, render, settle_ps, side_sources
 from figard.measure.waveform import integral
 from figard.spice.runner import Run
 
@@ -16,16 +14,8 @@ def capacitance_run(setup, description, pin, side, corner, load_ff):
     tb = ta + window
     stop = tb + window
     outputs = [p.name for p in description.pins if p.direction == "output"]
-    fields = dict(
-        model=setup.model,
-        netlist=str(Path(setup.netlist_folder) / f"{description.cell}.sp"),
-        temperature=f"{corner.temperature:g}",
-        ports=" ".join(description.ports),
-        cell=description.cell,
-        pin=pin,
-        side=side_sources(side),
-        loads="\n".join(f"cload_{name.lower()} {name} 0 {load_ff:g}f" for name in outputs),
-    )
+    fields = dict(cell_fields(setup, description, corner.temperature), pin=pin, side=side_sources(side),
+                  loads="\n".join(f"cload_{name.lower()} {name} 0 {load_ff:g}f" for name in outputs))
     parameters = (
         ("vdd", corner.vdd),
         ("dvthn", corner.dvthn),

@@ -43,6 +43,17 @@ def settle_ps(corner, load_ff):
     return speed * (100.0 + 22.0 * load_ff)
 
 
+def cell_fields(setup, description, temperature):
+    """Deck fields that every bench of a cell shares."""
+    return dict(
+        model=setup.model,
+        netlist=str(Path(setup.netlist_folder) / f"{description.cell}.sp"),
+        temperature=f"{temperature:g}",
+        ports=" ".join(description.ports),
+        cell=description.cell,
+    )
+
+
 def _level(value):
     return "{vdd}" if value else "0"
 
@@ -92,16 +103,8 @@ def combinational_run(setup, description, arc, corner, slew_ps, load_ff, stretch
         (f"{'rise' if a_rising else 'fall'}_energy", (ta - 1.0) * 1e-12, ta * 1e-12, tb * 1e-12),
         (f"{'fall' if a_rising else 'rise'}_energy", (tb - 1.0) * 1e-12, tb * 1e-12, stop * 1e-12),
     )
-    fields = dict(
-        model=setup.model,
-        netlist=str(Path(setup.netlist_folder) / f"{description.cell}.sp"),
-        temperature=f"{corner.temperature:g}",
-        ports=" ".join(description.ports),
-        cell=description.cell,
-        related_pin=arc.related_pin,
-        pin=arc.pin,
-        side=side_sources(arc.side),
-    )
+    fields = dict(cell_fields(setup, description, corner.temperature), related_pin=arc.related_pin, pin=arc.pin,
+                  side=side_sources(arc.side))
     parameters = (
         ("vdd", corner.vdd),
         ("dvthn", corner.dvthn),

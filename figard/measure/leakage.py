@@ -1,9 +1,8 @@
 import itertools
-from pathlib import Path
 
 from figard import logic
 from figard.measure import MeasureError
-from figard.measure.delay import render
+from figard.measure.delay import cell_fields, render
 from figard.measure.sequential import Stimulus, build, check_start, clock_pin, history
 from figard.measure.waveform import value_at
 from figard.spice.runner import Run
@@ -43,10 +42,8 @@ def leakage_run(setup, description, corner, inputs, state):
     if description.sequential:
         return _held_run(setup, description, corner, inputs, state)
     sources = "\n".join(f"vin_{name.lower()} {name} 0 {{vdd*l_{name.lower()}}}" for name in inputs)
-    deck = render("leakage.sp", model=setup.model,
-                  netlist=str(Path(setup.netlist_folder) / f"{description.cell}.sp"),
-                  temperature=f"{corner.temperature:g}", ports=" ".join(description.ports), cell=description.cell,
-                  state="every input held", inputs=sources)
+    deck = render("leakage.sp", **cell_fields(setup, description, corner.temperature), state="every input held",
+                  inputs=sources)
     deck = deck.replace(".param vdd=0.7 dvthn=0 dvthp=0",
                         ".param vdd=0.7 dvthn=0 dvthp=0 " + " ".join(f"l_{name.lower()}=0" for name in inputs))
     expected = output_levels(description, inputs, None)

@@ -1,10 +1,10 @@
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 from figard import logic
-from figard.measure import MeasureError, RailError, SettleError
-from figard.measure.delay import FAST_PS, ramp_ps, render, settle_ps, side_sources, thresholds_for
-from figard.measure.waveform import crossing, edge, supply_energy, value_at
+from figard.measure import MeasureError
+from figard.measure.delay import FAST_PS, cell_fields, ramp_ps, render, settle_ps, side_sources, thresholds_for
+from figard.measure.delay import edges as output_edges
+from figard.measure.waveform import crossing, value_at
 from figard.spice.runner import Run
 
 CLOCK_EDGES = 3  # clock transitions in every sequential deck
@@ -146,13 +146,9 @@ def deck(setup, description, bench, stimulus, output, full=False):
     lines = [".param " + " ".join(defaults[i:i + 6]) for i in range(0, len(defaults), 6)]
     return render(
         "sequential.sp",
+        **cell_fields(setup, description, setup.temperature),
         bench=bench + (" after an initialising cycle" if full else ""),
-        model=setup.model,
-        netlist=str(Path(setup.netlist_folder) / f"{description.cell}.sp"),
         defaults="\n".join(lines),
-        temperature=f"{setup.temperature:g}",
-        ports=" ".join(description.ports),
-        cell=description.cell,
         related_pin=stimulus.clock,
         pin=output,
         clock=stimulus.clock,
@@ -332,22 +328,8 @@ def trial(vectors, vdd, clock, output, start, start_times, capture_rising, after
 
 def clock_to_output(vectors, vdd, clock, output, start, start_times, edges, energy):
     """Delay and transition of each output edge in ps, and the supply energy of each in fJ."""
-    time = vectors["time"]
-    check_start(time, vectors, vdd, start, start_times)
-    values = {}
-    for name, source_rising, target_rising, after, settle_by, thresholds in edges:
-        try:
-            delay, slew = edge(time, vectors[f"v({clock})"], vectors[f"v({output})"], vdd, dict(thresholds),
-                               source_rising, target_rising, after, settle_by)
-        except RailError as error:
-            raise SettleError(f"edge {name}: {error}") from None
-        except MeasureError as error:
-            raise MeasureError(f"edge {name}: {error}") from None
-        direction = "rise" if target_rising else "fall"
-        values[f"{direction}_delay"] = delay * 1e12
-        values[f"{direction}_transition"] = slew * 1e12
-    values.update(supply_energy(vectors, vdd, energy))
-    return values
+    check_start(vectors["time"], vectors, vdd, start, start_times)
+    return output_edges(vectors, vdd, clock, output, edges, energy)
 
 
 # BENCHES
