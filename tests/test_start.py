@@ -6,7 +6,7 @@ from figard import cells, corners, jobs, kit, netlist
 from figard.characterise import thresholds
 from figard.constraints import pulse_point, setup_hold_point
 from figard.measure.delay import TMAX_PS as BENCH_TMAX_PS, Setup
-from figard.measure.sequential import clock_to_output_run
+from figard.measure.sequential import StartError, clock_to_output_run, constraint_run, initial_nodes
 
 pytestmark = pytest.mark.spice
 
@@ -111,3 +111,26 @@ def test_full_stimulus_differs_from_a_start_without_floating_nodes(context):
 
 def _execute(run):
     return jobs.runner().execute(run)
+
+
+def _wrong_start(folder, node):
+    """A setup trial whose start puts one storage node at the other rail, run to its verdict."""
+    description = cells.load(CELL)
+    constraint = next(c for c in description.constraints if c.timing_type == "setup_rising")
+    corner = corners.parse("tt_0p70v_fresh")
+    run = constraint_run(_setup(folder, BENCH_TMAX_PS), description, constraint, corner, True, 40.0, 40.0, 20.0,
+                         LOAD_FF, reference=(60.0, 20.0))
+    parameters = dict(run.parameters)
+    name = f"ls{initial_nodes(description).index(node) + 1}"
+    parameters[name] = corner.vdd - parameters[name]
+    try:
+        jobs.runner().execute(replace(run, parameters=tuple(parameters.items())))
+    except StartError as error:
+        return str(error)
+    return None
+
+
+@pytest.mark.parametrize("node", ["N_M6_g", "N_M11_g"])
+def test_a_start_in_the_wrong_state_fails(context, node):
+    (message,) = _run(context, [(_wrong_start, (str(context[1]), node))])
+    assert message is not None and "expected" in message
