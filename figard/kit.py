@@ -241,22 +241,23 @@ def _template(path, group):
         if len(variable) != 1 or len(index) != 1:
             raise ValueError(f"{path}: {where} needs one variable_{position} and one index_{position}")
         variables.append(str(variable[0]))
-        indices.append(_index_list(path, f"{where} index_{position}", index[0]))
+        indices.append(index_list(f"{path}: {where} index_{position}", index[0]))
     if not variables:
         raise ValueError(f"{path}: {where} has no variable_1")
     return Template(group.group_name, group.args[0], tuple(variables), tuple(indices))
 
 
-def _index_list(path, where, value):
+def index_list(where, value):
+    """A Liberty index attribute as a strictly increasing tuple of floats; where names it in errors."""
     if not isinstance(value, list) or len(value) != 1:
-        raise ValueError(f"{path}: {where} is garbled: {value!r}")
+        raise ValueError(f"{where} is garbled: {value!r}")
     text = str(getattr(value[0], "value", value[0]))
     try:
         numbers = tuple(float(item) for item in text.split(","))
     except ValueError:
-        raise ValueError(f"{path}: {where} is garbled: {text!r}") from None
+        raise ValueError(f"{where} is garbled: {text!r}") from None
     if not all(math.isfinite(x) for x in numbers) or any(b <= a for a, b in zip(numbers, numbers[1:])):
-        raise ValueError(f"{path}: {where} is garbled: {text!r} is not strictly increasing")
+        raise ValueError(f"{where} is garbled: {text!r} is not strictly increasing")
     return numbers
 
 

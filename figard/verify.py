@@ -180,13 +180,7 @@ def _index(library, path, group, position, where):
             raise ValueError(f"{where} names no template and has no {name}")
         source_where = f"{path}: lu_table_template ({template})"
         source = _one(_named(library, "lu_table_template", template), source_where)
-    value = _one(source.get_attributes(name), f"{source_where} {name}")
-    if not isinstance(value, list) or len(value) != 1:
-        raise ValueError(f"{source_where} {name} is garbled: {value!r}")
-    index = _numbers(f"{source_where} {name}", _text(value[0]))
-    if any(b <= a for a, b in zip(index, index[1:])):
-        raise ValueError(f"{source_where} {name} is garbled: {index} is not strictly increasing")
-    return index
+    return kit.index_list(f"{source_where} {name}", _one(source.get_attributes(name), f"{source_where} {name}"))
 
 
 def _table(library, path, group, variables, scale, where):

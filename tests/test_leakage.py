@@ -77,6 +77,11 @@ def test_static_output_off_its_rail(output, level):
         static(_operating_point(-2.0e-9, output), VDD, (("v(y)", level),))
 
 
+@pytest.mark.parametrize("output, level", [(0.013, 0), (VDD - 0.013, 1)])
+def test_static_output_just_inside_its_rail(output, level):
+    assert static(_operating_point(-2.0e-9, output), VDD, (("v(y)", level),))["leakage"] > 0
+
+
 @pytest.mark.parametrize("current", [2.0e-9, 0.0])
 def test_static_current_that_is_not_drawn(current):
     with pytest.raises(MeasureError, match="is not positive"):

@@ -103,6 +103,12 @@ def test_output_off_its_rail_at_the_strobe():
     assert _trial(_capture(qn_top=0.85 * VDD)) == {"captured": False, "delay": None, "transition": None}
 
 
+# the stored value counts as right within 10 % of the supply from its rail at the strobe
+@pytest.mark.parametrize("qn_top, captured", [(0.905, True), (0.895, False)])
+def test_output_just_inside_and_just_past_its_rail_tolerance(qn_top, captured):
+    assert _trial(_capture(qn_top=qn_top * VDD))["captured"] is captured
+
+
 def test_storage_node_off_its_rail_at_the_strobe():
     vectors = _capture()
     vectors[SLAVE] = np.full(TIME.shape, VDD)
