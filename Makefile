@@ -6,7 +6,8 @@ FIGARD := PYTHONPATH=$(CURDIR) $(PY) -m figard
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup run test characterise verify shift-proof signoff-config unit signoff pending
+.PHONY: setup run test characterise verify shift-proof signoff-config unit signoff pending release \
+	release-characterise release-verify release-signoff release-report
 
 setup: $(VENV)/installed
 
@@ -30,10 +31,11 @@ shift-proof: setup
 
 signoff-config: setup
 	$(FIGARD) signoff-config
+	$(FIGARD) signoff-config --release
 
 # EVERYTHING CI RUNS
 test: setup
-	$(FIGARD) signoff-config --check
+	$(FIGARD) signoff-config --check && $(FIGARD) signoff-config --release --check
 	$(MAKE) characterise
 	$(MAKE) verify
 	$(MAKE) shift-proof
@@ -48,3 +50,32 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# RELEASE BUILD, outside CI
+# Each step may be run on its own and resumes from the cache. It leaves its command, commit, exit status and wall,
+# user and system seconds in build/release/STEP.*, which the report reads, and a failing step does not stop the rest.
+RELEASE_CELLS := $(shell $(PYTHON) -c "import sys; sys.path.insert(0, '.'); from figard.corners import RELEASE_CELLS; print(*RELEASE_CELLS)")
+RELEASE_DIR := build/release
+
+release: release-characterise release-verify release-signoff release-report
+
+release-characterise release-verify release-signoff: SHELL := /bin/bash
+release-characterise: setup
+	$(call timed,characterise,$(FIGARD) characterise --cells $(RELEASE_CELLS) --corners all $(if $(JOBS),--jobs $(JOBS)))
+
+release-verify: setup
+	$(call timed,verify,$(FIGARD) verify --cells $(RELEASE_CELLS) --corners all $(if $(JOBS),--jobs $(JOBS)) --report $(RELEASE_DIR)/verify.md)
+
+release-signoff: setup
+	$(call timed,signoff,signoff run signoff/release.toml)
+
+release-report: setup
+	$(FIGARD) release-report --folder $(RELEASE_DIR) --signoff build/signoff/release/report.json --output reports/release.md
+
+define timed
+	mkdir -p $(RELEASE_DIR); \
+	echo "$(2)" > $(RELEASE_DIR)/$(1).command; \
+	{ git rev-parse HEAD; git status --porcelain | head -c 2000; } > $(RELEASE_DIR)/$(1).commit; \
+	TIMEFORMAT="%R %U %S"; \
+	{ time { $(2) > >(tee $(RELEASE_DIR)/$(1).log) 2>&1; echo $$? > $(RELEASE_DIR)/$(1).status; } ; } 2> $(RELEASE_DIR)/$(1).time
+endef

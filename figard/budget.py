@@ -4,17 +4,23 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
+AGING = ("fresh", "aged")
+SOURCES = {"cold": "cold", "supply": "fresh, from 0.70 V", "shift": "aged, from earlier shifts"}
+
+
 def read_runs(runs_folder):
-    """Every simulation that the workers logged: (bench, deck title, supply, seconds)."""
+    """Every simulation that the workers logged: (bench, deck title, supply, fresh or aged, seconds)."""
     rows = []
     for path in sorted(Path(runs_folder).glob("w*/runs.csv")):
         with open(path, newline="") as stream:
             for number, fields in enumerate(csv.reader(stream), 1):
-                if len(fields) != 4:
-                    raise ValueError(f"{path}:{number}: expected 4 fields, found {len(fields)}")
-                measure, title, supply, seconds = fields
+                if len(fields) != 5:
+                    raise ValueError(f"{path}:{number}: expected 5 fields, found {len(fields)}")
+                measure, title, supply, aging, seconds = fields
+                if aging not in AGING:
+                    raise ValueError(f"{path}:{number}: aging {aging!r} is neither fresh nor aged")
                 try:
-                    rows.append((measure, title, float(supply) if supply else None, float(seconds)))
+                    rows.append((measure, title, float(supply) if supply else None, aging, float(seconds)))
                 except ValueError:
                     raise ValueError(f"{path}:{number}: garbled supply or seconds") from None
     if not rows:
@@ -23,45 +29,48 @@ def read_runs(runs_folder):
 
 
 def summarise(rows):
-    """Runs grouped by bench, cell and supply, read from deck titles such as "figard pin capacitance of CELL; ..."."""
+    """Runs grouped by bench, cell, supply and aging, read from deck titles such as "figard pin capacitance of CELL"."""
     groups = defaultdict(list)
-    for measure, title, supply, seconds in rows:
+    for measure, title, supply, aging, seconds in rows:
         kind, separator, rest = title.removeprefix("figard ").partition(" of ")
         cell = rest.split(";")[0].split(" ")[0]
         if not title.startswith("figard ") or not separator or not cell:
             raise ValueError(f"deck title {title!r} names no bench and cell")
-        groups[(kind, cell, supply)].append(seconds)
+        groups[(kind, cell, supply, aging)].append(seconds)
     table = []
-    for (kind, cell, supply), seconds in sorted(groups.items(), key=lambda item: (item[0][0], item[0][1],
-                                                                                   item[0][2] or 0)):
-        table.append((kind, cell, supply, len(seconds), sum(seconds) / len(seconds), sum(seconds)))
+    for (kind, cell, supply, aging), seconds in sorted(groups.items(), key=lambda item: (
+            item[0][0], item[0][1], item[0][2] or 0, item[0][3])):
+        table.append((kind, cell, supply, aging, len(seconds), sum(seconds) / len(seconds), sum(seconds)))
     return table
 
 
 def report(table):
-    lines = ["| bench | cell | supply V | runs | mean s a run | core s |", "|---|---|---|---|---|---|"]
-    for kind, cell, supply, count, mean, total in table:
+    lines = ["| bench | cell | supply V | corner | runs | mean s a run | core s |", "|---|---|---|---|---|---|---|"]
+    for kind, cell, supply, aging, count, mean, total in table:
         volts = "" if supply is None else f"{supply:.2f}"
-        lines.append(f"| {kind} | {cell} | {volts} | {count} | {mean:.3f} | {total:.1f} |")
-    total = sum(row[5] for row in table)
-    count = sum(row[3] for row in table)
-    lines.append(f"| all | | | {count} | {total / count:.3f} | {total:.1f} |")
+        lines.append(f"| {kind} | {cell} | {volts} | {aging} | {count} | {mean:.3f} | {total:.1f} |")
+    total = sum(row[6] for row in table)
+    count = sum(row[4] for row in table)
+    lines.append(f"| all | | | | {count} | {total / count:.3f} | {total:.1f} |")
     return "\n".join(lines)
 
 
 def read_points(path):
-    """Searched points of each constraint kind, cell and supply: (kind, cell, supply, points, trials)."""
+    """Searched points of each constraint kind, cell, supply and prediction source: (kind, cell, supply, source,
+    points, trials)."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"no searched-point log {path}")
     totals = defaultdict(lambda: [0, 0])
     with open(path, newline="") as stream:
         for number, fields in enumerate(csv.reader(stream), 1):
-            if len(fields) != 6:
-                raise ValueError(f"{path}:{number}: expected 6 fields, found {len(fields)}")
-            kind, cell, _, supply, points, trials = fields
+            if len(fields) != 7:
+                raise ValueError(f"{path}:{number}: expected 7 fields, found {len(fields)}")
+            kind, cell, _, supply, source, points, trials = fields
+            if source not in SOURCES:
+                raise ValueError(f"{path}:{number}: unknown prediction source {source!r}")
             try:
-                key = (kind, cell, float(supply))
+                key = (kind, cell, float(supply), source)
                 counts = (int(points), int(trials))
             except ValueError:
                 raise ValueError(f"{path}:{number}: garbled supply or counts") from None
@@ -71,13 +80,22 @@ def read_points(path):
             totals[key][1] += counts[1]
     if not totals:
         raise ValueError(f"{path} lists no searched points")
-    return [(kind, cell, supply, points, trials) for (kind, cell, supply), (points, trials) in sorted(totals.items())]
+    return [(kind, cell, supply, source, points, trials)
+            for (kind, cell, supply, source), (points, trials) in sorted(totals.items())]
 
 
 def points_report(rows):
-    lines = ["| constraint | cell | supply V | points | trials | trials a point |", "|---|---|---|---|---|---|"]
-    for kind, cell, supply, points, trials in rows:
-        lines.append(f"| {kind} | {cell} | {supply:.2f} | {points} | {trials} | {trials / points:.2f} |")
+    """Trials a point per table kind, supply and prediction source, and over each source."""
+    lines = ["| constraint | cell | supply V | predicted | points | trials | trials a point |",
+             "|---|---|---|---|---|---|---|"]
+    for kind, cell, supply, source, points, trials in rows:
+        lines.append(f"| {kind} | {cell} | {supply:.2f} | {SOURCES[source]} | {points} | {trials} | "
+                     f"{trials / points:.2f} |")
+    for source, label in SOURCES.items():
+        points = sum(row[4] for row in rows if row[3] == source)
+        trials = sum(row[5] for row in rows if row[3] == source)
+        if points:
+            lines.append(f"| all | | | {label} | {points} | {trials} | {trials / points:.2f} |")
     return "\n".join(lines)
 
 

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from figard import cells, jobs, kit, liberty, netlist
-from figard.constraints import TABLES as CONSTRAINT_TABLES, pulse_job, setup_hold_job
+from figard.constraints import TABLES as CONSTRAINT_TABLES, pulse_job, pulse_table, setup_hold_job, slices, table_of
 from figard.measure import MeasureError, SettleError
 from figard.measure.capacitance import capacitance_run
 from figard.measure.delay import STRETCHES, Setup, combinational_run, settle_ps
@@ -138,7 +138,8 @@ def job_weight(task):
     function, arguments = task
     corner = next(argument for argument in arguments if hasattr(argument, "vdd"))
     if function is setup_hold_job:
-        points = len(arguments[5]) * len(arguments[6]) * 5
+        rows = arguments[8] if len(arguments) > 8 and arguments[8] is not None else arguments[5]
+        points = len(rows) * len(arguments[6]) * 5
     elif function is pulse_job:
         points = len(arguments[5]) * 10
     elif function is arc_job:
@@ -159,14 +160,15 @@ def leakage_job(setup, short_name, corner):
 
 
 def log_points(path, results, failed):
-    """One line a searched table kind: timing type, cell, corner, supply, points and trials, for the budget."""
+    """One line a searched table kind and prediction source: timing type, cell, corner, supply, source, points and
+    trials, for the budget."""
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "a") as stream:
         for (corner_name, name), result in results.items():
             if (corner_name, name) in failed:
                 continue
-            for timing_type, runs in sorted(result.search_runs.items()):
-                stream.write(f"{timing_type},{result.cell},{corner_name},{result.corner.vdd:g},{len(runs)},"
+            for (timing_type, source), runs in sorted(result.search_runs.items()):
+                stream.write(f"{timing_type},{result.cell},{corner_name},{result.corner.vdd:g},{source},{len(runs)},"
                              f"{sum(runs)}\n")
 
 
@@ -179,15 +181,35 @@ def prepare(short_names, build):
     return header, descriptions, setup
 
 
+def search_order(corners, nominal_vdd):
+    """Corners in the order their searches predict from one another: the nominal fresh corner, the other fresh
+    corners, then each supply and mode in shift order."""
+    def rank(corner):
+        return (not (corner.fresh and corner.vdd == nominal_vdd), not corner.fresh, corner.shift_mv, -corner.vdd,
+                corner.mode)
+    return sorted(corners, key=rank)
+
+
+def earlier_corners(corner, searched, nominal_vdd):
+    """Those of the corners already searched whose answers predict this one's."""
+    if corner.fresh:
+        return [other for other in searched if other.fresh and other.vdd == nominal_vdd and other.vdd != corner.vdd]
+    return [other for other in searched if other.vdd == corner.vdd and other.shift_mv < corner.shift_mv
+            and (other.fresh or other.mode == corner.mode)]
+
+
 def characterise(short_names, corners, build, jobs_count=None):
     """Measure every arc and pin of the cells at the corners and write one Liberty file per cell and corner."""
     header, descriptions, setup = prepare(short_names, build)
+    corners = search_order(corners, header.nom_voltage)
 
     tasks, slots = [], []
-    for corner in corners:
+    searches = {}  # (cell, constraint, table, slice, corner name) -> task index
+    for position, corner in enumerate(corners):
         if corner.temperature != header.nom_temperature:
             raise ValueError(f"corner {corner.name} is at {corner.temperature} C, the kit's tables at "
                              f"{header.nom_temperature} C")
+        before = earlier_corners(corner, corners[:position], header.nom_voltage)
         for name, description in descriptions.items():
             smallest_load = None
             for index, arc in enumerate(description.arcs):
@@ -200,20 +222,27 @@ def characterise(short_names, corners, build, jobs_count=None):
                 slots.append((corner.name, name, "capacitance", index))
             for index, constraint in enumerate(description.constraints):
                 indices = constraint_grid(description, constraint)
+                pulse = constraint.timing_type == "min_pulse_width"
                 for table_name in CONSTRAINT_TABLES:
-                    if constraint.timing_type == "min_pulse_width":
-                        task = (pulse_job, (setup, name, index, corner, table_name, indices[0], smallest_load))
-                    else:
-                        task = (setup_hold_job, (setup, name, index, corner, table_name, indices[0], indices[1],
-                                                 smallest_load))
-                    tasks.append(task)
-                    slots.append((corner.name, name, "constraint", (index, table_name)))
+                    for rows in [None] if pulse else slices(len(indices[0])):
+                        key = (name, index, table_name, rows)
+                        needs = tuple(searches[(*key, other.name)] for other in before)
+                        if pulse:
+                            arguments = (setup, name, index, corner, table_name, indices[0], smallest_load)
+                            function = pulse_job
+                        else:
+                            arguments = (setup, name, index, corner, table_name, indices[0], indices[1],
+                                         smallest_load, rows)
+                            function = setup_hold_job
+                        searches[(*key, corner.name)] = len(tasks)
+                        tasks.append((function, arguments, needs) if needs else (function, arguments))
+                        slots.append((corner.name, name, "constraint", (index, table_name, rows)))
             tasks.append((leakage_job, (setup, name, corner)))
             slots.append((corner.name, name, "leakage", None))
 
     values, failures = jobs.run_all(build.context(), tasks, jobs_count, weight=job_weight)
 
-    results = {}
+    results, searched = {}, {}
     for corner in corners:
         for name, description in descriptions.items():
             results[(corner.name, name)] = CellResult(description.cell, corner)
@@ -234,25 +263,38 @@ def characterise(short_names, corners, build, jobs_count=None):
         elif kind == "capacitance":
             result.capacitance[description.capacitance[index].pin] = value
         elif kind == "constraint":
-            number, table_name = index
-            constraint = description.constraints[number]
-            group = next((g for g in result.constraints
-                          if (g.pin, g.related_pin, g.timing_type) ==
-                          (constraint.pin, constraint.related_pin, constraint.timing_type)), None)
-            if group is None:
-                group = ConstraintTables(constraint.pin, constraint.related_pin, constraint.timing_type)
-                result.constraints.append(group)
-            table, runs = value
-            group.tables[table_name] = table
-            result.search_runs.setdefault(constraint.timing_type, []).extend(runs)
+            number, table_name, _ = index
+            searched.setdefault((corner_name, name, number, table_name), []).append(value)
         else:
             result.leakage = value
+
+    for (corner_name, name, number, table_name), found in searched.items():
+        if (corner_name, name) in failed:
+            continue
+        description = descriptions[name]
+        constraint = description.constraints[number]
+        result = results[(corner_name, name)]
+        group = next((g for g in result.constraints
+                      if (g.pin, g.related_pin, g.timing_type) ==
+                      (constraint.pin, constraint.related_pin, constraint.timing_type)), None)
+        if group is None:
+            group = ConstraintTables(constraint.pin, constraint.related_pin, constraint.timing_type)
+            result.constraints.append(group)
+        if constraint.timing_type == "min_pulse_width":
+            group.tables[table_name] = pulse_table(found[0])
+        else:
+            indices = constraint_grid(description, constraint)
+            group.tables[table_name] = table_of(indices[0], indices[1], found)
+        for job in found:
+            result.search_runs.setdefault((constraint.timing_type, job.source), []).extend(job.runs)
 
     log_points(build.folder / "runs" / "points.csv", results, failed)
 
     written = []
     for (corner_name, name), result in results.items():
         if (corner_name, name) in failed:
+            # an earlier run's file must not stand in for a corner that failed now
+            (build.libraries / corner_name / f"{result.cell}.lib").unlink(missing_ok=True)
             continue
         path = build.libraries / corner_name / f"{result.cell}.lib"
         liberty.write_file(path, result, descriptions[name], header)

@@ -3,13 +3,21 @@ import sys
 from pathlib import Path
 
 from figard import corners
+from figard.jobs import WorkerStartError
 
 
 def _corner_list(names):
+    """Corners by name; `all` stands for the 30 corners of the release at the kit's nominal supply."""
+    if "all" in names:
+        if len(names) != 1:
+            raise ValueError("--corners all takes no other corner names")
+        from figard import kit
+        return corners.all_corners(kit.read_header().nom_voltage)
     return [corners.parse(name) for name in names]
 
 
 def characterise_command(arguments):
+    from figard import cells
     from figard.characterise import Build, characterise
 
     build = Build(Path(arguments.build))
@@ -18,6 +26,11 @@ def characterise_command(arguments):
         print(f"wrote {path}")
     for (corner_name, cell), error in sorted(failed.items()):
         print(f"FAILED {cell} at {corner_name}: {error}", file=sys.stderr)
+    if failed:
+        print("Left out of the written library; each stands in signoff/pending until it passes:", file=sys.stderr)
+        for (corner_name, name), error in sorted(failed.items()):
+            full = cells.load(name).cell
+            print(f"release:liberty:{full}/{corner_name}/present    left out: {error}", file=sys.stderr)
     return 1 if failed else 0
 
 
@@ -32,12 +45,14 @@ def netlist_command(arguments):
 def signoff_config_command(arguments):
     from figard import signoff_config
 
-    text = signoff_config.render()
-    path = Path(arguments.output)
+    if arguments.release:
+        text, path, command = signoff_config.render_release(), "signoff/release.toml", "figard signoff-config --release"
+    else:
+        text, path, command = signoff_config.render(), "signoff/figard.toml", "figard signoff-config"
+    path = Path(arguments.output or path)
     if arguments.check:
         if not path.exists() or path.read_text() != text:
-            print(f"{path} differs from what figard signoff-config writes; run it and commit the file",
-                  file=sys.stderr)
+            print(f"{path} differs from what {command} writes; run it and commit the file", file=sys.stderr)
             return 1
         print(f"{path} is current")
         return 0
@@ -60,9 +75,22 @@ def grid_study_command(arguments):
     from figard import gridstudy
     from figard.characterise import Build
 
-    rows = gridstudy.study(arguments.cells, _corner_list(arguments.corners), Build(Path(arguments.build)),
-                           arguments.jobs)
-    print(gridstudy.report(rows))
+    corner_list = _corner_list(arguments.corners)
+    studies = gridstudy.study(arguments.cells, corner_list, Build(Path(arguments.build)), arguments.jobs)
+    failed = dict.fromkeys(f"FAIL {entry.cell} at {entry.corner}: {message}"
+                           for entry in studies for message in entry.failures)
+    for line in failed:
+        print(line, file=sys.stderr)
+    if failed:
+        print("grid-study: the study is incomplete, so no report is written", file=sys.stderr)
+        return 1
+    text = gridstudy.report(studies, [corner.name for corner in corner_list])
+    if arguments.report:
+        path = Path(arguments.report)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}", file=sys.stderr)
+    print(text, end="")
     return 0
 
 
@@ -71,11 +99,13 @@ def verify_command(arguments):
     from figard.characterise import Build
 
     corner_list = _corner_list(arguments.corners)
-    short_names = arguments.cells or verify.constraint_cells(corners.SAMPLE_CELLS)
+    short_names = arguments.cells or list(corners.SAMPLE_CELLS)
     rows = verify.verify(short_names, corner_list, Build(Path(arguments.build)), arguments.jobs)
-    for row in rows:
-        for message in row.failures:
-            print(f"FAIL {row.cell} at {row.corner}: {message}", file=sys.stderr)
+
+    # one failed simulation stands in the rows of all four tables of its arc
+    failed = dict.fromkeys(f"FAIL {row.cell} at {row.corner}: {message}" for row in rows for message in row.failures)
+    for line in failed:
+        print(line, file=sys.stderr)
     for line in verify.misses(rows):
         print(line, file=sys.stderr)
     if arguments.report:
@@ -101,6 +131,18 @@ def budget_command(arguments):
     return 0
 
 
+def release_report_command(arguments):
+    from figard import kit, release
+
+    names = [corner.name for corner in corners.all_corners(kit.read_header().nom_voltage)]
+    text = release.render(Path(arguments.folder), Path(arguments.signoff), names)
+    path = Path(arguments.output)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="figard", description="Aging-aware characterisation of ASAP7 cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -113,17 +155,19 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.set_defaults(handler=characterise_command)
 
-    command = commands.add_parser("grid-study", help="measure every grid-cell centre against the bilinear table")
+    command = commands.add_parser("grid-study", help="measure every grid-cell centre of the written tables against "
+                                                     "their bilinear value and propose refined indices")
     command.add_argument("--cells", nargs="+", default=list(corners.SAMPLE_CELLS))
     command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--build", default="build")
+    command.add_argument("--report", default=None, help="also write the study to this markdown file")
     command.set_defaults(handler=grid_study_command)
 
-    command = commands.add_parser("verify", help="search setup, hold and pulse width off the grid and compare with "
-                                                 "the written tables")
+    command = commands.add_parser("verify", help="search setup, hold and pulse width, and at aged corners simulate "
+                                                 "delay and slew, off the grid and compare with the written tables")
     command.add_argument("--cells", nargs="+", default=None,
-                         help="default: the sample cells that have constraint tables")
+                         help="default: the sample cells; constraints are searched for those that have them")
     command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--build", default="build")
@@ -142,8 +186,10 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.set_defaults(handler=netlist_command)
 
-    command = commands.add_parser("signoff-config", help="write signoff/figard.toml for the CI sample")
-    command.add_argument("--output", default="signoff/figard.toml")
+    command = commands.add_parser("signoff-config", help="write the signoff configuration of the CI sample")
+    command.add_argument("--release", action="store_true",
+                         help="write signoff/release.toml: every cell built so far at all 30 corners")
+    command.add_argument("--output", default=None, help="default: signoff/figard.toml, or signoff/release.toml")
     command.add_argument("--check", action="store_true", help="fail if the file is not current")
     command.set_defaults(handler=signoff_config_command)
 
@@ -151,10 +197,16 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.set_defaults(handler=shift_proof_command)
 
+    command = commands.add_parser("release-report", help="write the short report of a release build")
+    command.add_argument("--folder", default="build/release")
+    command.add_argument("--signoff", default="build/signoff/release/report.json")
+    command.add_argument("--output", default="reports/release.md")
+    command.set_defaults(handler=release_report_command)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (ValueError, KeyError, FileNotFoundError) as error:
+    except (ValueError, KeyError, FileNotFoundError, WorkerStartError) as error:
         print(f"figard: {error}", file=sys.stderr)
         return 2
 

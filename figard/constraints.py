@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from figard import cells, jobs
 from figard.measure import MeasureError, SettleError
@@ -14,6 +14,8 @@ STEP_SHARE = 0.1  # first step as a share of the change that a prediction extrap
 COLD_STEP_SHARE = 0.05  # first step of an unpredicted point, as a share of the settled clock-to-output
 REFINE_PS = 0.8  # midpoint error that gives an interval its midpoint
 REFINE_PASSES = 3
+SLICE_ROWS = 4  # data-slew rows of a setup or hold table searched by one job
+SHIFT_STEP_SHARE = 0.5  # first step of an aged point, as a share of the change between its two previous shifts
 TABLES = ("rise_constraint", "fall_constraint")
 
 
@@ -21,6 +23,20 @@ TABLES = ("rise_constraint", "fall_constraint")
 class Point:
     value: float  # ps
     runs: int  # trials, not counting the reference
+    settled: float | None = None  # clock-to-output with the data long settled, ps
+
+
+@dataclass
+class Found:
+    """What one job searched at one corner: answers and settled clock-to-output by point, and trials a point.
+
+    A point is (row, column) of a setup or hold table and a slew in ps for a pulse-width table.
+    """
+    corner: object
+    answers: dict = field(default_factory=dict)
+    settled: dict = field(default_factory=dict)
+    runs: list = field(default_factory=list)
+    source: str = "cold"  # what predicted the points: cold, supply or shift
 
 
 def judge(values, target):
@@ -71,6 +87,104 @@ def predict(answers, i, j, rows=None, columns=None):
     return None, None
 
 
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _at(values, point):
+    """A value at a point, interpolated linearly between slews for a table of one variable; None off its range."""
+    if point in values:
+        return values[point]
+    if not isinstance(point, float) or not values:
+        return None
+    keys = sorted(values)
+    for low, high in zip(keys, keys[1:]):
+        if low < point < high:
+            share = (point - low) / (high - low)
+            return values[low] + share * (values[high] - values[low])
+    return None
+
+
+class Prediction:
+    """Guesses and first steps at one corner from the answers of the jobs that it needed.
+
+    A fresh corner at another supply than the one searched cold scales the fresh answer there by the ratio of the
+    settled clock-to-output. An aged corner extrapolates linearly in the shift from the two highest lower shifts of
+    its supply and mode, fresh counting as 0 mV. Either adds the residual, found less predicted, of the point
+    searched before it in the same row or column at this corner.
+    """
+
+    def __init__(self, corner, earlier=None):
+        found = [job for job in earlier or () if job is not None]
+        for job in found:
+            if not isinstance(job, Found):
+                raise ValueError(f"an earlier search at {corner.name} is garbled: {job!r}")
+            for values in (job.answers, job.settled):
+                if not all(_finite(value) for value in values.values()):
+                    raise ValueError(f"the earlier search at {job.corner.name} holds a value that is not a number")
+        self.corner = corner
+        self.residuals = {}
+        self.bases = {}
+        self.supply = None
+        self.shifts = []
+        if corner.fresh:
+            others = [job for job in found if job.corner.fresh and job.corner.vdd != corner.vdd]
+            self.supply = others[0] if others else None
+        else:
+            lower = [job for job in found if job.corner.vdd == corner.vdd and job.corner.shift_mv < corner.shift_mv
+                     and (job.corner.fresh or job.corner.mode == corner.mode)]
+            self.shifts = sorted(lower, key=lambda job: job.corner.shift_mv)
+
+    def __bool__(self):
+        return self.supply is not None or bool(self.shifts)
+
+    @property
+    def source(self):
+        return "shift" if self.shifts else "supply" if self.supply is not None else "cold"
+
+    def base(self, point, settled):
+        """(prediction, first step) before the residual; the step is None where the residual should size it."""
+        if self.shifts:
+            known = [(job.corner.shift_mv, _at(job.answers, point)) for job in self.shifts]
+            known = [(shift, value) for shift, value in known if value is not None]
+            if len(known) >= 2:
+                (first_shift, first), (second_shift, second) = known[-2:]
+                slope = (second - first) / (second_shift - first_shift)
+                change = second - first
+                return (second + slope * (self.corner.shift_mv - second_shift),
+                        max(SMALLEST_STEP_PS, SHIFT_STEP_SHARE * abs(change)))
+            if known:
+                return known[-1][1], None
+            return None
+        if self.supply is not None:
+            value, reference_delay = _at(self.supply.answers, point), _at(self.supply.settled, point)
+            if value is None or not reference_delay or settled is None:
+                return None
+            scaled = value * settled / reference_delay
+            return scaled, max(SMALLEST_STEP_PS, STEP_SHARE * abs(scaled - value))
+        return None
+
+    def plan(self, point, neighbours):
+        """A function of the settled clock-to-output giving (guess, first step), or (None, None) with no source."""
+        def guess(settled):
+            base = self.base(point, settled)
+            if base is None:
+                return None, None
+            value, step = base
+            self.bases[point] = value
+            residual = next((self.residuals[n] for n in neighbours if n in self.residuals), None)
+            if residual is not None:
+                value += residual
+                if step is None or self.supply is not None:
+                    step = max(SMALLEST_STEP_PS, 0.5 * abs(residual))
+            return value, SMALLEST_STEP_PS if step is None else step
+        return guess
+
+    def found(self, point, value):
+        if point in self.bases:
+            self.residuals[point] = value - self.bases[point]
+
+
 def search_point(execute, make_trial, target, guess, step, where, floor=None):
     def trial(offset):
         try:
@@ -86,7 +200,7 @@ def search_point(execute, make_trial, target, guess, step, where, floor=None):
 
 
 def setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
-                     guess=None, change=None, full=False):
+                     guess=None, change=None, full=False, plan=None):
     """Setup or hold at one pair of slews; rise_constraint has the data rising."""
     data_rising = table_name == "rise_constraint"
     where = (f"{description.cell} {constraint.timing_type} {table_name} at {corner.name}, "
@@ -98,15 +212,20 @@ def setup_hold_point(setup, description, constraint, corner, table_name, data_sl
                               reference=ref, stretch=stretch, full=full)
 
     settled = reference(execute, lambda stretch: run(None, stretch), where)
-    if guess is None:
+    step = None
+    if plan is not None:
+        planned, step = plan(settled[0])
+        guess = planned if planned is not None else guess
+    if step is None and guess is None:
         # at the smallest slews a constraint follows the cell's own delay more than the slews
         guess = 0.0
         step = max(SMALLEST_STEP_PS, 0.1 * max(data_slew, clock_slew), COLD_STEP_SHARE * settled[0])
-    else:
+    elif step is None:
         change = 0.1 * max(data_slew, clock_slew) if change is None else change
         step = max(SMALLEST_STEP_PS, STEP_SHARE * change)
-    return search_point(execute, lambda offset: run(offset, ref=settled), (1 + PUSHOUT) * settled[0], guess, step,
-                        where)
+    point = search_point(execute, lambda offset: run(offset, ref=settled), (1 + PUSHOUT) * settled[0], guess, step,
+                         where)
+    return Point(point.value, point.runs, settled[0])
 
 
 def _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value, load, full):
@@ -135,37 +254,75 @@ def pulse_passes(setup, description, constraint, corner, table_name, slew, data_
 
 
 def pulse_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess=None, change=None,
-                full=False):
+                full=False, plan=None):
     """Narrowest clock pulse at one slew with one data value; rise_constraint is the high pulse."""
     floor = pulse_floor(setup, slew, table_name == "rise_constraint")
     where, execute, settled, run = _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value,
                                                  load, full)
-    if guess is None:
+    step = None
+    if plan is not None:
+        planned, step = plan(settled[0])
+        guess = planned if planned is not None else guess
+    if step is None and guess is None:
         guess = max(floor, 0.6 * settled[0])
         step = max(SMALLEST_STEP_PS, 0.1 * slew, COLD_STEP_SHARE * settled[0])
-    else:
+    elif step is None:
         step = max(SMALLEST_STEP_PS, 0.1 * slew if change is None else STEP_SHARE * change)
-    return search_point(execute, lambda width: run(width, ref=settled), (1 + PUSHOUT) * settled[0],
-                        max(guess, floor), step, where, floor=floor)
+    point = search_point(execute, lambda width: run(width, ref=settled), (1 + PUSHOUT) * settled[0],
+                         max(guess, floor), step, where, floor=floor)
+    return Point(point.value, point.runs, settled[0])
 
 
-def setup_hold_job(setup, short_name, constraint_index, corner, table_name, constrained, related, load):
-    """One setup or hold table of one cell at one corner, searched point by point."""
+def slices(rows):
+    """Row numbers of a table split into the jobs that search it."""
+    numbers = list(range(rows))
+    return [tuple(numbers[k:k + SLICE_ROWS]) for k in range(0, rows, SLICE_ROWS)]
+
+
+def setup_hold_job(setup, short_name, constraint_index, corner, table_name, constrained, related, load, rows=None,
+                   earlier=None):
+    """Rows of one setup or hold table of one cell at one corner, searched point by point.
+
+    With the answers of earlier corners at the same points each point is predicted across corners, else from
+    the points searched before it in this job.
+    """
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
-    answers, runs = {}, []
-    for i, data_slew in enumerate(constrained):
+    rows = tuple(range(len(constrained))) if rows is None else tuple(rows)
+    prediction = Prediction(corner, earlier)
+    found = Found(corner, source=prediction.source)
+    for i in rows:
+        data_slew = constrained[i]
         for j, clock_slew in enumerate(related):
-            guess, change = predict(answers, i, j, constrained, related)
+            plan = prediction.plan((i, j), ((i, j - 1), (i - 1, j))) if prediction else None
+            guess, change = predict(found.answers, i, j, constrained, related)
             point = setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
-                                     guess, change)
-            answers[(i, j)] = point.value
-            runs.append(point.runs)
+                                     guess, change, plan=plan)
+            prediction.found((i, j), point.value)
+            found.answers[(i, j)] = point.value
+            found.settled[(i, j)] = point.settled
+            found.runs.append(point.runs)
+    return found
+
+
+def table_of(constrained, related, jobs_found):
+    """The whole table from the jobs that searched its rows."""
+    answers = {}
+    for job in jobs_found:
+        twice = sorted(set(answers) & set(job.answers))
+        if twice:
+            raise ValueError(f"table has two answers at {len(twice)} points, first at row {twice[0][0]}, "
+                             f"column {twice[0][1]}")
+        answers.update(job.answers)
+    missing = [(i, j) for i in range(len(constrained)) for j in range(len(related)) if (i, j) not in answers]
+    if missing:
+        raise ValueError(f"table has no answer at {len(missing)} points, first at row {missing[0][0]}, "
+                         f"column {missing[0][1]}")
     grid = [[answers[(i, j)] for j in range(len(related))] for i in range(len(constrained))]
-    return Table.from_grid(constrained, related, grid), runs
+    return Table.from_grid(constrained, related, grid)
 
 
-def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, load):
+def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, load, earlier=None):
     """Minimum pulse width of the clock, high for rise_constraint and low for fall_constraint, worst data value.
 
     The kit's slews are refined where the width bends: an interval gains its midpoint wherever the searched
@@ -174,26 +331,32 @@ def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, lo
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
     answers = {0: {}, 1: {}}  # data value -> slew -> width, or the worst width where this one was not searched
-    runs = []
+    prediction = Prediction(corner, earlier)
+    found = Found(corner, source=prediction.source)
     worse = [0]  # the data value that needed the wider pulse last
 
     # Only the wider of the two pulses is written, so the other data value is searched only where a
     # single trial at the wider one's answer fails.
-    def search(slew, guesses):
+    def search(slew, guesses, neighbours):
         first, second = worse[0], 1 - worse[0]
         guess, change = guesses(first)
-        point = pulse_point(setup, description, constraint, corner, table_name, slew, first, load, guess, change)
-        runs.append(point.runs)
+        plan = prediction.plan(slew, neighbours) if prediction else None
+        point = pulse_point(setup, description, constraint, corner, table_name, slew, first, load, guess, change,
+                            plan=plan)
+        found.runs.append(point.runs)
+        found.settled[slew] = point.settled
         answers[first][slew] = answers[second][slew] = point.value
         if pulse_passes(setup, description, constraint, corner, table_name, slew, second, load, point.value):
-            runs[-1] += 1
+            found.runs[-1] += 1
+            prediction.found(slew, point.value)
             return point.value
         guess, change = guesses(second)
         other = pulse_point(setup, description, constraint, corner, table_name, slew, second, load, guess, change)
-        runs[-1] += 1 + other.runs
+        found.runs[-1] += 1 + other.runs
         answers[second][slew] = other.value
         if other.value > point.value:
             worse[0] = second
+        prediction.found(slew, max(point.value, other.value))
         return max(point.value, other.value)
 
     worst = {}
@@ -201,7 +364,7 @@ def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, lo
         def from_grid(data_value):
             known = answers[data_value]
             return predict({(k, 0): known[slews[k]] for k in range(i)}, i, 0, slews)
-        worst[slew] = search(slew, from_grid)
+        worst[slew] = search(slew, from_grid, (slews[i - 1],) if i else ())
 
     checked = set()
     for _ in range(REFINE_PASSES):
@@ -216,11 +379,17 @@ def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, lo
             def between(data_value):
                 known = answers[data_value]
                 return (known[low] + known[high]) / 2, abs(known[high] - known[low])
-            value = search(middle, between)
+            value = search(middle, between, (low, high))
             if abs(value - (worst[low] + worst[high]) / 2) > REFINE_PS:
                 added[middle] = value
         if not added:
             break
         worst.update(added)
-    grid = sorted(worst)
-    return Table.from_vector(grid, [worst[slew] for slew in grid]), runs
+    found.answers = {slew: worst[slew] for slew in sorted(worst)}
+    return found
+
+
+def pulse_table(found):
+    """The written pulse-width table of a job: its slews and the worst width at each."""
+    grid = sorted(found.answers)
+    return Table.from_vector(grid, [found.answers[slew] for slew in grid])

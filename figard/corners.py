@@ -10,6 +10,9 @@ MODES = ("nbti", "pbti", "both")
 SAMPLE_CELLS = ("INVx1", "NAND2xp33", "DFFHQNx1")
 SAMPLE_CORNERS = ("tt_0p70v_fresh", "tt_0p50v_both44")
 
+# release run, every cell built so far
+RELEASE_CELLS = ("INVx1", "NAND2xp33", "DFFHQNx1")
+
 
 @dataclass(frozen=True)
 class Corner:

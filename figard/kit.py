@@ -9,9 +9,6 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import WithUnit
 
-DEFAULT_PDK_ROOT = "/opt/pdk"
-DEFAULT_FLOW_HOME = "/opt/orfs/flow"
-
 NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
 MODEL_CARD = "asap7/models/ngspice/7nm_TT.pm"
 OSDI_MODEL = "asap7/models/osdi/bsimcmg.osdi"
@@ -41,12 +38,24 @@ _BASE_UNITS = {"time_unit": "s", "voltage_unit": "V", "current_unit": "A",
                "pulling_resistance_unit": "ohm", "leakage_power_unit": "W"}
 
 
+def _kit_root(variable, inside):
+    value = os.environ.get(variable)
+    if value is None:
+        raise ValueError(f"{variable} is not set; it must name the folder that holds {inside}/ of the ASAP7 kit")
+    if not value.strip():
+        raise ValueError(f"{variable} is empty; it must name the folder that holds {inside}/ of the ASAP7 kit")
+    root = Path(value)
+    if not (root / inside).is_dir():
+        raise FileNotFoundError(f"{variable}={value} holds no {inside}/ folder, so it is not the ASAP7 kit")
+    return root
+
+
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+    return _kit_root("PDK_ROOT", "asap7")
 
 
 def flow_home():
-    return Path(os.environ.get("FLOW_HOME") or DEFAULT_FLOW_HOME)
+    return _kit_root("FLOW_HOME", "platforms/asap7")
 
 
 def _existing(path, what):

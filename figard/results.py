@@ -43,4 +43,4 @@ class CellResult:
     arcs: list = field(default_factory=list)  # TimingArc
     constraints: list = field(default_factory=list)  # ConstraintTables
     leakage: list = field(default_factory=list)  # Leakage, one per state
-    search_runs: dict = field(default_factory=dict)  # timing type -> trials of each searched point
+    search_runs: dict = field(default_factory=dict)  # (timing type, prediction source) -> trials a point

@@ -4,7 +4,7 @@ import json
 import pytest
 
 from figard import corners
-from figard.spice.cache import Cache, run_key
+from figard.spice.cache import Cache, measurement_sources, run_key, source_hash
 
 DECK = "* cache key check\n.include \"model.sp\"\nvsupply VDD 0 {vdd}\n.end"
 ANALYSIS = ("analysis", "tran 1p 100p")
@@ -101,3 +101,68 @@ def test_garbled_entry_is_dropped(tmp_path, garble):
     assert cache.get(key) is None
     assert not path.exists()
     assert cache.hits == 0
+
+
+# SOURCE IN THE KEY
+@pytest.fixture
+def package(tmp_path):
+    """A copy of the package's layout: spice, and three measurement modules, one importing another."""
+    root = tmp_path / "figard"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "session.py").write_text("VERSION = 1\n")
+    (root / "measure").mkdir()
+    (root / "measure" / "__init__.py").write_text("class MeasureError(Exception):\n    pass\n")
+    (root / "measure" / "waveform.py").write_text("def integral():\n    return 0\n")
+    (root / "measure" / "delay.py").write_text("from figard.measure.waveform import integral\n")
+    (root / "measure" / "sequential.py").write_text("from figard.measure import MeasureError, delay\n")
+    (root / "measure" / "leakage.py").write_text("import math\n")
+    return root
+
+
+def _hash(package, module):
+    source_hash.cache_clear()
+    return source_hash(module, package)
+
+
+def test_a_new_measurement_module_voids_no_other_entry(package):
+    before = {name: _hash(package, f"figard.measure.{name}") for name in ("delay", "sequential", "leakage")}
+    (package / "measure" / "latch.py").write_text("from figard.measure import delay\n")
+    after = {name: _hash(package, f"figard.measure.{name}") for name in ("delay", "sequential", "leakage")}
+    assert after == before
+
+
+def test_an_edit_voids_the_module_and_those_that_import_it(package):
+    before = {name: _hash(package, f"figard.measure.{name}") for name in ("delay", "sequential", "leakage")}
+    (package / "measure" / "waveform.py").write_text("def integral():\n    return 1\n")
+    after = {name: _hash(package, f"figard.measure.{name}") for name in ("delay", "sequential", "leakage")}
+    assert after["delay"] != before["delay"]
+    assert after["sequential"] != before["sequential"]  # through delay
+    assert after["leakage"] == before["leakage"]
+
+
+def test_an_edit_of_the_session_voids_every_entry(package):
+    before = [_hash(package, f"figard.measure.{name}") for name in ("delay", "leakage")]
+    (package / "spice" / "session.py").write_text("VERSION = 2\n")
+    after = [_hash(package, f"figard.measure.{name}") for name in ("delay", "leakage")]
+    assert all(a != b for a, b in zip(after, before))
+
+
+def test_the_package_init_counts_for_every_module(package):
+    before = _hash(package, "figard.measure.leakage")
+    (package / "measure" / "__init__.py").write_text("class MeasureError(ValueError):\n    pass\n")
+    assert _hash(package, "figard.measure.leakage") != before
+
+
+def test_sources_of_a_module(package):
+    names = [path.name for path in measurement_sources("figard.measure.sequential", package)]
+    assert names == ["__init__.py", "delay.py", "sequential.py", "waveform.py"]
+
+
+@pytest.mark.parametrize("module", ["figard.measure.nothere", "figard.spice.session", "os"])
+def test_a_module_outside_or_missing_fails(package, module):
+    with pytest.raises(ValueError):
+        measurement_sources(module, package)
+
+
+def test_the_runner_keys_with_its_own_module():
+    assert source_hash("figard.measure.delay") != source_hash("figard.measure.leakage")

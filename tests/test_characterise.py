@@ -89,3 +89,36 @@ def test_point_fails_past_last_stretch(monkeypatch):
                  f"stretch {STRETCHES[-1]}"):
         assert part in message
     assert runner.calls == len(STRETCHES)
+
+
+# SEARCH ORDER ACROSS CORNERS
+def test_search_order_puts_every_corner_after_those_it_predicts_from():
+    ordered = characterise.search_order(list(reversed(corners.all_corners(0.7))), 0.7)
+    names = [corner.name for corner in ordered]
+    assert names[0] == "tt_0p70v_fresh"
+    assert set(names[1:3]) == {"tt_0p60v_fresh", "tt_0p50v_fresh"}
+    for position, corner in enumerate(ordered):
+        earlier = characterise.earlier_corners(corner, ordered[:position], 0.7)
+        later = characterise.earlier_corners(corner, ordered, 0.7)
+        assert earlier == later, corner.name
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("tt_0p70v_fresh", []),
+    ("tt_0p50v_fresh", ["tt_0p70v_fresh"]),
+    ("tt_0p60v_fresh", ["tt_0p70v_fresh"]),
+    ("tt_0p70v_nbti10", ["tt_0p70v_fresh"]),
+    ("tt_0p50v_both20", ["tt_0p50v_fresh", "tt_0p50v_both10"]),
+    ("tt_0p50v_pbti44", ["tt_0p50v_fresh", "tt_0p50v_pbti10", "tt_0p50v_pbti20"]),
+])
+def test_earlier_corners(name, expected):
+    every = corners.all_corners(0.7)
+    found = characterise.earlier_corners(corners.parse(name), every, 0.7)
+    assert sorted(corner.name for corner in found) == sorted(expected)
+
+
+def test_a_corner_alone_needs_nothing():
+    sample = corners.sample_corners()
+    ordered = characterise.search_order(sample, 0.7)
+    assert [corner.name for corner in ordered] == ["tt_0p70v_fresh", "tt_0p50v_both44"]
+    assert characterise.earlier_corners(ordered[1], ordered[:1], 0.7) == []

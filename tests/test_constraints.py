@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from figard import characterise, constraints, kit
+from figard import characterise, constraints, corners, kit
 from figard.constraints import Point, judge, predict, reference, search_point
 from figard.measure import MeasureError, SettleError
 from figard.measure.delay import STRETCHES, Setup, ramp_ps
@@ -211,9 +211,10 @@ def _pulse_job(monkeypatch, curve, extra=lambda slew: -1.0):
     def width(slew, data_value):
         return curve(slew) + extra(slew) * data_value
 
-    def fake_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change):
+    def fake_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change,
+                   plan=None):
         calls.append((slew, data_value))
-        return Point(width(slew, data_value), 3)
+        return Point(width(slew, data_value), 3, 50.0)
 
     def fake_passes(setup, description, constraint, corner, table_name, slew, data_value, load, trial_width):
         checks.append((slew, data_value))
@@ -221,8 +222,9 @@ def _pulse_job(monkeypatch, curve, extra=lambda slew: -1.0):
 
     monkeypatch.setattr(constraints, "pulse_point", fake_point)
     monkeypatch.setattr(constraints, "pulse_passes", fake_passes)
-    table, runs = constraints.pulse_job(None, "DFFHQNx1", 2, None, "rise_constraint", (10.0, 20.0, 40.0), 0.72)
-    return table, runs, calls, checks
+    found = constraints.pulse_job(None, "DFFHQNx1", 2, corners.parse("tt_0p70v_fresh"), "rise_constraint",
+                                  (10.0, 20.0, 40.0), 0.72)
+    return constraints.pulse_table(found), found.runs, calls, checks
 
 
 @pytest.mark.parametrize("bend", [0.79, -0.79])
@@ -266,3 +268,159 @@ def test_a_failing_check_searches_the_other_value_and_keeps_the_larger(monkeypat
     assert [written[slew] for slew in (10.0, 20.0, 40.0)] == pytest.approx([40.0, 52.0, 72.0])
     assert (20.0, 0) in calls and (20.0, 1) in calls
     assert (40.0, 1) in calls and (40.0, 0) not in calls
+
+
+# PREDICTION ACROSS CORNERS
+
+def _found(name, answers, settled=None):
+    return constraints.Found(corners.parse(name), dict(answers), dict(settled or {}))
+
+
+def _plan(corner_name, earlier, point=(0, 0), settled=50.0, neighbours=()):
+    prediction = constraints.Prediction(corners.parse(corner_name), earlier)
+    return prediction, prediction.plan(point, neighbours)(settled)
+
+
+def test_no_earlier_search_predicts_nothing():
+    prediction, guess = _plan("tt_0p50v_both20", [])
+    assert not prediction
+    assert guess == (None, None)
+
+
+# the change between the two previous shifts sets the extrapolation and the first step, rising or falling
+@pytest.mark.parametrize("fresh, ten, expected, step", [
+    (10.0, 13.0, 16.0, 1.5),
+    (13.0, 10.0, 7.0, 1.5),
+    (10.0, 10.2, 10.4, 0.5),
+])
+def test_aged_point_extrapolates_in_the_shift(fresh, ten, expected, step):
+    earlier = [_found("tt_0p50v_fresh", {(0, 0): fresh}), _found("tt_0p50v_both10", {(0, 0): ten})]
+    _, (guess, first_step) = _plan("tt_0p50v_both20", earlier)
+    assert guess == pytest.approx(expected)
+    assert first_step == pytest.approx(step)
+
+
+def test_the_two_highest_lower_shifts_are_used():
+    earlier = [_found("tt_0p50v_both20", {(0, 0): 14.0}), _found("tt_0p50v_fresh", {(0, 0): 0.0}),
+               _found("tt_0p50v_both10", {(0, 0): 12.0})]
+    _, (guess, step) = _plan("tt_0p50v_both44", earlier)
+    assert guess == pytest.approx(14.0 + 2.0 * 24 / 10)
+    assert step == pytest.approx(1.0)
+
+
+def test_a_failed_shift_leaves_the_others():
+    earlier = [_found("tt_0p50v_fresh", {(0, 0): 10.0}), None, _found("tt_0p50v_both20", {(0, 0): 14.0})]
+    _, (guess, _) = _plan("tt_0p50v_both44", earlier)
+    assert guess == pytest.approx(14.0 + 4.0 * 24 / 20)
+
+
+@pytest.mark.parametrize("other", ["tt_0p50v_nbti10", "tt_0p60v_both10", "tt_0p50v_both44", "tt_0p70v_fresh"])
+def test_other_modes_supplies_and_higher_shifts_are_not_used(other):
+    earlier = [_found("tt_0p50v_fresh", {(0, 0): 10.0}), _found(other, {(0, 0): 30.0})]
+    _, (guess, step) = _plan("tt_0p50v_both20", earlier)
+    assert guess == pytest.approx(10.0)  # fresh alone
+    assert step == constraints.SMALLEST_STEP_PS
+
+
+def test_first_shift_adds_the_increase_found_beside_it():
+    earlier = [_found("tt_0p50v_fresh", {(0, 0): 10.0, (0, 1): 12.0, (1, 0): 20.0})]
+    prediction = constraints.Prediction(corners.parse("tt_0p50v_both10"), earlier)
+    assert prediction.plan((0, 0), ())(50.0) == (10.0, constraints.SMALLEST_STEP_PS)
+    prediction.found((0, 0), 13.0)
+    guess, step = prediction.plan((0, 1), ((0, 0), (-1, 1)))(50.0)
+    assert guess == pytest.approx(15.0)
+    assert step == pytest.approx(1.5)
+
+
+def test_the_residual_of_the_left_neighbour_comes_before_the_upper():
+    earlier = [_found("tt_0p50v_fresh", {(0, 0): 10.0, (0, 1): 10.0, (1, 0): 10.0, (1, 1): 10.0})]
+    prediction = constraints.Prediction(corners.parse("tt_0p50v_both10"), earlier)
+    for point, value in (((0, 0), 11.0), ((0, 1), 12.0), ((1, 0), 14.0)):
+        prediction.plan(point, ())(50.0)
+        prediction.found(point, value)
+    assert prediction.plan((1, 1), ((1, 0), (0, 1)))(50.0)[0] == pytest.approx(14.0)
+    assert prediction.plan((1, 1), ((0, 1), (1, 0)))(50.0)[0] == pytest.approx(12.0)
+
+
+def test_fresh_supply_scales_by_the_settled_delay():
+    earlier = [_found("tt_0p70v_fresh", {(0, 0): 10.0, (0, 1): 8.0}, {(0, 0): 50.0, (0, 1): 40.0})]
+    prediction = constraints.Prediction(corners.parse("tt_0p50v_fresh"), earlier)
+    guess, step = prediction.plan((0, 0), ())(100.0)
+    assert (guess, step) == (pytest.approx(20.0), pytest.approx(1.0))
+    prediction.found((0, 0), 23.0)
+    guess, step = prediction.plan((0, 1), ((0, 0),))(100.0)
+    assert guess == pytest.approx(8.0 * 100.0 / 40.0 + 3.0)
+    assert step == pytest.approx(1.5)
+
+
+def test_fresh_corner_does_not_predict_from_itself_or_an_aged_one():
+    earlier = [_found("tt_0p50v_fresh", {(0, 0): 10.0}, {(0, 0): 50.0}),
+               _found("tt_0p70v_both44", {(0, 0): 10.0}, {(0, 0): 50.0})]
+    assert not constraints.Prediction(corners.parse("tt_0p50v_fresh"), earlier)
+
+
+def test_a_point_the_earlier_search_lacks_is_not_predicted():
+    earlier = [_found("tt_0p50v_fresh", {(0, 1): 10.0}), _found("tt_0p50v_both10", {(0, 1): 11.0})]
+    assert _plan("tt_0p50v_both20", earlier)[1] == (None, None)
+
+
+def test_pulse_widths_are_interpolated_between_slews():
+    earlier = [_found("tt_0p50v_fresh", {10.0: 40.0, 20.0: 50.0, 40.0: 90.0}),
+               _found("tt_0p50v_both10", {10.0: 44.0, 30.0: 80.0, 40.0: 100.0})]
+    # at 25 ps: fresh 60, 10 mV 71
+    _, (guess, step) = _plan("tt_0p50v_both20", earlier, point=25.0)
+    assert guess == pytest.approx(82.0)
+    assert step == pytest.approx(5.5)
+    # off the range of the earlier tables
+    assert _plan("tt_0p50v_both20", earlier, point=50.0)[1] == (None, None)
+    assert _plan("tt_0p50v_both20", earlier, point=5.0)[1] == (None, None)
+
+
+@pytest.mark.parametrize("earlier", [
+    [_found("tt_0p50v_fresh", {(0, 0): float("nan")})],
+    [_found("tt_0p50v_fresh", {(0, 0): "10"})],
+    [_found("tt_0p50v_fresh", {(0, 0): 10.0}, {(0, 0): None})],
+    [{(0, 0): 10.0}],
+], ids=["nan", "text", "settled_none", "not_a_search"])
+def test_a_garbled_earlier_search_fails(earlier):
+    with pytest.raises(ValueError):
+        constraints.Prediction(corners.parse("tt_0p50v_both10"), earlier)
+
+
+# TABLE SLICES
+
+def test_slices_cover_every_row_once():
+    assert constraints.slices(7) == [(0, 1, 2, 3), (4, 5, 6)]
+    assert constraints.slices(4) == [(0, 1, 2, 3)]
+    assert constraints.slices(5) == [(0, 1, 2, 3), (4,)]
+
+
+def test_table_of_slices_and_a_missing_point():
+    first = _found("tt_0p70v_fresh", {(0, 0): 1.0, (0, 1): 2.0})
+    second = _found("tt_0p70v_fresh", {(1, 0): 3.0, (1, 1): 4.0})
+    table = constraints.table_of((5.0, 10.0), (5.0, 10.0), [second, first])
+    assert table.values == ((1.0, 2.0), (3.0, 4.0)) or [list(row) for row in table.values] == [[1.0, 2.0], [3.0, 4.0]]
+    with pytest.raises(ValueError, match="no answer at 2 points"):
+        constraints.table_of((5.0, 10.0), (5.0, 10.0), [first])
+    with pytest.raises(ValueError, match="two answers at 2 points"):
+        constraints.table_of((5.0, 10.0), (5.0, 10.0), [first, second, first])
+
+
+def test_setup_hold_job_searches_its_rows_with_the_earlier_answers(monkeypatch):
+    calls = []
+
+    def fake_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, guess=None,
+                   change=None, full=False, plan=None):
+        planned = plan(60.0) if plan else (None, None)
+        calls.append((data_slew, clock_slew, planned))
+        return Point(10.0 + data_slew + clock_slew / 100, 3, 60.0)
+
+    monkeypatch.setattr(constraints, "setup_hold_point", fake_point)
+    slews = (5.0, 10.0, 20.0)
+    fresh = _found("tt_0p50v_fresh", {(i, j): 1.0 for i in range(3) for j in range(3)})
+    found = constraints.setup_hold_job(None, "DFFHQNx1", 0, corners.parse("tt_0p50v_both10"), "rise_constraint",
+                                       slews, slews, 0.72, (1, 2), [fresh])
+    assert sorted(found.answers) == [(i, j) for i in (1, 2) for j in range(3)]
+    assert [call[:2] for call in calls] == [(a, b) for a in (10.0, 20.0) for b in slews]
+    assert all(call[2][0] is not None for call in calls)
+    assert found.runs == [3] * 6 and set(found.settled.values()) == {60.0}

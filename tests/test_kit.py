@@ -1,10 +1,9 @@
 import math
 import re
-from pathlib import Path
 
 import pytest
 
-from figard import kit
+from figard import cli, kit
 
 
 def _shipped_header_text():
@@ -17,11 +16,10 @@ def _write_header(tmp_path, text):
     return path
 
 
-def test_kit_files_exist_under_default_roots(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    monkeypatch.delenv("FLOW_HOME", raising=False)
-    assert kit.pdk_root() == Path("/opt/pdk")
-    assert kit.flow_home() == Path("/opt/orfs/flow")
+ROOTS = [("PDK_ROOT", "asap7", kit.pdk_root), ("FLOW_HOME", "platforms/asap7", kit.flow_home)]
+
+
+def test_kit_files_exist_under_the_roots_of_the_environment():
     for path in (kit.netlist_file(), kit.model_card(), kit.osdi_model(), kit.lef_file(),
                  *(kit.shipped_lib(family) for family in kit.SHIPPED_LIBS)):
         assert path.is_file()
@@ -30,7 +28,64 @@ def test_kit_files_exist_under_default_roots(monkeypatch):
     assert kit.shipped_lib("SIMPLE").name.endswith(".lib.gz")
 
 
+@pytest.mark.parametrize("variable, inside, root", ROOTS)
+def test_root_is_read_from_the_environment(monkeypatch, tmp_path, variable, inside, root):
+    (tmp_path / inside).mkdir(parents=True)
+    monkeypatch.setenv(variable, str(tmp_path))
+    assert root() == tmp_path
+
+
+@pytest.mark.parametrize("variable, inside, root", ROOTS)
+def test_unset_root_names_the_variable(monkeypatch, variable, inside, root):
+    monkeypatch.delenv(variable, raising=False)
+    with pytest.raises(ValueError, match=f"^{variable} is not set"):
+        root()
+
+
+@pytest.mark.parametrize("value", ["", "  "])
+@pytest.mark.parametrize("variable, inside, root", ROOTS)
+def test_empty_root_names_the_variable(monkeypatch, variable, inside, root, value):
+    monkeypatch.setenv(variable, value)
+    with pytest.raises(ValueError, match=f"^{variable} is empty"):
+        root()
+
+
+@pytest.mark.parametrize("variable, inside, root", ROOTS)
+def test_root_without_the_kit_names_the_variable(monkeypatch, tmp_path, variable, inside, root):
+    missing = tmp_path / "nokit"
+    monkeypatch.setenv(variable, str(missing))
+    with pytest.raises(FileNotFoundError, match=f"^{variable}=.*nokit holds no {inside}/"):
+        root()
+
+    # one level short of the kit, then a file where the folder belongs
+    (missing / inside).parent.mkdir(parents=True)
+    with pytest.raises(FileNotFoundError, match=f"^{variable}=.*nokit holds no {inside}/"):
+        root()
+    (missing / inside).write_text("")
+    with pytest.raises(FileNotFoundError, match=f"^{variable}=.*nokit holds no {inside}/"):
+        root()
+
+
+def test_kit_files_name_the_unset_variable(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    for accessor in (kit.netlist_file, kit.model_card, kit.osdi_model):
+        with pytest.raises(ValueError, match="PDK_ROOT"):
+            accessor()
+    for accessor in (kit.lef_file, lambda: kit.shipped_lib("SEQ"), kit.read_header):
+        with pytest.raises(ValueError, match="FLOW_HOME"):
+            accessor()
+
+
+def test_cli_prints_the_unset_variable(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert cli.main(["netlist", "INVx1", "--build", str(tmp_path)]) == 2
+    assert capsys.readouterr().err.startswith("figard: PDK_ROOT is not set")
+
+
 def test_missing_kit_file_names_the_path(monkeypatch, tmp_path):
+    for inside in ("asap7", "platforms/asap7"):
+        (tmp_path / "nokit" / inside).mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     checks = [(kit.netlist_file, "asap7sc7p5t_28_R.sp"), (kit.model_card, "7nm_TT.pm"),

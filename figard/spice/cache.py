@@ -1,3 +1,4 @@
+import ast
 import hashlib
 import json
 import os
@@ -5,7 +6,8 @@ import tempfile
 from functools import lru_cache
 from pathlib import Path
 
-SOURCE_FOLDERS = ("spice", "decks", "measure")
+PACKAGE = Path(__file__).resolve().parent.parent
+MEASURE_PACKAGE = "figard.measure"
 
 
 def file_hash(path):
@@ -16,20 +18,70 @@ def file_hash(path):
     return digest.hexdigest()
 
 
-@lru_cache(maxsize=1)
-def source_hash():
-    """Hash of the code that decides what a run measures."""
-    package = Path(__file__).resolve().parent.parent
+def _module_path(module, package=PACKAGE):
+    parts = module.split(".")[1:]
+    folder = package.joinpath(*parts)
+    if (folder / "__init__.py").is_file():
+        return folder / "__init__.py"
+    path = package.joinpath(*parts[:-1], parts[-1] + ".py")
+    if not path.is_file():
+        raise ValueError(f"measurement module {module} has no source file under {package}")
+    return path
+
+
+def _measure_imports(path, package):
+    """Modules of figard.measure that a source file imports."""
+    tree = ast.parse(path.read_text(), filename=str(path))
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            names = [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom) and node.level == 0 and node.module:
+            names = [node.module] + [f"{node.module}.{alias.name}" for alias in node.names]
+        else:
+            continue
+        for name in names:
+            if name == MEASURE_PACKAGE or name.startswith(MEASURE_PACKAGE + "."):
+                try:
+                    _module_path(name, package)
+                except ValueError:
+                    continue  # a class or function, not a module
+                found.add(name)
+    return found
+
+
+def measurement_sources(module, package=PACKAGE):
+    """Source files that decide what a measurement module makes of a run: it and what it imports from figard.measure."""
+    if module != MEASURE_PACKAGE and not module.startswith(MEASURE_PACKAGE + "."):
+        raise ValueError(f"measurement module {module} is not in {MEASURE_PACKAGE}")
+    seen, waiting = set(), [module, MEASURE_PACKAGE]
+    while waiting:
+        name = waiting.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        waiting.extend(_measure_imports(_module_path(name, package), package))
+    return sorted(_module_path(name, package) for name in seen)
+
+
+@lru_cache(maxsize=None)
+def source_hash(module=None, package=PACKAGE):
+    """Hash of the code that decides what a run measures: figard/spice and the run's measurement module.
+
+    The rendered deck is part of every key, so deck templates and the benches that fill them are not hashed
+    here, and a new cell or bench leaves the entries of the others valid.
+    """
+    files = sorted((package / "spice").rglob("*.py"))
+    if module is not None:
+        files += measurement_sources(module, package)
     digest = hashlib.sha256()
-    for folder in SOURCE_FOLDERS:
-        for path in sorted((package / folder).rglob("*")):
-            if path.is_file() and path.suffix in (".py", ".sp"):
-                digest.update(str(path.relative_to(package)).encode())
-                digest.update(path.read_bytes())
+    for path in files:
+        digest.update(str(path.relative_to(package)).encode())
+        digest.update(path.read_bytes())
     return digest.hexdigest()
 
 
-def run_key(deck, steps, includes, version, options=""):
+def run_key(deck, steps, includes, version, options="", module=None):
     """Key of one run: the deck, every parameter and analysis in order, included files and the simulator."""
     record = {
         "deck": deck,
@@ -37,7 +89,7 @@ def run_key(deck, steps, includes, version, options=""):
         "options": options,
         "includes": {str(path): file_hash(path) for path in includes},
         "ngspice": version,
-        "source": source_hash(),
+        "source": source_hash(module),
     }
     text = json.dumps(record, sort_keys=True, separators=(",", ":"))
     return hashlib.sha256(text.encode()).hexdigest()

@@ -44,7 +44,7 @@ class Runner:
         steps = [("alterparam", name, float(value)) for name, value in run.parameters]
         steps += [("analysis", run.analysis), ("vectors", *run.vectors), ("measure", run.measure)]
         steps += [("argument", name, value) for name, value in run.arguments]
-        return run_key(run.deck, steps, includes, self.session.version)
+        return run_key(run.deck, steps, includes, self.session.version, module=run.measure.split(":")[0])
 
     def execute(self, run):
         key = self.key(run)
@@ -62,9 +62,11 @@ class Runner:
 
         # one line a simulation, read by the budget report
         title = run.deck.splitlines()[0].lstrip("* ").replace(",", ";")
-        supply = dict(run.parameters).get("vdd", "")
+        parameters = dict(run.parameters)
+        supply = parameters.get("vdd", "")
+        aging = "aged" if parameters.get("dvthn", 0) or parameters.get("dvthp", 0) else "fresh"
         with open(self.log, "a") as stream:
-            stream.write(f"{run.measure},{title},{supply},{seconds:.4f}\n")
+            stream.write(f"{run.measure},{title},{supply},{aging},{seconds:.4f}\n")
         values = measurement(run.measure)(vectors, **dict(run.arguments))
         if not isinstance(values, dict) or not values:
             raise SpiceError(f"measurement {run.measure} gave no values")

@@ -1,0 +1,101 @@
+import json
+
+import pytest
+
+from figard import release
+
+CORNERS = ["tt_0p70v_fresh", "tt_0p70v_both4", "tt_0p70v_both44"]
+
+
+def _report(items, verdict="PASS", figures=None):
+    return {"verdict": verdict, "figures": figures or {"kit_median_error_tt_0p70v_fresh_pct": 8.5},
+            "checks": {"arcs": {"status": "pass", "items": items}}}
+
+
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
+
+
+def _folder(tmp_path, times=None, report=None):
+    folder = tmp_path / "release"
+    folder.mkdir()
+    for step, seconds in (("characterise", "3600 20000 100"), ("verify", "600 4000 10"), ("signoff", "1800 9000 50")):
+        (folder / f"{step}.command").write_text(f"figard {step} --corners all\n")
+        (folder / f"{step}.commit").write_text(COMMIT + ("\n M figard/cli.py\n" if step == "signoff" else "\n"))
+        (folder / f"{step}.status").write_text("0\n")
+        (folder / f"{step}.time").write_text(seconds + "\n")
+    if times is not None:
+        times(folder)
+    (folder / "characterise.log").write_text(
+        "wrote build/lib/x.lib\n"
+        "release:liberty:DFFHQNx1_ASAP7_75t_R/tt_0p70v_both44/present    left out: constraint: SearchError: no bracket\n")
+    (folder / "verify.md").write_text("| table |\n\nverify: 10 points, worst +1.00 ps, PASS\n")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report if report is not None else _report([
+        {"name": "DFFHQNx1_ASAP7_75t_R/tt_0p70v_both44/cell_rise", "status": "pass"},
+        {"name": "DFFHQNx1_ASAP7_75t_R/tt_0p70v_both4/cell_rise", "status": "fail"},
+        {"name": "DFFHQNx1_ASAP7_75t_R/tt_0p70v_both4/cell_fall", "status": "pass"},
+        {"name": "run", "status": "pass"},
+    ])))
+    return folder, path
+
+
+def test_items_are_counted_by_whole_corner_name(tmp_path):
+    folder, path = _folder(tmp_path)
+    _, _, _, counts = release.read_signoff(path, CORNERS)
+    assert counts[("arcs", "tt_0p70v_both44")] == [1, 1]
+    assert counts[("arcs", "tt_0p70v_both4")] == [1, 2]
+    assert counts[("arcs", "")] == [1, 1]
+
+
+def test_report_names_commit_times_medians_and_left_out_corners(tmp_path):
+    folder, path = _folder(tmp_path)
+    text = release.render(folder, path, CORNERS)
+    assert "SIGNOFF PASS" in text
+    assert "| characterise | 0123456789ab | clean | 0 | 1.00 h | 5.58 h |" in text
+    assert "| signoff | 0123456789ab | uncommitted changes | 0 |" in text
+    assert "    figard verify --corners all" in text
+    assert "- kit_median_error_tt_0p70v_fresh_pct: 8.50 %" in text
+    assert "`release:liberty:DFFHQNx1_ASAP7_75t_R/tt_0p70v_both44/present`: constraint: SearchError" in text
+    assert "verify: 10 points, worst +1.00 ps, PASS" in text
+    assert "| tt_0p70v_both4 | 1/2 |" in text
+
+
+@pytest.mark.parametrize("times", [
+    lambda folder: (folder / "verify.time").unlink(),
+    lambda folder: (folder / "signoff.command").unlink(),
+    lambda folder: (folder / "verify.time").write_text("600 4000\n"),
+    lambda folder: (folder / "verify.status").write_text("ok\n"),
+    lambda folder: (folder / "verify.commit").write_text("abc123\n"),
+    lambda folder: (folder / "verify.commit").write_text(""),
+], ids=["no_time", "no_command", "two_times", "status_not_a_number", "short_commit", "empty_commit"])
+def test_missing_or_garbled_steps_fail(tmp_path, times):
+    folder, path = _folder(tmp_path, times=times)
+    with pytest.raises(ValueError):
+        release.render(folder, path, CORNERS)
+
+
+@pytest.mark.parametrize("report", [
+    {"figures": {}, "checks": {}},
+    {"verdict": "PASS", "figures": {}, "checks": {}},
+    {"verdict": "PASS", "figures": {}, "checks": {"arcs": {"status": "pass", "items": [{"status": "pass"}]}}},
+    {"verdict": "PASS", "figures": {}, "checks": {"arcs": {"items": []}}},
+], ids=["no_verdict", "no_checks", "item_without_name", "check_without_status"])
+def test_garbled_signoff_report_fails(tmp_path, report):
+    folder, path = _folder(tmp_path, report=report)
+    with pytest.raises(ValueError):
+        release.render(folder, path, CORNERS)
+
+
+def test_missing_signoff_report_fails(tmp_path):
+    folder, path = _folder(tmp_path)
+    path.unlink()
+    with pytest.raises(ValueError, match="no signoff report"):
+        release.render(folder, path, CORNERS)
+
+
+@pytest.mark.parametrize("text", ["| table |\n", "verify: 1 PASS\nverify: 2 FAIL\n"])
+def test_verify_summary_must_be_one_line(tmp_path, text):
+    folder, path = _folder(tmp_path)
+    (folder / "verify.md").write_text(text)
+    with pytest.raises(ValueError, match="summary line"):
+        release.render(folder, path, CORNERS)

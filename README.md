@@ -45,7 +45,7 @@ The specification allows ctypes or InSpice for libngspice. We use ctypes, so no 
 
 - The specification names ASYNC_DFFHx1, which this kit has neither as a netlist nor as a Liberty cell. DFFASRHQNx1_ASAP7_75t_R, the kit's only flop with asynchronous set and reset, stands in for it.
 - The DC operating point of DFFHQNx1 does not converge with ngspice's default sparse solver (Sparse 1.3), so every deck sets `.options klu`.
-- The kit netlists are read where they lie under `$PDK_ROOT/asap7`, and the shipped Liberty and LEF under `$FLOW_HOME/platforms/asap7`. Nothing of the kit is copied into the repository.
+- The kit netlists are read where they lie under `$PDK_ROOT/asap7`, and the shipped Liberty and LEF under `$FLOW_HOME/platforms/asap7`. Both variables must be set, as for signoff, and figard stops with an error naming the variable when it is unset, empty or names a folder without the kit. Nothing of the kit is copied into the repository.
 - The shift is the BSIM-CMG instance parameter `delvtrand`, set to `-dvthn` on NMOS and `-dvthp` on PMOS. `figard shift-proof` shows it on one-fin devices before anything uses it.
 - Stack nodes of DFFHQNx1's clocked inverters float in some states and keep the charge of the last clock phase. Every sequential bench sets them, with the master and slave, from a simulated initialising cycle (`doc/method.rst`, Starting a sequential bench).
 
