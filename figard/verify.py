@@ -5,14 +5,21 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from figard import cells, jobs, kit
-from figard.characterise import grid, prepare
+from figard.characterise import BENCHES, grid, measure_point, prepare
 from figard.constraints import STEP_SHARE, TABLES, Point, pulse_point, setup_hold_point
+from figard.measure import MeasureError
 from figard.tables import Table, bilinear, linear
 
 BOUND_PS = 3.0
+ARC_BOUND_SHARE = 0.05
+ARC_BOUND_PS = 2.0
 FIRST_STEP_PS = 1.0  # the table value is the guess, so the search starts with a small step
 THREE_QUARTERS = 0.75
 PULSE = "min_pulse_width"
+FIGURES = {"cell_rise": "rise_delay", "rise_transition": "rise_transition",
+           "cell_fall": "fall_delay", "fall_transition": "fall_transition"}
+LOAD_UNITS = {"ff": 1.0, "pf": 1e3}  # fF
+SEARCH_WEIGHT = 8  # a search takes several trials, a delay point one run
 
 
 # UNSEEN POINTS
@@ -27,7 +34,8 @@ def three_quarters(index):
 
 
 def unseen_points(index_1, index_2=()):
-    """Slews in ps where a table is checked off its grid: (x,) for a table of one variable, (x, y) for two."""
+    """Where a table is checked off its grid: (x,) for a table of one variable, (x, y) for two, in the units of
+    the indices (slews in ps, loads in fF)."""
     x = tuple(float(value) for value in index_1)
     y = tuple(float(value) for value in index_2)
     if len(x) < 2 or (y and len(y) < 2):
@@ -58,6 +66,35 @@ class Check:
     def difference(self):
         return self.table - self.direct
 
+    @property
+    def share(self):
+        return abs(self.difference) / BOUND_PS
+
+
+@dataclass(frozen=True)
+class ArcCheck:
+    point: tuple  # (slew ps, load fF)
+    table: float  # ps, interpolated in the written table
+    direct: float  # ps, simulated at the point
+
+    @property
+    def difference(self):
+        return self.table - self.direct
+
+    @property
+    def percent(self):
+        if not self.direct:
+            return 0.0 if not self.difference else math.copysign(math.inf, self.difference)
+        return 100 * self.difference / abs(self.direct)
+
+    @property
+    def allowed(self):
+        return arc_bound(self.direct)
+
+    @property
+    def share(self):
+        return abs(self.difference) / self.allowed
+
 
 @dataclass
 class Row:
@@ -73,6 +110,21 @@ class Row:
         return not self.failures and bool(self.checks) and all(within_bound(c.difference) for c in self.checks)
 
 
+@dataclass
+class ArcRow:
+    corner: str
+    cell: str
+    arc: str  # e.g. "A->Y"
+    table: str  # cell_rise, rise_transition, cell_fall or fall_transition
+    checks: list = field(default_factory=list)  # ArcCheck
+    failures: list = field(default_factory=list)  # messages of the simulations that failed
+
+    @property
+    def passed(self):
+        return (not self.failures and bool(self.checks)
+                and all(within_arc_bound(c.table, c.direct) for c in self.checks))
+
+
 def table_value(table, point):
     return linear(table, point[0]) if table.one_dimensional else bilinear(table, *point)
 
@@ -81,24 +133,48 @@ def within_bound(difference, bound=BOUND_PS):
     return abs(difference) <= bound
 
 
+def arc_bound(direct):
+    """Allowed difference in ps for a delay or slew: 5 % of the direct value or 2 ps, whichever is larger."""
+    return max(ARC_BOUND_SHARE * abs(direct), ARC_BOUND_PS)
+
+
+def within_arc_bound(table, direct):
+    return abs(table - direct) <= arc_bound(direct)
+
+
 def worst(checks):
-    """The check whose difference is largest in magnitude, the first of equals; None for no checks."""
-    return max(checks, key=lambda check: abs(check.difference), default=None)
+    """The check that uses the largest share of its bound, the first of equals; None for no checks."""
+    return max(checks, key=lambda check: check.share, default=None)
 
 
 def passed(rows):
     return bool(rows) and all(row.passed for row in rows)
 
 
+def _constraint_rows(rows):
+    return [row for row in rows if isinstance(row, Row)]
+
+
+def _arc_rows(rows):
+    return [row for row in rows if isinstance(row, ArcRow)]
+
+
 def misses(rows):
     """One line for every point outside the bound."""
     lines = []
-    for row in rows:
+    for row in _constraint_rows(rows):
         for check in row.checks:
             if not within_bound(check.difference):
                 lines.append(f"MISS {row.cell} at {row.corner}, {row.pin} {row.table} at slews {_slews(check.point)} "
                              f"ps: table {check.table:.3f} ps, direct {check.direct:.3f} ps, "
                              f"difference {check.difference:+.3f} ps")
+    for row in _arc_rows(rows):
+        for check in row.checks:
+            if not within_arc_bound(check.table, check.direct):
+                slew, load = check.point
+                lines.append(f"MISS {row.cell} at {row.corner}, {row.arc} {row.table} at slew {slew:g} ps, load "
+                             f"{load:g} fF: table {check.table:.3f} ps, direct {check.direct:.3f} ps, difference "
+                             f"{check.difference:+.3f} ps ({check.percent:+.2f} %), bound {check.allowed:.3f} ps")
     return lines
 
 
@@ -108,24 +184,38 @@ def _slews(point):
     return " / ".join(f"{value:g}" for value in point)
 
 
-def summary(rows):
+def _worst_text(check):
+    if check is None:
+        return "none"
+    if isinstance(check, ArcCheck):
+        return f"{check.difference:+.2f} ps ({check.percent:+.1f} %)"
+    return f"{check.difference:+.2f} ps"
+
+
+def _part(rows, name, failed_name):
     checks = [check for row in rows for check in row.checks]
     failed = sum(len(row.failures) for row in rows)
-    largest = worst(checks)
-    worst_text = "none" if largest is None else f"{largest.difference:+.2f} ps"
-    failed_text = f", {failed} searches failed" if failed else ""
-    return f"verify: {len(checks)} points, worst {worst_text}{failed_text}, {'PASS' if passed(rows) else 'FAIL'}"
+    failed_text = f", {failed} {failed_name}" if failed else ""
+    return f"{len(checks)} {name} points, worst {_worst_text(worst(checks))}{failed_text}"
 
 
-def report(rows, generated_on=None):
-    """Markdown table of the rows and the summary line; with corner names, the line that names the run first."""
-    lines = []
-    if generated_on:
-        lines += [f"Generated by figard verify on {', '.join(generated_on)}; the run is named in reports/budget.md.",
-                  ""]
-    lines += ["| corner | cell | pin | table | points | worst abs ps | table - direct ps | at slews ps | "
-              "runs per point | result |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+def summary(rows):
+    constraint = _part(_constraint_rows(rows), "constraint", "searches failed")
+    arc = _part(_arc_rows(rows), "delay and slew", "points failed to simulate")
+    return f"verify: {constraint}; {arc}, {'PASS' if passed(rows) else 'FAIL'}"
+
+
+def _result(row, failed_name):
+    result = "PASS" if row.passed else "FAIL"
+    if row.failures:
+        result += f" ({len(row.failures)} {failed_name})"
+    return result
+
+
+def _constraint_table(rows):
+    lines = ["| corner | cell | pin | table | points | worst abs ps | table - direct ps | at slews ps | "
+             "runs per point | result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         largest = worst(row.checks)
         if largest is None:
@@ -135,12 +225,40 @@ def report(rows, generated_on=None):
             signed = f"{largest.difference:+.2f}"
             where = _slews(largest.point)
             runs = f"{sum(c.runs for c in row.checks) / len(row.checks):.1f}"
-        result = "PASS" if row.passed else "FAIL"
-        if row.failures:
-            result += f" ({len(row.failures)} searches failed)"
         lines.append(f"| {row.corner} | {row.cell} | {row.pin} | {row.table} | {len(row.checks)} | {size} | "
-                     f"{signed} | {where} | {runs} | {result} |")
-    lines += ["", summary(rows)]
+                     f"{signed} | {where} | {runs} | {_result(row, 'searches failed')} |")
+    return lines
+
+
+def _arc_table(rows):
+    lines = ["| corner | cell | arc | table | points | worst table - direct ps | % of direct | % of bound | "
+             "at slew ps / load fF | result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        largest = worst(row.checks)
+        if largest is None:
+            signed = percent = used = where = ""
+        else:
+            signed = f"{largest.difference:+.2f}"
+            percent = f"{largest.percent:+.2f}"
+            used = f"{100 * largest.share:.0f}"
+            where = _slews(largest.point)
+        lines.append(f"| {row.corner} | {row.cell} | {row.arc} | {row.table} | {len(row.checks)} | {signed} | "
+                     f"{percent} | {used} | {where} | {_result(row, 'points failed to simulate')} |")
+    return lines
+
+
+def report(rows, generated_on=None):
+    """Markdown tables of the constraint and the delay and slew rows, and the summary line; with corner names,
+    the line that names the run first."""
+    lines = []
+    if generated_on:
+        lines += [f"Generated by figard verify on {', '.join(generated_on)}; the run is named in reports/budget.md.",
+                  ""]
+    for part, table in ((_constraint_rows(rows), _constraint_table), (_arc_rows(rows), _arc_table)):
+        if part:
+            lines += table(part) + [""]
+    lines.append(summary(rows))
     return "\n".join(lines) + "\n"
 
 
@@ -183,7 +301,9 @@ def _index(library, path, group, position, where):
     return kit.index_list(f"{source_where} {name}", _one(source.get_attributes(name), f"{source_where} {name}"))
 
 
-def _table(library, path, group, variables, scale, where):
+def _table(library, path, group, where, scale, index_scales):
+    """One table in ps, its indices multiplied by index_scales, one a variable."""
+    variables = len(index_scales)
     indices = [_index(library, path, group, position, where) for position in range(1, variables + 1)]
     value = _one(group.get_attributes("values"), f"{where} values")
     rows = value if isinstance(value, list) else [value]
@@ -197,7 +317,7 @@ def _table(library, path, group, variables, scale, where):
         wanted = " x ".join(str(len(index)) for index in indices)
         raise ValueError(f"{where} values are garbled: {len(grid)} rows of {found} values against indices of "
                          f"{wanted}")
-    indices = [[x * scale for x in index] for index in indices]
+    indices = [[x * index_scale for x in index] for index, index_scale in zip(indices, index_scales)]
     if variables == 1:
         return Table.from_vector(indices[0], [v * scale for v in grid[0]])
     return Table.from_grid(indices[0], indices[1], [[v * scale for v in row] for row in grid])
@@ -220,6 +340,31 @@ def read_library(path):
     return library, scale
 
 
+def load_scale(library, path):
+    """Length of the library's capacitive load unit in fF."""
+    value = _one(library.get_attributes("capacitive_load_unit"), f"{path}: capacitive_load_unit")
+    garbled = ValueError(f"{path}: capacitive_load_unit {value!r} is garbled: expected a positive number and ff "
+                         f"or pf")
+    if not isinstance(value, list) or len(value) != 2:
+        raise garbled
+    number, unit = value
+    unit = _text(unit).lower()
+    if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) \
+            or number <= 0 or unit not in LOAD_UNITS:
+        raise garbled
+    return number * LOAD_UNITS[unit]
+
+
+def _timing(pin, related_pin, timing_type, where):
+    def kind(timing):
+        # Liberty's default timing type is combinational
+        return [_text(v) for v in timing.get_attributes("timing_type")] or ["combinational"]
+
+    return _one([t for t in pin.get_groups("timing")
+                 if [_text(v) for v in t.get_attributes("related_pin")] == [related_pin]
+                 and kind(t) == [timing_type]], where)
+
+
 def read_constraint_tables(path, description):
     """Every constraint table of the cell as written in path, in ps: (constraint index, table name) -> Table."""
     library, scale = read_library(path)
@@ -229,17 +374,48 @@ def read_constraint_tables(path, description):
         where = f"{path}: {description.cell} pin {constraint.pin}"
         pin = _one(_named(cell, "pin", constraint.pin), where)
         where += f" {constraint.timing_type} timing from {constraint.related_pin}"
-        timing = _one([t for t in pin.get_groups("timing")
-                       if [_text(v) for v in t.get_attributes("related_pin")] == [constraint.related_pin]
-                       and [_text(v) for v in t.get_attributes("timing_type")] == [constraint.timing_type]], where)
+        timing = _timing(pin, constraint.related_pin, constraint.timing_type, where)
         variables = 1 if constraint.timing_type == PULSE else 2
         for table_name in TABLES:
             group = _one(timing.get_groups(table_name), f"{where} {table_name}")
-            tables[(number, table_name)] = _table(library, path, group, variables, scale, f"{where} {table_name}")
+            tables[(number, table_name)] = _table(library, path, group, f"{where} {table_name}", scale,
+                                                  (scale,) * variables)
     return tables
 
 
-# SEARCHES
+def distinct_arcs(description):
+    """Fail where two arcs share pin, related pin and timing type, which a file without when conditions cannot
+    tell apart."""
+    seen = set()
+    for arc in description.arcs:
+        key = (arc.pin, arc.related_pin, arc.timing_type)
+        if key in seen:
+            raise ValueError(f"{description.cell} lists two {arc.timing_type} arcs from {arc.related_pin} to "
+                             f"{arc.pin}; the Liberty file writes no when condition, so their tables cannot be "
+                             f"told apart")
+        seen.add(key)
+
+
+def read_arc_tables(path, description):
+    """Every delay and slew table of the cell as written in path, in ps and fF: (arc index, table name) -> Table."""
+    distinct_arcs(description)
+    library, scale = read_library(path)
+    loads = load_scale(library, path)
+    cell = _one(_named(library, "cell", description.cell), f"{path}: cell ({description.cell})")
+    tables = {}
+    for number, arc in enumerate(description.arcs):
+        where = f"{path}: {description.cell} pin {arc.pin}"
+        pin = _one(_named(cell, "pin", arc.pin), where)
+        where += f" {arc.timing_type} timing from {arc.related_pin}"
+        timing = _timing(pin, arc.related_pin, arc.timing_type, where)
+        for table_name in FIGURES:
+            group = _one(timing.get_groups(table_name), f"{where} {table_name}")
+            tables[(number, table_name)] = _table(library, path, group, f"{where} {table_name}", scale,
+                                                  (scale, loads))
+    return tables
+
+
+# SEARCHES AND SIMULATIONS
 
 def setup_hold_task(setup, short_name, constraint_index, corner, table_name, point, load, guess):
     description = cells.load(short_name)
@@ -259,11 +435,40 @@ def pulse_task(setup, short_name, constraint_index, corner, table_name, point, l
     return Point(max(p.value for p in found), sum(p.runs for p in found))
 
 
+def figures(values, where):
+    """The four delay and slew figures of one simulated point in ps; a missing or garbled one fails."""
+    found = {}
+    for figure in FIGURES.values():
+        value = values.get(figure) if isinstance(values, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{where}: {figure} is {value!r}, not a number")
+        found[figure] = float(value)
+    return found
+
+
+def arc_point_task(setup, short_name, arc_index, corner, point):
+    """Delay and slew of both output edges of one arc at one (slew ps, load fF), on the characterisation bench."""
+    description = cells.load(short_name)
+    arc = description.arcs[arc_index]
+    slew, load = point
+    values = measure_point(BENCHES[arc.timing_type], setup, description, arc, corner, slew, load)
+    return figures(values, f"{description.cell} {arc.related_pin}->{arc.pin} at {corner.name}, slew {slew:g} ps, "
+                           f"load {load:g} fF")
+
+
+def task_weight(task):
+    return 1 if task[0] is arc_point_task else SEARCH_WEIGHT
+
+
 # COMMAND
 
 def constraint_cells(short_names):
     """Those of the cells that have constraint tables."""
     return [name for name in short_names if cells.load(name).constraints]
+
+
+def aged_corners(corners):
+    return [corner for corner in corners if not corner.fresh]
 
 
 def constraint_load(description):
@@ -272,28 +477,40 @@ def constraint_load(description):
     return min(loads) if loads else 1.0
 
 
+def library_path(build, corner, description):
+    return build.libraries / corner.name / f"{description.cell}.lib"
+
+
 def verify(short_names, corners, build, jobs_count=None):
-    """Search every constraint table of the cells at the corners at its unseen points; one Row a table."""
+    """Search every constraint table of the cells at every corner, and simulate every delay and slew table at
+    every aged corner, at their unseen points; one row a table."""
     descriptions = {name: cells.load(name) for name in short_names}
-    for description in descriptions.values():
-        if not description.constraints:
-            raise ValueError(f"{description.cell} has no constraint tables to verify")
+    searched = constraint_cells(short_names)
+    aged = aged_corners(corners)
+    if not searched and not aged:
+        raise ValueError(f"nothing to verify: {', '.join(d.cell for d in descriptions.values())} "
+                         f"{'has' if len(descriptions) == 1 else 'have'} no constraint tables and no corner given "
+                         f"is aged")
 
     # written tables
-    written = {}
+    constraint_tables, arc_tables = {}, {}
     for corner in corners:
+        for name in searched:
+            constraint_tables[(corner.name, name)] = read_constraint_tables(
+                library_path(build, corner, descriptions[name]), descriptions[name])
+    for corner in aged:
         for name, description in descriptions.items():
-            path = build.libraries / corner.name / f"{description.cell}.lib"
-            written[(corner.name, name)] = read_constraint_tables(path, description)
+            arc_tables[(corner.name, name)] = read_arc_tables(library_path(build, corner, description), description)
 
     _, descriptions, setup = prepare(short_names, build)
 
-    # tasks
+    # constraint searches
     rows, tasks, slots = [], [], []
     for corner in corners:
-        for name, description in descriptions.items():
+        for name in searched:
+            description = descriptions[name]
             load = constraint_load(description)
-            for (number, table_name), table in written[(corner.name, name)].items():
+            for (number, table_name), table in constraint_tables[(corner.name, name)].items():
                 constraint = description.constraints[number]
                 task = pulse_task if constraint.timing_type == PULSE else setup_hold_task
                 row = Row(corner.name, description.cell, constraint.pin, f"{constraint.timing_type} {table_name}")
@@ -301,15 +518,34 @@ def verify(short_names, corners, build, jobs_count=None):
                 for point in unseen_points(table.index_1, table.index_2):
                     expected = table_value(table, point)
                     tasks.append((task, (setup, name, number, corner, table_name, point, load, expected)))
-                    slots.append((row, point, expected))
+                    slots.append([(row, point, expected, None)])
 
-    values, failures = jobs.run_all(build.context(), tasks, jobs_count)
+    # delay and slew points, one simulation for the four tables of an arc
+    for corner in aged:
+        for name, description in descriptions.items():
+            tables = arc_tables[(corner.name, name)]
+            for number, arc in enumerate(description.arcs):
+                at_point = {}
+                for table_name, figure in FIGURES.items():
+                    table = tables[(number, table_name)]
+                    row = ArcRow(corner.name, description.cell, f"{arc.related_pin}->{arc.pin}", table_name)
+                    rows.append(row)
+                    for point in unseen_points(table.index_1, table.index_2):
+                        at_point.setdefault(point, []).append((row, point, table_value(table, point), figure))
+                for point, entries in at_point.items():
+                    tasks.append((arc_point_task, (setup, name, number, corner, point)))
+                    slots.append(entries)
+
+    values, failures = jobs.run_all(build.context(), tasks, jobs_count, weight=task_weight)
 
     failed = dict(failures)
-    for number, ((row, point, expected), value) in enumerate(zip(slots, values)):
-        if number in failed:
-            error = failed[number]
-            row.failures.append(f"{type(error).__name__}: {error}")
-        else:
-            row.checks.append(Check(point, expected, value.value, value.runs))
+    for number, (entries, value) in enumerate(zip(slots, values)):
+        for row, point, expected, figure in entries:
+            if number in failed:
+                error = failed[number]
+                row.failures.append(f"{type(error).__name__}: {error}")
+            elif figure is None:
+                row.checks.append(Check(point, expected, value.value, value.runs))
+            else:
+                row.checks.append(ArcCheck(point, expected, value[figure]))
     return rows

@@ -1,14 +1,18 @@
+import dataclasses
+
 import pytest
 
-from figard import cells, cli, jobs, kit, liberty, verify
+from figard import cells, cli, corners, jobs, kit, liberty, verify
 from figard.characterise import Build
 from figard.constraints import Point
 from figard.corners import parse
+from figard.measure import MeasureError
 from figard.results import CellResult, ConstraintTables, PinCapacitance, TimingArc
 from figard.tables import Table
-from figard.verify import Check, Row
+from figard.verify import ArcCheck, ArcRow, Check, Row
 
 CORNER = parse("tt_0p70v_fresh")
+AGED = parse("tt_0p50v_both44")
 SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 SMALL = ((10.0, 20.0, 40.0), (5.0, 15.0, 35.0))
 
@@ -99,6 +103,76 @@ def test_table_value_interpolates_either_kind():
     assert verify.table_value(vector, (30.0,)) == pytest.approx(5.0)
 
 
+# DELAY AND SLEW COMPARISON
+
+# the bound is 2 ps below 40 ps and 5 % above it
+@pytest.mark.parametrize("direct, table, expected", [
+    (20.0, 21.99, True), (20.0, 22.01, False), (20.0, 18.01, True), (20.0, 17.99, False),
+    (100.0, 104.99, True), (100.0, 105.01, False), (100.0, 95.01, True), (100.0, 94.99, False),
+    (-10.0, -8.01, True), (-10.0, -7.99, False),
+])
+def test_arc_bound_is_five_percent_or_two_ps(direct, table, expected):
+    assert verify.within_arc_bound(table, direct) is expected
+    row = ArcRow("tt_0p50v_both44", "INVx1_ASAP7_75t_R", "A->Y", "cell_rise",
+                 [ArcCheck((7.5, 0.72), direct + 0.5, direct), ArcCheck((15.0, 0.72), table, direct)])
+    assert row.passed is expected
+    assert verify.passed([row]) is expected
+    assert len(verify.misses([row])) == (0 if expected else 1)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_arc_check_is_the_largest_share_of_its_bound_in_either_order(order):
+    # 3 ps on 20 ps uses 1.5 of its 2 ps bound, 12 ps on 200 ps 1.2 of its 10 ps bound
+    checks = [ArcCheck((7.5, 0.72), 23.0, 20.0), ArcCheck((240.0, 1.08), 212.0, 200.0)]
+    found = verify.worst([checks[position] for position in order])
+    assert found.point == (7.5, 0.72)
+    assert found.share == pytest.approx(1.5)
+    assert found.percent == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_of_two_large_arc_misses_is_the_larger_in_either_order(order):
+    checks = [ArcCheck((60.0, 2.16), 106.0, 100.0), ArcCheck((120.0, 2.16), 91.5, 100.0)]
+    found = verify.worst([checks[position] for position in order])
+    assert found.difference == pytest.approx(-8.5)
+    assert found.percent == pytest.approx(-8.5)
+
+
+def test_arc_miss_is_named():
+    row = ArcRow("tt_0p50v_both44", "INVx1_ASAP7_75t_R", "A->Y", "fall_transition",
+                 [ArcCheck((240.0, 4.32), 107.0, 100.0)])
+    assert verify.misses([row]) == ["MISS INVx1_ASAP7_75t_R at tt_0p50v_both44, A->Y fall_transition at slew 240 "
+                                    "ps, load 4.32 fF: table 107.000 ps, direct 100.000 ps, difference +7.000 ps "
+                                    "(+7.00 %), bound 5.000 ps"]
+
+
+def test_failed_simulation_fails_the_arc_row():
+    row = ArcRow("tt_0p50v_both44", "INVx1_ASAP7_75t_R", "A->Y", "cell_rise", [ArcCheck((7.5, 0.72), 20.5, 20.0)],
+                 ["MeasureError: edge A did not settle"])
+    assert not row.passed
+    assert not verify.passed([row])
+    assert not ArcRow("tt_0p50v_both44", "INVx1_ASAP7_75t_R", "A->Y", "cell_rise").passed
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"rise_delay": 1.0, "rise_transition": 2.0, "fall_delay": 3.0}, "fall_transition is None"),
+    ({"rise_delay": 1.0, "rise_transition": float("nan"), "fall_delay": 3.0, "fall_transition": 4.0},
+     "rise_transition is nan"),
+    ({"rise_delay": True, "rise_transition": 2.0, "fall_delay": 3.0, "fall_transition": 4.0}, "rise_delay is True"),
+    ({"rise_delay": "1", "rise_transition": 2.0, "fall_delay": 3.0, "fall_transition": 4.0}, "rise_delay is '1'"),
+    (None, "rise_delay is None"),
+])
+def test_missing_or_garbled_simulated_figure_fails(values, message):
+    with pytest.raises(MeasureError, match=f"INVx1 at here: {message}, not a number"):
+        verify.figures(values, "INVx1 at here")
+
+
+def test_simulated_figures_are_kept():
+    values = {"rise_delay": 1, "rise_transition": 2.0, "fall_delay": 3.0, "fall_transition": 4.0, "rise_energy": 9.0}
+    assert verify.figures(values, "here") == {"rise_delay": 1.0, "rise_transition": 2.0, "fall_delay": 3.0,
+                                              "fall_transition": 4.0}
+
+
 # REPORT
 
 def _rows():
@@ -119,7 +193,7 @@ def test_report_has_a_row_each_and_a_summary():
     assert cells_of[1] == ["tt_0p70v_fresh", "DFFHQNx1_ASAP7_75t_R", "CLK", "min_pulse_width rise_constraint", "1",
                            "0.88", "+0.88", "60", "1.0", "PASS"]
     assert lines[-2] == ""
-    assert lines[-1] == "verify: 3 points, worst -2.25 ps, PASS"
+    assert lines[-1] == ("verify: 3 constraint points, worst -2.25 ps; 0 delay and slew points, worst none, PASS")
 
 
 def test_report_names_failures():
@@ -129,10 +203,40 @@ def test_report_names_failures():
     lines = verify.report(rows).splitlines()
     assert lines[2].endswith("| FAIL (1 searches failed) |")
     assert lines[3].endswith("| 4.00 | +4.00 | 120 | 1.0 | FAIL |")
-    assert lines[-1] == "verify: 4 points, worst +4.00 ps, 1 searches failed, FAIL"
+    assert lines[-1] == ("verify: 4 constraint points, worst +4.00 ps, 1 searches failed; 0 delay and slew points, "
+                         "worst none, FAIL")
     assert verify.misses(rows) == ["MISS DFFHQNx1_ASAP7_75t_R at tt_0p70v_fresh, CLK min_pulse_width "
                                    "rise_constraint at slews 120 ps: table 124.000 ps, direct 120.000 ps, "
                                    "difference +4.000 ps"]
+
+
+def _arc_rows():
+    rise = ArcRow("tt_0p50v_both44", "INVx1_ASAP7_75t_R", "A->Y", "cell_rise",
+                  [ArcCheck((7.5, 0.72), 20.5, 20.0), ArcCheck((240.0, 1.08), 206.0, 200.0)])
+    fall = ArcRow("tt_0p50v_both44", "INVx1_ASAP7_75t_R", "A->Y", "fall_transition",
+                  [ArcCheck((7.5, 0.72), 30.0, 31.5)], ["MeasureError: edge B did not settle"])
+    return [rise, fall]
+
+
+def test_report_has_the_delay_and_slew_rows_after_the_constraint_rows():
+    lines = verify.report(_rows() + _arc_rows()).splitlines()
+    assert lines[4] == ""
+    assert lines[5].startswith("| corner | cell | arc | table |") and set(lines[6]) == {"|", "-"}
+    cells_of = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[7:9]]
+    assert all(len(row) == lines[5].count("|") - 1 for row in cells_of)
+    assert cells_of[0] == ["tt_0p50v_both44", "INVx1_ASAP7_75t_R", "A->Y", "cell_rise", "2", "+6.00", "+3.00", "60",
+                           "240 / 1.08", "PASS"]
+    assert cells_of[1] == ["tt_0p50v_both44", "INVx1_ASAP7_75t_R", "A->Y", "fall_transition", "1", "-1.50", "-4.76",
+                           "75", "7.5 / 0.72", "FAIL (1 points failed to simulate)"]
+    assert lines[-1] == ("verify: 3 constraint points, worst -2.25 ps; 3 delay and slew points, worst -1.50 ps "
+                         "(-4.8 %), 1 points failed to simulate, FAIL")
+
+
+def test_report_of_delay_and_slew_alone_has_one_table():
+    lines = verify.report(_arc_rows()[:1]).splitlines()
+    assert lines[0].startswith("| corner | cell | arc |")
+    assert len(lines) == 5
+    assert lines[-1] == "verify: 0 constraint points, worst none; 2 delay and slew points, worst +6.00 ps (+3.0 %), PASS"
 
 
 def test_report_file_names_the_corners_and_no_date():
@@ -151,7 +255,7 @@ def _grid(index_1, index_2, offset):
                                               for i in range(len(index_1))])
 
 
-def _result(description):
+def _result(description, corner=CORNER):
     header = kit.read_header()
     delay = header.template("delay_template_7x7").indices
     capacitance = {pin.name: PinCapacitance(0.5, 0.48) for pin in description.inputs}
@@ -169,16 +273,20 @@ def _result(description):
         else:
             tables = {name: _grid(*indices, 10.0 * number + m) for m, name in enumerate(verify.TABLES)}
         constraints.append(ConstraintTables(constraint.pin, constraint.related_pin, constraint.timing_type, tables))
-    return CellResult(description.cell, CORNER, capacitance, arcs, constraints)
+    return CellResult(description.cell, corner, capacitance, arcs, constraints)
+
+
+def _write(folder, short_name, corner=CORNER):
+    description = cells.load(short_name)
+    result = _result(description, corner)
+    path = liberty.write_file(folder / "lib" / corner.name / f"{description.cell}.lib", result, description,
+                              kit.read_header())
+    return path, description, result
 
 
 @pytest.fixture
 def written(tmp_path):
-    description = cells.load("DFFHQNx1")
-    result = _result(description)
-    path = liberty.write_file(tmp_path / "lib" / CORNER.name / f"{description.cell}.lib", result, description,
-                              kit.read_header())
-    return path, description, result
+    return _write(tmp_path, "DFFHQNx1")
 
 
 def test_tables_read_back(written):
@@ -245,6 +353,76 @@ def test_garbled_table_is_named(written, old, new, message):
         verify.read_constraint_tables(path, description)
 
 
+def test_arc_tables_read_back(written):
+    path, description, result = written
+    tables = verify.read_arc_tables(path, description)
+    assert sorted(tables) == sorted((0, name) for name in verify.FIGURES)
+    for name in verify.FIGURES:
+        assert tables[(0, name)] == result.arcs[0].tables[name]
+    assert tables[(0, "cell_rise")].index_2[0] == 0.72
+
+
+def test_loads_in_pf_are_read_in_ff(written):
+    path, description, _ = written
+    path.write_text(path.read_text().replace("capacitive_load_unit (1,ff);", "capacitive_load_unit (1,pf);"))
+    table = verify.read_arc_tables(path, description)[(0, "cell_fall")]
+    assert table.index_2[0] == pytest.approx(720.0)
+    assert table.index_1[0] == 5.0 and table.values[0][0] == 22.0
+
+
+def test_timing_type_left_out_is_combinational(tmp_path):
+    path, description, result = _write(tmp_path, "INVx1", AGED)
+    text = path.read_text()
+    assert text.count("timing_type : combinational;") == 1
+    path.write_text(text.replace("timing_type : combinational;", ""))
+    assert verify.read_arc_tables(path, description)[(0, "rise_transition")] == \
+        result.arcs[0].tables["rise_transition"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell_fall (delay_template_7x7)", "cell_fell (delay_template_7x7)",
+     "pin QN rising_edge timing from CLK cell_fall: found 0"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;", "pin QN rising_edge timing from CLK: found 0"),
+    ("pin (QN)", "pin (Q)", "DFFHQNx1_ASAP7_75t_R pin QN: found 0"),
+    ("capacitive_load_unit (1,ff);", "", "capacitive_load_unit: found 0"),
+])
+def test_missing_arc_or_table_is_named(written, old, new, message):
+    path, description, _ = written
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError, match=message):
+        verify.read_arc_tables(path, description)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"22, 21.75, 21.5, 21.25, 21, 20.75, 20.5"', '"22, 21.75, 21.5, 21.25, 21, 20.75"',
+     "cell_fall values are garbled: 7 rows of 6, 7, 7, 7, 7, 7, 7 values against indices of 7 x 7"),
+    ('"22, 21.75, 21.5, 21.25, 21, 20.75, 20.5"', '"22, 21.75, 21.5, x, 21, 20.75, 20.5"',
+     "cell_fall values is garbled: '22, 21.75, 21.5, x, 21, 20.75, 20.5' is not a list of numbers"),
+    ('"22, 21.75, 21.5, 21.25, 21, 20.75, 20.5"', '"22, 21.75, 21.5, inf, 21, 20.75, 20.5"', "not finite"),
+    ('index_2 ("0.72, 1.44', 'index_2 ("1.44, 0.72', "index_2 is garbled: .* is not strictly increasing"),
+    ("capacitive_load_unit (1,ff);", "capacitive_load_unit (1,kohm);", r"capacitive_load_unit \[1, 'kohm'\] is garbled"),
+    ("capacitive_load_unit (1,ff);", "capacitive_load_unit (0,ff);", "capacitive_load_unit .* is garbled"),
+])
+def test_garbled_arc_table_is_named(written, old, new, message):
+    path, description, _ = written
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError, match=message):
+        verify.read_arc_tables(path, description)
+
+
+def test_arcs_the_file_cannot_tell_apart_are_refused(written):
+    path, description, _ = written
+    arc = description.arc[0]
+    twins = dataclasses.replace(description, arc=(arc, dataclasses.replace(arc, timing_sense="positive_unate")))
+    with pytest.raises(ValueError, match="lists two rising_edge arcs from CLK to QN; the Liberty file writes no "
+                                         "when condition"):
+        verify.read_arc_tables(path, twins)
+
+
 # COMMAND, WITH THE POOL STOOD IN FOR
 
 def test_every_point_goes_to_the_pool_and_comes_back_in_its_row(written, monkeypatch):
@@ -252,7 +430,7 @@ def test_every_point_goes_to_the_pool_and_comes_back_in_its_row(written, monkeyp
     build = Build(path.parents[2])
     seen = []
 
-    def run_all(context, tasks, jobs_count=None):
+    def run_all(context, tasks, jobs_count=None, weight=None):
         seen.extend(tasks)
         failures = [(3, RuntimeError("no convergence"))]
         values = [None if number == 3 else Point(arguments[-1] + 0.5, 4)
@@ -274,15 +452,103 @@ def test_every_point_goes_to_the_pool_and_comes_back_in_its_row(written, monkeyp
     assert not verify.passed(rows)
 
 
+FIGURE_VALUES = {"rise_delay": 1.0, "rise_transition": 2.0, "fall_delay": 3.0, "fall_transition": 4.0}
+
+
+def test_aged_corner_adds_delay_and_slew_points(tmp_path, monkeypatch):
+    _write(tmp_path, "DFFHQNx1", CORNER)
+    _, dff, dff_result = _write(tmp_path, "DFFHQNx1", AGED)
+    _, inverter, inverter_result = _write(tmp_path, "INVx1", AGED)
+    seen, weights = [], []
+
+    def run_all(context, tasks, jobs_count=None, weight=None):
+        seen.extend(tasks)
+        weights.extend(weight(task) for task in tasks)
+        arc_tasks = [number for number, (function, _) in enumerate(tasks) if function is verify.arc_point_task]
+        failures = [(arc_tasks[-1], MeasureError("edge A did not settle"))]
+        values = [FIGURE_VALUES if function is verify.arc_point_task else Point(arguments[-1], 4)
+                  for function, arguments in tasks]
+        values[arc_tasks[-1]] = None
+        return values, failures
+
+    monkeypatch.setattr(jobs, "run_all", run_all)
+    rows = verify.verify(["INVx1", "DFFHQNx1"], [CORNER, AGED], Build(tmp_path), 2)
+
+    arc_rows = [row for row in rows if isinstance(row, ArcRow)]
+    assert len(rows) == 2 * 6 + 2 * 4
+    assert [(row.corner, row.cell, row.arc, row.table) for row in arc_rows] == [
+        (AGED.name, description.cell, arc, table)
+        for description, arc in ((inverter, "A->Y"), (dff, "CLK->QN")) for table in verify.FIGURES]
+
+    # one simulation a point serves the four tables of its arc
+    arc_tasks = [arguments for function, arguments in seen if function is verify.arc_point_task]
+    assert len(seen) == 2 * 102 + 2 * 32
+    assert len(arc_tasks) == 2 * 32
+    assert weights.count(1) == len(arc_tasks) and set(weights) == {1, verify.SEARCH_WEIGHT}
+    assert arc_tasks[0][1:] == ("INVx1", 0, AGED, (5.0, 1.08))
+    assert arc_tasks[-1][1:] == ("DFFHQNx1", 0, AGED, (40.0, 23.04 + 0.75 * (46.08 - 23.04)))
+
+    for row, result in zip(arc_rows, [inverter_result] * 4 + [dff_result] * 4):
+        table = result.arcs[0].tables[row.table]
+        assert all(check.direct == FIGURE_VALUES[verify.FIGURES[row.table]] for check in row.checks)
+        assert all(check.table == pytest.approx(verify.table_value(table, check.point)) for check in row.checks)
+    assert [len(row.checks) for row in arc_rows] == [32] * 4 + [31] * 4
+    assert all(row.failures == ["MeasureError: edge A did not settle"] for row in arc_rows[4:])
+    assert not verify.passed(rows)
+    assert len(verify.misses(rows)) == 4 * 32 + 4 * 31
+
+
+def test_nothing_to_verify_fails(tmp_path, capsys):
+    assert cli.main(["verify", "--cells", "INVx1", "NAND2xp33", "--corners", "tt_0p70v_fresh", "--build",
+                     str(tmp_path)]) == 2
+    assert ("nothing to verify: INVx1_ASAP7_75t_R, NAND2xp33_ASAP7_75t_R have no constraint tables and no corner "
+            "given is aged") in capsys.readouterr().err
+
+
 def test_command_fails_clearly_without_the_liberty_file(tmp_path, capsys):
     assert cli.main(["verify", "--cells", "DFFHQNx1", "--corners", "tt_0p70v_fresh", "--build", str(tmp_path)]) == 2
     assert "DFFHQNx1_ASAP7_75t_R.lib: no Liberty file" in capsys.readouterr().err
 
 
-def test_command_refuses_a_cell_without_constraints(tmp_path, capsys):
+def test_command_needs_the_aged_library_of_a_cell_without_constraints(tmp_path, capsys):
+    _write(tmp_path, "INVx1", CORNER)
     assert cli.main(["verify", "--cells", "INVx1", "--build", str(tmp_path)]) == 2
-    assert "INVx1_ASAP7_75t_R has no constraint tables" in capsys.readouterr().err
+    assert f"{AGED.name}/INVx1_ASAP7_75t_R.lib: no Liberty file" in capsys.readouterr().err
 
 
-def test_default_cells_are_those_with_constraints():
+def test_constraint_cells_are_those_with_constraints():
     assert verify.constraint_cells(("INVx1", "NAND2xp33", "DFFHQNx1")) == ["DFFHQNx1"]
+
+
+def _stand_in(monkeypatch, rows):
+    asked = []
+
+    def stand_in(short_names, corner_list, build, jobs_count=None):
+        asked.append((short_names, [corner.name for corner in corner_list]))
+        return rows
+
+    monkeypatch.setattr(verify, "verify", stand_in)
+    return asked
+
+
+def test_command_defaults_to_every_sample_cell(tmp_path, monkeypatch, capsys):
+    asked = _stand_in(monkeypatch, _rows() + _arc_rows()[:1])
+    assert cli.main(["verify", "--build", str(tmp_path)]) == 0
+    assert asked == [(list(corners.SAMPLE_CELLS), list(corners.SAMPLE_CORNERS))]
+    assert capsys.readouterr().out.endswith("2 delay and slew points, worst +6.00 ps (+3.0 %), PASS\n")
+
+
+def test_command_fails_on_an_arc_miss_or_failure_and_names_each_once(tmp_path, monkeypatch, capsys):
+    failure = "MeasureError: edge B did not settle"
+    rows = [ArcRow(AGED.name, "INVx1_ASAP7_75t_R", "A->Y", table, [ArcCheck((7.5, 0.72), 20.0, 20.0)], [failure])
+            for table in verify.FIGURES]
+    rows[0].checks.append(ArcCheck((15.0, 0.72), 22.5, 20.0))
+    _stand_in(monkeypatch, rows)
+    report = tmp_path / "reports" / "verify.md"
+    assert cli.main(["verify", "--build", str(tmp_path), "--report", str(report)]) == 1
+    err = capsys.readouterr().err.splitlines()
+    assert err.count(f"FAIL INVx1_ASAP7_75t_R at {AGED.name}: {failure}") == 1
+    assert [line for line in err if line.startswith("MISS")] == [
+        f"MISS INVx1_ASAP7_75t_R at {AGED.name}, A->Y cell_rise at slew 15 ps, load 0.72 fF: table 22.500 ps, "
+        "direct 20.000 ps, difference +2.500 ps (+12.50 %), bound 2.000 ps"]
+    assert report.read_text().splitlines()[-1].endswith(", FAIL")
