@@ -83,7 +83,44 @@ A pulse width is never searched below the width at which a pulse with straight r
 
 A pulse-width table holds the wider pulse of the two data values. Once one value has been searched at a slew, the other gets a single trial at that answer and is searched only if it fails. The width bends where it meets its floor, and linear interpolation on the kit's seven slews missed by up to 7.9 ps there at 0.50 V and 44 mV, so every interval whose searched midpoint lies more than 0.8 ps from the straight line gains that midpoint, for up to three passes. The refined slews are written as the table's own ``index_1``, and each corner is refined on its own.
 
-``figard verify`` searches the fixed unseen points of every constraint table directly (the midpoints of every interval of the first and last rows and columns and of the diagonal, and one point three quarters into the last interval of each axis) and compares them with the bilinear value of the written table. A difference over 3 ps fails the command and CI. ``tests/test_constraint_sweep.py`` compares one setup and one hold answer with a sweep of the data edge in 1 ps steps, written apart from the search on its own deck with an initialising cycle and measured with ngspice's ``meas``.
+``figard verify`` searches the fixed unseen points of every constraint table directly (the midpoints of every interval of the first and last rows and columns and of the diagonal, and one point three quarters into the last interval of each axis) and compares them with the bilinear value of the written table. A difference over 3 ps fails the command and CI. At every aged corner it also simulates every delay and slew table at the same points, and a difference over 5 % of the simulated value or 2 ps, whichever is larger, fails it too. ``tests/test_constraint_sweep.py`` compares one setup and one hold answer with a sweep of the data edge in 1 ps steps, written apart from the search on its own deck with an initialising cycle and measured with ngspice's ``meas``.
+
+Searching across corners
+------------------------
+
+A release searches each cell's constraint tables cold only at the fresh nominal corner. Every other corner predicts its points from corners already searched, and the pool runs each job once the jobs it needs have finished, picking the ready job with the longest chain of jobs behind it first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - predicted from
+     - guess
+     - first step
+   * - fresh, 0.70 V
+     - its own grid neighbours, as above
+     - plane or row extrapolation
+     - a tenth of the change, at least 0.5 ps
+   * - fresh, 0.60 V and 0.50 V
+     - the fresh 0.70 V answer at the same point
+     - that answer times the ratio of the settled clock-to-output at the two supplies
+     - a tenth of the change from 0.70 V, at least 0.5 ps
+   * - 10 mV
+     - the fresh answer of the same supply
+     - the fresh answer
+     - 0.5 ps
+   * - 20 mV and 44 mV
+     - the two highest lower shifts of the same supply and mode, fresh counting as 0 mV
+     - linear extrapolation in the shift
+     - half the change between the two, at least 0.5 ps
+
+Each prediction then adds the residual, found less predicted, of the point searched before it in the same row (else the same column) at this corner, and where it does so at a fresh corner or at 10 mV its first step becomes half that residual, at least 0.5 ps. The residual is taken against the prediction before any residual, so a constant offset is carried from point to point rather than alternating. Closing is unchanged. A prediction places the first trials only, so every answer still rests on a passing and a failing trial 0.2 ps apart. A needed job that failed is passed as missing, and the job predicts from what remains, or searches cold.
+
+A setup or hold table is searched in slices of at most four data-slew rows, one job each, so that one 49-point table does not hold a corner up. Answers are keyed by row and column, and a table is written only when every point is answered exactly once. Pulse-width tables are one job each and are predicted through the earlier corners' tables, interpolated linearly at each slew. Corners that are not asked for are not waited for, so the CI sample's ``tt_0p50v_both44`` is searched cold.
+
+A corner at which any job fails is left out of the written library, an earlier file of it is removed, and the command prints the pending row that names it with the reason.
+
+The cache key of a run holds the hash of ``figard/spice`` and of the measurement module that interprets the run, with the modules of ``figard.measure`` that it imports, found by walking every import in the source. The rendered deck is in the key, so a new cell or bench leaves the entries of the others valid. Values from the kit header and the cell description reach a measurement only through the run's arguments, which are in the key too.
 
 Leakage and internal power
 --------------------------
