@@ -24,6 +24,7 @@ class Point:
     value: float  # ps
     runs: int  # trials, not counting the reference
     settled: float | None = None  # clock-to-output with the data long settled, ps
+    slope: float | None = None  # excess against offset across the closed bracket
 
 
 @dataclass
@@ -37,6 +38,7 @@ class Found:
     settled: dict = field(default_factory=dict)
     runs: list = field(default_factory=list)
     source: str = "cold"  # what predicted the points: cold, supply or shift
+    slopes: dict = field(default_factory=dict)  # point -> excess against offset where the search closed
 
 
 def judge(values, target):
@@ -119,7 +121,7 @@ class Prediction:
         for job in found:
             if not isinstance(job, Found):
                 raise ValueError(f"an earlier search at {corner.name} is garbled: {job!r}")
-            for values in (job.answers, job.settled):
+            for values in (job.answers, job.settled, job.slopes):
                 if not all(_finite(value) for value in values.values()):
                     raise ValueError(f"the earlier search at {job.corner.name} holds a value that is not a number")
         self.corner = corner
@@ -142,8 +144,9 @@ class Prediction:
     def source(self):
         return "shift" if self.shifts else "supply" if self.supply is not None else "cold"
 
-    def base(self, point, settled):
-        """(prediction, first step) before the residual; the step is None where the residual should size it."""
+    def base(self, point, settled, here=None, axes=None):
+        """(prediction, first step, carry) before the residual; the step is None where the residual should size it,
+        and carry is whether the residual of a neighbour applies."""
         if self.shifts:
             known = [(job.corner.shift_mv, _at(job.answers, point)) for job in self.shifts]
             known = [(shift, value) for shift, value in known if value is not None]
@@ -152,28 +155,38 @@ class Prediction:
                 slope = (second - first) / (second_shift - first_shift)
                 change = second - first
                 return (second + slope * (self.corner.shift_mv - second_shift),
-                        max(SMALLEST_STEP_PS, SHIFT_STEP_SHARE * abs(change)))
+                        max(SMALLEST_STEP_PS, SHIFT_STEP_SHARE * abs(change)), True)
             if known:
-                return known[-1][1], None
+                return known[-1][1], None, True
             return None
         if self.supply is not None:
             value, reference_delay = _at(self.supply.answers, point), _at(self.supply.settled, point)
             if value is None or not reference_delay or settled is None:
                 return None
-            scaled = value * settled / reference_delay
-            return scaled, max(SMALLEST_STEP_PS, STEP_SHARE * abs(scaled - value))
+            scale = settled / reference_delay
+            step = max(SMALLEST_STEP_PS, STEP_SHARE * abs(scale * value - value))
+
+            # Where this corner's neighbours give a plane, the other supply adds only its own departure from the
+            # plane through the same neighbours, scaled.
+            if here and axes is not None and isinstance(point, tuple):
+                local, _ = predict(here, *point, *axes)
+                other, _ = predict({p: self.supply.answers[p] for p in here if p in self.supply.answers}, *point,
+                                   *axes)
+                if local is not None and other is not None:
+                    return local + scale * (value - other), step, False
+            return scale * value, step, True
         return None
 
-    def plan(self, point, neighbours):
+    def plan(self, point, neighbours, here=None, axes=None):
         """A function of the settled clock-to-output giving (guess, first step), or (None, None) with no source."""
         def guess(settled):
-            base = self.base(point, settled)
+            base = self.base(point, settled, here, axes)
             if base is None:
                 return None, None
-            value, step = base
+            value, step, carry = base
             self.bases[point] = value
             residual = next((self.residuals[n] for n in neighbours if n in self.residuals), None)
-            if residual is not None:
+            if residual is not None and carry:
                 value += residual
                 if step is None or self.supply is not None:
                     step = max(SMALLEST_STEP_PS, 0.5 * abs(residual))
@@ -184,8 +197,18 @@ class Prediction:
         if point in self.bases:
             self.residuals[point] = value - self.bases[point]
 
+    def slope(self, point, here, neighbours):
+        """Slope of the excess where the search closed: at this point at the nearest earlier corner, else at the
+        point searched before it at this corner."""
+        sources = self.shifts[::-1] or ([self.supply] if self.supply is not None else [])
+        for job in sources:
+            value = _at(job.slopes, point)
+            if value is not None and value < 0:
+                return value
+        return next((here[n] for n in neighbours if here.get(n) is not None), None)
 
-def search_point(execute, make_trial, target, guess, step, where, floor=None):
+
+def search_point(execute, make_trial, target, guess, step, where, floor=None, slope=None):
     def trial(offset):
         try:
             return judge(execute(make_trial(offset)), target)
@@ -193,14 +216,14 @@ def search_point(execute, make_trial, target, guess, step, where, floor=None):
             raise type(error)(f"{where}, trial at {offset:.3f} ps: {error}") from None
 
     try:
-        answer = least_passing(trial, guess, step, floor=floor)
+        answer = least_passing(trial, guess, step, floor=floor, slope=slope)
     except SearchError as error:
         raise SearchError(f"{where}: {error}") from None
-    return Point(answer.value, answer.runs)
+    return Point(answer.value, answer.runs, slope=answer.slope)
 
 
 def setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
-                     guess=None, change=None, full=False, plan=None):
+                     guess=None, change=None, full=False, plan=None, slope=None):
     """Setup or hold at one pair of slews; rise_constraint has the data rising."""
     data_rising = table_name == "rise_constraint"
     where = (f"{description.cell} {constraint.timing_type} {table_name} at {corner.name}, "
@@ -224,8 +247,8 @@ def setup_hold_point(setup, description, constraint, corner, table_name, data_sl
         change = 0.1 * max(data_slew, clock_slew) if change is None else change
         step = max(SMALLEST_STEP_PS, STEP_SHARE * change)
     point = search_point(execute, lambda offset: run(offset, ref=settled), (1 + PUSHOUT) * settled[0], guess, step,
-                         where)
-    return Point(point.value, point.runs, settled[0])
+                         where, slope=slope)
+    return Point(point.value, point.runs, settled[0], point.slope)
 
 
 def _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value, load, full):
@@ -254,7 +277,7 @@ def pulse_passes(setup, description, constraint, corner, table_name, slew, data_
 
 
 def pulse_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess=None, change=None,
-                full=False, plan=None):
+                full=False, plan=None, slope=None):
     """Narrowest clock pulse at one slew with one data value; rise_constraint is the high pulse."""
     floor = pulse_floor(setup, slew, table_name == "rise_constraint")
     where, execute, settled, run = _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value,
@@ -269,8 +292,8 @@ def pulse_point(setup, description, constraint, corner, table_name, slew, data_v
     elif step is None:
         step = max(SMALLEST_STEP_PS, 0.1 * slew if change is None else STEP_SHARE * change)
     point = search_point(execute, lambda width: run(width, ref=settled), (1 + PUSHOUT) * settled[0],
-                         max(guess, floor), step, where, floor=floor)
-    return Point(point.value, point.runs, settled[0])
+                         max(guess, floor), step, where, floor=floor, slope=slope)
+    return Point(point.value, point.runs, settled[0], point.slope)
 
 
 def slices(rows):
@@ -294,13 +317,16 @@ def setup_hold_job(setup, short_name, constraint_index, corner, table_name, cons
     for i in rows:
         data_slew = constrained[i]
         for j, clock_slew in enumerate(related):
-            plan = prediction.plan((i, j), ((i, j - 1), (i - 1, j))) if prediction else None
+            neighbours = ((i, j - 1), (i - 1, j))
+            plan = prediction.plan((i, j), neighbours, found.answers, (constrained, related)) if prediction else None
             guess, change = predict(found.answers, i, j, constrained, related)
             point = setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
-                                     guess, change, plan=plan)
+                                     guess, change, plan=plan, slope=prediction.slope((i, j), found.slopes, neighbours))
             prediction.found((i, j), point.value)
             found.answers[(i, j)] = point.value
             found.settled[(i, j)] = point.settled
+            if point.slope is not None:
+                found.slopes[(i, j)] = point.slope
             found.runs.append(point.runs)
     return found
 
@@ -342,9 +368,11 @@ def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, lo
         guess, change = guesses(first)
         plan = prediction.plan(slew, neighbours) if prediction else None
         point = pulse_point(setup, description, constraint, corner, table_name, slew, first, load, guess, change,
-                            plan=plan)
+                            plan=plan, slope=prediction.slope(slew, found.slopes, neighbours))
         found.runs.append(point.runs)
         found.settled[slew] = point.settled
+        if point.slope is not None:
+            found.slopes[slew] = point.slope
         answers[first][slew] = answers[second][slew] = point.value
         if pulse_passes(setup, description, constraint, corner, table_name, slew, second, load, point.value):
             found.runs[-1] += 1

@@ -6,6 +6,8 @@ from figard.measure import MeasureError
 
 TOLERANCE_PS = 0.2  # closing tolerance of the bracket
 MOST_DOUBLINGS = 6
+REACH_STEPS = 4  # a first step read off the slope is taken only within this many plain first steps
+CLOSING_SHARE = 0.95  # of the tolerance, where a closing trial goes when the answer is estimated near one end
 
 
 @dataclass(frozen=True)
@@ -25,6 +27,7 @@ class Answer:
     doublings: int  # used while bracketing
     bracket: tuple  # (failing offset or None, passing offset)
     trials: tuple  # ((offset, Trial), ...) in the order run
+    slope: float | None = None  # excess against offset across the closed bracket, ps a ps; negative
 
 
 def cap(doublings):
@@ -32,11 +35,19 @@ def cap(doublings):
     return 2 * doublings + 10
 
 
-def least_passing(trial, guess, step, tolerance=TOLERANCE_PS, most_doublings=MOST_DOUBLINGS, floor=None):
-    """Least offset at which `trial` passes, for a constraint where larger offsets pass and smaller ones fail."""
+def least_passing(trial, guess, step, tolerance=TOLERANCE_PS, most_doublings=MOST_DOUBLINGS, floor=None, slope=None):
+    """Least offset at which `trial` passes, for a constraint where larger offsets pass and smaller ones fail.
+
+    With the slope of the excess near the answer, known from a search like this one, the first step goes from the
+    first trial's excess to just past the answer it points at, where that lies within a few plain steps.
+    """
     guess = _number("guess", guess)
     step = _number("step", step, positive=True)
     tolerance = _number("tolerance", tolerance, positive=True)
+    if slope is not None:
+        slope = _number("slope", slope)
+        if slope >= 0:
+            raise ValueError(f"slope {slope!r} is not negative; the excess must fall as the offset grows")
     if not isinstance(most_doublings, int) or most_doublings < 0:
         raise ValueError(f"most_doublings {most_doublings!r} is not a whole number of at least 0")
     if floor is not None:
@@ -62,6 +73,10 @@ def least_passing(trial, guess, step, tolerance=TOLERANCE_PS, most_doublings=MOS
     near, near_trial = guess, first
     doublings = 0
     distance = step
+    if slope is not None and first.excess is not None and (first.excess <= 0) == downwards:
+        reach = abs(first.excess / slope) + tolerance / 4
+        if reach <= REACH_STEPS * step:
+            distance = reach
     while True:
         offset = guess - distance if downwards else guess + distance
         at_floor = downwards and floor is not None and offset <= floor
@@ -80,7 +95,7 @@ def least_passing(trial, guess, step, tolerance=TOLERANCE_PS, most_doublings=MOS
             raise SearchError(f"no bracket within {distance:.2f} ps {direction} {guess:.2f} ps, "
                               f"every trial {verdict}" + _listing(trials))
         doublings += 1
-        distance *= 2
+        distance = max(2 * distance, step)
 
     if downwards:
         fail_point, fail_trial, pass_point, pass_trial = offset, result, near, near_trial
@@ -108,6 +123,13 @@ def least_passing(trial, guess, step, tolerance=TOLERANCE_PS, most_doublings=MOS
         interpolated = estimate is not None and fail_point < estimate <= pass_point
         if interpolated:
             offset = min(max(estimate, fail_point + tolerance / 2), pass_point - tolerance / 2)
+
+            # An answer estimated within the tolerance of one end is tried just inside the tolerance from that
+            # end, so that the verdict the estimate expects closes the bracket.
+            if width > 2 * tolerance and estimate - fail_point < tolerance:
+                offset = fail_point + CLOSING_SHARE * tolerance
+            elif width > 2 * tolerance and pass_point - estimate < tolerance:
+                offset = pass_point - CLOSING_SHARE * tolerance
         else:
             offset = (fail_point + pass_point) / 2
             poor_steps = 0
@@ -160,8 +182,13 @@ def _zero(first_point, first_excess, second_point, second_excess):
 # REPORTING
 
 def _answer(fail_point, pass_point, doublings, trials):
+    found = dict(trials)
+    slope = None
+    if fail_point is not None and found[fail_point].excess is not None and found[pass_point].excess is not None:
+        slope = (found[pass_point].excess - found[fail_point].excess) / (pass_point - fail_point)
+        slope = slope if math.isfinite(slope) and slope < 0 else None
     return Answer(value=pass_point, runs=len(trials), doublings=doublings, bracket=(fail_point, pass_point),
-                  trials=tuple(trials))
+                  trials=tuple(trials), slope=slope)
 
 
 def _listing(trials):

@@ -212,7 +212,7 @@ def _pulse_job(monkeypatch, curve, extra=lambda slew: -1.0):
         return curve(slew) + extra(slew) * data_value
 
     def fake_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change,
-                   plan=None):
+                   plan=None, slope=None):
         calls.append((slew, data_value))
         return Point(width(slew, data_value), 3, 50.0)
 
@@ -410,7 +410,7 @@ def test_setup_hold_job_searches_its_rows_with_the_earlier_answers(monkeypatch):
     calls = []
 
     def fake_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, guess=None,
-                   change=None, full=False, plan=None):
+                   change=None, full=False, plan=None, slope=None):
         planned = plan(60.0) if plan else (None, None)
         calls.append((data_slew, clock_slew, planned))
         return Point(10.0 + data_slew + clock_slew / 100, 3, 60.0)
@@ -424,3 +424,27 @@ def test_setup_hold_job_searches_its_rows_with_the_earlier_answers(monkeypatch):
     assert [call[:2] for call in calls] == [(a, b) for a in (10.0, 20.0) for b in slews]
     assert all(call[2][0] is not None for call in calls)
     assert found.runs == [3] * 6 and set(found.settled.values()) == {60.0}
+
+
+def test_slope_comes_from_the_nearest_earlier_corner_then_the_neighbour():
+    fresh = _found("tt_0p50v_fresh", {(0, 0): 10.0})
+    fresh.slopes = {(0, 0): -1.0}
+    ten = _found("tt_0p50v_both10", {(0, 0): 11.0})
+    ten.slopes = {(0, 0): -2.0}
+    for earlier in ([fresh, ten], [ten, fresh]):
+        prediction = constraints.Prediction(corners.parse("tt_0p50v_both20"), earlier)
+        assert prediction.slope((0, 0), {(0, -1): -3.0}, ((0, -1),)) == -2.0
+    prediction = constraints.Prediction(corners.parse("tt_0p50v_both20"), [fresh, ten])
+    assert prediction.slope((0, 1), {(0, 0): -3.0}, ((0, 0), (-1, 1))) == -3.0
+    assert prediction.slope((0, 1), {}, ((0, 0), (-1, 1))) is None
+
+
+def test_fresh_supply_keeps_the_plane_of_its_neighbours_and_adds_the_other_supplys_bend():
+    # at 0.70 V the table is a plane plus a bend of 2 ps at (1, 1); at 0.50 V another plane and twice the bend
+    slews = (1.0, 2.0)
+    nominal = _found("tt_0p70v_fresh", {(0, 0): 1.0, (0, 1): 2.0, (1, 0): 3.0, (1, 1): 4.0 + 2.0},
+                     {point: 50.0 for point in ((0, 0), (0, 1), (1, 0), (1, 1))})
+    prediction = constraints.Prediction(corners.parse("tt_0p50v_fresh"), [nominal])
+    here = {(0, 0): 10.0, (0, 1): 15.0, (1, 0): 12.0}
+    guess, _ = prediction.plan((1, 1), ((1, 0), (0, 1)), here, (slews, slews))(100.0)
+    assert guess == pytest.approx(17.0 + 2.0 * 2.0)

@@ -153,3 +153,61 @@ def test_floor_failing_converges_above_it():
     assert_closed(answer, 4.2)
     assert (3.9, Trial(False, linear(4.2)(3.9).excess)) in answer.trials
     assert min(offset for offset, _ in answer.trials) == 3.9
+
+
+# FIRST STEP FROM A KNOWN SLOPE
+
+@pytest.mark.parametrize("guess, expected", [
+    (20.6, 20.6 - 0.6 - TOLERANCE_PS / 4),  # passed: the step goes down past the answer
+    (19.3, 19.3 + 0.7 + TOLERANCE_PS / 4),  # failed: up past it
+])
+def test_slope_sets_the_first_step(guess, expected):
+    answer = least_passing(linear(20.0, 1.5), guess, 0.5, slope=-1.5)
+    assert answer.trials[1][0] == pytest.approx(expected)
+    assert_closed(answer, 20.0)
+    assert answer.runs <= 3
+
+
+def test_a_reach_past_its_limit_takes_the_plain_step():
+    step = 0.5
+    far = 20.0 + search.REACH_STEPS * step + 0.1  # excess 1.5 ps a ps, reach just past four steps
+    answer = least_passing(linear(20.0, 1.5), far, step, slope=-1.5)
+    assert answer.trials[1][0] == pytest.approx(far - step)
+    inside = 20.0 + search.REACH_STEPS * step - 0.1
+    answer = least_passing(linear(20.0, 1.5), inside, step, slope=-1.5)
+    assert answer.trials[1][0] == pytest.approx(20.0 - TOLERANCE_PS / 4)
+
+
+def test_a_failed_trial_without_capture_takes_the_plain_step():
+    # failed, yet the output came early: the excess points the wrong way
+    trial = lambda offset: Trial(offset >= 20.0, -1.0)
+    answer = least_passing(trial, 19.0, 0.5, slope=-1.5)
+    assert answer.trials[1][0] == pytest.approx(19.5)
+
+
+@pytest.mark.parametrize("slope", [0.0, 1.5, float("nan"), "steep", True])
+def test_a_slope_that_is_not_negative_fails(slope):
+    with pytest.raises(ValueError):
+        least_passing(linear(20.0), 20.5, 0.5, slope=slope)
+
+
+def test_answer_gives_the_slope_across_its_bracket():
+    answer = least_passing(linear(20.0, 1.5), 25.0, 2.0)
+    assert answer.slope == pytest.approx(-1.5)
+    assert least_passing(blind(20.0), 25.0, 2.0).slope is None
+
+
+# CLOSING NEAR ONE END
+
+@pytest.mark.parametrize("boundary, end", [(20.05, "fail"), (20.95, "pass")])
+def test_an_answer_near_one_end_is_tried_just_inside_the_tolerance(boundary, end):
+    answer = least_passing(linear(boundary, 1.0), 21.0, 1.0)
+    (fail, passing) = (20.0, 21.0)
+    assert [offset for offset, _ in answer.trials[:2]] == [21.0, 20.0]
+    third = answer.trials[2][0]
+    if end == "fail":
+        assert third == pytest.approx(fail + search.CLOSING_SHARE * TOLERANCE_PS)
+    else:
+        assert third == pytest.approx(passing - search.CLOSING_SHARE * TOLERANCE_PS)
+    assert_closed(answer, boundary)
+    assert answer.runs == 3
