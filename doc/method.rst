@@ -77,7 +77,7 @@ A constraint is the offset at which the cell still captures, judged by clock-to-
    * - ``min_pulse_width``, rise (high pulse) and fall (low pulse)
      - one clock pulse of the given width with the data long settled at 0 and at 1; the table holds the larger width
 
-A search is bracketed from a guess and closed to 0.2 ps, taking the passing end. A point's guess is the plane through its three searched neighbours, else a linear extrapolation along its row or column in the slews themselves (the kit's slews double, so the change doubles). Its first step is a tenth of the change extrapolated, at least 0.5 ps. The first point of a table starts at 0 ps (setup and hold) or 0.6 times the settled clock-to-output (pulse width), with a first step of the larger of 0.5 ps, a tenth of the larger slew and 5 % of the settled clock-to-output, because at the smallest slews a constraint follows the cell's own delay more than the slews. At most 6 doublings bracket it, and a search that has not closed within 2k + 10 trials fails with its trials printed. Closing steps are secant steps on the measured clock-to-output against its target, and bisections where a trial has no output edge.
+A search is bracketed from a guess and closed to 0.2 ps, taking the passing end. A point's guess is the plane through its three searched neighbours, else a linear extrapolation along its row or column in the slews themselves (the kit's slews double, so the change doubles). Its first step is a tenth of the change extrapolated, at least 0.5 ps. The first point of a table starts at 0 ps (setup and hold) or 0.6 times the settled clock-to-output (pulse width), with a first step of the larger of 0.5 ps, a tenth of the larger slew and 5 % of the settled clock-to-output, because at the smallest slews a constraint follows the cell's own delay more than the slews. At most 6 doublings bracket it, and a search that has not closed within 2k + 10 trials fails with its trials printed. Closing steps are secant steps on the measured clock-to-output against its target, and bisections where a trial has no output edge. Where the answer is estimated within 0.2 ps of one end of a wider bracket, the closing trial goes 0.19 ps from that end, so that the verdict the estimate expects closes the bracket in one run.
 
 A pulse width is never searched below the width at which a pulse with straight ramps of the table's slew still reaches the upper slew threshold. With 10 % and 90 % that width is the slew itself, which is where the kit's own tables sit from 40 ps up.
 
@@ -102,8 +102,8 @@ A release searches each cell's constraint tables cold only at the fresh nominal 
      - plane or row extrapolation
      - a tenth of the change, at least 0.5 ps
    * - fresh, 0.60 V and 0.50 V
-     - the fresh 0.70 V answer at the same point
-     - that answer times the ratio of the settled clock-to-output at the two supplies
+     - the fresh 0.70 V table
+     - the plane of this corner's searched neighbours plus the 0.70 V answer's departure from the plane through the same neighbours, times the ratio of the settled clock-to-output at the two supplies; for a point with no neighbours the 0.70 V answer times that ratio
      - a tenth of the change from 0.70 V, at least 0.5 ps
    * - 10 mV
      - the fresh answer of the same supply
@@ -114,7 +114,9 @@ A release searches each cell's constraint tables cold only at the fresh nominal 
      - linear extrapolation in the shift
      - half the change between the two, at least 0.5 ps
 
-Each prediction then adds the residual, found less predicted, of the point searched before it in the same row (else the same column) at this corner, and where it does so at a fresh corner or at 10 mV its first step becomes half that residual, at least 0.5 ps. The residual is taken against the prediction before any residual, so a constant offset is carried from point to point rather than alternating. Closing is unchanged. A prediction places the first trials only, so every answer still rests on a passing and a failing trial 0.2 ps apart. A needed job that failed is passed as missing, and the job predicts from what remains, or searches cold.
+An aged prediction then adds the residual (found less predicted) of the point searched before it in the same row, else the same column, at this corner. At 10 mV its first step becomes half that residual, at least 0.5 ps. The residual is taken against the prediction before any residual, so a constant offset is carried from point to point rather than alternating.
+
+Where the slope of the excess (clock-to-output less its target, against the offset) is known from the same point at the nearest earlier corner, or else from the point searched before it at this corner, the first step is read off the first trial. It goes to where that trial's excess and the slope put the answer, and 0.05 ps past it, provided that lies within four plain first steps. A prediction places the first trials only, so every answer still rests on a passing and a failing trial 0.2 ps apart. A needed job that failed is passed as missing, and the job predicts from what remains, or searches cold.
 
 A setup or hold table is searched in slices of at most four data-slew rows, one job each, so that one 49-point table does not hold a corner up. Answers are keyed by row and column, and a table is written only when every point is answered exactly once. Pulse-width tables are one job each and are predicted through the earlier corners' tables, interpolated linearly at each slew. Corners that are not asked for are not waited for, so the CI sample's ``tt_0p50v_both44`` is searched cold.
 
@@ -125,7 +127,7 @@ The cache key of a run holds the hash of ``figard/spice`` and of the measurement
 Leakage and internal power
 --------------------------
 
-Leakage is taken in every state: every input combination and, for a flop, both stored states. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW, and 155.8 pW from this start (``lib/samples``). The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
+Leakage is taken in every state: every input combination and, for a flop, both stored states. Both leakage benches set ngspice's ``gmin`` to 1e-15 S. At its default of 1e-12 S every node at the supply leaks about 1 pA through ``gmin``, which in the release build's first run put DFFHQNx1 at 225 pW in the state ``!CLK * D * !QN`` at ``tt_0p70v_nbti10``, where the same held run gives 134 pW with 1e-15 S and signoff's own simulation gave 139.7 pW. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium and the default ``gmin``, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW. That comparison has not been repeated with the smaller ``gmin``. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
 
 Internal energy comes from the delay runs. It is the supply energy drawn from the edge to the next change of the stimulus, less the quiet current just before the edge times the window, and for a rising output less the load's C V\ :sup:`2`, which the supply delivers into the load. It is written per arc as ``rise_power`` and ``fall_power`` on the output pin, over the arc's own grid.
 

@@ -136,3 +136,46 @@ def test_held_state_that_starts_off_its_rail():
     late = [(0, 0.9 * VDD), (19, 0.9 * VDD), (30, VDD), (200, VDD)]
     with pytest.raises(StartError, match="v\\(qn\\) is 0.6300 V at 0.0 ps"):
         held(_held_vectors(3.0e-9, 3.0e-9, late), VDD, START, START_TIMES, END)
+
+
+# GMIN OF THE LEAKAGE BENCHES
+
+def _leakage_setup(tmp_path):
+    from figard import characterise, kit
+    from figard.measure.delay import Setup
+    return Setup(str(kit.model_card()), str(tmp_path), characterise.thresholds(kit.read_header()), 25.0)
+
+
+def _no_history(monkeypatch, description):
+    from figard.measure import leakage
+    monkeypatch.setattr(leakage, "history",
+                        lambda *arguments: {f"v(xdut.{node.lower()})": 0.0 for node in description.floating})
+
+
+@pytest.mark.parametrize("name", ["INVx1", "DFFHQNx1"])
+def test_both_leakage_benches_set_a_small_gmin(tmp_path, monkeypatch, name):
+    from figard import corners
+    from figard.measure import leakage
+    description = cells.load(name)
+    _no_history(monkeypatch, description)
+    inputs, state = states(description)[0]
+    deck = leakage.leakage_run(_leakage_setup(tmp_path), description, corners.parse("tt_0p70v_nbti10"), inputs,
+                               state).deck
+    assert ".options klu gmin=1e-15" in deck.splitlines()
+
+
+def test_a_sequential_deck_without_its_options_line_fails(tmp_path, monkeypatch):
+    from dataclasses import replace
+    from figard import corners
+    from figard.measure import leakage, sequential
+    description = cells.load("DFFHQNx1")
+    _no_history(monkeypatch, description)
+
+    def without_options(*arguments, **keywords):
+        run = sequential.build(*arguments, **keywords)
+        return replace(run, deck=run.deck.replace(".options klu\n", ""))
+
+    monkeypatch.setattr(leakage, "build", without_options)
+    inputs, state = states(description)[0]
+    with pytest.raises(ValueError, match="options klu"):
+        leakage.leakage_run(_leakage_setup(tmp_path), description, corners.parse("tt_0p70v_fresh"), inputs, state)

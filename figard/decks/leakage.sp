@@ -3,7 +3,8 @@
 .include "$netlist"
 .param vdd=0.7 dvthn=0 dvthp=0
 .temp $temperature
-.options klu
+* gmin at its default of 1 pS would add about 1 pA a node at the supply, as much as the cell leaks
+.options klu gmin=$gmin
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0

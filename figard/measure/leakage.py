@@ -1,4 +1,5 @@
 import itertools
+from dataclasses import replace
 
 from figard import logic
 from figard.measure import MeasureError
@@ -9,6 +10,7 @@ from figard.spice.runner import Run
 
 HOLD_PS = 200.0  # a held state runs this long before its current is read
 SETTLED = 0.02  # the current may still move this share over the last tenth of the run
+GMIN = 1e-15  # siemens; ngspice's default of 1e-12 puts about 1 pA a node at the supply into the supply current
 
 
 def states(description):
@@ -43,7 +45,7 @@ def leakage_run(setup, description, corner, inputs, state):
         return _held_run(setup, description, corner, inputs, state)
     sources = "\n".join(f"vin_{name.lower()} {name} 0 {{vdd*l_{name.lower()}}}" for name in inputs)
     deck = render("leakage.sp", **cell_fields(setup, description, corner.temperature), state="every input held",
-                  inputs=sources)
+                  inputs=sources, gmin=f"{GMIN:g}")
     deck = deck.replace(".param vdd=0.7 dvthn=0 dvthp=0",
                         ".param vdd=0.7 dvthn=0 dvthp=0 " + " ".join(f"l_{name.lower()}=0" for name in inputs))
     expected = output_levels(description, inputs, None)
@@ -77,8 +79,11 @@ def _held_run(setup, description, corner, inputs, state):
     # cycle are rounded away, because they leak off within nanoseconds.
     levels = history(setup, description, stimulus, output, corner)
     floating = {node: corner.vdd * min(max(round(value / corner.vdd), 0), 1) for node, value in levels.items()}
-    return build(setup, description, "leakage", stimulus, output, corner, 1.0, HOLD_PS,
-                 "figard.measure.leakage:held", arguments, vectors=("i(vsupply)",), floating=floating)
+    run = build(setup, description, "leakage", stimulus, output, corner, 1.0, HOLD_PS,
+                "figard.measure.leakage:held", arguments, vectors=("i(vsupply)",), floating=floating)
+    if run.deck.count("\n.options klu\n") != 1:
+        raise ValueError(f"{description.cell}: the sequential deck has no single '.options klu' line to set gmin on")
+    return replace(run, deck=run.deck.replace("\n.options klu\n", f"\n.options klu gmin={GMIN:g}\n"))
 
 
 def static(vectors, vdd, outputs):
