@@ -73,10 +73,9 @@ def _held_run(setup, description, corner, inputs, state):
     def arguments(at):
         return (("vdd", corner.vdd), ("end", at(HOLD_PS)))
 
-    # Floating stack nodes start at the rail that last drove them, read off the initialising cycle. Left to
-    # the operating point they settle at a stack equilibrium that a clocked cell never reaches, which put
-    # DFFHQNx1's CLK * !D * QN state at 244 pW against 156 pW. Coupling overshoot and threshold drops in the
-    # cycle are rounded away, because they leak off within nanoseconds.
+    # Floating stack nodes start at the rail that last drove them, read off the initialising cycle, because a
+    # clocked cell never reaches the stack equilibrium of the operating point. Coupling overshoot and threshold
+    # drops in the cycle are rounded away, because they leak off within nanoseconds.
     levels = history(setup, description, stimulus, output, corner)
     floating = {node: corner.vdd * min(max(round(value / corner.vdd), 0), 1) for node, value in levels.items()}
     run = build(setup, description, "leakage", stimulus, output, corner, 1.0, HOLD_PS,
