@@ -122,3 +122,21 @@ def test_a_corner_alone_needs_nothing():
     ordered = characterise.search_order(sample, 0.7)
     assert [corner.name for corner in ordered] == ["tt_0p70v_fresh", "tt_0p50v_both44"]
     assert characterise.earlier_corners(ordered[1], ordered[:1], 0.7) == []
+
+
+# A CORNER THAT FAILS
+def test_a_failed_corner_is_left_out_and_its_old_file_removed(tmp_path, monkeypatch):
+    build = characterise.Build(tmp_path)
+    old = build.libraries / "tt_0p70v_fresh" / "INVx1_ASAP7_75t_R.lib"
+    old.parent.mkdir(parents=True)
+    old.write_text("library (an earlier build) { }\n")
+
+    def failing(context, tasks, jobs_count=None, weight=None):
+        return [None] * len(tasks), [(0, MeasureError("no bracket"))]
+
+    monkeypatch.setattr(jobs, "run_all", failing)
+    _, written, failed = characterise.characterise(["INVx1"], [corners.parse("tt_0p70v_fresh")], build)
+    assert written == []
+    assert list(failed) == [("tt_0p70v_fresh", "INVx1")]
+    assert "no bracket" in str(failed[("tt_0p70v_fresh", "INVx1")])
+    assert not old.exists()

@@ -1,3 +1,5 @@
+import pytest
+
 from figard import cli, signoff_config
 
 
@@ -26,3 +28,16 @@ def test_bad_corner_name_is_a_clear_error(tmp_path, capsys):
 def test_unknown_cell_is_a_clear_error(tmp_path, capsys):
     assert cli.main(["netlist", "NOCELLx1", "--build", str(tmp_path)]) == 2
     assert "NOCELLx1" in capsys.readouterr().err
+
+
+# CORNER LISTS
+def test_all_corners_are_the_thirty_of_the_release():
+    names = [corner.name for corner in cli._corner_list(["all"])]
+    assert len(names) == len(set(names)) == 30
+    assert names[0] == "tt_0p70v_fresh" and "tt_0p50v_both44" in names
+
+
+@pytest.mark.parametrize("names", [["all", "tt_0p70v_fresh"], ["tt_0p70v_fresh", "all"]])
+def test_all_takes_no_other_corner(names):
+    with pytest.raises(ValueError, match="takes no other corner"):
+        cli._corner_list(names)
