@@ -110,10 +110,11 @@ def _at(values, point):
 class Prediction:
     """Guesses and first steps at one corner from the answers of the jobs that it needed.
 
-    A fresh corner at another supply than the one searched cold scales the fresh answer there by the ratio of the
-    settled clock-to-output. An aged corner extrapolates linearly in the shift from the two highest lower shifts of
-    its supply and mode, fresh counting as 0 mV. Either adds the residual, found less predicted, of the point
-    searched before it in the same row or column at this corner.
+    A fresh corner at another supply than the one searched cold keeps the plane of its own searched neighbours and
+    adds the other supply's departure from the plane through the same points, scaled by the ratio of the settled
+    clock-to-output; a point without searched neighbours takes the other supply's answer so scaled. An aged corner
+    extrapolates linearly in the shift from the two highest lower shifts of its supply and mode, fresh counting as
+    0 mV, and adds the residual, found less predicted, of the point searched before it in the same row or column.
     """
 
     def __init__(self, corner, earlier=None):
