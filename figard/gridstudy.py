@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass, field
 
 from figard import cells, jobs, verify
@@ -37,22 +36,12 @@ def grid_centres(index_1, index_2=()):
 
 
 @dataclass(frozen=True)
-class Centre:
+class Centre(verify.Compared):
     cell: tuple  # grid cell (i, j), or interval (i,) of a table of one variable
     point: tuple  # in the units of the indices
     table: float  # ps, interpolated in the written table
     direct: float  # ps, simulated or searched at the point
     constraint: bool = False
-
-    @property
-    def difference(self):
-        return self.table - self.direct
-
-    @property
-    def percent(self):
-        if not self.direct:
-            return 0.0 if not self.difference else math.copysign(math.inf, self.difference)
-        return 100 * self.difference / abs(self.direct)
 
     @property
     def share(self):

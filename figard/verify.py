@@ -55,27 +55,8 @@ def unseen_points(index_1, index_2=()):
 
 # COMPARISON
 
-@dataclass(frozen=True)
-class Check:
-    point: tuple  # slews in ps: (constrained,) or (constrained, related)
-    table: float  # ps, interpolated in the written table
-    direct: float  # ps, searched at the point
-    runs: int  # trials of the searches at the point
-
-    @property
-    def difference(self):
-        return self.table - self.direct
-
-    @property
-    def share(self):
-        return abs(self.difference) / BOUND_PS
-
-
-@dataclass(frozen=True)
-class ArcCheck:
-    point: tuple  # (slew ps, load fF)
-    table: float  # ps, interpolated in the written table
-    direct: float  # ps, simulated at the point
+class Compared:
+    """A written table's value against a direct simulation or search at the same point."""
 
     @property
     def difference(self):
@@ -86,6 +67,25 @@ class ArcCheck:
         if not self.direct:
             return 0.0 if not self.difference else math.copysign(math.inf, self.difference)
         return 100 * self.difference / abs(self.direct)
+
+
+@dataclass(frozen=True)
+class Check(Compared):
+    point: tuple  # slews in ps: (constrained,) or (constrained, related)
+    table: float  # ps, interpolated in the written table
+    direct: float  # ps, searched at the point
+    runs: int  # trials of the searches at the point
+
+    @property
+    def share(self):
+        return abs(self.difference) / BOUND_PS
+
+
+@dataclass(frozen=True)
+class ArcCheck(Compared):
+    point: tuple  # (slew ps, load fF)
+    table: float  # ps, interpolated in the written table
+    direct: float  # ps, simulated at the point
 
     @property
     def allowed(self):
