@@ -4,6 +4,8 @@ from collections import defaultdict
 from pathlib import Path
 
 STEPS = ("characterise", "verify", "signoff")
+COLD = "cold"  # subfolder with the records of steps first run from an empty cache
+SHOWN = re.compile(r"^(PYTHONPATH=\S+ )?\S*python\S* -m figard ")  # the interpreter and path as make ran them
 LEFT_OUT = re.compile(r"^(release:liberty:\S+)\s+left out: (.*)$")
 
 
@@ -15,7 +17,7 @@ def read_step(folder, step):
     missing = [str(path) for path in files.values() if not path.is_file()]
     if missing:
         raise ValueError(f"the {step} step left no {', '.join(missing)}; run make release-{step}")
-    command = files["command"].read_text().strip()
+    command = SHOWN.sub("figard ", files["command"].read_text().strip())
     commit, *changes = files["commit"].read_text().splitlines() or [""]
     if not re.fullmatch(r"[0-9a-f]{40}", commit):
         raise ValueError(f"{files['commit']}: {commit!r} is not a commit")
@@ -76,6 +78,12 @@ def _hours(seconds):
 def render(folder, signoff_report, corner_names):
     folder = Path(folder)
     steps = {step: read_step(folder, step) for step in STEPS}
+
+    # a step first run from an empty cache and kept apart before it was resumed
+    cold = folder / COLD
+    if cold.is_dir():
+        steps = {**{f"{step}, from an empty cache": read_step(cold, step) for step in STEPS
+                    if (cold / f"{step}.command").is_file()}, **steps}
     verdict, figures, states, counts = read_signoff(signoff_report, corner_names)
     rows = left_out(folder / "characterise.log")
     verified = verify_summary(folder / "verify.md")
@@ -112,7 +120,8 @@ def render(folder, signoff_report, corner_names):
             lines.append(f"| {corner or 'not by corner'} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Unseen points", "", verified, "",
-              f"The table of every point is in {folder / 'verify.md'} of the build; it is not committed.", "",
+              "The table of every point is `verify.md` in the build's release folder (`build/release`); it is not "
+              "committed.", "",
               "## Left out of the written library", ""]
     lines += [f"- `{key}`: {reason}" for key, reason in rows] or ["- none"]
     return "\n".join(lines) + "\n"

@@ -19,7 +19,7 @@ def _folder(tmp_path, times=None, report=None):
     folder = tmp_path / "release"
     folder.mkdir()
     for step, seconds in (("characterise", "3600 20000 100"), ("verify", "600 4000 10"), ("signoff", "1800 9000 50")):
-        (folder / f"{step}.command").write_text(f"figard {step} --corners all\n")
+        (folder / f"{step}.command").write_text(f"PYTHONPATH=/x/y build/venv/bin/python -m figard {step} --corners all\n")
         (folder / f"{step}.commit").write_text(COMMIT + ("\n M figard/cli.py\n" if step == "signoff" else "\n"))
         (folder / f"{step}.status").write_text("0\n")
         (folder / f"{step}.time").write_text(seconds + "\n")
@@ -98,4 +98,25 @@ def test_verify_summary_must_be_one_line(tmp_path, text):
     folder, path = _folder(tmp_path)
     (folder / "verify.md").write_text(text)
     with pytest.raises(ValueError, match="summary line"):
+        release.render(folder, path, CORNERS)
+
+
+def test_a_step_from_an_empty_cache_is_reported_beside_its_resumption(tmp_path):
+    folder, path = _folder(tmp_path)
+    cold = folder / release.COLD
+    cold.mkdir()
+    for suffix, text in (("command", "figard characterise --corners all\n"), ("commit", COMMIT + "\n"),
+                         ("status", "0\n"), ("time", "1800 12000 100\n")):
+        (cold / f"characterise.{suffix}").write_text(text)
+    text = release.render(folder, path, CORNERS)
+    assert "| characterise, from an empty cache | 0123456789ab | clean | 0 | 0.50 h | 3.36 h |" in text
+    assert "| characterise | 0123456789ab | clean | 0 | 1.00 h |" in text
+
+
+def test_a_garbled_step_from_an_empty_cache_fails(tmp_path):
+    folder, path = _folder(tmp_path)
+    cold = folder / release.COLD
+    cold.mkdir()
+    (cold / "characterise.command").write_text("figard characterise\n")
+    with pytest.raises(ValueError, match="left no"):
         release.render(folder, path, CORNERS)
