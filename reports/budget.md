@@ -57,7 +57,20 @@ The traces of that build showed two causes. Across supplies, the 0.70 V answer s
 
 ## CI sample
 
-CI_SECTION
+`.ci/run` on a clean clone of commit f74c0de, pinned to two cores with HOME empty and starting with no cache, ended in SIGNOFF PASS after 20 min 34 s. The unit and simulation tests took 5 min 56 s of that (848 tests). The sample is searched cold at both of its corners, because the corners that `tt_0p50v_both44` predicts from are not in it. The simulations below include `figard verify` and the shift proof, not the simulation tests, which run in folders of their own.
+
+| bench of DFFHQNx1 | supply V | runs | s a run | core s |
+|---|---|---|---|---|
+| setup constraint | 0.70 | 651 | 0.251 | 163.5 |
+| setup constraint | 0.50 | 651 | 0.380 | 247.6 |
+| hold constraint | 0.70 | 667 | 0.257 | 171.2 |
+| hold constraint | 0.50 | 627 | 0.385 | 241.3 |
+| pulse width | 0.70 | 326 | 0.286 | 93.2 |
+| pulse width | 0.50 | 662 | 0.556 | 367.9 |
+| clock to output | 0.70 | 49 | 0.794 | 38.9 |
+| clock to output | 0.50 | 81 | 1.363 | 110.4 |
+
+All 4,292 simulations took 1,504 core-seconds, at 0.350 s a run. The characterisation searched 470 points cold at 4.18 trials a point (setup 4.01 and 4.11, hold 3.92 and 3.79, pulse width 4.15 and 6.18 at 0.70 and 0.50 V). The clean clone of commit 1479426, before the slope-based first step, took 24 min 44 s and 5.02 trials a point.
 
 ## Against the targets
 
