@@ -39,6 +39,7 @@ class Found:
     runs: list = field(default_factory=list)
     source: str = "cold"  # what predicted the points: cold, supply or shift
     slopes: dict = field(default_factory=dict)  # point -> excess against offset where the search closed
+    worse: dict = field(default_factory=dict)  # pulse width: slew -> the data value that needed the wider pulse
 
 
 def judge(values, target):
@@ -122,6 +123,8 @@ class Prediction:
         for job in found:
             if not isinstance(job, Found):
                 raise ValueError(f"an earlier search at {corner.name} is garbled: {job!r}")
+            if not all(type(value) is int and value in (0, 1) for value in job.worse.values()):
+                raise ValueError(f"the earlier search at {job.corner.name} holds a data value that is not 0 or 1")
             for values in (job.answers, job.settled, job.slopes):
                 if not all(_finite(value) for value in values.values()):
                     raise ValueError(f"the earlier search at {job.corner.name} holds a value that is not a number")
@@ -191,12 +194,20 @@ class Prediction:
                 value += residual
                 if step is None or self.supply is not None:
                     step = max(SMALLEST_STEP_PS, 0.5 * abs(residual))
+                elif self.shifts:
+                    # the neighbour's miss, not the change between shifts, says how far off the guess is
+                    step = max(SMALLEST_STEP_PS, abs(residual))
             return value, SMALLEST_STEP_PS if step is None else step
         return guess
 
     def found(self, point, value):
         if point in self.bases:
             self.residuals[point] = value - self.bases[point]
+
+    def worse(self, point):
+        """The data value that needed the wider pulse at this slew at the nearest earlier corner, or None."""
+        sources = self.shifts[::-1] or ([self.supply] if self.supply is not None else [])
+        return next((job.worse[point] for job in sources if point in job.worse), None)
 
     def slope(self, point, here, neighbours):
         """Slope of the excess where the search closed: at this point at the nearest earlier corner, else at the
@@ -365,7 +376,9 @@ def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, lo
     # Only the wider of the two pulses is written, so the other data value is searched only where a
     # single trial at the wider one's answer fails.
     def search(slew, guesses, neighbours):
-        first, second = worse[0], 1 - worse[0]
+        earlier_worse = prediction.worse(slew)
+        first = worse[0] if earlier_worse is None else earlier_worse
+        second = 1 - first
         guess, change = guesses(first)
         plan = prediction.plan(slew, neighbours) if prediction else None
         point = pulse_point(setup, description, constraint, corner, table_name, slew, first, load, guess, change,
@@ -377,14 +390,17 @@ def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, lo
         answers[first][slew] = answers[second][slew] = point.value
         if pulse_passes(setup, description, constraint, corner, table_name, slew, second, load, point.value):
             found.runs[-1] += 1
+            worse[0] = found.worse[slew] = first
             prediction.found(slew, point.value)
             return point.value
         guess, change = guesses(second)
-        other = pulse_point(setup, description, constraint, corner, table_name, slew, second, load, guess, change)
+        plan = prediction.plan(slew, neighbours) if prediction else None
+        other = pulse_point(setup, description, constraint, corner, table_name, slew, second, load, guess, change,
+                            plan=plan)
         found.runs[-1] += 1 + other.runs
         answers[second][slew] = other.value
-        if other.value > point.value:
-            worse[0] = second
+        worse[0] = second if other.value > point.value else first
+        found.worse[slew] = worse[0]
         prediction.found(slew, max(point.value, other.value))
         return max(point.value, other.value)
 

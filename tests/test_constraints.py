@@ -448,3 +448,42 @@ def test_fresh_supply_keeps_the_plane_of_its_neighbours_and_adds_the_other_suppl
     here = {(0, 0): 10.0, (0, 1): 15.0, (1, 0): 12.0}
     guess, _ = prediction.plan((1, 1), ((1, 0), (0, 1)), here, (slews, slews))(100.0)
     assert guess == pytest.approx(17.0 + 2.0 * 2.0)
+
+
+@pytest.mark.parametrize("residual, step", [(0.3, 0.5), (-1.2, 1.2), (0.6, 0.6)])
+def test_an_aged_step_follows_the_neighbours_miss(residual, step):
+    earlier = [_found("tt_0p50v_fresh", {(0, 0): 10.0, (0, 1): 10.0}),
+               _found("tt_0p50v_both10", {(0, 0): 14.0, (0, 1): 14.0})]
+    prediction = constraints.Prediction(corners.parse("tt_0p50v_both20"), earlier)
+    assert prediction.plan((0, 0), ())(50.0) == (pytest.approx(18.0), pytest.approx(2.0))
+    prediction.found((0, 0), 18.0 + residual)
+    guess, first_step = prediction.plan((0, 1), ((0, 0),))(50.0)
+    assert guess == pytest.approx(18.0 + residual)
+    assert first_step == pytest.approx(step)
+
+
+@pytest.mark.parametrize("earlier_worse", [0, 1])
+def test_pulse_search_starts_with_the_data_value_that_was_worse_before(monkeypatch, earlier_worse):
+    calls = []
+
+    def fake_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change,
+                   plan=None, slope=None):
+        calls.append((slew, data_value))
+        return Point(30.0 + slew, 3, 50.0)
+
+    monkeypatch.setattr(constraints, "pulse_point", fake_point)
+    monkeypatch.setattr(constraints, "pulse_passes", lambda *arguments: True)
+    earlier = _found("tt_0p50v_fresh", {10.0: 40.0, 20.0: 50.0})
+    earlier.worse = {10.0: earlier_worse, 20.0: 1 - earlier_worse}
+    found = constraints.pulse_job(None, "DFFHQNx1", 2, corners.parse("tt_0p50v_both10"), "rise_constraint",
+                                  (10.0, 20.0), 0.72, [earlier])
+    assert calls[:2] == [(10.0, earlier_worse), (20.0, 1 - earlier_worse)]
+    assert found.worse[10.0] == earlier_worse and found.worse[20.0] == 1 - earlier_worse
+
+
+@pytest.mark.parametrize("worse", [{10.0: 2}, {10.0: 0.0}, {10.0: True}, {10.0: "1"}])
+def test_a_garbled_earlier_data_value_fails(worse):
+    earlier = _found("tt_0p50v_fresh", {10.0: 40.0})
+    earlier.worse = worse
+    with pytest.raises(ValueError, match="data value"):
+        constraints.Prediction(corners.parse("tt_0p50v_both10"), [earlier])
