@@ -112,13 +112,13 @@ A release searches each cell's constraint tables cold only at the fresh nominal 
    * - 20 mV and 44 mV
      - the two highest lower shifts of the same supply and mode, fresh counting as 0 mV
      - linear extrapolation in the shift
-     - half the change between the two, at least 0.5 ps
+     - half the change between the two, at least 0.5 ps; once a neighbour has been searched at this corner, its miss (found less predicted), at least 0.5 ps
 
 An aged prediction then adds the residual (found less predicted) of the point searched before it in the same row, else the same column, at this corner. At 10 mV its first step becomes half that residual, at least 0.5 ps. The residual is taken against the prediction before any residual, so a constant offset is carried from point to point rather than alternating.
 
 Where the slope of the excess (clock-to-output less its target, against the offset) is known from the same point at the nearest earlier corner, or else from the point searched before it at this corner, the first step is read off the first trial. It goes to where that trial's excess and the slope put the answer, and 0.05 ps past it, provided that lies within four plain first steps. A prediction places the first trials only, so every answer still rests on a passing and a failing trial 0.2 ps apart. A needed job that failed is passed as missing, and the job predicts from what remains, or searches cold.
 
-A setup or hold table is searched in slices of at most four data-slew rows, one job each, so that one 49-point table does not hold a corner up. Answers are keyed by row and column, and a table is written only when every point is answered exactly once. Pulse-width tables are one job each and are predicted through the earlier corners' tables, interpolated linearly at each slew. Corners that are not asked for are not waited for, so the CI sample's ``tt_0p50v_both44`` is searched cold.
+A setup or hold table is searched in slices of at most four data-slew rows, one job each, so that one 49-point table does not hold a corner up. Answers are keyed by row and column, and a table is written only when every point is answered exactly once. Pulse-width tables are one job each and are predicted through the earlier corners' tables, interpolated linearly at each slew. A pulse-width point starts with the data value that needed the wider pulse at the same slew at the nearest earlier corner, and where the other value fails its single trial, its search is predicted the same way. Corners that are not asked for are not waited for, so the CI sample's ``tt_0p50v_both44`` is searched cold.
 
 A corner at which any job fails is left out of the written library, an earlier file of it is removed, and the command prints the pending row that names it with the reason.
 
