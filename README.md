@@ -34,7 +34,7 @@ A release characterises the cells built so far (`RELEASE_CELLS` in `figard/corne
 
 Each step can also be run alone (`make release-characterise`, `release-verify`, `release-signoff`, `release-report`). The characterisation resumes from `build/cache` after a kill, and a corner with any failed point is left out of the written library, with the pending row that names it printed at the end. `make release-report` writes `reports/release.md` with the commit, command, exit status, wall and core time of each step and signoff's items per check and corner. The records of a step first run from an empty cache may be moved to `build/release/cold/` before the step is resumed, and the report lists them beside it.
 
-The release of `reports/release.md` (INVx1, NAND2xp33 and DFFHQNx1) took 3.40 core-hours to characterise from an empty cache, 2.26 to verify and 0.16 for signoff. That is about 45 minutes on 8 cores and about 3 hours on 2.
+The release of `reports/release.md` (INVx1, NAND2xp33 and DFFHQNx1) took 3.41 core-hours to characterise from an empty cache, 2.17 to verify and 0.12 for signoff. That is about 45 minutes on 8 cores and about 3 hours on 2.
 
 Liberty files are written as `build/lib/CORNER/CELL.lib` with the library name `figard_CELL_CORNER`. A corner is named by process, supply, mode and shift in mV (`tt_0p50v_both44`, `tt_0p70v_fresh`).
 
