@@ -204,16 +204,19 @@ class Prediction:
         if point in self.bases:
             self.residuals[point] = value - self.bases[point]
 
+    @property
+    def nearest(self):
+        """The earlier searches, nearest corner first."""
+        return self.shifts[::-1] or ([self.supply] if self.supply is not None else [])
+
     def worse(self, point):
         """The data value that needed the wider pulse at this slew at the nearest earlier corner, or None."""
-        sources = self.shifts[::-1] or ([self.supply] if self.supply is not None else [])
-        return next((job.worse[point] for job in sources if point in job.worse), None)
+        return next((job.worse[point] for job in self.nearest if point in job.worse), None)
 
     def slope(self, point, here, neighbours):
         """Slope of the excess where the search closed: at this point at the nearest earlier corner, else at the
         point searched before it at this corner."""
-        sources = self.shifts[::-1] or ([self.supply] if self.supply is not None else [])
-        for job in sources:
+        for job in self.nearest:
             value = _at(job.slopes, point)
             if value is not None and value < 0:
                 return value

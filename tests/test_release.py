@@ -50,7 +50,7 @@ def test_items_are_counted_by_whole_corner_name(tmp_path):
 def test_report_names_commit_times_medians_and_left_out_corners(tmp_path):
     folder, path = _folder(tmp_path)
     text = release.render(folder, path, CORNERS)
-    assert "SIGNOFF PASS" in text
+    assert "is SIGNOFF PASS" in text
     assert "| characterise | 0123456789ab | clean | 0 | 1.00 h | 5.58 h |" in text
     assert "| signoff | 0123456789ab | uncommitted changes | 0 |" in text
     assert "    figard verify --corners all" in text
