@@ -6,8 +6,8 @@ FIGARD := PYTHONPATH=$(CURDIR) $(PY) -m figard
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup run test characterise verify shift-proof signoff-config unit signoff pending release \
-	release-characterise release-verify release-signoff release-report
+.PHONY: setup run test characterise verify derate shift-proof signoff-config unit signoff pending release \
+	release-characterise release-verify release-derate release-signoff release-report
 
 setup: $(VENV)/installed
 
@@ -20,11 +20,18 @@ $(VENV)/installed: requirements.txt
 run: characterise
 	@echo "Liberty files are in build/lib/CORNER/CELL.lib, netlists in build/netlist"
 
+FIT_SAMPLE := $(shell $(PYTHON) -c "import sys; sys.path.insert(0, '.'); from figard.corners import FIT_SAMPLE_CELLS as c, FIT_SAMPLE_CORNERS as k; print('--fit-cells', *c, '--fit-corners', *k)")
+FIT_ONLY := $(shell $(PYTHON) -c "import sys; sys.path.insert(0, '.'); from figard.corners import FIT_SAMPLE_CELLS as c, FIT_SAMPLE_CORNERS as k, SAMPLE_CORNERS as s; print('--cells', *c, '--corners', *[n for n in k if n not in s])")
+
 characterise: setup
 	$(FIGARD) characterise $(if $(JOBS),--jobs $(JOBS))
+	$(FIGARD) characterise $(FIT_ONLY) $(if $(JOBS),--jobs $(JOBS))
 
 verify: setup
-	$(FIGARD) verify $(if $(JOBS),--jobs $(JOBS))
+	$(FIGARD) verify --require-derates $(FIT_SAMPLE) $(if $(JOBS),--jobs $(JOBS))
+
+derate: setup
+	$(FIGARD) derate $(FIT_SAMPLE)
 
 shift-proof: setup
 	$(FIGARD) shift-proof
@@ -38,6 +45,7 @@ test: setup
 	$(FIGARD) signoff-config --check && $(FIGARD) signoff-config --release --check
 	$(MAKE) characterise
 	$(MAKE) verify
+	$(MAKE) derate
 	$(MAKE) shift-proof
 	$(MAKE) unit
 	$(MAKE) signoff
@@ -57,20 +65,24 @@ pending:
 RELEASE_CELLS := $(shell $(PYTHON) -c "import sys; sys.path.insert(0, '.'); from figard.corners import RELEASE_CELLS; print(*RELEASE_CELLS)")
 RELEASE_DIR := build/release
 
-release: release-characterise release-verify release-signoff release-report
+release: release-characterise release-verify release-derate release-signoff release-report
 
-release-characterise release-verify release-signoff: SHELL := /bin/bash
+release-characterise release-verify release-derate release-signoff: SHELL := /bin/bash
 release-characterise: setup
 	$(call timed,characterise,$(FIGARD) characterise --cells $(RELEASE_CELLS) --corners all $(if $(JOBS),--jobs $(JOBS)))
 
 release-verify: setup
-	$(call timed,verify,$(FIGARD) verify --cells $(RELEASE_CELLS) --corners all $(if $(JOBS),--jobs $(JOBS)) --report $(RELEASE_DIR)/verify.md)
+	$(call timed,verify,$(FIGARD) verify --require-derates --cells $(RELEASE_CELLS) --corners all $(if $(JOBS),--jobs $(JOBS)) --report $(RELEASE_DIR)/verify.md)
+
+release-derate: setup
+	$(call timed,derate,$(FIGARD) derate --cells $(RELEASE_CELLS) --corners all --sta sta --report $(RELEASE_DIR)/derate.md)
 
 release-signoff: setup
 	$(call timed,signoff,signoff run signoff/release.toml)
 
 release-report: setup
-	$(FIGARD) release-report --folder $(RELEASE_DIR) --signoff build/signoff/release/report.json --output reports/release.md
+	$(FIGARD) release-report --folder $(RELEASE_DIR) --signoff build/signoff/release/report.json --output reports/release.md \
+		--derate reports/derate.md
 
 define timed
 	mkdir -p $(RELEASE_DIR); \

@@ -124,6 +124,17 @@ A corner at which any job fails is left out of the written library, an earlier f
 
 The cache key of a run holds the hash of ``figard/spice`` and of the measurement module that interprets the run, with the modules of ``figard.measure`` that it imports, found by walking every import in the source. The rendered deck is in the key, so a new cell or bench leaves the entries of the others valid. Values from the kit header and the cell description reach a measurement only through the run's arguments, which are in the key too.
 
+Derates and Eq. 3
+-----------------
+
+``figard derate`` reads each aged library and the fresh library of the same supply and writes, for every table, the aged entry against the fresh one at every grid point. Delay and slew derates are aged over fresh, given only where the fresh entry is at least 1 ps. Setup, hold and pulse-width derates are increases in ps, because those tables cross zero. Each table is summarised by its least, median and greatest derate and the grid point of the greatest. The full tables go to ``build/derate/CORNER.csv``, one row an entry.
+
+``figard verify`` plays each derate back at the same unseen points as the direct runs: the interpolated ratio times the interpolated fresh table, or the fresh table plus the interpolated increase, against the same direct simulation or search, within 5 % or 2 ps for delay and slew and 3 ps for constraints. A point whose interpolation would use an entry with no ratio fails. The playback needs the fresh corner of the same supply, so the CI sample's ``tt_0p50v_both44`` is not played back, and verify says so.
+
+The derate script of an aged corner (``sta/derate_CORNER.tcl``) is plain OpenSTA, sourced after the fresh libraries of that supply are read. It sets ``set_timing_derate -late -cell_delay`` per lib cell and defines ``set_aging_uncertainty``, which the user calls after ``create_clock`` with the setup and hold margins of their own constraints, and which sets every clock's uncertainty to each margin plus the corner's largest setup or hold increase of the flops. OpenSTA looks up a cell-delay derate by the edge at the arc's input, so each input edge of a cell gets the greater of the greatest ratios of the output edges it leads to, both of them for a clock edge. A ratio below 1 is written as 1 and an increase below 0 as 0, so the script never makes a cell faster or a margin smaller. The script is a bound. ``figard verify`` times the path of ``sta/path.v`` (DFFHQNx1, two NAND2xp33, DFFHQNx1) with ``sta/path.sdc``, once on the fresh libraries with the script and its procedure and once on the aged libraries, and fails where the derated setup or hold slack is larger than the aged one. The difference is reported as the script's pessimism.
+
+Eq. 3 of *Aging-Aware Voltage Scaling* (Section I), ``t = k / (Vdd - Vth_eff - dVth)^2``, is fitted to each entry of each delay table (``cell_rise`` and ``cell_fall``) of one arc, supply and mode, on the fresh, 10 mV and 44 mV tables. With ``u = 1 / (Vdd - Vth_eff)`` it reads ``1 / sqrt(t) = (1 - u dVth) / (sqrt(k) u)``, a straight line in ``dVth``, so each entry is a weighted linear least-squares fit (weights ``1 / y`` on ``y = 1 / sqrt(t)``, so the residuals are relative) with a closed form. A flat entry gives ``u = 0`` and a falling one ``u < 0``, and both stay finite. A singular system, a delay that is not positive, or a line that reaches zero between 0 mV and the largest shift or at 20 mV is a failed fit and fails the check. The fit predicts the 20 mV table, which it never saw, and ``figard verify`` fails where any entry errs by more than 5 %. ``Vth_eff = Vdd - 1 / u`` is reported as a figure (least, median and greatest over the entries with ``u > 0``, and the count of flat or falling entries), never gated.
+
 Leakage and internal power
 --------------------------
 

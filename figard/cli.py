@@ -100,21 +100,62 @@ def verify_command(arguments):
 
     corner_list = _corner_list(arguments.corners)
     short_names = arguments.cells or list(corners.SAMPLE_CELLS)
-    rows = verify.verify(short_names, corner_list, Build(Path(arguments.build)), arguments.jobs)
+    build = Build(Path(arguments.build))
+    rows = verify.verify(short_names, corner_list, build, arguments.jobs)
+    fit_corners = _corner_list(arguments.fit_corners) if arguments.fit_corners else None
+    derived, notes = verify.derived_rows(short_names, corner_list, build, rows, arguments.fit_cells, fit_corners)
+    rows += derived
+    missing = verify.missing_derived(rows) if arguments.require_derates else []
 
-    # one failed simulation stands in the rows of all four tables of its arc
-    failed = dict.fromkeys(f"FAIL {row.cell} at {row.corner}: {message}" for row in rows for message in row.failures)
-    for line in failed:
+    for line in verify.failure_lines(rows):
         print(line, file=sys.stderr)
     for line in verify.misses(rows):
+        print(line, file=sys.stderr)
+    for line in missing:
+        print(f"FAIL {line}", file=sys.stderr)
+    if arguments.report:
+        path = Path(arguments.report)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(verify.report(rows, [corner.name for corner in corner_list], notes))
+        print(f"wrote {path}", file=sys.stderr)
+    print(verify.report(rows, notes=notes), end="")
+    return 0 if verify.passed(rows) and not missing else 1
+
+
+def derate_command(arguments):
+    from figard import derate, verify
+    from figard.characterise import Build
+
+    build = Build(Path(arguments.build))
+    corner_list = _corner_list(arguments.corners)
+    made, left = derate.derated_corners(corner_list)
+    for corner in left:
+        print(f"not derated: {corner.name}, its fresh corner {derate.fresh_corner(corner).name} is not among the "
+              f"corners", file=sys.stderr)
+    if not made:
+        raise ValueError("no aged corner has its fresh corner among the corners")
+    derates = [d for corner in made for d in derate.corner_derates(arguments.cells, corner, build)]
+    for path in derate.write_tables(derates, build.folder / "derate"):
+        print(f"wrote {path}", file=sys.stderr)
+
+    fit_corners = _corner_list(arguments.fit_corners) if arguments.fit_corners else corner_list
+    fits = verify.fit_rows(arguments.fit_cells or arguments.cells, fit_corners, build)
+    paths = []
+    if all(name in arguments.cells for name in verify.sta.PATH_CELLS):
+        paths = verify.path_rows(arguments.cells, made, build, derates, arguments.sta, "figard derate")
+    text = derate.report(derates, fits, paths, arguments.cells)
+    for line in verify.misses(fits + paths):
+        print(line, file=sys.stderr)
+    for line in verify.failure_lines(fits + paths):
         print(line, file=sys.stderr)
     if arguments.report:
         path = Path(arguments.report)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(verify.report(rows, [corner.name for corner in corner_list]))
+        path.write_text(text)
         print(f"wrote {path}", file=sys.stderr)
-    print(verify.report(rows), end="")
-    return 0 if verify.passed(rows) else 1
+    print(text, end="")
+    failed = [row for row in fits + paths if not row.passed]
+    return 1 if failed else 0
 
 
 def budget_command(arguments):
@@ -140,6 +181,10 @@ def release_report_command(arguments):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(f"wrote {path}")
+    if arguments.derate:
+        path = Path(arguments.derate)
+        path.write_text(release.render_derate(Path(arguments.folder)))
+        print(f"wrote {path}")
     return 0
 
 
@@ -172,7 +217,25 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--build", default="build")
     command.add_argument("--report", default=None, help="also write the table to this markdown file")
+    command.add_argument("--fit-cells", nargs="+", default=None, help="cells whose Eq. 3 is checked (default: --cells)")
+    command.add_argument("--fit-corners", nargs="+", default=None,
+                         help="corners that Eq. 3 is fitted and checked on (default: --corners)")
+    command.add_argument("--require-derates", action="store_true",
+                         help="fail unless the derates are played back at an nbti, a pbti and a both corner, Eq. 3 is "
+                              "checked for one supply and mode, and the derate script at every played-back corner")
     command.set_defaults(handler=verify_command)
+
+    command = commands.add_parser("derate", help="derate tables of the aged libraries against the fresh ones, the "
+                                                 "OpenSTA derate scripts and the Eq. 3 fit")
+    command.add_argument("--cells", nargs="+", default=list(corners.SAMPLE_CELLS))
+    command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
+    command.add_argument("--build", default="build")
+    command.add_argument("--fit-cells", nargs="+", default=None, help="cells whose Eq. 3 is checked (default: --cells)")
+    command.add_argument("--fit-corners", nargs="+", default=None,
+                         help="corners that Eq. 3 is fitted and checked on (default: --corners)")
+    command.add_argument("--sta", default=None, help="folder of the derate scripts (default: build/derate/sta)")
+    command.add_argument("--report", default=None, help="also write the summary to this markdown file")
+    command.set_defaults(handler=derate_command)
 
     command = commands.add_parser("budget", help="summarise the simulations logged under build/runs")
     command.add_argument("--build", default="build")
@@ -201,6 +264,7 @@ def main(argv=None):
     command.add_argument("--folder", default="build/release")
     command.add_argument("--signoff", default="build/signoff/release/report.json")
     command.add_argument("--output", default="reports/release.md")
+    command.add_argument("--derate", default=None, help="also write the derate step's report here")
     command.set_defaults(handler=release_report_command)
 
     arguments = parser.parse_args(argv)

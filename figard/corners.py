@@ -7,8 +7,13 @@ HELD_OUT_SHIFT_MV = 30
 MODES = ("nbti", "pbti", "both")
 
 # CI sample
+# The 0.70 V aged corners serve the derate playback (nbti, pbti and both against the fresh corner);
+# tt_0p50v_both44 is the corner furthest from the kit. Eq. 3 needs 10 and 20 mV of one mode as well, which CI
+# builds for the combinational cells only (reports/budget.md gives the reason).
 SAMPLE_CELLS = ("INVx1", "NAND2xp33", "DFFHQNx1")
-SAMPLE_CORNERS = ("tt_0p70v_fresh", "tt_0p50v_both44")
+SAMPLE_CORNERS = ("tt_0p70v_fresh", "tt_0p70v_nbti44", "tt_0p70v_pbti44", "tt_0p70v_both44", "tt_0p50v_both44")
+FIT_SAMPLE_CELLS = ("INVx1", "NAND2xp33")
+FIT_SAMPLE_CORNERS = ("tt_0p70v_fresh", "tt_0p70v_both10", "tt_0p70v_both20", "tt_0p70v_both44")
 
 # release run, every cell built so far
 RELEASE_CELLS = ("INVx1", "NAND2xp33", "DFFHQNx1")

@@ -15,6 +15,18 @@ FAULTS = (
         "patch": "tests/faults/corner_shift_dropped.patch",
         "fails": "arcs",
     },
+    {
+        "name": "derate_fresh_as_aged",
+        "patch": "tests/faults/derate_fresh_as_aged.patch",
+        "command": "make derate",
+        "says": "MISS derate script",
+    },
+    {
+        "name": "eq3_first_power",
+        "patch": "tests/faults/eq3_first_power.patch",
+        "command": "make derate",
+        "says": "MISS Eq. 3",
+    },
 )
 
 

@@ -4,10 +4,11 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from figard import cells, jobs, kit
+from figard import cells, derate, fit, jobs, kit, sta
 from figard.characterise import BENCHES, grid, measure_point, prepare
 from figard.constraints import STEP_SHARE, TABLES, Point, pulse_point, setup_hold_point
 from figard.measure import MeasureError
+from figard.corners import MODES, Corner, parse
 from figard.tables import Table, bilinear, linear
 
 BOUND_PS = 3.0
@@ -104,6 +105,7 @@ class Row:
     table: str  # timing type and table name, e.g. "setup_rising rise_constraint"
     checks: list = field(default_factory=list)  # Check
     failures: list = field(default_factory=list)  # messages of the searches that failed
+    key: tuple = ()  # cell, pin, related pin, timing type, table name
 
     @property
     def passed(self):
@@ -118,11 +120,49 @@ class ArcRow:
     table: str  # cell_rise, rise_transition, cell_fall or fall_transition
     checks: list = field(default_factory=list)  # ArcCheck
     failures: list = field(default_factory=list)  # messages of the simulations that failed
+    key: tuple = ()  # cell, pin, related pin, timing type, table name
 
     @property
     def passed(self):
         return (not self.failures and bool(self.checks)
                 and all(within_arc_bound(c.table, c.direct) for c in self.checks))
+
+
+@dataclass
+class PlaybackRow(Row):
+    """Fresh plus the interpolated increase against the direct search."""
+
+
+@dataclass
+class PlaybackArcRow(ArcRow):
+    """Interpolated ratio times the interpolated fresh value against the direct simulation."""
+
+
+@dataclass
+class FitRow:
+    supply: float
+    mode: str
+    cell: str
+    arc: str
+    table: str  # cell_rise or cell_fall
+    comparison: object = None  # fit.Comparison of the 20 mV prediction with the written table
+    vth: tuple = ()  # fit.vth_summary
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures and self.comparison is not None and self.comparison.passed
+
+
+@dataclass
+class PathRow:
+    corner: str
+    check: object = None  # sta.PathCheck
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures and self.check is not None and self.check.passed
 
 
 def table_value(table, point):
@@ -152,30 +192,58 @@ def passed(rows):
 
 
 def _constraint_rows(rows):
-    return [row for row in rows if isinstance(row, Row)]
+    return [row for row in rows if type(row) is Row]
 
 
 def _arc_rows(rows):
-    return [row for row in rows if isinstance(row, ArcRow)]
+    return [row for row in rows if type(row) is ArcRow]
+
+
+def _of(rows, kind):
+    return [row for row in rows if type(row) is kind]
 
 
 def misses(rows):
     """One line for every point outside the bound."""
     lines = []
-    for row in _constraint_rows(rows):
-        for check in row.checks:
-            if not within_bound(check.difference):
-                lines.append(f"MISS {row.cell} at {row.corner}, {row.pin} {row.table} at slews {_slews(check.point)} "
-                             f"ps: table {check.table:.3f} ps, direct {check.direct:.3f} ps, "
-                             f"difference {check.difference:+.3f} ps")
-    for row in _arc_rows(rows):
-        for check in row.checks:
-            if not within_arc_bound(check.table, check.direct):
-                slew, load = check.point
-                lines.append(f"MISS {row.cell} at {row.corner}, {row.arc} {row.table} at slew {slew:g} ps, load "
-                             f"{load:g} fF: table {check.table:.3f} ps, direct {check.direct:.3f} ps, difference "
-                             f"{check.difference:+.3f} ps ({check.percent:+.2f} %), bound {check.allowed:.3f} ps")
+    for kind, name in ((Row, "table"), (PlaybackRow, "playback")):
+        for row in _of(rows, kind):
+            for check in row.checks:
+                if not within_bound(check.difference):
+                    lines.append(f"MISS {row.cell} at {row.corner}, {row.pin} {row.table} at slews "
+                                 f"{_slews(check.point)} ps: {name} {check.table:.3f} ps, direct {check.direct:.3f} "
+                                 f"ps, difference {check.difference:+.3f} ps")
+    for kind, name in ((ArcRow, "table"), (PlaybackArcRow, "playback")):
+        for row in _of(rows, kind):
+            for check in row.checks:
+                if not within_arc_bound(check.table, check.direct):
+                    slew, load = check.point
+                    lines.append(f"MISS {row.cell} at {row.corner}, {row.arc} {row.table} at slew {slew:g} ps, load "
+                                 f"{load:g} fF: {name} {check.table:.3f} ps, direct {check.direct:.3f} ps, "
+                                 f"difference {check.difference:+.3f} ps ({check.percent:+.2f} %), bound "
+                                 f"{check.allowed:.3f} ps")
+    for row in _of(rows, FitRow):
+        if row.comparison is not None and not row.comparison.passed:
+            lines.append(f"MISS Eq. 3 {row.cell} {row.arc} {row.table} at {row.supply:.2f} V {row.mode}: "
+                         f"{_fit_text(row.comparison)}")
+    for row in _of(rows, PathRow):
+        if row.check is not None and not row.check.passed:
+            lines.append(f"MISS derate script at {row.corner}: {_path_text(row.check)}")
     return lines
+
+
+def failure_lines(rows):
+    """One line for each distinct failure; a failed simulation stands in the rows of all four tables of its arc."""
+    lines = []
+    for row in rows:
+        if isinstance(row, FitRow):
+            where = f"Eq. 3 {row.cell} {row.arc} {row.table} at {row.supply:.2f} V {row.mode}"
+        elif isinstance(row, PathRow):
+            where = f"derate script at {row.corner}"
+        else:
+            where = f"{row.cell} at {row.corner}"
+        lines += [f"FAIL {where}: {message}" for message in row.failures]
+    return list(dict.fromkeys(lines))
 
 
 # REPORT
@@ -199,10 +267,46 @@ def _part(rows, name, failed_name):
     return f"{len(checks)} {name} points, worst {_worst_text(worst(checks))}{failed_text}"
 
 
+def _fit_text(comparison):
+    where = " / ".join(f"{value:g}" for value in (comparison.index_1, comparison.index_2) if value is not None)
+    return (f"{comparison.worst_pct:+.2f} % at {where} (predicted {comparison.predicted:.2f} ps, written "
+            f"{comparison.written:.2f} ps)")
+
+
+def _path_text(check):
+    return (f"setup slack {check.derated.setup_ps:.2f} ps derated against {check.aged.setup_ps:.2f} ps aged, hold "
+            f"slack {check.derated.hold_ps:.2f} ps against {check.aged.hold_ps:.2f} ps")
+
+
+def _derived_parts(rows):
+    """Summary parts of the playback, Eq. 3 and path checks; none where no row of that kind was made."""
+    parts = []
+    played = _of(rows, PlaybackRow) + _of(rows, PlaybackArcRow)
+    if played:
+        parts.append(_part(played, "playback", "points not played back"))
+    fits = _of(rows, FitRow)
+    if fits:
+        made = [row.comparison for row in fits if row.comparison is not None]
+        largest = max(made, key=lambda c: abs(c.worst_pct), default=None)
+        worst_text = "none" if largest is None else f"{largest.worst_pct:+.2f} %"
+        failed = sum(1 for row in fits if row.failures)
+        parts.append(f"{len(fits)} Eq. 3 tables, worst {worst_text}" + (f", {failed} fits failed" if failed else ""))
+    paths = _of(rows, PathRow)
+    if paths:
+        margins = [min(row.check.pessimism.setup_ps, row.check.pessimism.hold_ps) for row in paths
+                   if row.check is not None]
+        least = f"{min(margins):+.2f} ps" if margins else "none"
+        failed = sum(1 for row in paths if row.failures)
+        parts.append(f"{len(paths)} derate script corners, least pessimism {least}"
+                     + (f", {failed} failed to time" if failed else ""))
+    return parts
+
+
 def summary(rows):
     constraint = _part(_constraint_rows(rows), "constraint", "searches failed")
     arc = _part(_arc_rows(rows), "delay and slew", "points failed to simulate")
-    return f"verify: {constraint}; {arc}, {'PASS' if passed(rows) else 'FAIL'}"
+    parts = "; ".join([constraint, arc, *_derived_parts(rows)])
+    return f"verify: {parts}, {'PASS' if passed(rows) else 'FAIL'}"
 
 
 def _result(row, failed_name):
@@ -248,16 +352,56 @@ def _arc_table(rows):
     return lines
 
 
-def report(rows, generated_on=None):
+def _fit_table(rows):
+    lines = ["| supply V | mode | cell | arc | table | worst error at 20 mV | Vth_eff least / median / greatest V | "
+             "flat or falling entries | result |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        error = "" if row.comparison is None else _fit_text(row.comparison)
+        if row.vth:
+            least, median, greatest, flat = row.vth
+            vth = " / ".join("" if value is None else f"{value:.3f}" for value in (least, median, greatest))
+        else:
+            vth, flat = "", ""
+        result = "PASS" if row.passed else "FAIL" + (f" ({'; '.join(row.failures)})" if row.failures else "")
+        lines.append(f"| {row.supply:.2f} | {row.mode} | {row.cell} | {row.arc} | {row.table} | {error} | {vth} | "
+                     f"{flat} | {result} |")
+    return lines
+
+
+def _path_table(rows):
+    lines = ["| corner | setup slack ps: derated / aged | hold slack ps: derated / aged | pessimism ps: setup / hold "
+             "| result |",
+             "|---|---|---|---|---|"]
+    for row in rows:
+        if row.check is None:
+            lines.append(f"| {row.corner} | | | | FAIL ({'; '.join(row.failures)}) |")
+            continue
+        check = row.check
+        setup_pessimism, hold_pessimism = check.pessimism.setup_ps, check.pessimism.hold_ps
+        lines.append(f"| {row.corner} | {check.derated.setup_ps:.2f} / {check.aged.setup_ps:.2f} | "
+                     f"{check.derated.hold_ps:.2f} / {check.aged.hold_ps:.2f} | {setup_pessimism:+.2f} / "
+                     f"{hold_pessimism:+.2f} | {'PASS' if row.passed else 'FAIL'} |")
+    return lines
+
+
+def report(rows, generated_on=None, notes=()):
     """Markdown tables of the constraint and the delay and slew rows, and the summary line; with corner names,
     the line that names the run first."""
     lines = []
     if generated_on:
         lines += [f"Generated by figard verify on {', '.join(generated_on)}; the run is named in reports/budget.md.",
                   ""]
-    for part, table in ((_constraint_rows(rows), _constraint_table), (_arc_rows(rows), _arc_table)):
+    for part, table in ((_constraint_rows(rows), _constraint_table), (_arc_rows(rows), _arc_table),
+                        (_of(rows, PlaybackRow), _constraint_table), (_of(rows, PlaybackArcRow), _arc_table),
+                        (_of(rows, FitRow), _fit_table), (_of(rows, PathRow), _path_table)):
         if part:
+            if table in (_constraint_table, _arc_table) and type(part[0]) in (PlaybackRow, PlaybackArcRow):
+                lines += ["Derate playback against the same direct runs:", ""]
             lines += table(part) + [""]
+    lines += [f"Not made: {note}" for note in notes or ()]
+    if notes:
+        lines.append("")
     lines.append(summary(rows))
     return "\n".join(lines) + "\n"
 
@@ -513,7 +657,9 @@ def verify(short_names, corners, build, jobs_count=None):
             for (number, table_name), table in constraint_tables[(corner.name, name)].items():
                 constraint = description.constraints[number]
                 task = pulse_task if constraint.timing_type == PULSE else setup_hold_task
-                row = Row(corner.name, description.cell, constraint.pin, f"{constraint.timing_type} {table_name}")
+                row = Row(corner.name, description.cell, constraint.pin, f"{constraint.timing_type} {table_name}",
+                          key=(description.cell, constraint.pin, constraint.related_pin, constraint.timing_type,
+                               table_name))
                 rows.append(row)
                 for point in unseen_points(table.index_1, table.index_2):
                     expected = table_value(table, point)
@@ -528,7 +674,8 @@ def verify(short_names, corners, build, jobs_count=None):
                 at_point = {}
                 for table_name, figure in FIGURES.items():
                     table = tables[(number, table_name)]
-                    row = ArcRow(corner.name, description.cell, f"{arc.related_pin}->{arc.pin}", table_name)
+                    row = ArcRow(corner.name, description.cell, f"{arc.related_pin}->{arc.pin}", table_name,
+                                 key=(description.cell, arc.pin, arc.related_pin, arc.timing_type, table_name))
                     rows.append(row)
                     for point in unseen_points(table.index_1, table.index_2):
                         at_point.setdefault(point, []).append((row, point, table_value(table, point), figure))
@@ -549,3 +696,140 @@ def verify(short_names, corners, build, jobs_count=None):
             else:
                 row.checks.append(ArcCheck(point, expected, value[figure]))
     return rows
+
+
+# DERATES, EQ. 3 AND THE DERATE SCRIPT
+
+def playback_rows(direct_rows, derates):
+    """The derate of each table played back at the points of its direct row, against the same direct values."""
+    by_key = {(d.corner, d.key): d for d in derates}
+    rows = []
+    for row in direct_rows:
+        table_derate = by_key.get((row.corner, row.key))
+        if table_derate is None:
+            continue
+        fresh = Table(table_derate.index_1, table_derate.index_2, table_derate.fresh)
+        if isinstance(row, ArcRow):
+            played = PlaybackArcRow(row.corner, row.cell, row.arc, row.table, key=row.key)
+        else:
+            played = PlaybackRow(row.corner, row.cell, row.pin, row.table, key=row.key)
+        played.failures.extend(row.failures)
+        for check in row.checks:
+            value = derate.playback(table_derate, table_value(fresh, check.point), check.point)
+            if value is None:
+                played.failures.append(f"no ratio at {_slews(check.point)}: a fresh entry it interpolates is below "
+                                       f"{derate.RATIO_FLOOR_PS:g} ps")
+            elif isinstance(check, ArcCheck):
+                played.checks.append(ArcCheck(check.point, value, check.direct))
+            else:
+                played.checks.append(Check(check.point, value, check.direct, check.runs))
+        rows.append(played)
+    return rows
+
+
+def fit_sets(corner_list):
+    """(supply, mode) pairs whose fresh, 10, 20 and 44 mV corners are all among the corners."""
+    names = {corner.name for corner in corner_list}
+    sets = []
+    for vdd in dict.fromkeys(corner.vdd for corner in corner_list):
+        for mode in MODES:
+            needed = [Corner(vdd)] + [Corner(vdd, mode, shift) for shift in (*fit.FIT_SHIFTS_MV[1:],
+                                                                              fit.CHECK_SHIFT_MV)]
+            if all(corner.name in names for corner in needed):
+                sets.append((vdd, mode))
+    return sets
+
+
+def fit_rows(short_names, corner_list, build):
+    """Eq. 3 fitted entry by entry on the 0, 10 and 44 mV delay tables and compared with the 20 mV table."""
+    rows = []
+    for vdd, mode in fit_sets(corner_list):
+        shifted = {shift: (Corner(vdd) if shift == 0 else Corner(vdd, mode, shift))
+                   for shift in (*fit.FIT_SHIFTS_MV, fit.CHECK_SHIFT_MV)}
+        for name in short_names:
+            description = cells.load(name)
+            tables = {shift: read_arc_tables(library_path(build, corner, description), description)
+                      for shift, corner in shifted.items()}
+            for number, arc in enumerate(description.arcs):
+                for table_name in derate.DELAY_TABLES:
+                    row = FitRow(vdd, mode, description.cell, f"{arc.related_pin}->{arc.pin}", table_name)
+                    rows.append(row)
+                    try:
+                        fitted = fit.fit_tables({shift: tables[shift][(number, table_name)]
+                                                 for shift in fit.FIT_SHIFTS_MV}, vdd)
+                        row.comparison = fit.compare(fitted.predict(fit.CHECK_SHIFT_MV),
+                                                     tables[fit.CHECK_SHIFT_MV][(number, table_name)])
+                        row.vth = fit.vth_summary(fitted)
+                    except fit.FitError as error:
+                        row.failures.append(str(error))
+    return rows
+
+
+def write_script(folder, corner_name, derates, origin):
+    path = Path(folder) / f"derate_{corner_name}.tcl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figures = derate.script_figures(derates)
+    path.write_text(sta.derate_script(corner_name, figures.ratios, figures.setup_increase, figures.hold_increase,
+                                      origin))
+    return path
+
+
+def path_rows(short_names, corner_list, build, derates, scripts=None, command="figard verify"):
+    """The derate script of each derated corner against the aged libraries on the flop-to-flop path. Every cell's
+    library is read, because the script derates each of them and OpenSTA warns of a lib cell it cannot find."""
+    scripts = Path(scripts) if scripts else build.folder / "derate" / "sta"
+    rows = []
+    for corner in corner_list:
+        fresh = derate.fresh_corner(corner)
+        row = PathRow(corner.name)
+        rows.append(row)
+        try:
+            origin = f"generated by {command} from the {fresh.name} and {corner.name} libraries"
+            script = write_script(scripts, corner.name, [d for d in derates if d.corner == corner.name], origin)
+            libraries = {which: [library_path(build, at, cells.load(name)) for name in short_names]
+                         for which, at in (("fresh", fresh), ("aged", corner))}
+            folder = build.folder / "derate" / "runs" / corner.name
+            row.check = sta.check_corner(corner.name, libraries["fresh"], libraries["aged"], script, folder)
+        except (sta.StaError, ValueError, FileNotFoundError) as error:
+            row.failures.append(str(error))
+    return rows
+
+
+def derived_rows(short_names, corner_list, build, direct_rows, fit_cells=None, fit_corners=None):
+    """Playback, Eq. 3 and derate-script rows, and a plain line for each of them that the corners or cells do not
+    allow. Eq. 3 is fitted for fit_cells at fit_corners, by default the same cells and corners."""
+    fit_cells = short_names if fit_cells is None else fit_cells
+    fit_corners = corner_list if fit_corners is None else fit_corners
+    notes = []
+    made, left = derate.derated_corners(corner_list)
+    for corner in left:
+        notes.append(f"derate playback and derate script at {corner.name}: its fresh corner "
+                     f"{derate.fresh_corner(corner).name} is not among the corners")
+    derates = [d for corner in made for d in derate.corner_derates(short_names, corner, build)]
+    rows = playback_rows(direct_rows, derates)
+
+    rows += fit_rows(fit_cells, fit_corners, build)
+    if not fit_sets(fit_corners):
+        notes.append("Eq. 3: no supply and mode has its fresh, 10, 20 and 44 mV corners among the corners")
+
+    path_cells = [cells.load(name).cell for name in sta.PATH_CELLS]
+    if made and all(name in short_names for name in sta.PATH_CELLS):
+        rows += path_rows(short_names, made, build, derates)
+    elif made:
+        notes.append(f"derate script: the timed path needs {' and '.join(path_cells)} among the cells")
+    return rows, notes
+
+
+def missing_derived(rows):
+    """What the CI sample and the release must hold: playback at an nbti, a pbti and a both corner, one Eq. 3
+    set and the derate script at every played-back corner."""
+    missing = []
+    played = {row.corner for row in _of(rows, PlaybackRow) + _of(rows, PlaybackArcRow)}
+    for mode in MODES:
+        if not any(parse(name).mode == mode for name in played):
+            missing.append(f"no derate playback at a {mode} corner")
+    if not _of(rows, FitRow):
+        missing.append("no Eq. 3 check")
+    timed = {row.corner for row in _of(rows, PathRow)}
+    missing += [f"no derate script check at {name}" for name in sorted(played - timed)]
+    return missing

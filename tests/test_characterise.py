@@ -117,9 +117,16 @@ def test_earlier_corners(name, expected):
     assert sorted(corner.name for corner in found) == sorted(expected)
 
 
+def test_the_sample_predicts_its_aged_0p70v_corners_from_the_fresh_one_only():
+    ordered = characterise.search_order(corners.sample_corners(), 0.7)
+    assert [corner.name for corner in ordered] == ["tt_0p70v_fresh", "tt_0p70v_both44", "tt_0p70v_nbti44",
+                                                   "tt_0p70v_pbti44", "tt_0p50v_both44"]
+    for position, corner in enumerate(ordered[1:4], start=1):
+        assert [c.name for c in characterise.earlier_corners(corner, ordered[:position], 0.7)] == ["tt_0p70v_fresh"]
+
+
 def test_a_corner_alone_needs_nothing():
-    sample = corners.sample_corners()
-    ordered = characterise.search_order(sample, 0.7)
+    ordered = characterise.search_order([corners.parse("tt_0p50v_both44"), corners.parse("tt_0p70v_fresh")], 0.7)
     assert [corner.name for corner in ordered] == ["tt_0p70v_fresh", "tt_0p50v_both44"]
     assert characterise.earlier_corners(ordered[1], ordered[:1], 0.7) == []
 

@@ -18,7 +18,8 @@ COMMIT = "0123456789abcdef0123456789abcdef01234567"
 def _folder(tmp_path, times=None, report=None):
     folder = tmp_path / "release"
     folder.mkdir()
-    for step, seconds in (("characterise", "3600 20000 100"), ("verify", "600 4000 10"), ("signoff", "1800 9000 50")):
+    for step, seconds in (("characterise", "3600 20000 100"), ("verify", "600 4000 10"), ("derate", "30 40 5"),
+                          ("signoff", "1800 9000 50")):
         (folder / f"{step}.command").write_text(f"PYTHONPATH=/x/y build/venv/bin/python -m figard {step} --corners all\n")
         (folder / f"{step}.commit").write_text(COMMIT + ("\n M figard/cli.py\n" if step == "signoff" else "\n"))
         (folder / f"{step}.status").write_text("0\n")
@@ -120,3 +121,23 @@ def test_a_garbled_step_from_an_empty_cache_fails(tmp_path):
     (cold / "characterise.command").write_text("figard characterise\n")
     with pytest.raises(ValueError, match="left no"):
         release.render(folder, path, CORNERS)
+
+
+def test_derate_report_is_headed_by_its_run(tmp_path):
+    folder, _ = _folder(tmp_path)
+    (folder / "derate.md").write_text("Derates of each aged library.\n")
+    text = release.render_derate(folder)
+    assert f"release build of commit {COMMIT[:12]}." in text
+    assert "`figard derate --corners all`" in text
+    assert "verify: 10 points, worst +1.00 ps, PASS" in text
+    assert text.endswith("Derates of each aged library.\n")
+
+
+def test_derate_report_needs_the_step_and_its_report(tmp_path):
+    folder, _ = _folder(tmp_path)
+    with pytest.raises(ValueError, match="wrote no report"):
+        release.render_derate(folder)
+    (folder / "derate.md").write_text("x\n")
+    (folder / "derate.status").unlink()
+    with pytest.raises(ValueError, match="the derate step left no"):
+        release.render_derate(folder)

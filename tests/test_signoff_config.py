@@ -57,8 +57,21 @@ def test_include_names_the_limits_file(path):
 
 def test_fault_patches_are_listed():
     faults = tomllib.loads(COMMITTED.read_text())["fault"]
-    assert [fault["name"] for fault in faults] == ["shift_wrong_sign", "corner_shift_dropped"]
+    assert [fault["name"] for fault in faults] == ["shift_wrong_sign", "corner_shift_dropped", "derate_fresh_as_aged",
+                                                   "eq3_first_power"]
     assert all((ROOT / fault["patch"]).is_file() for fault in faults)
+    assert all((ROOT / fault["patch"]).read_text().startswith("Deliberate test bug") for fault in faults)
+
+
+@pytest.mark.parametrize("name", [fault["name"] for fault in signoff_config.FAULTS] + ["playback_ratio_divided"])
+def test_fault_patch_applies_to_this_tree(name, tmp_path):
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+    target = patch.read_text().split("+++ b/")[1].split()[0]
+    (tmp_path / target).parent.mkdir(parents=True)
+    shutil.copy(ROOT / target, tmp_path / target)
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-F0", "-i", str(patch)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and "offset" not in result.stdout, result.stdout
 
 
 # RELEASE CONFIGURATION

@@ -512,7 +512,8 @@ def test_command_fails_clearly_without_the_liberty_file(tmp_path, capsys):
 
 def test_command_needs_the_aged_library_of_a_cell_without_constraints(tmp_path, capsys):
     _write(tmp_path, "INVx1", CORNER)
-    assert cli.main(["verify", "--cells", "INVx1", "--build", str(tmp_path)]) == 2
+    assert cli.main(["verify", "--cells", "INVx1", "--corners", CORNER.name, AGED.name, "--build",
+                     str(tmp_path)]) == 2
     assert f"{AGED.name}/INVx1_ASAP7_75t_R.lib: no Liberty file" in capsys.readouterr().err
 
 
@@ -528,6 +529,7 @@ def _stand_in(monkeypatch, rows):
         return rows
 
     monkeypatch.setattr(verify, "verify", stand_in)
+    monkeypatch.setattr(verify, "derived_rows", lambda *arguments: ([], []))
     return asked
 
 

@@ -11,20 +11,21 @@ Two commands do everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make run` | installs the Python packages into `build/venv`, then characterises the CI sample and prints where the files went |
-| `make test` | installs the same, then runs everything CI runs: the sample characterised afresh, `figard verify` at unseen constraint points, the shift proof, the unit and simulation tests and `signoff run signoff/figard.toml` |
+| `make test` | installs the same, then runs everything CI runs: the sample characterised afresh, `figard verify` at unseen points with the derate playback, Eq. 3 and the derate script check, `figard derate`, the shift proof, the unit and simulation tests and `signoff run signoff/figard.toml` |
 
 `.ci/run` calls `make test`, then prints `signoff/pending` and its own wall time.
 
-The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fresh` and `tt_0p50v_both44`. Other cells and corners are chosen on the command line:
+The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fresh`, `tt_0p70v_nbti44`, `tt_0p70v_pbti44`, `tt_0p70v_both44` and `tt_0p50v_both44`, with INVx1 and NAND2xp33 also at `tt_0p70v_both10` and `tt_0p70v_both20` for the Eq. 3 check. Other cells and corners are chosen on the command line:
 
     build/venv/bin/python -m figard characterise --cells DFFHQNx1 --corners tt_0p60v_nbti20 --jobs 8
     build/venv/bin/python -m figard verify --cells DFFHQNx1 --corners tt_0p60v_nbti20 --jobs 8
+    build/venv/bin/python -m figard derate --cells DFFHQNx1 NAND2xp33 --corners tt_0p60v_fresh tt_0p60v_nbti20
     build/venv/bin/python -m figard shift-proof
     build/venv/bin/python -m figard grid-study
     build/venv/bin/python -m figard budget
     build/venv/bin/python -m figard budget --compare-starts
 
-`figard verify` searches every setup, hold and pulse-width table directly at points the characterisation never measured and fails when one differs from the written table by more than 3 ps. At aged corners it also simulates every delay and slew table at those points and fails on a difference over 5 % or 2 ps, whichever is larger. `figard budget` summarises the simulations that the workers logged under `build/runs`, and with `--compare-starts` times every sequential bench from its operating point and behind an initialising cycle on one worker.
+`figard verify` searches every setup, hold and pulse-width table directly at points the characterisation never measured and fails when one differs from the written table by more than 3 ps. At aged corners it also simulates every delay and slew table at those points and fails on a difference over 5 % or 2 ps, whichever is larger. Where an aged corner's fresh corner of the same supply is also given, verify plays the derates back at the same points, and times the flop-to-flop path of `sta/path.v` with the derate script against the aged libraries. Where a supply and mode has its fresh, 10, 20 and 44 mV corners, it fits Eq. 3 of the reference on 0, 10 and 44 mV and fails where the 20 mV prediction errs by more than 5 %. `figard derate` writes the derate tables to `build/derate/CORNER.csv` and the OpenSTA derate scripts to `build/derate/sta/derate_CORNER.tcl`. `figard budget` summarises the simulations that the workers logged under `build/runs`, and with `--compare-starts` times every sequential bench from its operating point and behind an initialising cycle on one worker.
 
 ## Release build
 
@@ -32,18 +33,29 @@ A release characterises the cells built so far (`RELEASE_CELLS` in `figard/corne
 
     make release JOBS=8
 
-Each step can also be run alone (`make release-characterise`, `release-verify`, `release-signoff`, `release-report`). The characterisation resumes from `build/cache` after a kill, and a corner with any failed point is left out of the written library, with the pending row that names it printed at the end. `make release-report` writes `reports/release.md` with the commit, command, exit status, wall and core time of each step and signoff's items per check and corner. The records of a step first run from an empty cache may be moved to `build/release/cold/` before the step is resumed, and the report lists them beside it.
+Each step can also be run alone (`make release-characterise`, `release-verify`, `release-derate`, `release-signoff`, `release-report`). The characterisation resumes from `build/cache` after a kill, and a corner with any failed point is left out of the written library, with the pending row that names it printed at the end. `make release-derate` writes the derate scripts to `sta/`, and `make release-report` writes `reports/derate.md` from its report and `reports/release.md` with the commit, command, exit status, wall and core time of each step and signoff's items per check and corner. The records of a step first run from an empty cache may be moved to `build/release/cold/` before the step is resumed, and the report lists them beside it.
 
 The release of `reports/release.md` (INVx1, NAND2xp33 and DFFHQNx1) took 3.41 core-hours to characterise from an empty cache, 2.17 to verify and 0.12 for signoff. That is about 45 minutes on 8 cores and about 3 hours on 2.
 
-Liberty files are written as `build/lib/CORNER/CELL.lib` with the library name `figard_CELL_CORNER`. A corner is named by process, supply, mode and shift in mV (`tt_0p50v_both44`, `tt_0p70v_fresh`).
+Liberty files are written as `build/lib/CORNER/CELL.lib` with the library name `figard_CELL_CORNER`.
+
+The release's derate scripts are committed as `sta/derate_CORNER.tcl`. Each bounds one aged corner on the fresh libraries of its supply and is used like this in OpenSTA:
+
+    read_liberty ...                                  ;# the fresh libraries of the corner's supply
+    read_verilog design.v
+    link_design top
+    source sta/derate_tt_0p70v_nbti44.tcl             ;# after link_design, which drops earlier derates
+    read_sdc design.sdc
+    set_aging_uncertainty $setup_margin $hold_margin  ;# after create_clock, with the SDC's own margins
+
+The procedure sets each clock's setup and hold uncertainty to the margin given plus the corner's largest setup and hold increase, replacing what the SDC set. A corner is named by process, supply, mode and shift in mV (`tt_0p50v_both44`, `tt_0p70v_fresh`).
 
 ## Tools the project needs
 
 | tool | use |
 |---|---|
 | ngspice 45 with `libngspice.so.0` | every simulation, driven through ctypes (one session a worker process, one thread) |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty; OpenSTA also times the derate script check |
 | `signoff` | the project's sign-off; CI runs `signoff run signoff/figard.toml` whole |
 | Python 3.11 with `venv`, GNU make, patch | the package, its tests and signoff's planted faults |
 
@@ -65,6 +77,7 @@ The specification allows ctypes or InSpice for libngspice. We use ctypes, so no 
 |---|---|
 | `figard/` | the package: kit reading, corners, netlist writer, ngspice session and cache, deck templates, measurements, Liberty writer, job pool |
 | `figard/cells/` | one description per cell in Liberty's own names |
+| `sta/` | the timed path of the derate script check (`path.v`, `path.sdc`) and the release's derate scripts |
 | `signoff/` | `figard.toml` and `release.toml` (generated by `figard signoff-config` and `--release`), the locked `figard.limits.toml`, `pending` |
 | `lib/samples/` | the CI sample's Liberty files, held equal to the build by signoff |
 | `tests/` | unit tests; `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
