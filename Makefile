@@ -60,12 +60,14 @@ pending:
 	@cat signoff/pending
 
 # RELEASE BUILD, outside CI
+# The derate step writes the committed scripts in sta/, so it runs after signoff, whose record would otherwise show a
+# changed tree.
 # Each step may be run on its own and resumes from the cache. It leaves its command, commit, exit status and wall,
 # user and system seconds in build/release/STEP.*, which the report reads, and a failing step does not stop the rest.
 RELEASE_CELLS := $(shell $(PYTHON) -c "import sys; sys.path.insert(0, '.'); from figard.corners import RELEASE_CELLS; print(*RELEASE_CELLS)")
 RELEASE_DIR := build/release
 
-release: release-characterise release-verify release-derate release-signoff release-report
+release: release-characterise release-verify release-signoff release-derate release-report
 
 release-characterise release-verify release-derate release-signoff: SHELL := /bin/bash
 release-characterise: setup

@@ -131,9 +131,9 @@ Derates and Eq. 3
 
 ``figard verify`` plays each derate back at the same unseen points as the direct runs: the interpolated ratio times the interpolated fresh table, or the fresh table plus the interpolated increase, against the same direct simulation or search, within 5 % or 2 ps for delay and slew and 3 ps for constraints. A point whose interpolation would use an entry with no ratio fails. The playback needs the fresh corner of the same supply, so the CI sample's ``tt_0p50v_both44`` is not played back, and verify says so.
 
-The derate script of an aged corner (``sta/derate_CORNER.tcl``) is plain OpenSTA, sourced after the fresh libraries of that supply are read. It sets ``set_timing_derate -late -cell_delay`` per lib cell and defines ``set_aging_uncertainty``, which the user calls after ``create_clock`` with the setup and hold margins of their own constraints, and which sets every clock's uncertainty to each margin plus the corner's largest setup or hold increase of the flops. OpenSTA looks up a cell-delay derate by the edge at the arc's input, so each input edge of a cell gets the greater of the greatest ratios of the output edges it leads to, both of them for a clock edge. A ratio below 1 is written as 1 and an increase below 0 as 0, so the script never makes a cell faster or a margin smaller. The script is a bound. ``figard verify`` times the path of ``sta/path.v`` (DFFHQNx1, two NAND2xp33, DFFHQNx1) with ``sta/path.sdc``, once on the fresh libraries with the script and its procedure and once on the aged libraries, and fails where the derated setup or hold slack is larger than the aged one. The difference is reported as the script's pessimism.
+The derate script of an aged corner (``sta/derate_CORNER.tcl``) is plain OpenSTA, sourced after the fresh libraries of that supply are read and the design is linked, because ``link_design`` drops the derates set before it. It sets ``set_timing_derate -late -cell_delay`` per lib cell and defines ``set_aging_uncertainty``, which the user calls after ``create_clock`` with the setup and hold margins of their own constraints, and which sets every clock's uncertainty to each margin plus the corner's largest setup or hold increase of the flops. OpenSTA looks up a cell-delay derate by the edge at the arc's input, so each input edge of a cell gets the greater of the greatest ratios of the output edges it leads to, both of them for a clock edge. A ratio below 1 is written as 1 and an increase below 0 as 0, so the script never makes a cell faster or a margin smaller, and both are rounded up, ratios to 1e-4 and increases to 0.001 ps. The script is a bound. ``figard verify`` times the path of ``sta/path.v`` (DFFHQNx1, two NAND2xp33, DFFHQNx1) with ``sta/path.sdc``, once on the fresh libraries with the script and its procedure and once on the aged libraries, and fails where the derated setup or hold slack is larger than the aged one. The difference is reported as the script's pessimism.
 
-Eq. 3 of *Aging-Aware Voltage Scaling* (Section I), ``t = k / (Vdd - Vth_eff - dVth)^2``, is fitted to each entry of each delay table (``cell_rise`` and ``cell_fall``) of one arc, supply and mode, on the fresh, 10 mV and 44 mV tables. With ``u = 1 / (Vdd - Vth_eff)`` it reads ``1 / sqrt(t) = (1 - u dVth) / (sqrt(k) u)``, a straight line in ``dVth``, so each entry is a weighted linear least-squares fit (weights ``1 / y`` on ``y = 1 / sqrt(t)``, so the residuals are relative) with a closed form. A flat entry gives ``u = 0`` and a falling one ``u < 0``, and both stay finite. A singular system, a delay that is not positive, or a line that reaches zero between 0 mV and the largest shift or at 20 mV is a failed fit and fails the check. The fit predicts the 20 mV table, which it never saw, and ``figard verify`` fails where any entry errs by more than 5 %. ``Vth_eff = Vdd - 1 / u`` is reported as a figure (least, median and greatest over the entries with ``u > 0``, and the count of flat or falling entries), never gated.
+Eq. 3 of *Aging-Aware Voltage Scaling* (Section I), ``t = k / (Vdd - Vth_eff - dVth)^2``, is fitted to each entry of each delay table (``cell_rise`` and ``cell_fall``) of one arc, supply and mode, on the fresh, 10 mV and 44 mV tables. With ``u = 1 / (Vdd - Vth_eff)`` it reads ``1 / sqrt(t) = (1 - u dVth) / (sqrt(k) u)``, a straight line in ``dVth``, so each entry is a linear least-squares fit in ``y = 1 / sqrt(t)`` with a closed form, each residual divided by ``y`` so that the residuals are relative. A flat entry gives ``u = 0`` and a falling one ``u < 0``, and both stay finite. A singular system, a delay that is not positive, or a line that reaches zero between 0 mV and the largest shift or at 20 mV is a failed fit and fails the check. The fit predicts the 20 mV table, which it never saw, and ``figard verify`` fails where any entry errs by more than 5 %. ``Vth_eff = Vdd - 1 / u`` is reported as a figure (least, median and greatest over the entries with ``u > 0``, and the count of flat or falling entries), never gated.
 
 Leakage and internal power
 --------------------------

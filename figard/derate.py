@@ -1,4 +1,5 @@
 import csv
+import math
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +14,8 @@ DELAY_TABLES = {"cell_rise": "rise", "cell_fall": "fall"}
 SETUP_TYPES = ("setup_rising", "setup_falling")
 HOLD_TYPES = ("hold_rising", "hold_falling")
 RATIO, INCREASE = "ratio", "increase"
+RATIO_STEP = 1e-4  # the script's factors are rounded up to this
+INCREASE_STEP_PS = 1e-3
 
 
 # ONE TABLE
@@ -182,7 +185,7 @@ class ScriptFigures:
 def script_figures(derates):
     """The greatest delay ratio of each lib cell and output edge, and the largest setup and hold increase of the
     flops, at one corner. A ratio below 1 is written as 1 and an increase below 0 as 0, so the script never makes a
-    cell faster or a user's margin smaller."""
+    cell faster or a user's margin smaller, and both are rounded up to their steps."""
     greatest = {}
     for derate in derates:
         if derate.table_name in DELAY_TABLES:
@@ -195,13 +198,20 @@ def script_figures(derates):
     for cell in cells_seen:
         if (cell, "rise") not in greatest or (cell, "fall") not in greatest:
             raise ValueError(f"{cell}: no delay ratio for one output edge")
-        ratios[cell] = (max(1.0, greatest[(cell, "rise")]), max(1.0, greatest[(cell, "fall")]))
+        ratios[cell] = tuple(up(max(1.0, greatest[(cell, edge)]), RATIO_STEP) for edge in ("rise", "fall"))
 
     def largest(types):
         found = [summarise(d).greatest for d in derates if d.timing_type in types]
-        return max(0.0, max(found)) if found else 0.0
+        return up(max(0.0, max(found)), INCREASE_STEP_PS) if found else 0.0
 
     return ScriptFigures(ratios, largest(SETUP_TYPES), largest(HOLD_TYPES))
+
+
+def up(value, step):
+    """Value rounded up to a whole number of steps, so that a written bound stays a bound. The product is first
+    rounded to nine places, so that float noise below the step does not add a step."""
+    scale = round(1 / step)
+    return math.ceil(round(value * scale, 9)) / scale
 
 
 # WRITING

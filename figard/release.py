@@ -3,7 +3,7 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
-STEPS = ("characterise", "verify", "derate", "signoff")
+STEPS = ("characterise", "verify", "signoff", "derate")
 COLD = "cold"  # subfolder with the records of steps first run from an empty cache
 SHOWN = re.compile(r"^(PYTHONPATH=\S+ )?\S*python\S* -m figard ")  # the interpreter and path as make ran them
 LEFT_OUT = re.compile(r"^(release:liberty:\S+)\s+left out: (.*)$")

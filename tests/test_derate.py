@@ -224,3 +224,11 @@ def test_a_ratio_and_a_setup_increase_read_from_the_sample_library_text(tmp_path
     assert found[("setup_rising", "rise_constraint")].values[5][1] == pytest.approx(increase, abs=1e-9)
     # an aged flop is slower and needs more setup time at this entry
     assert ratio > 1.01 and increase > 0.1
+
+
+@pytest.mark.parametrize("value, step, written", [(1.45002, 1e-4, 1.4501), (1.4500, 1e-4, 1.45), (1.1, 1e-4, 1.1),
+                                                  (43.635000000000005, 1e-3, 43.635), (43.6351, 1e-3, 43.636),
+                                                  (0.0, 1e-3, 0.0)])
+def test_script_figures_are_rounded_up_to_their_step(value, step, written):
+    assert derate.up(value, step) == pytest.approx(written, abs=1e-12)
+    assert derate.up(value, step) >= value - 1e-12

@@ -1,6 +1,6 @@
 # Budget
 
-Figures below come from two runs. The release build is `make release-characterise JOBS=7` on a clean worktree of commit 85def54, pinned to seven of the machine's eight cores and started with an empty cache. It built INVx1, NAND2xp33 and DFFHQNx1 at all 30 corners. The CI sample figures come from `.ci/run` on a clean clone, pinned to two cores with HOME empty, as the section on CI names. Seconds are the wall time of one simulation in a worker, including loading the deck and `reset`, while every worker had a core of its own. The tables are what `figard budget --build build` printed after each run.
+Figures below come from three runs. The release build tables are from `make release-characterise JOBS=7` on a clean worktree of commit 85def54, pinned to seven of the machine's eight cores and started with an empty cache. It built INVx1, NAND2xp33 and DFFHQNx1 at all 30 corners. The release of `reports/release.md` was built again from an empty cache at commit 307dee8 (section Release of the derate issue). The CI sample figures come from `.ci/run` on a clean clone, pinned to two cores with HOME empty, as the section on CI names. Seconds are the wall time of one simulation in a worker, including loading the deck and `reset`, while every worker had a core of its own. The tables are what `figard budget --build build` printed after each run.
 
 ## Release build
 
@@ -53,26 +53,58 @@ Two earlier builds of the same cells and corners, each from an empty cache, show
 
 Single tables searched again with traces, from the answers of the first two builds, showed where the trials went. Across supplies, the 0.70 V answer scaled by the settled clock-to-output was off by 5 to 10 ps where setup turns negative at large clock slews. Near the answer, a plain first step of 0.5 to 0.7 ps left a bracket that needed two more trials after the secant estimate had found the answer. Pulse-width trials either capture at the settled delay or not at all, so their excess gives no slope and their searches close by bisection, and each job began with the data value 0, which at 0.50 V and 44 mV needed the narrower pulse. The aged pulse-width points of DFFHQNx1 fell from 4.12 to 6.11 trials in the second build to 3.50 to 5.23 in the third. The build of commit e954b09 also wrote leakage at ngspice's default `gmin`, which signoff then refuted (`doc/design_review.rst`, G1).
 
+## Release of the derate issue
+
+`make release-characterise JOBS=6` and `make release-verify JOBS=6` ran on a clean worktree of commit 307dee8, pinned to six cores and started with an empty cache, while CI pilots ran on the other two. The characterisation took 28.9 min and 2.85 core-hours (10,159 s user and 115 s system) for 32,592 simulations, and verify took 19.7 min and 1.94 core-hours for 23,905. The trials a point that `figard budget` read from the logged points were those of the build of commit 85def54 above (3.99 cold, 4.24 fresh from 0.70 V, 3.01 aged). The per-run seconds of the two builds were not compared.
+
+`make release` at the commit that `reports/release.md` names then resumed from that cache. Its characterisation took 38,501 runs from the cache or the simulator, 961 of them simulated again, in 65 s, and verify 29,869 with 643 simulated, in 67 s. The derate step, which reads the written libraries and runs OpenSTA twice for each of the 27 aged corners, took 14 s, and signoff 97 s. Why 961 runs were not found in the cache was not looked into.
+
 ## CI sample
 
-`.ci/run` on a clean clone of commit f74c0de, pinned to two cores with HOME empty and starting with no cache, ended in SIGNOFF PASS after 20 min 34 s. The unit and simulation tests took 5 min 56 s of that (848 tests). The sample is searched cold at both of its corners, because the corners that `tt_0p50v_both44` predicts from are not in it. The simulations below include `figard verify` and the shift proof, not the simulation tests, which run in folders of their own.
+The derate checks need corners that the first sample (`tt_0p70v_fresh` and `tt_0p50v_both44`) lacked. The playback needs an `nbti`, a `pbti` and a `both` corner with the fresh corner of the same supply, and Eq. 3 needs the fresh, 10, 20 and 44 mV corners of one supply and mode. All of them were put at 0.70 V, where the fresh corner was already in the sample and a run is cheapest.
 
-| bench of DFFHQNx1 | supply V | runs | s a run | core s |
-|---|---|---|---|---|
-| setup constraint | 0.70 | 651 | 0.251 | 163.5 |
-| setup constraint | 0.50 | 651 | 0.380 | 247.6 |
-| hold constraint | 0.70 | 667 | 0.257 | 171.2 |
-| hold constraint | 0.50 | 627 | 0.385 | 241.3 |
-| pulse width | 0.70 | 326 | 0.286 | 93.2 |
-| pulse width | 0.50 | 662 | 0.556 | 367.9 |
-| clock to output | 0.70 | 49 | 0.794 | 38.9 |
-| clock to output | 0.50 | 81 | 1.363 | 110.4 |
+| run | what it built | characterise | verify |
+|---|---|---|---|
+| pilot 1, commit 307dee8 | all three cells at `tt_0p70v_fresh`, `nbti44`, `pbti44`, `both10`, `both20` and `both44`, and `tt_0p50v_both44` | 23.9 min | stopped unfinished |
+| pilot 2, the tree of this issue before its first commit | the sample below | 18.5 min | 8.4 min |
+| `.ci/run`, commit f3eb383 | the sample below | 21.6 min | 10.6 min |
 
-All 4,292 simulations took 1,504 core-seconds, at 0.350 s a run. The characterisation searched 470 points cold at 4.18 trials a point (setup 4.01 and 4.11, hold 3.92 and 3.79, pulse width 4.15 and 6.18 at 0.70 and 0.50 V). The clean clone of commit 1479426, before the slope-based first step, took 24 min 44 s and 5.02 trials a point.
+Both pilots ran `figard characterise` and `figard verify` on two cores beside the release build on the other six. With all three cells at the 10 and 20 mV corners, the first pilot's characterisation alone was 5.4 min longer than the second's, so CI would have ended at about 45 minutes. CI therefore builds the 10 and 20 mV `both` corners for INVx1 and NAND2xp33 only (`FIT_SAMPLE_CELLS` and `FIT_SAMPLE_CORNERS` in `figard/corners.py`). Its Eq. 3 check covers their six delay tables, and DFFHQNx1's Eq. 3 check runs in the release (72 tables in `reports/derate.md`). Verify searches and simulates the unseen points at the five sample corners only, so the two Eq. 3 corners are checked at unseen points in the release alone.
+
+`.ci/run` on a clean clone of commit f3eb383, pinned to two cores with HOME empty and starting with no cache, ended in SIGNOFF PASS after 39 min 31 s. It ran while the release was resumed on the other six cores for its first six minutes. The parts, from the times of the files each left:
+
+| part | wall |
+|---|---|
+| set-up | 0.5 min |
+| characterise, sample and Eq. 3 corners | 21.6 min |
+| verify, with playback, Eq. 3 and the derate script check | 10.6 min |
+| derate and shift proof | 0.2 min |
+| unit and simulation tests (990) | 4.4 min |
+| signoff, with four planted faults | 2.3 min |
+
+The simulations below include `figard verify` and the shift proof, not the simulation tests, which run in folders of their own.
+
+| bench of DFFHQNx1 | supply V | corner | runs | s a run | core s |
+|---|---|---|---|---|---|
+| setup constraint | 0.70 | fresh | 651 | 0.248 | 161.2 |
+| setup constraint | 0.70 | aged | 2,219 | 0.453 | 1,005.9 |
+| setup constraint | 0.50 | aged | 651 | 0.411 | 267.6 |
+| hold constraint | 0.70 | fresh | 667 | 0.268 | 178.7 |
+| hold constraint | 0.70 | aged | 2,270 | 0.271 | 614.7 |
+| hold constraint | 0.50 | aged | 627 | 0.429 | 268.8 |
+| pulse width | 0.70 | fresh | 326 | 0.309 | 100.8 |
+| pulse width | 0.70 | aged | 1,078 | 0.251 | 270.8 |
+| pulse width | 0.50 | aged | 662 | 0.608 | 402.2 |
+| clock to output | 0.70 | fresh | 49 | 0.457 | 22.4 |
+| clock to output | 0.70 | aged | 243 | 0.675 | 163.9 |
+| clock to output | 0.50 | aged | 81 | 1.440 | 116.6 |
+
+All 11,478 simulations took 3,748 core-seconds, at 0.327 s a run. The characterisation searched 470 points cold at 4.18 trials a point, as before. The three aged 0.70 V corners are predicted from the fresh corner alone, as a 10 mV corner is, and their 690 points took 4.87 trials a point (setup 4.92, hold 4.86, pulse width 4.75), more than the cold search. The fresh answer is 20 ps or more from the 44 mV one where setup grows most, and the first step of 0.5 ps that suits 10 mV closes that slowly. The first sample's CI run (commit f74c0de) took 20 min 34 s.
 
 ## Against the targets
 
 - Trials a point: 3.99 cold against at most 8, and 4.24 for the fresh corners predicted from 0.70 V against at most 5, are met. The aged points take 3.01 against at most 3. Setup and hold meet it (2.73 to 2.85) and pulse width does not (3.50 to 5.23), so the row `release1:speed:aged-pulse` stands with these figures.
 - DFFHQNx1 at all 30 corners took 3.18 core-hours of simulation against 3, so the row `release1:speed:dffhqnx1` stands.
 - A setup trial took 0.41 s at the aged 0.50 V corners against 0.45 s, and 0.43 s at the aged 0.70 V corners against 0.35 s (0.32 s fresh). The row `release1:speed:trial` stands with these figures.
+- CI ended after 39 min 31 s on two cores (commit f3eb383) against at most 45, with the derate checks at the sample's corners and DFFHQNx1's Eq. 3 check in the release.
 - On eight cores the characterisation of the three cells at 30 corners takes about 26 min (3.41 core-hours), and on two about 1 h 45 min. `reports/release.md` adds verify and signoff.
