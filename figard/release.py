@@ -142,5 +142,5 @@ def render_derate(folder):
              "scripts it wrote are `sta/derate_CORNER.tcl`, and the full tables are in the build's `derate` folder, "
              "which is not committed.", "",
              "The playback of these derates at the unseen points is part of `figard verify`, whose summary line for "
-             "the same build was:", "", summary_line, ""]
+             "the same build was:", "", summary_line, "", ""]
     return "\n".join(lines) + path.read_text()

@@ -57,7 +57,7 @@ Single tables searched again with traces, from the answers of the first two buil
 
 `make release-characterise JOBS=6` and `make release-verify JOBS=6` ran on a clean worktree of commit 307dee8, pinned to six cores and started with an empty cache, while CI pilots ran on the other two. The characterisation took 28.9 min and 2.85 core-hours (10,159 s user and 115 s system) for 32,592 simulations, and verify took 19.7 min and 1.94 core-hours for 23,905. The trials a point that `figard budget` read from the logged points were those of the build of commit 85def54 above (3.99 cold, 4.24 fresh from 0.70 V, 3.01 aged). The per-run seconds of the two builds were not compared.
 
-`make release` at the commit that `reports/release.md` names then resumed from that cache. Its characterisation took 38,501 runs from the cache or the simulator, 961 of them simulated again, in 65 s, and verify 29,869 with 643 simulated, in 67 s. The derate step, which reads the written libraries and runs OpenSTA twice for each of the 27 aged corners, took 14 s, and signoff 97 s. Why 961 runs were not found in the cache was not looked into.
+`make release` at the commit that `reports/release.md` names then resumed from that cache. Its characterisation took 38,539 runs from the cache or the simulator, 961 of them simulated again, in 61 s, and verify 30,205 with 643 simulated, in 63 s. Signoff took 87 s, and the derate step, which reads the written libraries and runs OpenSTA twice for each of the 27 aged corners, 15 s. An earlier resumption at commit f3eb383 also simulated 961 and 643 runs again, so some runs appear not to be stored in the cache. Which runs they are was not looked into.
 
 ## CI sample
 
