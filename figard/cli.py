@@ -143,6 +143,11 @@ def derate_command(arguments):
     paths = []
     if all(name in arguments.cells for name in verify.sta.PATH_CELLS):
         paths = verify.path_rows(arguments.cells, made, build, derates, arguments.sta, "figard derate")
+    else:
+        for corner in made:
+            origin = f"figard derate from the {derate.fresh_corner(corner).name} and {corner.name} libraries"
+            verify.write_script(arguments.sta or build.folder / "derate" / "sta", corner.name,
+                                [d for d in derates if d.corner == corner.name], origin)
     text = derate.report(derates, fits, paths, arguments.cells)
     for line in verify.misses(fits + paths):
         print(line, file=sys.stderr)
