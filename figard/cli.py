@@ -16,6 +16,16 @@ def _corner_list(names):
     return [corners.parse(name) for name in names]
 
 
+def _report(path, text):
+    """Print a report, and also write it where --report names."""
+    if path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}", file=sys.stderr)
+    print(text, end="")
+
+
 def characterise_command(arguments):
     from figard import cells
     from figard.characterise import Build, characterise
@@ -85,12 +95,7 @@ def grid_study_command(arguments):
         print("grid-study: the study is incomplete, so no report is written", file=sys.stderr)
         return 1
     text = gridstudy.report(studies, [corner.name for corner in corner_list])
-    if arguments.report:
-        path = Path(arguments.report)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(f"wrote {path}", file=sys.stderr)
-    print(text, end="")
+    _report(arguments.report, text)
     return 0
 
 
@@ -153,12 +158,7 @@ def derate_command(arguments):
         print(line, file=sys.stderr)
     for line in verify.failure_lines(fits + paths):
         print(line, file=sys.stderr)
-    if arguments.report:
-        path = Path(arguments.report)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(f"wrote {path}", file=sys.stderr)
-    print(text, end="")
+    _report(arguments.report, text)
     failed = [row for row in fits + paths if not row.passed]
     return 1 if failed else 0
 
