@@ -56,25 +56,17 @@ class Derate:
         return found
 
     def at(self, point):
-        """The derate interpolated at a point (bilinear, or linear in one variable), as OpenSTA interpolates the
-        tables; None where an entry it would use has no ratio."""
+        """The derate interpolated at a point as the written tables are; None where an entry that the
+        interpolation uses has no ratio."""
         i = _bracket(np.asarray(self.index_1), point[0])
-        rows = (i, i + 1)
-        if self.index_2:
-            j = _bracket(np.asarray(self.index_2), point[1])
-            columns = (j, j + 1)
-        else:
-            columns = (0,)
-        corners_used = [self.values[r][c] for r in rows for c in columns]
-        if any(value is None for value in corners_used):
+        j = _bracket(np.asarray(self.index_2), point[1]) if self.index_2 else 0
+        columns = (j, j + 1) if self.index_2 else (0,)
+        if any(self.values[row][column] is None for row in (i, i + 1) for column in columns):
             return None
-        u = (point[0] - self.index_1[i]) / (self.index_1[i + 1] - self.index_1[i])
-        if not self.index_2:
-            return (1 - u) * corners_used[0] + u * corners_used[1]
-        v = (point[1] - self.index_2[j]) / (self.index_2[j + 1] - self.index_2[j])
-        low_low, low_high, high_low, high_high = corners_used
-        return ((1 - u) * (1 - v) * low_low + (1 - u) * v * low_high + u * (1 - v) * high_low
-                + u * v * high_high)
+
+        # entries outside the bracket take no part, so a hole there may stand as zero
+        filled = tuple(tuple(0.0 if value is None else value for value in row) for row in self.values)
+        return verify.table_value(Table(self.index_1, self.index_2, filled), point)
 
 
 def ratio_entry(fresh, aged):
