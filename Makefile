@@ -6,8 +6,8 @@ FIGARD := PYTHONPATH=$(CURDIR) $(PY) -m figard
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup run test characterise verify derate shift-proof signoff-config unit signoff pending release \
-	release-characterise release-verify release-derate release-signoff release-report
+.PHONY: setup run test characterise map verify derate shift-proof signoff-config unit signoff pending release \
+	release-characterise release-verify release-map release-derate release-signoff release-report
 
 setup: $(VENV)/installed
 
@@ -27,8 +27,11 @@ characterise: setup
 	$(FIGARD) characterise $(if $(JOBS),--jobs $(JOBS))
 	$(FIGARD) characterise $(FIT_ONLY) $(if $(JOBS),--jobs $(JOBS))
 
+map: setup
+	$(FIGARD) map
+
 verify: setup
-	$(FIGARD) verify --require-derates $(FIT_SAMPLE) $(if $(JOBS),--jobs $(JOBS))
+	$(FIGARD) verify --require-derates --require-paths $(FIT_SAMPLE) $(if $(JOBS),--jobs $(JOBS))
 
 derate: setup
 	$(FIGARD) derate $(FIT_SAMPLE)
@@ -44,6 +47,7 @@ signoff-config: setup
 test: setup
 	$(FIGARD) signoff-config --check && $(FIGARD) signoff-config --release --check
 	$(MAKE) characterise
+	$(MAKE) map
 	$(MAKE) verify
 	$(MAKE) derate
 	$(MAKE) shift-proof
@@ -67,14 +71,17 @@ pending:
 RELEASE_CELLS := $(shell $(PYTHON) -c "import sys; sys.path.insert(0, '.'); from figard.corners import RELEASE_CELLS; print(*RELEASE_CELLS)")
 RELEASE_DIR := build/release
 
-release: release-characterise release-verify release-signoff release-derate release-report
+release: release-characterise release-verify release-map release-signoff release-derate release-report
 
-release-characterise release-verify release-derate release-signoff: SHELL := /bin/bash
+release-characterise release-verify release-map release-derate release-signoff: SHELL := /bin/bash
 release-characterise: setup
 	$(call timed,characterise,$(FIGARD) characterise --cells $(RELEASE_CELLS) --corners all $(if $(JOBS),--jobs $(JOBS)))
 
 release-verify: setup
-	$(call timed,verify,$(FIGARD) verify --require-derates --cells $(RELEASE_CELLS) --corners all $(if $(JOBS),--jobs $(JOBS)) --report $(RELEASE_DIR)/verify.md)
+	$(call timed,verify,$(FIGARD) verify --require-derates --require-paths --cells $(RELEASE_CELLS) --corners all $(if $(JOBS),--jobs $(JOBS)) --report $(RELEASE_DIR)/verify.md)
+
+release-map: setup
+	$(call timed,map,$(FIGARD) map --cells $(RELEASE_CELLS) --corners all)
 
 release-derate: setup
 	$(call timed,derate,$(FIGARD) derate --cells $(RELEASE_CELLS) --corners all --sta sta --report $(RELEASE_DIR)/derate.md)

@@ -146,3 +146,22 @@ Pin capacitance
 ---------------
 
 The pin is ramped up and down with a 20 ps slew while every output carries the smallest load of the cell's grid. The capacitance of each edge is the charge drawn from the pin's source over the swing divided by the supply. Each side state in the cell description is measured, and the Liberty file carries the largest value with the range seen.
+
+Timed path
+----------
+
+The critical path of ``sta/path.v`` is simulated as one deck, rendered from the Verilog netlist itself (``figard/decks/path.sp``), with the shifted cell netlists of ``build/netlist``. One clock source drives both flops with the table slew of 20 ps, each net between cells carries 1 fF, the capture output carries the flop's smallest load index (0.72 fF) and the NAND2xp33 side inputs are tied to the supply. The same description writes the OpenSTA constraints: ``set_clock_transition`` for the slew, because OpenSTA ignores ``set_input_transition`` on an ideal clock, ``set_load`` on the three nets and the output, the tied inputs by ``set_case_analysis`` and no uncertainty.
+
+Every flop holds the value that its data pin shows when the run starts, set by ``.ic`` on its storage nodes and, for its floating stack nodes, from the cell's own history run at the same state and inputs, as the cell's other benches start. Storage nodes alone do not serve: at ``tt_0p70v_both44`` the operating point of the path then stopped on a singular matrix. The data pin of the launch flop moves at 20 ps, the launch edge follows one settle time later, the clock falls halfway through the period and rises again for the capture edge.
+
+- The arrival is the launch clock's 50 % crossing to the capture pin's 50 % crossing, with the capture edge three settle times later, where the capture pin must be within 10 % of its new rail.
+- The minimum period is the least launch-to-capture time at which the capture flop stores the launched value with clock-to-output within 10 % of its settled value, the setup criterion. It is searched like setup from the arrival plus a quarter of the settled clock-to-output, closed to 0.1 % of the period, and fails where even the shortest period the clock ramps allow (50 ps) passes.
+
+OpenSTA times both edges of the capture pin on the corner's libraries. Its period is the arrival plus the capture flop's library setup time at the arriving slew, which is the launch-to-capture time at zero setup slack. Both figures must lie within 10 % of the SPICE figures on both edges. OpenSTA then writes the path's SDF to three decimal places, a second OpenSTA reads it back over the same libraries, and the annotated arrival must equal the table arrival within the rounding of three delays and two reports (0.0025 ps).
+
+A hand-written deck of the same path (``tests/cases/path_second.sp``) reaches its state through three clock pulses from a free operating point instead. At ``tt_0p70v_fresh`` its arrival agreed with the bench within 0.2 ps, but its capture passed about 1 ps earlier, because the capture flop's floating stack nodes hold a different charge after pulses that toggled it. The test that compares the two therefore holds the period to 3 ps. The two edges' minimum periods are 12 ps apart at that corner (128.8 and 116.8 ps), so a swapped edge still falls out.
+
+Mapping
+-------
+
+``figard map`` maps ``synth/counter.v`` with the libraries of each corner. The corner's cell kinds decide the defines: the logic kind alone gives a combinational counter step, and the positive-edge flop kind adds the register. ``synth -noabc`` is followed by ``dfflibmap`` with every sequential library of the corner and by a single ``abc -g NAND`` whose script leaves out ``scorr``, because that step prints a warning on every run once the flops are outside ABC. The techmap of ``synth/cells_map.v`` then turns ``$_NAND_`` and ``$_NOT_`` into NAND2xp33 and INVx1. The check fails on any ``$_`` cell left, on a cell that is not one of the corner's own, on a kind of the corner that ``stat`` does not show, and on any warning of Yosys or of OpenSTA, which then times the mapped netlist with ``check_setup -verbose``.

@@ -110,7 +110,12 @@ def verify_command(arguments):
     fit_corners = _corner_list(arguments.fit_corners) if arguments.fit_corners else None
     derived, notes = verify.derived_rows(short_names, corner_list, build, rows, arguments.fit_cells, fit_corners)
     rows += derived
+    timed, timed_notes = verify.timed_path_rows(short_names, corner_list, build, arguments.jobs)
+    rows += timed
+    notes += timed_notes
     missing = verify.missing_derived(rows) if arguments.require_derates else []
+    if arguments.require_paths:
+        missing += verify.missing_paths(rows, corner_list)
 
     for line in verify.failure_lines(rows):
         print(line, file=sys.stderr)
@@ -128,7 +133,7 @@ def verify_command(arguments):
 
 
 def derate_command(arguments):
-    from figard import derate, verify
+    from figard import derate, fit, sta, verify
     from figard.characterise import Build
 
     build = Build(Path(arguments.build))
@@ -144,22 +149,22 @@ def derate_command(arguments):
         print(f"wrote {path}", file=sys.stderr)
 
     fit_corners = _corner_list(arguments.fit_corners) if arguments.fit_corners else corner_list
-    fits = verify.fit_rows(arguments.fit_cells or arguments.cells, fit_corners, build)
-    paths = []
-    if all(name in arguments.cells for name in verify.sta.PATH_CELLS):
-        paths = verify.path_rows(arguments.cells, made, build, derates, arguments.sta, "figard derate")
+    fits = fit.fit_rows(arguments.fit_cells or arguments.cells, fit_corners, build)
+    scripts = []
+    if all(name in arguments.cells for name in sta.PATH_CELLS):
+        scripts = derate.script_rows(arguments.cells, made, build, derates, arguments.sta, "figard derate")
     else:
         for corner in made:
             origin = f"figard derate from the {derate.fresh_corner(corner).name} and {corner.name} libraries"
-            verify.write_script(arguments.sta or build.folder / "derate" / "sta", corner.name,
+            derate.write_script(arguments.sta or build.folder / "derate" / "sta", corner.name,
                                 [d for d in derates if d.corner == corner.name], origin)
-    text = derate.report(derates, fits, paths, arguments.cells)
-    for line in verify.misses(fits + paths):
+    text = derate.report(derates, fits, scripts, arguments.cells)
+    for line in verify.misses(fits + scripts):
         print(line, file=sys.stderr)
-    for line in verify.failure_lines(fits + paths):
+    for line in verify.failure_lines(fits + scripts):
         print(line, file=sys.stderr)
     _report(arguments.report, text)
-    failed = [row for row in fits + paths if not row.passed]
+    failed = [row for row in fits + scripts if not row.passed]
     return 1 if failed else 0
 
 
@@ -175,6 +180,19 @@ def budget_command(arguments):
     print()
     print(budget.points_report(budget.read_points(runs / "points.csv")))
     return 0
+
+
+def map_command(arguments):
+    from figard import mapping
+
+    held = corners.ci_cells()
+    names = [corner.name for corner in _corner_list(arguments.corners)] if arguments.corners else list(held)
+    results = []
+    for name in names:
+        short_names = arguments.cells or held.get(name, corners.SAMPLE_CELLS)
+        results.append(mapping.check_corner(name, list(short_names), Path(arguments.build)))
+        print(results[-1].line(), flush=True)
+    return 0 if all(result.passed for result in results) else 1
 
 
 def release_report_command(arguments):
@@ -228,6 +246,8 @@ def main(argv=None):
     command.add_argument("--require-derates", action="store_true",
                          help="fail unless the derates are played back at an nbti, a pbti and a both corner, Eq. 3 is "
                               "checked for one supply and mode, and the derate script at every played-back corner")
+    command.add_argument("--require-paths", action="store_true",
+                         help="fail unless the timed path is simulated and timed at every corner")
     command.set_defaults(handler=verify_command)
 
     command = commands.add_parser("derate", help="derate tables of the aged libraries against the fresh ones, the "
@@ -264,6 +284,14 @@ def main(argv=None):
     command = commands.add_parser("shift-proof", help="show that the threshold shift lands as asked")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=shift_proof_command)
+
+    command = commands.add_parser("map", help="map a small counter with each corner's libraries in Yosys and time "
+                                               "it in OpenSTA")
+    command.add_argument("--cells", nargs="+", default=None,
+                         help="default: the cells CI builds at the corner, or the sample cells at any other")
+    command.add_argument("--corners", nargs="+", default=None, help="default: the corners CI builds")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=map_command)
 
     command = commands.add_parser("release-report", help="write the short report of a release build")
     command.add_argument("--folder", default="build/release")

@@ -18,6 +18,13 @@ FIT_SAMPLE_CORNERS = ("tt_0p70v_fresh", "tt_0p70v_both10", "tt_0p70v_both20", "t
 # release run, every cell built so far
 RELEASE_CELLS = ("INVx1", "NAND2xp33", "DFFHQNx1")
 
+# cell kinds, as the mapping check places them in its design
+CELL_KINDS = {
+    "INVx1": "logic",
+    "NAND2xp33": "logic",
+    "DFFHQNx1": "posedge_flop",
+}
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -97,3 +104,19 @@ def all_corners(nominal_vdd):
 
 def sample_corners():
     return [parse(name) for name in SAMPLE_CORNERS]
+
+
+def cell_kind(short_name):
+    try:
+        return CELL_KINDS[short_name]
+    except KeyError:
+        raise ValueError(f"cell {short_name!r} has no kind in CELL_KINDS; known cells: "
+                         f"{', '.join(CELL_KINDS)}") from None
+
+
+def ci_cells():
+    """Cells CI builds at each of its corners, the sample corners first."""
+    held = {name: SAMPLE_CELLS for name in SAMPLE_CORNERS}
+    for name in FIT_SAMPLE_CORNERS:
+        held.setdefault(name, FIT_SAMPLE_CELLS)
+    return held

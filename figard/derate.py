@@ -1,16 +1,17 @@
 import csv
 import math
 import statistics
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from figard import cells, corners, verify
-from figard.tables import Table, _bracket, linear
+from figard import cells, corners, fit, sta
+from figard.compare import ArcCheck, ArcRow, Check, Row, points_part, slews
+from figard.tables import Table, _bracket, linear, table_value
+from figard.written import DELAY_TABLES, library_path, read_arc_tables, read_constraint_tables
 
 RATIO_FLOOR_PS = 1.0  # a ratio is given only where the fresh entry is at least this
-DELAY_TABLES = {"cell_rise": "rise", "cell_fall": "fall"}
 SETUP_TYPES = ("setup_rising", "setup_falling")
 HOLD_TYPES = ("hold_rising", "hold_falling")
 RATIO, INCREASE = "ratio", "increase"
@@ -66,7 +67,7 @@ class Derate:
 
         # entries outside the bracket take no part, so a hole there may stand as zero
         filled = tuple(tuple(0.0 if value is None else value for value in row) for row in self.values)
-        return verify.table_value(Table(self.index_1, self.index_2, filled), point)
+        return table_value(Table(self.index_1, self.index_2, filled), point)
 
 
 def ratio_entry(fresh, aged):
@@ -145,8 +146,8 @@ def corner_derates(short_names, corner, build):
     derates = []
     for name in short_names:
         description = cells.load(name)
-        paths = verify.library_path(build, fresh, description), verify.library_path(build, corner, description)
-        fresh_arcs, aged_arcs = (verify.read_arc_tables(path, description) for path in paths)
+        paths = library_path(build, fresh, description), library_path(build, corner, description)
+        fresh_arcs, aged_arcs = (read_arc_tables(path, description) for path in paths)
         for (number, table_name), aged_table in aged_arcs.items():
             arc = description.arcs[number]
             derates.append(derate_table(RATIO, fresh_arcs[(number, table_name)], aged_table, corner=corner.name,
@@ -155,7 +156,7 @@ def corner_derates(short_names, corner, build):
                                         table_name=table_name))
         if not description.constraints:
             continue
-        fresh_constraints, aged_constraints = (verify.read_constraint_tables(path, description) for path in paths)
+        fresh_constraints, aged_constraints = (read_constraint_tables(path, description) for path in paths)
         for (number, table_name), aged_table in aged_constraints.items():
             constraint = description.constraints[number]
             derates.append(derate_table(INCREASE, fresh_constraints[(number, table_name)], aged_table,
@@ -266,6 +267,8 @@ def script_lines(figures_by_corner):
     return lines
 
 
+# PLAYBACK AT THE UNSEEN POINTS
+
 def playback(derate, fresh_value, point):
     """The aged value that a derate table gives back at a point off the grid: interpolated ratio times the
     interpolated fresh value, or fresh plus the interpolated increase; None where the ratio is not given."""
@@ -275,10 +278,149 @@ def playback(derate, fresh_value, point):
     return value * fresh_value if derate.kind == RATIO else fresh_value + value
 
 
+class Playback:
+    """Played-back rows of either kind, which share one summary part."""
+
+    label = "playback"
+
+    @classmethod
+    def table(cls, rows):
+        lines = []
+        for kind, direct in ((PlaybackRow, Row), (PlaybackArcRow, ArcRow)):
+            part = [row for row in rows if isinstance(row, kind)]
+            if part:
+                lines += [""] if lines else []
+                lines += ["Derate playback against the same direct runs:", ""] + direct.table(part)
+        return lines
+
+    @classmethod
+    def summary_part(cls, rows):
+        return points_part(rows, "playback", "points not played back") if rows else None
+
+
+@dataclass
+class PlaybackRow(Playback, Row):
+    """Fresh plus the interpolated increase against the direct search."""
+
+
+@dataclass
+class PlaybackArcRow(Playback, ArcRow):
+    """Interpolated ratio times the interpolated fresh value against the direct simulation."""
+
+
+def playback_rows(direct_rows, derates):
+    """The derate of each table played back at the points of its direct row, against the same direct values."""
+    by_key = {(d.corner, d.key): d for d in derates}
+    rows = []
+    for row in direct_rows:
+        table_derate = by_key.get((row.corner, row.key))
+        if table_derate is None:
+            continue
+        fresh = Table(table_derate.index_1, table_derate.index_2, table_derate.fresh)
+        if isinstance(row, ArcRow):
+            played = PlaybackArcRow(row.corner, row.cell, row.arc, row.table_name, key=row.key)
+        else:
+            played = PlaybackRow(row.corner, row.cell, row.pin, row.table_name, key=row.key)
+        played.failures.extend(row.failures)
+        for check in row.checks:
+            value = playback(table_derate, table_value(fresh, check.point), check.point)
+            if value is None:
+                played.failures.append(f"no ratio at {slews(check.point)}: a fresh entry it interpolates is below "
+                                       f"{RATIO_FLOOR_PS:g} ps")
+            elif isinstance(check, ArcCheck):
+                played.checks.append(ArcCheck(check.point, value, check.direct))
+            else:
+                played.checks.append(Check(check.point, value, check.direct, check.runs))
+        rows.append(played)
+    return rows
+
+
+# DERATE SCRIPT ON THE TIMED PATH
+
+def write_script(folder, corner_name, derates, origin):
+    path = Path(folder) / f"derate_{corner_name}.tcl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figures = script_figures(derates)
+    path.write_text(sta.derate_script(corner_name, figures.ratios, figures.setup_increase, figures.hold_increase,
+                                      origin))
+    return path
+
+
+def _slacks_text(check):
+    return (f"setup slack {check.derated.setup_ps:.2f} ps derated against {check.aged.setup_ps:.2f} ps aged, hold "
+            f"slack {check.derated.hold_ps:.2f} ps against {check.aged.hold_ps:.2f} ps")
+
+
+@dataclass
+class ScriptRow:
+    corner: str
+    check: object = None  # sta.PathCheck
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures and self.check is not None and self.check.passed
+
+    def miss_lines(self):
+        if self.check is None or self.check.passed:
+            return []
+        return [f"MISS derate script at {self.corner}: {_slacks_text(self.check)}"]
+
+    def failure_lines(self):
+        return [f"FAIL derate script at {self.corner}: {message}" for message in self.failures]
+
+    @classmethod
+    def table(cls, rows):
+        lines = ["| corner | setup slack ps: derated / aged | hold slack ps: derated / aged | pessimism ps: setup / "
+                 "hold | result |",
+                 "|---|---|---|---|---|"]
+        for row in rows:
+            if row.check is None:
+                lines.append(f"| {row.corner} | | | | FAIL ({'; '.join(row.failures)}) |")
+                continue
+            check = row.check
+            setup_pessimism, hold_pessimism = check.pessimism.setup_ps, check.pessimism.hold_ps
+            lines.append(f"| {row.corner} | {check.derated.setup_ps:.2f} / {check.aged.setup_ps:.2f} | "
+                         f"{check.derated.hold_ps:.2f} / {check.aged.hold_ps:.2f} | {setup_pessimism:+.2f} / "
+                         f"{hold_pessimism:+.2f} | {'PASS' if row.passed else 'FAIL'} |")
+        return lines
+
+    @classmethod
+    def summary_part(cls, rows):
+        if not rows:
+            return None
+        margins = [min(row.check.pessimism.setup_ps, row.check.pessimism.hold_ps) for row in rows
+                   if row.check is not None]
+        least = f"{min(margins):+.2f} ps" if margins else "none"
+        failed = sum(1 for row in rows if row.failures)
+        return (f"{len(rows)} derate script corners, least pessimism {least}"
+                + (f", {failed} failed to time" if failed else ""))
+
+
+def script_rows(short_names, corner_list, build, derates, scripts=None, command="figard verify"):
+    """The derate script of each derated corner against the aged libraries on the flop-to-flop path. Every cell's
+    library is read, because the script derates each of them and OpenSTA warns of a lib cell it cannot find."""
+    scripts = Path(scripts) if scripts else build.folder / "derate" / "sta"
+    rows = []
+    for corner in corner_list:
+        fresh = fresh_corner(corner)
+        row = ScriptRow(corner.name)
+        rows.append(row)
+        try:
+            origin = f"generated by {command} from the {fresh.name} and {corner.name} libraries"
+            script = write_script(scripts, corner.name, [d for d in derates if d.corner == corner.name], origin)
+            libraries = {which: [library_path(build, at, cells.load(name)) for name in short_names]
+                         for which, at in (("fresh", fresh), ("aged", corner))}
+            folder = build.folder / "derate" / "runs" / corner.name
+            row.check = sta.check_corner(corner.name, libraries["fresh"], libraries["aged"], script, folder)
+        except (sta.StaError, ValueError, FileNotFoundError) as error:
+            row.failures.append(str(error))
+    return rows
+
 
 # REPORT
 
-def report(derates, fit_rows, path_rows, short_names):
+def report(derates, fits, timed, short_names):
     """Summaries of the sequential cells' tables, the script figures of every corner, the derate script on the timed
     path and Eq. 3 at 20 mV."""
     lines = ["Derates of each aged library against the fresh library of the same supply. Delay and slew derates are "
@@ -300,19 +442,19 @@ def report(derates, fit_rows, path_rows, short_names):
               "edge, and adds the flops' largest setup and hold increases to the clock uncertainty. A ratio below 1 "
               "is written as 1 and an increase below 0 as 0.", ""]
     lines += script_lines({corner: script_figures(found) for corner, found in by_corner.items()}) + [""]
-    if path_rows:
+    if timed:
         lines += ["The fresh libraries with the script and its procedure against the aged libraries, on the path "
                   "in `sta/path.v` with the clock uncertainty of `sta/path.sdc`. Pessimism is the aged slack less "
                   "the derated slack.", ""]
-        lines += verify._path_table(path_rows) + [""]
+        lines += ScriptRow.table(timed) + [""]
     else:
         lines += ["The derate script was not timed: the path needs its cells among those derated.", ""]
 
     lines += ["## Eq. 3 at 20 mV", ""]
-    if fit_rows:
+    if fits:
         lines += ["Fitted entry by entry on the fresh, 10 and 44 mV delay tables and compared with the written "
-                  f"20 mV table; the bound is {verify.fit.BOUND_PCT:g} % at every entry.", ""]
-        lines += verify._fit_table(fit_rows) + [""]
+                  f"20 mV table; the bound is {fit.BOUND_PCT:g} % at every entry.", ""]
+        lines += fit.FitRow.table(fits) + [""]
     else:
         lines += ["Not fitted: no supply and mode has its fresh, 10, 20 and 44 mV corners among the corners.", ""]
     return "\n".join(lines)

@@ -1,9 +1,12 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
+from figard import cells
+from figard.corners import MODES, Corner
 from figard.tables import Table
+from figard.written import DELAY_TABLES, library_path, read_arc_tables
 
 FIT_SHIFTS_MV = (0, 10, 44)
 CHECK_SHIFT_MV = 20
@@ -160,3 +163,103 @@ def vth_summary(table_fit):
     if not rising:
         return None, None, None, flat_or_falling
     return min(rising), float(np.median(rising)), max(rising), flat_or_falling
+
+
+# EQ. 3 AT 20 MV
+
+@dataclass
+class FitRow:
+    supply: float
+    mode: str
+    cell: str
+    arc: str
+    table_name: str  # cell_rise or cell_fall
+    comparison: object = None  # Comparison of the 20 mV prediction with the written table
+    vth: tuple = ()  # vth_summary
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures and self.comparison is not None and self.comparison.passed
+
+    @property
+    def where(self):
+        return f"Eq. 3 {self.cell} {self.arc} {self.table_name} at {self.supply:.2f} V {self.mode}"
+
+    def miss_lines(self):
+        if self.comparison is None or self.comparison.passed:
+            return []
+        return [f"MISS {self.where}: {comparison_text(self.comparison)}"]
+
+    def failure_lines(self):
+        return [f"FAIL {self.where}: {message}" for message in self.failures]
+
+    @classmethod
+    def table(cls, rows):
+        lines = ["| supply V | mode | cell | arc | table | worst error at 20 mV | "
+                 "Vth_eff least / median / greatest V | flat or falling entries | result |",
+                 "|---|---|---|---|---|---|---|---|---|"]
+        for row in rows:
+            error = "" if row.comparison is None else comparison_text(row.comparison)
+            if row.vth:
+                least, median, greatest, flat = row.vth
+                vth = " / ".join("" if value is None else f"{value:.3f}" for value in (least, median, greatest))
+            else:
+                vth, flat = "", ""
+            result = "PASS" if row.passed else "FAIL" + (f" ({'; '.join(row.failures)})" if row.failures else "")
+            lines.append(f"| {row.supply:.2f} | {row.mode} | {row.cell} | {row.arc} | {row.table_name} | {error} | "
+                         f"{vth} | {flat} | {result} |")
+        return lines
+
+    @classmethod
+    def summary_part(cls, rows):
+        if not rows:
+            return None
+        made = [row.comparison for row in rows if row.comparison is not None]
+        largest = max(made, key=lambda c: abs(c.worst_pct), default=None)
+        worst_text = "none" if largest is None else f"{largest.worst_pct:+.2f} %"
+        failed = sum(1 for row in rows if row.failures)
+        return f"{len(rows)} Eq. 3 tables, worst {worst_text}" + (f", {failed} fits failed" if failed else "")
+
+
+def comparison_text(comparison):
+    where = " / ".join(f"{value:g}" for value in (comparison.index_1, comparison.index_2) if value is not None)
+    return (f"{comparison.worst_pct:+.2f} % at {where} (predicted {comparison.predicted:.2f} ps, written "
+            f"{comparison.written:.2f} ps)")
+
+
+def fit_sets(corner_list):
+    """(supply, mode) pairs whose fresh, 10, 20 and 44 mV corners are all among the corners."""
+    names = {corner.name for corner in corner_list}
+    sets = []
+    for vdd in dict.fromkeys(corner.vdd for corner in corner_list):
+        for mode in MODES:
+            needed = [Corner(vdd)] + [Corner(vdd, mode, shift) for shift in (*FIT_SHIFTS_MV[1:], CHECK_SHIFT_MV)]
+            if all(corner.name in names for corner in needed):
+                sets.append((vdd, mode))
+    return sets
+
+
+def fit_rows(short_names, corner_list, build):
+    """Eq. 3 fitted entry by entry on the 0, 10 and 44 mV delay tables and compared with the 20 mV table."""
+    rows = []
+    for vdd, mode in fit_sets(corner_list):
+        shifted = {shift: (Corner(vdd) if shift == 0 else Corner(vdd, mode, shift))
+                   for shift in (*FIT_SHIFTS_MV, CHECK_SHIFT_MV)}
+        for name in short_names:
+            description = cells.load(name)
+            tables = {shift: read_arc_tables(library_path(build, corner, description), description)
+                      for shift, corner in shifted.items()}
+            for number, arc in enumerate(description.arcs):
+                for table_name in DELAY_TABLES:
+                    row = FitRow(vdd, mode, description.cell, f"{arc.related_pin}->{arc.pin}", table_name)
+                    rows.append(row)
+                    try:
+                        fitted = fit_tables({shift: tables[shift][(number, table_name)] for shift in FIT_SHIFTS_MV},
+                                            vdd)
+                        row.comparison = compare(fitted.predict(CHECK_SHIFT_MV),
+                                                 tables[CHECK_SHIFT_MV][(number, table_name)])
+                        row.vth = vth_summary(fitted)
+                    except FitError as error:
+                        row.failures.append(str(error))
+    return rows

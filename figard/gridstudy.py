@@ -2,7 +2,9 @@ from dataclasses import dataclass, field
 
 from figard import cells, jobs, verify
 from figard.characterise import prepare
-from figard.verify import FIGURES, PULSE
+from figard.compare import Compared
+from figard.tables import table_value
+from figard.written import FIGURES, PULSE, library_path, read_arc_tables, read_constraint_tables
 
 HALF_BOUND_PCT = 2.0
 HALF_BOUND_PS = 0.8
@@ -36,7 +38,7 @@ def grid_centres(index_1, index_2=()):
 
 
 @dataclass(frozen=True)
-class Centre(verify.Compared):
+class Centre(Compared):
     cell: tuple  # grid cell (i, j), or interval (i,) of a table of one variable
     point: tuple  # in the units of the indices
     table: float  # ps, interpolated in the written table
@@ -101,9 +103,9 @@ def study(short_names, corners, build, jobs_count=None):
     written = {}
     for corner in corners:
         for name, description in descriptions.items():
-            path = verify.library_path(build, corner, description)
-            arcs = verify.read_arc_tables(path, description)
-            constraints = verify.read_constraint_tables(path, description) if description.constraints else {}
+            path = library_path(build, corner, description)
+            arcs = read_arc_tables(path, description)
+            constraints = read_constraint_tables(path, description) if description.constraints else {}
             written[(corner.name, name)] = arcs, constraints
 
     _, descriptions, setup = prepare(short_names, build)
@@ -123,7 +125,7 @@ def study(short_names, corners, build, jobs_count=None):
                     studies.append(entry)
                     for cell, point in grid_centres(table.index_1, table.index_2):
                         at_point.setdefault(point, []).append(
-                            (entry, cell, point, verify.table_value(table, point), figure))
+                            (entry, cell, point, table_value(table, point), figure))
                 for point, entries in at_point.items():
                     tasks.append((verify.arc_point_task, (setup, name, number, corner, point)))
                     slots.append(entries)
@@ -140,7 +142,7 @@ def study(short_names, corners, build, jobs_count=None):
                 studies.append(entry)
                 task = verify.pulse_task if pulse else verify.setup_hold_task
                 for cell, point in grid_centres(*indices):
-                    expected = verify.table_value(table, point)
+                    expected = table_value(table, point)
                     tasks.append((task, (setup, name, number, corner, table_name, point, load, expected)))
                     slots.append([(entry, cell, point, expected, None)])
 

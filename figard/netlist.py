@@ -101,9 +101,9 @@ def ports(cell, source=None):
 
 
 def write(cell, directory, source=None):
+    text = cell_netlist(cell, source)
     path = Path(directory) / f"{cell}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = cell_netlist(cell, source)
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     return path

@@ -1,4 +1,4 @@
-from figard import cells, corners
+from figard import cells, corners, kit
 
 LIMITS = "signoff/figard.limits.toml"
 
@@ -48,8 +48,14 @@ def _value(value):
     return str(value)
 
 
-def render(cell_names=corners.SAMPLE_CELLS, corner_names=corners.SAMPLE_CORNERS, nominal=0.7):
+def _nominal(nominal):
+    """The supply of the kit's tables, from the shipped header unless given."""
+    return kit.read_header().nom_voltage if nominal is None else nominal
+
+
+def render(cell_names=corners.SAMPLE_CELLS, corner_names=corners.SAMPLE_CORNERS, nominal=None):
     """The CI configuration: the sample, its committed Liberty and the planted faults."""
+    nominal = _nominal(nominal)
     lines = _library_and_corners("figard signoff-config", cell_names, corner_names, nominal)
     for corner_name in corner_names:
         lines += [
@@ -64,12 +70,13 @@ def render(cell_names=corners.SAMPLE_CELLS, corner_names=corners.SAMPLE_CORNERS,
     return "\n".join(lines) + "\n"
 
 
-def render_release(cell_names=corners.RELEASE_CELLS, nominal=0.7):
+def render_release(cell_names=corners.RELEASE_CELLS, nominal=None):
     """Every cell built so far at all 30 corners, with no [[rebuilt]] and no [[fault]].
 
     The faults are the CI configuration's gate and stay there. corner_shift_dropped patches
     signoff/figard.toml, so planted under this file it would change nothing judged here and fail as uncaught.
     """
+    nominal = _nominal(nominal)
     corner_names = [corner.name for corner in corners.all_corners(nominal)]
     lines = _library_and_corners("figard signoff-config --release", cell_names, corner_names, nominal)
     return "\n".join(lines) + "\n"

@@ -68,3 +68,8 @@ def bilinear(table, x, y):
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
                  + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def table_value(table, point):
+    """The table interpolated at a point (x,) of a table of one variable or (x, y) of two."""
+    return linear(table, point[0]) if table.one_dimensional else bilinear(table, *point)

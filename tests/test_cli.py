@@ -30,6 +30,13 @@ def test_unknown_cell_is_a_clear_error(tmp_path, capsys):
     assert "NOCELLx1" in capsys.readouterr().err
 
 
+def test_netlist_with_a_wrong_kit_root_leaves_no_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert cli.main(["netlist", "INVx1", "--build", str(tmp_path / "build")]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
 # CORNER LISTS
 def test_all_corners_are_the_thirty_of_the_release():
     names = [corner.name for corner in cli._corner_list(["all"])]

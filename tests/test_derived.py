@@ -1,10 +1,10 @@
 import pytest
 
 from figard import cli, derate, fit, sta, verify
-from figard.corners import parse
-from figard.derate import INCREASE, RATIO
+from figard.compare import ArcCheck, ArcRow, Check, Row
+from figard.derate import INCREASE, RATIO, PlaybackArcRow, PlaybackRow, ScriptRow
+from figard.fit import FitRow
 from figard.tables import Table
-from figard.verify import ArcCheck, ArcRow, Check, FitRow, PathRow, PlaybackArcRow, PlaybackRow, Row
 
 SLEWS = (10.0, 20.0, 40.0)
 LOADS = (1.0, 2.0, 4.0)
@@ -29,7 +29,7 @@ def _played(point, direct, kind=RATIO, scale=1.0):
     else:
         row = Row(CORNER, key[0], "D", "setup_rising rise_constraint", [Check(point, 0.0, direct, 3)], key=key)
     scaled = [tuple(tuple(value * scale for value in row) for row in table) for table in (FRESH, AGED)]
-    [played] = verify.playback_rows([row], [_derate(kind, key, *scaled)])
+    [played] = derate.playback_rows([row], [_derate(kind, key, *scaled)])
     return played
 
 
@@ -69,31 +69,24 @@ def test_playback_fails_where_no_ratio_is_given():
     fresh = [list(row) for row in FRESH]
     fresh[2][2] = 0.8
     row = ArcRow(CORNER, ARC_KEY[0], "A->Y", "cell_rise", [ArcCheck((35.0, 3.0), 0.0, 20.0)], key=ARC_KEY)
-    [played] = verify.playback_rows([row], [_derate(RATIO, ARC_KEY, fresh=fresh)])
+    [played] = derate.playback_rows([row], [_derate(RATIO, ARC_KEY, fresh=fresh)])
     assert not played.passed
     assert "no ratio at 35 / 3" in played.failures[0]
 
 
 def test_a_failed_direct_run_fails_its_playback():
     row = ArcRow(CORNER, ARC_KEY[0], "A->Y", "cell_rise", [], ["MeasureError: no edge"], key=ARC_KEY)
-    [played] = verify.playback_rows([row], [_derate(RATIO, ARC_KEY)])
+    [played] = derate.playback_rows([row], [_derate(RATIO, ARC_KEY)])
     assert not played.passed and played.failures == ["MeasureError: no edge"]
 
 
 def test_a_row_of_another_corner_is_not_played_back():
     row = ArcRow("tt_0p50v_both44", ARC_KEY[0], "A->Y", "cell_rise", [ArcCheck((15.0, 1.5), 0.0, 20.0)],
                  key=ARC_KEY)
-    assert verify.playback_rows([row], [_derate(RATIO, ARC_KEY)]) == []
+    assert derate.playback_rows([row], [_derate(RATIO, ARC_KEY)]) == []
 
 
 # WHAT MUST BE MADE
-
-def test_fit_sets_need_all_four_corners():
-    names = ["tt_0p70v_fresh", "tt_0p70v_both10", "tt_0p70v_both20", "tt_0p70v_both44", "tt_0p70v_nbti10",
-             "tt_0p70v_nbti44"]
-    assert verify.fit_sets([parse(name) for name in names]) == [(0.7, "both")]
-    assert verify.fit_sets([parse(name) for name in names if name != "tt_0p70v_both20"]) == []
-
 
 def _comparison(percent):
     return fit.Comparison(percent, 320.0, 0.72, 100.0 * (1 + percent / 100), 100.0)
@@ -106,7 +99,7 @@ def _made(corners, fits=True, timed=None):
     if fits:
         rows.append(FitRow(0.7, "both", "INVx1_ASAP7_75t_R", "A->Y", "cell_rise", _comparison(1.0)))
     for name in corners if timed is None else timed:
-        rows.append(PathRow(name, sta.PathCheck(name, sta.Slacks(10.0, 5.0), sta.Slacks(12.0, 6.0))))
+        rows.append(ScriptRow(name, sta.PathCheck(name, sta.Slacks(10.0, 5.0), sta.Slacks(12.0, 6.0))))
     return rows
 
 
@@ -124,7 +117,7 @@ def test_required_checks_missing_each_fail():
         "no derate script check at tt_0p70v_pbti44"]
 
 
-# EQ. 3 AND PATH ROWS
+# EQ. 3 AND DERATE SCRIPT ROWS
 
 @pytest.mark.parametrize("percent, passed", [(4.99, True), (-4.99, True), (5.01, False), (-5.01, False)])
 def test_fit_row_passes_within_five_percent(percent, passed):
@@ -141,9 +134,9 @@ def test_a_failed_or_missing_fit_fails():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_summary_names_the_worst_fit_and_least_pessimism_in_both_orders(order):
     fits = [FitRow(0.7, "both", "X", "A->Y", "cell_rise", _comparison(value)) for value in (-3.0, 1.0)]
-    paths = [PathRow(name, sta.PathCheck(name, sta.Slacks(100.0, 50.0), sta.Slacks(100.0 + setup, 50.0 + hold)))
+    scripts = [ScriptRow(name, sta.PathCheck(name, sta.Slacks(100.0, 50.0), sta.Slacks(100.0 + setup, 50.0 + hold)))
              for name, setup, hold in (("tt_0p70v_nbti44", 5.0, 0.5), ("tt_0p70v_pbti44", 0.25, 7.0))]
-    rows = [fits[i] for i in order] + [paths[i] for i in order]
+    rows = [fits[i] for i in order] + [scripts[i] for i in order]
     line = verify.summary(rows)
     assert "2 Eq. 3 tables, worst -3.00 %" in line
     assert "2 derate script corners, least pessimism +0.25 ps" in line
@@ -151,11 +144,11 @@ def test_summary_names_the_worst_fit_and_least_pessimism_in_both_orders(order):
 
 
 @pytest.mark.parametrize("setup, hold", [(0.001, 0.0), (0.0, -0.001), (-0.001, 5.0)])
-def test_path_row_fails_where_the_derated_slack_is_better(setup, hold):
+def test_script_row_fails_where_the_derated_slack_is_better(setup, hold):
     check = sta.PathCheck("tt_0p70v_nbti44", sta.Slacks(100.0, 50.0), sta.Slacks(100.0 - setup, 50.0 + hold))
-    row = PathRow("tt_0p70v_nbti44", check)
+    row = ScriptRow("tt_0p70v_nbti44", check)
     assert row.passed is (setup <= 0 and hold >= 0)
-    assert not PathRow("tt_0p70v_nbti44", None, ["StaError: Warning 354"]).passed
+    assert not ScriptRow("tt_0p70v_nbti44", None, ["StaError: Warning 354"]).passed
 
 
 def test_report_lists_what_was_not_made():
@@ -164,20 +157,33 @@ def test_report_lists_what_was_not_made():
     assert "Derate playback against the same direct runs:" in text
 
 
+def test_both_kinds_of_playback_share_one_summary_part_and_keep_their_own_tables():
+    rows = [PlaybackRow(CORNER, SETUP_KEY[0], "D", "setup_rising rise_constraint", [Check((40.0, 2.0), 18.5, 18.0, 3)]),
+            PlaybackArcRow(CORNER, ARC_KEY[0], "A->Y", "cell_rise", [ArcCheck((35.0, 2.5), 23.0, 20.0)])]
+    text = verify.report(rows)
+    assert text.count("Derate playback against the same direct runs:") == 2
+    assert text.index("| corner | cell | pin |") < text.index("| corner | cell | arc |")
+    assert "; 2 playback points, worst +3.00 ps (+15.0 %), FAIL" in verify.summary(rows)
+    assert verify.misses(rows) == [f"MISS {ARC_KEY[0]} at {CORNER}, A->Y cell_rise at slew 35 ps, load 2.5 fF: "
+                                   "playback 23.000 ps, direct 20.000 ps, difference +3.000 ps (+15.00 %), bound "
+                                   "2.000 ps"]
+
+
 def test_failure_lines_name_each_kind_of_row():
     rows = [FitRow(0.7, "both", "X", "A->Y", "cell_fall", failures=["a pole"]),
-            PathRow("tt_0p70v_nbti44", failures=["Warning"]),
+            ScriptRow("tt_0p70v_nbti44", failures=["Warning"]),
             ArcRow(CORNER, "X", "A->Y", "cell_rise", failures=["MeasureError"]),
             ArcRow(CORNER, "X", "A->Y", "cell_fall", failures=["MeasureError"])]
-    assert verify.failure_lines(rows) == ["FAIL Eq. 3 X A->Y cell_fall at 0.70 V both: a pole",
-                                          "FAIL derate script at tt_0p70v_nbti44: Warning",
-                                          f"FAIL X at {CORNER}: MeasureError"]
+    assert verify.failure_lines(rows) == [f"FAIL X at {CORNER}: MeasureError",
+                                          "FAIL Eq. 3 X A->Y cell_fall at 0.70 V both: a pole",
+                                          "FAIL derate script at tt_0p70v_nbti44: Warning"]
 
 
 def test_command_fails_when_a_required_check_is_missing(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(verify, "verify", lambda *arguments: [])
     monkeypatch.setattr(verify, "derived_rows",
                         lambda *arguments: (_made(["tt_0p70v_nbti44", "tt_0p70v_both44"]), []))
+    monkeypatch.setattr(verify, "timed_path_rows", lambda *arguments: ([], []))
     assert cli.main(["verify", "--build", str(tmp_path), "--require-derates"]) == 1
     assert "FAIL no derate playback at a pbti corner" in capsys.readouterr().err
     assert cli.main(["verify", "--build", str(tmp_path)]) == 0

@@ -2,7 +2,9 @@ import math
 
 import pytest
 
-from figard.fit import CHECK_SHIFT_MV, FIT_SHIFTS_MV, FitError, compare, fit_entry, fit_tables, vth_summary
+from figard.corners import parse
+from figard.fit import (CHECK_SHIFT_MV, FIT_SHIFTS_MV, FitError, compare, fit_entry, fit_sets, fit_tables,
+                        vth_summary)
 from figard.tables import Table
 
 # DFFHQNx1 clock to QN at 0.50 V, ps at 0, 10, 20 and 44 mV
@@ -193,3 +195,12 @@ def test_first_of_equal_errors_is_kept():
 def test_compare_needs_matching_indices():
     with pytest.raises(FitError, match="index_2"):
         compare(Table.from_vector((5.0,), (100.0,)), single(100.0))
+
+
+# CORNER SETS
+
+def test_fit_sets_need_all_four_corners():
+    names = ["tt_0p70v_fresh", "tt_0p70v_both10", "tt_0p70v_both20", "tt_0p70v_both44", "tt_0p70v_nbti10",
+             "tt_0p70v_nbti44"]
+    assert fit_sets([parse(name) for name in names]) == [(0.7, "both")]
+    assert fit_sets([parse(name) for name in names if name != "tt_0p70v_both20"]) == []

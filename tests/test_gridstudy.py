@@ -1,8 +1,8 @@
 import pytest
 
-from figard import cells, cli, gridstudy, jobs, kit, liberty, verify
+from figard import cells, cli, gridstudy, jobs, kit, liberty, verify, written
 from figard.characterise import Build
-from figard.constraints import Point
+from figard.constraints import TABLES, Point
 from figard.corners import parse
 from figard.gridstudy import Centre, Study, exceeds, grid_centres, half_bound, proposals, report
 from figard.results import CellResult, ConstraintTables, PinCapacitance, TimingArc
@@ -161,9 +161,9 @@ def _write(folder, short_name, corner):
         indices = header.template(constraint.template).indices
         if constraint.timing_type == "min_pulse_width":
             tables = {name: Table.from_vector(indices[0], [30.0 + i for i in range(len(indices[0]))])
-                      for name in verify.TABLES}
+                      for name in TABLES}
         else:
-            tables = {name: _ramp(*indices, 5.0) for name in verify.TABLES}
+            tables = {name: _ramp(*indices, 5.0) for name in TABLES}
         constraints.append(ConstraintTables(constraint.pin, constraint.related_pin, constraint.timing_type, tables))
     result = CellResult(description.cell, corner, {pin.name: PinCapacitance(0.5, 0.5) for pin in description.inputs},
                         arcs, constraints)
@@ -192,14 +192,14 @@ def test_every_centre_goes_to_the_pool_and_comes_back_in_its_study(tmp_path, mon
     studies = gridstudy.study(["DFFHQNx1"], [AGED], Build(tmp_path), 2)
 
     assert [entry.table for entry in studies] == (
-        [f"CLK->QN {name}" for name in verify.FIGURES]
+        [f"CLK->QN {name}" for name in written.FIGURES]
         + [f"{pin} {kind} {name}" for pin, kind in (("D", "setup_rising"), ("D", "hold_rising"),
-                                                     ("CLK", "min_pulse_width")) for name in verify.TABLES])
+                                                     ("CLK", "min_pulse_width")) for name in TABLES])
     assert len(seen) == 36 + 4 * 36 + 2 * 6
     assert {function for function, _ in seen} == {verify.arc_point_task, verify.setup_hold_task, verify.pulse_task}
     assert [len(entry.centres) for entry in studies] == [36] * 8 + [6, 5]
     assert studies[-1].failures == ["RuntimeError: no convergence"]
-    assert all(centre.direct == FIGURE_VALUES[verify.FIGURES[entry.table.split()[1]]]
+    assert all(centre.direct == FIGURE_VALUES[written.FIGURES[entry.table.split()[1]]]
                for entry in studies[:4] for centre in entry.centres)
 
     # the searched setup and hold centre at the smallest slews lies 1 ps under the table

@@ -13,24 +13,26 @@ CORNERS = ("tt_0p70v_fresh", "tt_0p70v_nbti44")
 COUNT_MISSES = """
 import sys
 from pathlib import Path
-from figard import cells, derate, verify
+from figard import cells, derate, verify, written
 from figard.characterise import Build
+from figard.compare import ArcCheck, ArcRow
 from figard.corners import parse
+from figard.tables import table_value
 
 build, corner = Build(Path(sys.argv[1])), parse("tt_0p70v_nbti44")
 rows = []
 for name in ("INVx1", "NAND2xp33", "DFFHQNx1"):
     description = cells.load(name)
-    tables = verify.read_arc_tables(verify.library_path(build, corner, description), description)
+    tables = written.read_arc_tables(written.library_path(build, corner, description), description)
     for (number, table_name), table in tables.items():
         arc = description.arcs[number]
-        row = verify.ArcRow(corner.name, description.cell, f"{arc.related_pin}->{arc.pin}", table_name,
-                            key=(description.cell, arc.pin, arc.related_pin, arc.timing_type, table_name))
+        row = ArcRow(corner.name, description.cell, f"{arc.related_pin}->{arc.pin}", table_name,
+                     key=(description.cell, arc.pin, arc.related_pin, arc.timing_type, table_name))
         for point in verify.unseen_points(table.index_1, table.index_2):
-            value = verify.table_value(table, point)
-            row.checks.append(verify.ArcCheck(point, value, value))
+            value = table_value(table, point)
+            row.checks.append(ArcCheck(point, value, value))
         rows.append(row)
-played = verify.playback_rows(rows, derate.corner_derates(["INVx1", "NAND2xp33", "DFFHQNx1"], corner, build))
+played = derate.playback_rows(rows, derate.corner_derates(["INVx1", "NAND2xp33", "DFFHQNx1"], corner, build))
 print(sum(len(row.checks) for row in played), len(verify.misses(played)))
 """
 

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from figard import release
+from figard import path, release
 
 CORNERS = ["tt_0p70v_fresh", "tt_0p70v_both4", "tt_0p70v_both44"]
 
@@ -13,13 +13,15 @@ def _report(items, verdict="PASS", figures=None):
 
 
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
+PATH_TABLE = "\n".join([path.TABLE_HEADER, "|---|---|---|---|---|---|---|---|---|---|",
+                        "| tt_0p70v_fresh | rise | 112.73 | 113.34 | +0.54 | 128.82 | 128.57 | -0.19 | 113.345 | PASS |"])
 
 
 def _folder(tmp_path, times=None, report=None):
     folder = tmp_path / "release"
     folder.mkdir()
-    for step, seconds in (("characterise", "3600 20000 100"), ("verify", "600 4000 10"), ("derate", "30 40 5"),
-                          ("signoff", "1800 9000 50")):
+    for step, seconds in (("characterise", "3600 20000 100"), ("verify", "600 4000 10"), ("map", "20 30 2"),
+                          ("derate", "30 40 5"), ("signoff", "1800 9000 50")):
         (folder / f"{step}.command").write_text(f"PYTHONPATH=/x/y build/venv/bin/python -m figard {step} --corners all\n")
         (folder / f"{step}.commit").write_text(COMMIT + ("\n M figard/cli.py\n" if step == "signoff" else "\n"))
         (folder / f"{step}.status").write_text("0\n")
@@ -29,7 +31,8 @@ def _folder(tmp_path, times=None, report=None):
     (folder / "characterise.log").write_text(
         "wrote build/lib/x.lib\n"
         "release:liberty:DFFHQNx1_ASAP7_75t_R/tt_0p70v_both44/present    left out: constraint: SearchError: no bracket\n")
-    (folder / "verify.md").write_text("| table |\n\nverify: 10 points, worst +1.00 ps, PASS\n")
+    (folder / "verify.md").write_text(f"| table |\n\n{PATH_TABLE}\n\nverify: 10 points, worst +1.00 ps, PASS\n")
+    (folder / "map.log").write_text("tt_0p70v_fresh  DFFHQNx1_ASAP7_75t_R 4, INVx1_ASAP7_75t_R 11  PASS\n")
     path = tmp_path / "report.json"
     path.write_text(json.dumps(report if report is not None else _report([
         {"name": "DFFHQNx1_ASAP7_75t_R/tt_0p70v_both44/cell_rise", "status": "pass"},
@@ -59,6 +62,27 @@ def test_report_names_commit_times_medians_and_left_out_corners(tmp_path):
     assert "`release:liberty:DFFHQNx1_ASAP7_75t_R/tt_0p70v_both44/present`: constraint: SearchError" in text
     assert "verify: 10 points, worst +1.00 ps, PASS" in text
     assert "| tt_0p70v_both4 | 1/2 |" in text
+    assert "| tt_0p70v_fresh | rise | 112.73 | 113.34 |" in text
+    assert "every corner passed" in text and "    tt_0p70v_fresh  DFFHQNx1_ASAP7_75t_R 4" in text
+
+
+@pytest.mark.parametrize("change", [
+    lambda folder: (folder / "verify.md").write_text("verify: 10 points, PASS\n"),
+    lambda folder: (folder / "verify.md").write_text(f"{path.TABLE_HEADER}\n\nverify: 10 points, PASS\n"),
+    lambda folder: (folder / "map.log").write_text("nothing mapped\n"),
+    lambda folder: (folder / "map.log").unlink(),
+], ids=["no_path_table", "empty_path_table", "no_corner_mapped", "no_map_log"])
+def test_missing_path_table_or_mapping_fails(tmp_path, change):
+    folder, path_json = _folder(tmp_path)
+    change(folder)
+    with pytest.raises((ValueError, FileNotFoundError)):
+        release.render(folder, path_json, CORNERS)
+
+
+def test_a_failed_corner_of_the_map_step_is_said(tmp_path):
+    folder, path_json = _folder(tmp_path)
+    (folder / "map.log").write_text("tt_0p70v_fresh  INVx1_ASAP7_75t_R 11  FAIL missing library\n")
+    assert "a corner failed" in release.render(folder, path_json, CORNERS)
 
 
 @pytest.mark.parametrize("times", [

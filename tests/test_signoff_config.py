@@ -1,11 +1,12 @@
 import shutil
 import subprocess
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from figard import cells, cli, corners, signoff_config
+from figard import cells, cli, corners, kit, signoff_config
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "signoff" / "figard.toml"
@@ -63,7 +64,7 @@ def test_fault_patches_are_listed():
     assert all((ROOT / fault["patch"]).read_text().startswith("Deliberate test bug") for fault in faults)
 
 
-@pytest.mark.parametrize("name", [fault["name"] for fault in signoff_config.FAULTS] + ["playback_ratio_divided"])
+@pytest.mark.parametrize("name", sorted(path.stem for path in (ROOT / "tests" / "faults").glob("*.patch")))
 def test_fault_patch_applies_to_this_tree(name, tmp_path):
     patch = ROOT / "tests" / "faults" / f"{name}.patch"
     target = patch.read_text().split("+++ b/")[1].split()[0]
@@ -143,3 +144,16 @@ def test_check_reads_the_committed_file_by_default(monkeypatch, capsys, argument
     monkeypatch.chdir(ROOT)
     assert cli.main(["signoff-config", *arguments, "--check"]) == 0
     assert capsys.readouterr().out == f"{path} is current\n"
+
+
+def test_nominal_supply_comes_from_the_kit_header(monkeypatch):
+    header = kit.read_header()
+    assert signoff_config.render() == signoff_config.render(nominal=header.nom_voltage)
+
+    # a kit whose tables were at 0.60 V would mark the 0.70 V fresh corner unlike the kit
+    monkeypatch.setattr(kit, "read_header", lambda path=None: replace(header, nom_voltage=0.6))
+    data = tomllib.loads(signoff_config.render())
+    fresh = next(corner for corner in data["corner"] if corner["name"] == "tt_0p70v_fresh")
+    assert fresh["unlike_kit"] == "the kit ships no tables at 0.70 V"
+    release = tomllib.loads(signoff_config.render_release())
+    assert [corner["name"] for corner in release["corner"]][0] == "tt_0p60v_fresh"

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from figard.tables import Table, bilinear, linear
+from figard.tables import Table, bilinear, linear, table_value
 
 SLEWS = (1.0, 2.0, 4.0)
 LOADS = (10.0, 20.0, 40.0)
@@ -115,3 +115,12 @@ def test_each_interpolation_refuses_the_other_shape():
         linear(UNEVEN, 1.5)
     with pytest.raises(ValueError, match="two variables"):
         bilinear(VECTOR, 1.5, 10.0)
+
+
+# EITHER KIND
+
+def test_table_value_interpolates_either_kind():
+    grid = Table.from_grid((10.0, 20.0), (1.0, 3.0), ((0.0, 2.0), (10.0, 12.0)))
+    assert table_value(grid, (15.0, 2.0)) == pytest.approx(6.0)
+    vector = Table.from_vector((10.0, 20.0, 40.0), (1.0, 3.0, 7.0))
+    assert table_value(vector, (30.0,)) == pytest.approx(5.0)

@@ -2,14 +2,15 @@ import dataclasses
 
 import pytest
 
-from figard import cells, cli, corners, jobs, kit, liberty, verify
+from figard import cells, cli, compare, corners, jobs, kit, liberty, path, verify
 from figard.characterise import Build
-from figard.constraints import Point
+from figard.compare import ArcCheck, ArcRow, Check, Row
+from figard.constraints import TABLES, Point
 from figard.corners import parse
 from figard.measure import MeasureError
 from figard.results import CellResult, ConstraintTables, PinCapacitance, TimingArc
-from figard.tables import Table
-from figard.verify import ArcCheck, ArcRow, Check, Row
+from figard.tables import Table, table_value
+from figard.written import FIGURES, read_arc_tables, read_constraint_tables
 
 CORNER = parse("tt_0p70v_fresh")
 AGED = parse("tt_0p50v_both44")
@@ -63,20 +64,20 @@ def test_unseen_points_need_an_interval(indices):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_is_the_largest_magnitude_in_either_order(order):
     checks = [Check((10.0, 20.0), 12.0, 10.0, 5), Check((30.0, 20.0), 7.5, 10.0, 6)]
-    found = verify.worst([checks[position] for position in order])
+    found = compare.worst([checks[position] for position in order])
     assert found.difference == pytest.approx(-2.5)
     assert found.point == (30.0, 20.0)
 
 
 def test_worst_of_nothing_is_none():
-    assert verify.worst([]) is None
+    assert compare.worst([]) is None
 
 
 @pytest.mark.parametrize("difference, expected", [
     (3.0, True), (-3.0, True), (3.01, False), (-3.01, False), (0.0, True),
 ])
 def test_bound_is_three_ps_inclusive(difference, expected):
-    assert verify.within_bound(difference) is expected
+    assert compare.within_bound(difference) is expected
 
 
 @pytest.mark.parametrize("table, expected", [(13.0, True), (7.0, True), (13.01, False), (6.99, False)])
@@ -96,13 +97,6 @@ def test_failed_search_fails_the_row():
     assert not verify.passed([])
 
 
-def test_table_value_interpolates_either_kind():
-    grid = Table.from_grid((10.0, 20.0), (1.0, 3.0), ((0.0, 2.0), (10.0, 12.0)))
-    assert verify.table_value(grid, (15.0, 2.0)) == pytest.approx(6.0)
-    vector = Table.from_vector((10.0, 20.0, 40.0), (1.0, 3.0, 7.0))
-    assert verify.table_value(vector, (30.0,)) == pytest.approx(5.0)
-
-
 # DELAY AND SLEW COMPARISON
 
 # the bound is 2 ps below 40 ps and 5 % above it
@@ -112,7 +106,7 @@ def test_table_value_interpolates_either_kind():
     (-10.0, -8.01, True), (-10.0, -7.99, False),
 ])
 def test_arc_bound_is_five_percent_or_two_ps(direct, table, expected):
-    assert verify.within_arc_bound(table, direct) is expected
+    assert compare.within_arc_bound(table, direct) is expected
     row = ArcRow("tt_0p50v_both44", "INVx1_ASAP7_75t_R", "A->Y", "cell_rise",
                  [ArcCheck((7.5, 0.72), direct + 0.5, direct), ArcCheck((15.0, 0.72), table, direct)])
     assert row.passed is expected
@@ -124,7 +118,7 @@ def test_arc_bound_is_five_percent_or_two_ps(direct, table, expected):
 def test_worst_arc_check_is_the_largest_share_of_its_bound_in_either_order(order):
     # 3 ps on 20 ps uses 1.5 of its 2 ps bound, 12 ps on 200 ps 1.2 of its 10 ps bound
     checks = [ArcCheck((7.5, 0.72), 23.0, 20.0), ArcCheck((240.0, 1.08), 212.0, 200.0)]
-    found = verify.worst([checks[position] for position in order])
+    found = compare.worst([checks[position] for position in order])
     assert found.point == (7.5, 0.72)
     assert found.share == pytest.approx(1.5)
     assert found.percent == pytest.approx(15.0)
@@ -133,7 +127,7 @@ def test_worst_arc_check_is_the_largest_share_of_its_bound_in_either_order(order
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_of_two_large_arc_misses_is_the_larger_in_either_order(order):
     checks = [ArcCheck((60.0, 2.16), 106.0, 100.0), ArcCheck((120.0, 2.16), 91.5, 100.0)]
-    found = verify.worst([checks[position] for position in order])
+    found = compare.worst([checks[position] for position in order])
     assert found.difference == pytest.approx(-8.5)
     assert found.percent == pytest.approx(-8.5)
 
@@ -247,6 +241,52 @@ def test_report_file_names_the_corners_and_no_date():
     assert text.endswith(verify.report(_rows()))
 
 
+@dataclasses.dataclass
+class _Timed:
+    corner: str
+    slack: float
+    failures: list = dataclasses.field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures and self.slack >= 0
+
+    def miss_lines(self):
+        return [] if self.slack >= 0 else [f"MISS timed at {self.corner}: slack {self.slack:g} ps"]
+
+    def failure_lines(self):
+        return [f"FAIL timed at {self.corner}: {message}" for message in self.failures]
+
+    @classmethod
+    def table(cls, rows):
+        return ["| corner | slack ps |", "|---|---|"] + [f"| {row.corner} | {row.slack:g} |" for row in rows]
+
+    @classmethod
+    def summary_part(cls, rows):
+        return f"{len(rows)} timed corners" if rows else None
+
+
+def test_a_new_row_kind_plugs_in_with_its_entry_in_the_list(monkeypatch):
+    monkeypatch.setattr(verify, "ROW_KINDS", [*verify.ROW_KINDS, _Timed])
+    timed = [_Timed("tt_0p70v_fresh", 12.0), _Timed("tt_0p50v_both44", -0.5, ["StaError: Warning"])]
+    rows = [timed[0], *_rows(), timed[1]]
+    lines = verify.report(rows).splitlines()
+    assert lines[:2] == verify.report(_rows()).splitlines()[:2]
+    assert lines[4:10] == ["", "| corner | slack ps |", "|---|---|", "| tt_0p70v_fresh | 12 |",
+                           "| tt_0p50v_both44 | -0.5 |", ""]
+    assert lines[-1].endswith("; 0 delay and slew points, worst none; 2 timed corners, FAIL")
+    assert verify.misses(rows) == ["MISS timed at tt_0p50v_both44: slack -0.5 ps"]
+    assert verify.failure_lines(rows) == ["FAIL timed at tt_0p50v_both44: StaError: Warning"]
+    assert verify.summary(_rows() + timed[:1]).endswith("; 1 timed corners, PASS")
+
+
+def test_a_row_of_no_listed_kind_fails():
+    rows = _rows() + [_Timed("tt_0p70v_fresh", 12.0)]
+    for gather in (verify.report, verify.summary, verify.misses, verify.failure_lines):
+        with pytest.raises(ValueError, match="_Timed is not a row kind that verify reports"):
+            gather(rows)
+
+
 # READING THE WRITTEN TABLES
 
 def _grid(index_1, index_2, offset):
@@ -267,11 +307,11 @@ def _result(description, corner=CORNER):
         indices = header.template(constraint.template).indices
         if constraint.timing_type == "min_pulse_width":
             tables = {name: Table.from_vector(indices[0], [30.0 + m + 0.5 * i for i in range(len(indices[0]))])
-                      for m, name in enumerate(verify.TABLES)}
+                      for m, name in enumerate(TABLES)}
         elif constraint.timing_type == "hold_rising":
-            tables = {name: _grid(*SMALL, -4.0 + m) for m, name in enumerate(verify.TABLES)}
+            tables = {name: _grid(*SMALL, -4.0 + m) for m, name in enumerate(TABLES)}
         else:
-            tables = {name: _grid(*indices, 10.0 * number + m) for m, name in enumerate(verify.TABLES)}
+            tables = {name: _grid(*indices, 10.0 * number + m) for m, name in enumerate(TABLES)}
         constraints.append(ConstraintTables(constraint.pin, constraint.related_pin, constraint.timing_type, tables))
     return CellResult(description.cell, corner, capacitance, arcs, constraints)
 
@@ -293,11 +333,11 @@ def test_tables_read_back(written):
     path, description, result = written
     text = path.read_text()
     assert text.count('index_1 ("10, 20, 40");') == 2
-    tables = verify.read_constraint_tables(path, description)
+    tables = read_constraint_tables(path, description)
     assert len(tables) == 6
     for number, constraint in enumerate(description.constraint):
         group = next(g for g in result.constraints if g.timing_type == constraint.timing_type)
-        for name in verify.TABLES:
+        for name in TABLES:
             assert tables[(number, name)] == group.tables[name]
     assert tables[(1, "rise_constraint")].index_1 == SMALL[0]
     assert tables[(2, "fall_constraint")].one_dimensional
@@ -306,7 +346,7 @@ def test_tables_read_back(written):
 def test_time_in_ns_is_read_in_ps(written):
     path, description, _ = written
     path.write_text(path.read_text().replace('time_unit : "1ps";', 'time_unit : "1ns";'))
-    tables = verify.read_constraint_tables(path, description)
+    tables = read_constraint_tables(path, description)
     assert tables[(1, "rise_constraint")].index_1 == pytest.approx((1e4, 2e4, 4e4))
     assert tables[(1, "rise_constraint")].values[0][0] == pytest.approx(-4e3)
 
@@ -314,7 +354,7 @@ def test_time_in_ns_is_read_in_ps(written):
 def test_missing_file_is_named(tmp_path):
     path = tmp_path / "lib" / "absent.lib"
     with pytest.raises(FileNotFoundError, match="absent.lib"):
-        verify.read_constraint_tables(path, cells.load("DFFHQNx1"))
+        read_constraint_tables(path, cells.load("DFFHQNx1"))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -331,7 +371,7 @@ def test_missing_table_is_named(written, old, new, message):
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(ValueError, match=message):
-        verify.read_constraint_tables(path, description)
+        read_constraint_tables(path, description)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -350,14 +390,14 @@ def test_garbled_table_is_named(written, old, new, message):
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(ValueError, match=message):
-        verify.read_constraint_tables(path, description)
+        read_constraint_tables(path, description)
 
 
 def test_arc_tables_read_back(written):
     path, description, result = written
-    tables = verify.read_arc_tables(path, description)
-    assert sorted(tables) == sorted((0, name) for name in verify.FIGURES)
-    for name in verify.FIGURES:
+    tables = read_arc_tables(path, description)
+    assert sorted(tables) == sorted((0, name) for name in FIGURES)
+    for name in FIGURES:
         assert tables[(0, name)] == result.arcs[0].tables[name]
     assert tables[(0, "cell_rise")].index_2[0] == 0.72
 
@@ -365,7 +405,7 @@ def test_arc_tables_read_back(written):
 def test_loads_in_pf_are_read_in_ff(written):
     path, description, _ = written
     path.write_text(path.read_text().replace("capacitive_load_unit (1,ff);", "capacitive_load_unit (1,pf);"))
-    table = verify.read_arc_tables(path, description)[(0, "cell_fall")]
+    table = read_arc_tables(path, description)[(0, "cell_fall")]
     assert table.index_2[0] == pytest.approx(720.0)
     assert table.index_1[0] == 5.0 and table.values[0][0] == 22.0
 
@@ -375,7 +415,7 @@ def test_timing_type_left_out_is_combinational(tmp_path):
     text = path.read_text()
     assert text.count("timing_type : combinational;") == 1
     path.write_text(text.replace("timing_type : combinational;", ""))
-    assert verify.read_arc_tables(path, description)[(0, "rise_transition")] == \
+    assert read_arc_tables(path, description)[(0, "rise_transition")] == \
         result.arcs[0].tables["rise_transition"]
 
 
@@ -392,7 +432,7 @@ def test_missing_arc_or_table_is_named(written, old, new, message):
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(ValueError, match=message):
-        verify.read_arc_tables(path, description)
+        read_arc_tables(path, description)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -411,7 +451,7 @@ def test_garbled_arc_table_is_named(written, old, new, message):
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(ValueError, match=message):
-        verify.read_arc_tables(path, description)
+        read_arc_tables(path, description)
 
 
 def test_arcs_the_file_cannot_tell_apart_are_refused(written):
@@ -420,7 +460,7 @@ def test_arcs_the_file_cannot_tell_apart_are_refused(written):
     twins = dataclasses.replace(description, arc=(arc, dataclasses.replace(arc, timing_sense="positive_unate")))
     with pytest.raises(ValueError, match="lists two rising_edge arcs from CLK to QN; the Liberty file writes no "
                                          "when condition"):
-        verify.read_arc_tables(path, twins)
+        read_arc_tables(path, twins)
 
 
 # COMMAND, WITH THE POOL STOOD IN FOR
@@ -440,9 +480,9 @@ def test_every_point_goes_to_the_pool_and_comes_back_in_its_row(written, monkeyp
     monkeypatch.setattr(jobs, "run_all", run_all)
     rows = verify.verify(["DFFHQNx1"], [CORNER], build, 2)
 
-    assert [row.table for row in rows] == [f"{kind} {name}" for kind in ("setup_rising", "hold_rising",
+    assert [row.table_name for row in rows] == [f"{kind} {name}" for kind in ("setup_rising", "hold_rising",
                                                                          "min_pulse_width")
-                                           for name in verify.TABLES]
+                                           for name in TABLES]
     assert [len(row.checks) + len(row.failures) for row in rows] == [32, 32, 12, 12, 7, 7]
     assert len(seen) == 102
     assert {function for function, _ in seen} == {verify.setup_hold_task, verify.pulse_task}
@@ -476,9 +516,9 @@ def test_aged_corner_adds_delay_and_slew_points(tmp_path, monkeypatch):
 
     arc_rows = [row for row in rows if isinstance(row, ArcRow)]
     assert len(rows) == 2 * 6 + 2 * 4
-    assert [(row.corner, row.cell, row.arc, row.table) for row in arc_rows] == [
+    assert [(row.corner, row.cell, row.arc, row.table_name) for row in arc_rows] == [
         (AGED.name, description.cell, arc, table)
-        for description, arc in ((inverter, "A->Y"), (dff, "CLK->QN")) for table in verify.FIGURES]
+        for description, arc in ((inverter, "A->Y"), (dff, "CLK->QN")) for table in FIGURES]
 
     # one simulation a point serves the four tables of its arc
     arc_tasks = [arguments for function, arguments in seen if function is verify.arc_point_task]
@@ -489,9 +529,9 @@ def test_aged_corner_adds_delay_and_slew_points(tmp_path, monkeypatch):
     assert arc_tasks[-1][1:] == ("DFFHQNx1", 0, AGED, (40.0, 23.04 + 0.75 * (46.08 - 23.04)))
 
     for row, result in zip(arc_rows, [inverter_result] * 4 + [dff_result] * 4):
-        table = result.arcs[0].tables[row.table]
-        assert all(check.direct == FIGURE_VALUES[verify.FIGURES[row.table]] for check in row.checks)
-        assert all(check.table == pytest.approx(verify.table_value(table, check.point)) for check in row.checks)
+        table = result.arcs[0].tables[row.table_name]
+        assert all(check.direct == FIGURE_VALUES[FIGURES[row.table_name]] for check in row.checks)
+        assert all(check.table == pytest.approx(table_value(table, check.point)) for check in row.checks)
     assert [len(row.checks) for row in arc_rows] == [32] * 4 + [31] * 4
     assert all(row.failures == ["MeasureError: edge A did not settle"] for row in arc_rows[4:])
     assert not verify.passed(rows)
@@ -530,6 +570,7 @@ def _stand_in(monkeypatch, rows):
 
     monkeypatch.setattr(verify, "verify", stand_in)
     monkeypatch.setattr(verify, "derived_rows", lambda *arguments: ([], []))
+    monkeypatch.setattr(verify, "timed_path_rows", lambda *arguments: ([], []))
     return asked
 
 
@@ -543,7 +584,7 @@ def test_command_defaults_to_every_sample_cell(tmp_path, monkeypatch, capsys):
 def test_command_fails_on_an_arc_miss_or_failure_and_names_each_once(tmp_path, monkeypatch, capsys):
     failure = "MeasureError: edge B did not settle"
     rows = [ArcRow(AGED.name, "INVx1_ASAP7_75t_R", "A->Y", table, [ArcCheck((7.5, 0.72), 20.0, 20.0)], [failure])
-            for table in verify.FIGURES]
+            for table in FIGURES]
     rows[0].checks.append(ArcCheck((15.0, 0.72), 22.5, 20.0))
     _stand_in(monkeypatch, rows)
     report = tmp_path / "reports" / "verify.md"
@@ -554,3 +595,17 @@ def test_command_fails_on_an_arc_miss_or_failure_and_names_each_once(tmp_path, m
         f"MISS INVx1_ASAP7_75t_R at {AGED.name}, A->Y cell_rise at slew 15 ps, load 0.72 fF: table 22.500 ps, "
         "direct 20.000 ps, difference +2.500 ps (+12.50 %), bound 2.000 ps"]
     assert report.read_text().splitlines()[-1].endswith(", FAIL")
+
+
+def test_require_paths_fails_at_a_corner_left_untimed(tmp_path, monkeypatch, capsys):
+    _stand_in(monkeypatch, _rows())
+    timed = [path.PathTimingRow("tt_0p70v_fresh")]
+    assert verify.missing_paths(timed, [corners.parse("tt_0p70v_fresh")]) == []
+    assert verify.missing_paths(timed, corners.sample_corners())[0] == "no timed path at tt_0p70v_nbti44"
+    assert cli.main(["verify", "--build", str(tmp_path), "--require-paths"]) == 1
+    assert "FAIL no timed path at tt_0p70v_fresh" in capsys.readouterr().err
+
+
+def test_timed_path_needs_its_cells(tmp_path):
+    rows, notes = verify.timed_path_rows(["INVx1", "DFFHQNx1"], corners.sample_corners(), tmp_path)
+    assert rows == [] and notes == ["timed path: the path needs DFFHQNx1 and NAND2xp33 among the cells"]

@@ -1,0 +1,290 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from figard import cells, cli, corners, mapping
+from figard.mapping import MappingError
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLES = ROOT / "lib" / "samples"
+CASES = Path(__file__).resolve().parent / "cases" / "mapping"
+CORNER = "tt_0p70v_fresh"
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+INVERTER = "INVx1_ASAP7_75t_R"
+NAND = "NAND2xp33_ASAP7_75t_R"
+LOGIC_CELLS = ("INVx1", "NAND2xp33")
+
+
+def sample_build(folder, corner=CORNER, short_names=corners.SAMPLE_CELLS):
+    """Build folder holding the committed sample libraries of the cells at one corner."""
+    libraries = Path(folder) / "lib" / corner
+    libraries.mkdir(parents=True, exist_ok=True)
+    for name in short_names:
+        file_name = f"{cells.load(name).cell}.lib"
+        shutil.copy(SAMPLES / corner / file_name, libraries / file_name)
+    return Path(folder)
+
+
+def library_paths(build, corner=CORNER, short_names=corners.SAMPLE_CELLS):
+    return [build / "lib" / corner / f"{cells.load(name).cell}.lib" for name in short_names]
+
+
+# KIND TABLE
+
+def test_every_built_cell_has_a_kind_with_a_block_in_the_counter():
+    for name in {*corners.SAMPLE_CELLS, *corners.FIT_SAMPLE_CELLS, *corners.RELEASE_CELLS}:
+        assert corners.cell_kind(name) in mapping.KINDS
+
+
+def test_each_kind_lists_cells_of_that_kind():
+    for kind, entry in mapping.KINDS.items():
+        assert entry.cells
+        assert all(corners.cell_kind(name) == kind for name in entry.cells)
+
+
+def test_a_cell_with_no_kind_fails():
+    with pytest.raises(ValueError, match="NOCELLx1"):
+        corners.cell_kind("NOCELLx1")
+
+
+def test_ci_corners_hold_the_sample_cells_or_the_fit_cells():
+    held = corners.ci_cells()
+    assert list(held)[:len(corners.SAMPLE_CORNERS)] == list(corners.SAMPLE_CORNERS)
+    assert all(held[name] == corners.SAMPLE_CELLS for name in corners.SAMPLE_CORNERS)
+    assert held["tt_0p70v_both10"] == held["tt_0p70v_both20"] == LOGIC_CELLS
+    assert set(held) == {*corners.SAMPLE_CORNERS, *corners.FIT_SAMPLE_CORNERS}
+
+
+def test_kinds_follow_the_cells():
+    assert mapping.corner_kinds(list(corners.SAMPLE_CELLS)) == ["logic", "posedge_flop"]
+    assert mapping.corner_kinds(list(LOGIC_CELLS)) == ["logic"]
+
+
+@pytest.mark.parametrize("short_names, message", [
+    (["DFFHQNx1"], "logic kind needs INVx1 and NAND2xp33"),
+    (["INVx1", "DFFHQNx1"], "logic kind needs NAND2xp33"),
+    ([], "no cells"),
+])
+def test_a_kind_without_all_its_cells_fails(short_names, message):
+    with pytest.raises(MappingError, match=message):
+        mapping.corner_kinds(short_names)
+
+
+# SAMPLE CORNERS
+
+@pytest.mark.parametrize("corner", corners.SAMPLE_CORNERS)
+def test_each_sample_corner_maps_and_times_with_every_kind(tmp_path, corner):
+    build = sample_build(tmp_path, corner)
+    result = mapping.check_corner(corner, list(corners.SAMPLE_CELLS), build)
+    assert result.passed, result.failure
+    assert result.counts[FLOP] == 4
+    assert result.counts[INVERTER] > 0 and result.counts[NAND] > 0
+    assert set(result.counts) == {FLOP, INVERTER, NAND}
+    assert "Path Type: max" in (build / "map" / corner / "sta" / "sta.log").read_text()
+    assert result.line().startswith(f"{corner}  {FLOP} 4, ") and result.line().endswith("  PASS")
+
+
+def test_a_logic_only_corner_maps_with_no_register(tmp_path):
+    build = sample_build(tmp_path, short_names=LOGIC_CELLS)
+    result = mapping.check_corner(CORNER, list(LOGIC_CELLS), build)
+    assert result.passed, result.failure
+    assert set(result.counts) == {INVERTER, NAND}
+    netlist = (build / "map" / CORNER / "mapped.v").read_text()
+    assert "DFF" not in netlist and "clk" not in netlist
+    assert "create_clock -name clk -period 1000\n" in (build / "map" / CORNER / "sta" / "run.tcl").read_text()
+
+
+def test_a_missing_flop_library_fails_naming_it(tmp_path):
+    build = sample_build(tmp_path)
+    (build / "lib" / CORNER / f"{FLOP}.lib").unlink()
+    result = mapping.check_corner(CORNER, list(corners.SAMPLE_CELLS), build)
+    assert not result.passed
+    assert f"missing library {build / 'lib' / CORNER / FLOP}.lib" in result.failure
+    assert not (build / "map" / CORNER / "map.ys").exists()
+
+
+def test_a_cell_with_no_kind_fails_its_corner(tmp_path):
+    build = sample_build(tmp_path)
+    result = mapping.check_corner(CORNER, [*corners.SAMPLE_CELLS, "NOCELLx1"], build)
+    assert not result.passed and "NOCELLx1" in result.failure
+
+
+# JUDGE
+
+def test_the_mapped_stat_report_passes():
+    counts = mapping.read_stat(CASES / "stat_mapped.json")
+    assert counts == {FLOP: 4, INVERTER: 11, NAND: 12}
+    assert mapping.judge(counts, list(corners.SAMPLE_CELLS)) == []
+
+
+def test_a_stat_report_holding_an_internal_flop_fails():
+    problems = mapping.judge(mapping.read_stat(CASES / "stat_dff_p.json"), list(corners.SAMPLE_CELLS))
+    assert "internal cells left: $_DFF_P_" in problems
+    assert f"no {FLOP} of the posedge_flop kind" in problems
+
+
+def test_a_flop_mapped_to_a_cell_not_ours_fails():
+    problems = mapping.judge(mapping.read_stat(CASES / "stat_made_up_flop.json"), list(corners.SAMPLE_CELLS))
+    assert "cells from outside the corner's libraries: NOCELLx1_ASAP7_75t_R" in problems
+
+
+def test_a_flop_cell_on_a_logic_only_corner_is_not_ours():
+    counts = mapping.read_stat(CASES / "stat_mapped.json")
+    assert mapping.judge(counts, list(LOGIC_CELLS)) == [f"cells from outside the corner's libraries: {FLOP}"]
+
+
+def test_a_stat_report_lacking_the_flop_kind_fails():
+    counts = mapping.read_stat(CASES / "stat_no_flop.json")
+    assert mapping.judge(counts, list(corners.SAMPLE_CELLS)) == [f"no {FLOP} of the posedge_flop kind"]
+    assert mapping.judge(counts, list(LOGIC_CELLS)) == []
+
+
+@pytest.mark.parametrize("missing", [INVERTER, NAND])
+def test_a_stat_report_lacking_a_logic_cell_fails(missing):
+    counts = {FLOP: 4, INVERTER: 11, NAND: 12}
+    del counts[missing]
+    assert mapping.judge(counts, list(corners.SAMPLE_CELLS)) == [f"no {missing} of the logic kind"]
+
+
+@pytest.mark.parametrize("count, passed", [(0, False), (1, True)])
+def test_one_cell_of_a_kind_is_enough(count, passed):
+    problems = mapping.judge({FLOP: count, INVERTER: 11, NAND: 12}, list(corners.SAMPLE_CELLS))
+    assert (problems == []) == passed
+
+
+@pytest.mark.parametrize("case, message", [
+    ("stat_garbled.json", "is not JSON"),
+    ("stat_no_design.json", "no cell counts of the design"),
+    ("stat_text_count.json", "gives INVx1_ASAP7_75t_R the count '11'"),
+    ("stat_wrong_total.json", "gives 26 cells in all but 27 by type"),
+    ("stat_absent.json", "no stat report"),
+])
+def test_an_unreadable_stat_report_fails(case, message):
+    with pytest.raises(MappingError, match=message):
+        mapping.read_stat(CASES / case)
+
+
+# YOSYS RUNS
+
+def test_the_flop_library_withheld_from_dfflibmap_leaves_internal_flops(tmp_path):
+    build = sample_build(tmp_path)
+    counts = mapping.map_counter(library_paths(build), [], ["POSEDGE_FLOP"], tmp_path / "withheld")
+    problems = mapping.judge(counts, list(corners.SAMPLE_CELLS))
+    assert FLOP not in counts
+    assert any(problem.startswith("internal cells left: $_DFF") for problem in problems)
+
+
+def test_a_run_that_writes_no_stat_report_fails(tmp_path, monkeypatch):
+    build = sample_build(tmp_path)
+    original = mapping.script
+    monkeypatch.setattr(mapping, "script", lambda *arguments: original(*arguments).replace("tee -q -o stat.json ", ""))
+    result = mapping.check_corner(CORNER, list(corners.SAMPLE_CELLS), build)
+    assert not result.passed and result.failure.startswith("no stat report")
+
+
+def test_a_stale_stat_report_is_removed_before_the_run(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy(CASES / "stat_mapped.json", folder / mapping.STAT_FILE)
+    mapping.run_yosys("stat\n", folder)
+    with pytest.raises(MappingError, match="no stat report"):
+        mapping.read_stat(folder / mapping.STAT_FILE)
+
+
+def test_a_yosys_warning_fails(tmp_path):
+    with pytest.raises(MappingError, match="implicitly declared"):
+        mapping.run_yosys(f"read_verilog {CASES / 'implicit_wire.v'}\n", tmp_path)
+
+
+def test_a_yosys_crash_fails(tmp_path):
+    with pytest.raises(MappingError, match="Yosys exited with 1 .*nosuchpass"):
+        mapping.run_yosys("nosuchpass\n", tmp_path)
+
+
+def test_a_yosys_time_out_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(mapping, "TIMEOUT_S", 0.001)
+    build = sample_build(tmp_path)
+    result = mapping.check_corner(CORNER, list(corners.SAMPLE_CELLS), build)
+    assert not result.passed and "did not finish" in result.failure
+
+
+def test_a_missing_yosys_fails(tmp_path, monkeypatch):
+    build = sample_build(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    result = mapping.check_corner(CORNER, list(corners.SAMPLE_CELLS), build)
+    assert result.failure == "Yosys (yosys) is not on PATH"
+
+
+def test_a_missing_opensta_fails(tmp_path, monkeypatch):
+    build = sample_build(tmp_path)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    os.symlink(shutil.which("yosys"), tools / "yosys")
+    monkeypatch.setenv("PATH", str(tools))
+    result = mapping.check_corner(CORNER, list(corners.SAMPLE_CELLS), build)
+    assert result.counts[FLOP] == 4
+    assert result.failure == "OpenSTA (sta) is not on PATH"
+
+
+# OPENSTA RUNS
+
+def test_an_opensta_warning_on_the_mapped_counter_fails(tmp_path):
+    build = sample_build(tmp_path)
+    inverter = build / "lib" / CORNER / f"{INVERTER}.lib"
+    text = inverter.read_text()
+    assert 'related_pin : "A";' in text
+    inverter.write_text(text.replace('related_pin : "A";', 'related_pin : "Z";', 1))
+    result = mapping.check_corner(CORNER, list(corners.SAMPLE_CELLS), build)
+    assert result.counts == {FLOP: 4, INVERTER: 11, NAND: 12}
+    assert not result.passed and "OpenSTA reported" in result.failure and "port Z not found" in result.failure
+
+
+def test_flops_timed_without_their_clock_fail(tmp_path):
+    build = sample_build(tmp_path)
+    folder = tmp_path / "map"
+    mapping.map_counter(library_paths(build), library_paths(build, short_names=["DFFHQNx1"]), ["POSEDGE_FLOP"],
+                        folder)
+    with pytest.raises(mapping.StaError, match="OpenSTA reported"):
+        mapping.time_counter(library_paths(build), folder / mapping.NETLIST_FILE, False, folder / "sta")
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(MappingError, match="no mapped netlist"):
+        mapping.time_counter(library_paths(tmp_path), tmp_path / mapping.NETLIST_FILE, True, tmp_path / "sta")
+
+
+# COMMAND
+
+def test_map_command_passes_a_sample_corner(tmp_path, capsys):
+    build = sample_build(tmp_path)
+    assert cli.main(["map", "--build", str(build), "--corners", CORNER]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == [f"{CORNER}  {FLOP} 4, {INVERTER} 11, {NAND} 12  PASS"]
+
+
+def test_map_command_fails_when_one_corner_fails(tmp_path, capsys):
+    build = sample_build(tmp_path)
+    sample_build(build, "tt_0p50v_both44", LOGIC_CELLS)
+    assert cli.main(["map", "--build", str(build), "--corners", CORNER, "tt_0p50v_both44"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].endswith("  PASS")
+    assert lines[1].startswith("tt_0p50v_both44  no cells  FAIL missing library ")
+
+
+def test_map_command_checks_the_ci_corners_with_their_own_cells(monkeypatch, capsys):
+    checked = []
+
+    def record(corner_name, short_names, build_folder):
+        checked.append((corner_name, tuple(short_names), build_folder))
+        return mapping.Result(corner_name, {INVERTER: 1})
+
+    monkeypatch.setattr(mapping, "check_corner", record)
+    assert cli.main(["map"]) == 0
+    assert checked == [(name, held, Path("build")) for name, held in corners.ci_cells().items()]
+
+    checked.clear()
+    assert cli.main(["map", "--cells", *LOGIC_CELLS, "--corners", "tt_0p60v_fresh"]) == 0
+    assert checked == [("tt_0p60v_fresh", LOGIC_CELLS, Path("build"))]
+    assert len(capsys.readouterr().out.splitlines()) == len(corners.ci_cells()) + 1
