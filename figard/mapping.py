@@ -8,7 +8,7 @@ from pathlib import Path
 
 from figard import cells
 from figard.corners import cell_kind, parse
-from figard.sta import SLACK_LINE, StaError, _tcl_path, run_sta
+from figard.sta import SLACK_LINE, StaError, design_lines, run_sta
 
 SYNTH_FOLDER = Path(__file__).resolve().parent.parent / "synth"
 DESIGN = SYNTH_FOLDER / "counter.v"
@@ -217,8 +217,7 @@ def judge(counts, short_names):
 
 def sta_commands(library_paths, netlist, registered):
     """OpenSTA Tcl that times the mapped counter with every input and output constrained."""
-    lines = [f"read_liberty {_tcl_path(path)}" for path in library_paths]
-    lines += [f"read_verilog {_tcl_path(netlist)}", f"link_design {TOP}"]
+    lines = design_lines(library_paths, netlist, TOP)
 
     # Without a register the clock is virtual and only times the IO paths.
     if registered:

@@ -43,6 +43,7 @@ class Netlist:
     design: str
     ports: tuple
     instances: tuple
+    source: Path  # the Verilog file
 
     def instance(self, name):
         found = [instance for instance in self.instances if instance.name == name]
@@ -101,7 +102,7 @@ def read_netlist(path):
         instances.append(Instance(cell, name, pins))
     if not instances:
         raise PathError(f"{path}: module {design} holds no cell")
-    return Netlist(design, tuple(port.strip() for port in ports.split(",")), tuple(instances))
+    return Netlist(design, tuple(port.strip() for port in ports.split(",")), tuple(instances), path.resolve())
 
 
 def _description(cell):
@@ -492,27 +493,19 @@ def _report_commands(stimulus):
 def time_with_sta(stimulus, libraries, folder, sdf=None, write_sdf=None):
     """OpenSTA's report of both edges of the path from the libraries, or from an SDF file read over them; with
     write_sdf, the SDF of the path is written there too."""
+    lines = sta.design_lines(libraries, stimulus.netlist.source, stimulus.netlist.design)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    libraries = [Path(library) for library in libraries]
-    if not libraries:
-        raise sta.StaError("no libraries given")
-    for library in libraries:
-        if not library.is_file():
-            raise sta.StaError(f"library {library} does not exist")
     sdc = folder / "path.sdc"
     sdc.write_text(constraints(stimulus))
-
-    lines = [f"read_liberty {sta._tcl_path(library)}" for library in libraries]
-    lines += [f"read_verilog {sta._tcl_path(NETLIST)}", f"link_design {stimulus.netlist.design}"]
     if sdf is not None:
         if not Path(sdf).is_file():
             raise sta.StaError(f"SDF file {sdf} does not exist")
-        lines.append(f"read_sdf {sta._tcl_path(sdf)}")
-    lines.append(f"read_sdc {sta._tcl_path(sdc)}")
+        lines.append(f"read_sdf {sta.tcl_path(sdf)}")
+    lines.append(f"read_sdc {sta.tcl_path(sdc)}")
     lines += _report_commands(stimulus)
     if write_sdf is not None:
-        lines.append(f"write_sdf -digits {SDF_DIGITS} -no_timestamp -no_version {sta._tcl_path(write_sdf)}")
+        lines.append(f"write_sdf -digits {SDF_DIGITS} -no_timestamp -no_version {sta.tcl_path(write_sdf)}")
     return parse_report(sta.run_sta("\n".join(lines) + "\n", folder), stimulus)
 
 

@@ -138,7 +138,7 @@ def derate_script(corner_name, ratios, setup_increase_ps, hold_increase_ps, orig
 
 # OPENSTA RUNS
 
-def _tcl_path(path):
+def tcl_path(path):
     text = str(Path(path).resolve())
     if any(character in text for character in '{}\\"[]$\n'):
         raise StaError(f"path {text} holds a character that the run file cannot quote")
@@ -219,28 +219,33 @@ def parse_slacks(text):
     return Slacks(found["setup"], found["hold"])
 
 
-def time_path(libraries, folder, script=None, margins=None):
-    """Setup and hold slack of the flop-to-flop path in sta/path.v under sta/path.sdc.
-
-    With a script, it is sourced after link_design and its procedure is called after the SDC, with margins
-    (setup, hold) in ps or else the margins that the SDC sets.
-    """
+def design_lines(libraries, netlist, design):
+    """Tcl that reads the libraries and a Verilog netlist and links the design; a missing library fails."""
     libraries = [Path(library) for library in libraries]
     if not libraries:
         raise StaError("no libraries given")
     for library in libraries:
         if not library.is_file():
             raise StaError(f"library {library} does not exist")
+    lines = [f"read_liberty {tcl_path(library)}" for library in libraries]
+    return lines + [f"read_verilog {tcl_path(netlist)}", f"link_design {design}"]
+
+
+def time_path(libraries, folder, script=None, margins=None):
+    """Setup and hold slack of the flop-to-flop path in sta/path.v under sta/path.sdc.
+
+    With a script, it is sourced after link_design and its procedure is called after the SDC, with margins
+    (setup, hold) in ps or else the margins that the SDC sets.
+    """
+    lines = design_lines(libraries, NETLIST, DESIGN)
     if script is not None and not Path(script).is_file():
         raise StaError(f"derate script {script} does not exist")
     if margins is not None and script is None:
         raise ValueError("margins are passed to the derate script's procedure, so they need a script")
 
-    lines = [f"read_liberty {_tcl_path(library)}" for library in libraries]
-    lines += [f"read_verilog {_tcl_path(NETLIST)}", f"link_design {DESIGN}"]
     if script is not None:
-        lines.append(f"source {_tcl_path(script)}")
-    lines.append(f"read_sdc {_tcl_path(CONSTRAINTS)}")
+        lines.append(f"source {tcl_path(script)}")
+    lines.append(f"read_sdc {tcl_path(CONSTRAINTS)}")
     if script is not None:
         if margins is None:
             lines.append(f"{PROCEDURE} $setup_margin $hold_margin")
