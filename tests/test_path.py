@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from figard import cells, jobs, kit, netlist, path, sta, written
+from figard import budget, cells, jobs, kit, netlist, path, sta, written
 from figard.characterise import thresholds
 from figard.corners import parse
 from figard.measure import MeasureError, SettleError
@@ -184,6 +184,11 @@ def test_deck_and_constraints_hold_the_same_stimulus(tmp_path):
     parameters = dict(run.parameters)
     assert parameters["rc1"] == pytest.approx(25e-12)
     assert parameters["tc3"] - parameters["tc1"] == pytest.approx(120e-12)
+
+    # the budget reads the bench and the design from the title, as the runner logs it
+    title = deck.splitlines()[0].lstrip("* ").replace(",", ";")
+    assert budget.summarise([("figard.measure.path:capture", title, 0.7, "fresh", 1.0)])[0][:2] == ("timed path",
+                                                                                                  "path")
 
     sdc = path.constraints(stimulus)
     assert "set_clock_transition 20 [get_clocks clk]" in sdc

@@ -1,4 +1,4 @@
-* figard timed path $design, capture $capture_pin $edge
+* figard timed path of $design, capture $capture_pin $edge
 .include "$model"
 $includes
 .param vdd=0.7 dvthn=0 dvthp=0

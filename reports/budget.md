@@ -1,6 +1,6 @@
 # Budget
 
-Figures below come from three runs. The release build tables are from `make release-characterise JOBS=7` on a clean worktree of commit 85def54, pinned to seven of the machine's eight cores and started with an empty cache. It built INVx1, NAND2xp33 and DFFHQNx1 at all 30 corners. The release of `reports/release.md` was built again from an empty cache at commit 307dee8 (section Release of the derate issue). The CI sample figures come from `.ci/run` on a clean clone, pinned to two cores with HOME empty, as the section on CI names. Seconds are the wall time of one simulation in a worker, including loading the deck and `reset`, while every worker had a core of its own. The tables are what `figard budget --build build` printed after each run.
+Figures below come from four runs. The release build tables are from `make release-characterise JOBS=7` on a clean worktree of commit 85def54, pinned to seven of the machine's eight cores and started with an empty cache. It built INVx1, NAND2xp33 and DFFHQNx1 at all 30 corners. The release of the derate issue was built again from an empty cache at commit 307dee8 (section Release of the derate issue). The release of `reports/release.md` was characterised from an empty cache at commit 0820653 and resumed, verified, mapped and signed off at commit 9a59eb1 (section Timed path, mapping and SDF in CI). The CI sample figures come from `.ci/run` on a clean clone, pinned to two cores with HOME empty, as the section on CI names. Seconds are the wall time of one simulation in a worker, including loading the deck and `reset`, while every worker had a core of its own. The tables are what `figard budget --build build` printed after each run.
 
 ## Release build
 
@@ -101,10 +101,28 @@ The simulations below include `figard verify` and the shift proof, not the simul
 
 All 11,478 simulations took 3,748 core-seconds, at 0.327 s a run. The characterisation searched 470 points cold at 4.18 trials a point, as before. The three aged 0.70 V corners are predicted from the fresh corner alone, as a 10 mV corner is, and their 690 points took 4.87 trials a point (setup 4.92, hold 4.86, pulse width 4.75), more than the cold search. The fresh answer is 20 ps or more from the 44 mV one where setup grows most, and the first step of 0.5 ps that suits 10 mV closes that slowly. The first sample's CI run (commit f74c0de) took 20 min 34 s.
 
+## Timed path, mapping and SDF in CI
+
+`.ci/run` on a clean clone of commit 9a59eb1, pinned to two cores with HOME empty and starting with no cache, ended in SIGNOFF PASS after 29 min 18 s. The release build ran `make release JOBS=6` on the other six cores for its first 19 minutes. The parts, from the times of the files each left:
+
+| part | wall |
+|---|---|
+| set-up | 0.4 min |
+| characterise, sample and Eq. 3 corners | 14.7 min |
+| map, seven corners | 0.1 min |
+| verify, with playback, Eq. 3, the derate script check and the timed path | 8.4 min |
+| derate and shift proof | 0.1 min |
+| unit and simulation tests (1,111) | 4.1 min |
+| signoff, with four planted faults | 1.6 min |
+
+The new checks cost little against the 45 minutes. The timed path took 82 simulations in 72 core-seconds (62 at 0.70 V at 0.79 s a run, 20 at 0.50 V at 1.15 s), 0.7 min of the verify's wall time with its OpenSTA and SDF runs. Each edge of a corner takes its settled run and 5 to 10 trials, and the floating nodes come from history runs that the characterisation has cached already. The mapping of the seven CI corners took 3 s, and the new unit tests (timed path with its second simulation, mapping and planted bugs) about 40 s. The characterisation ran 7 minutes faster than in the run of commit f3eb383 above, with the same sample and the same search. The machine was loaded in both runs, by a release on six cores, and the two runs were not repeated to separate the difference from that load.
+
+In the release build of the same commit, verify simulated and timed the path at all 30 corners within its 1,001 s on six cores (`reports/release.md`).
+
 ## Against the targets
 
 - Trials a point: 3.99 cold against at most 8, and 4.24 for the fresh corners predicted from 0.70 V against at most 5, are met. The aged points take 3.01 against at most 3. Setup and hold meet it (2.73 to 2.85) and pulse width does not (3.50 to 5.23), so the row `release1:speed:aged-pulse` stands with these figures.
 - DFFHQNx1 at all 30 corners took 3.18 core-hours of simulation against 3, so the row `release1:speed:dffhqnx1` stands.
 - A setup trial took 0.41 s at the aged 0.50 V corners against 0.45 s, and 0.43 s at the aged 0.70 V corners against 0.35 s (0.32 s fresh). The row `release1:speed:trial` stands with these figures.
-- CI ended after 39 min 31 s on two cores (commit f3eb383) against at most 45, with the derate checks at the sample's corners and DFFHQNx1's Eq. 3 check in the release.
+- CI ended after 29 min 18 s on two cores (commit 9a59eb1) against at most 45, with the derate checks, the timed path and the mapping at the sample's corners and DFFHQNx1's Eq. 3 check in the release. The run of commit f3eb383 took 39 min 31 s.
 - On eight cores the characterisation of the three cells at 30 corners takes about 26 min (3.41 core-hours), and on two about 1 h 45 min. `reports/release.md` adds verify and signoff.
