@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from figard import jobs, logic, sta
+from figard import jobs, logic, sta, written
 from figard.constraints import PUSHOUT, SMALLEST_STEP_PS, judge
 from figard.measure import MeasureError, SettleError, sequential
 from figard.measure.delay import FAST_PS, STRETCHES, ramp_ps, render, settle_ps, thresholds_for
@@ -754,7 +754,7 @@ def path_rows(corner_list, build, jobs_count=None, netlist_path=NETLIST):
                 errors.append(f"SPICE capture D {edge}: {type(failed[index]).__name__}: {failed[index]}")
             else:
                 measured[edge] = values[index]
-        libraries = [build.libraries / corner.name / f"{description.cell}.lib" for description in descriptions.values()]
+        libraries = [written.library_path(build, corner, description) for description in descriptions.values()]
         folder = build.folder / "path" / corner.name
         try:
             timed = time_with_sta(path_stimulus, libraries, folder / "tables", write_sdf=folder / "path.sdf")
