@@ -1,6 +1,6 @@
 # Budget
 
-Figures below come from four runs. The release build tables are from `make release-characterise JOBS=7` on a clean worktree of commit 85def54, pinned to seven of the machine's eight cores and started with an empty cache. It built INVx1, NAND2xp33 and DFFHQNx1 at all 30 corners. The release of the derate issue was built again from an empty cache at commit 307dee8 (section Release of the derate issue). The release of `reports/release.md` was characterised from an empty cache at commit 0820653 and resumed, verified, mapped and signed off at commit 9a59eb1 (section Timed path, mapping and SDF in CI). The CI sample figures come from `.ci/run` on a clean clone, pinned to two cores with HOME empty, as the section on CI names. Seconds are the wall time of one simulation in a worker, including loading the deck and `reset`, while every worker had a core of its own. The tables are what `figard budget --build build` printed after each run.
+Figures below come from four runs. The release build tables are from `make release-characterise JOBS=7` on a clean worktree of commit 85def54, pinned to seven of the machine's eight cores and started with an empty cache. It built INVx1, NAND2xp33 and DFFHQNx1 at all 30 corners. The release of the derate issue was built again from an empty cache at commit 307dee8 (section Release of the derate issue). The release of `reports/release.md` was characterised from an empty cache at commit 0820653, verified, mapped and signed off at commit 9a59eb1 and resumed at commit 91b72d1 (section Timed path, mapping and SDF in CI). The CI sample figures come from `.ci/run` on a clean clone, pinned to two cores with HOME empty, as the section on CI names. Seconds are the wall time of one simulation in a worker, including loading the deck and `reset`, while every worker had a core of its own. The tables are what `figard budget --build build` printed after each run.
 
 ## Release build
 
@@ -117,7 +117,7 @@ All 11,478 simulations took 3,748 core-seconds, at 0.327 s a run. The characteri
 
 The new checks cost little against the 45 minutes. The timed path took 82 simulations in 72 core-seconds (62 at 0.70 V at 0.79 s a run, 20 at 0.50 V at 1.15 s), 0.7 min of the verify's wall time with its OpenSTA and SDF runs. Each edge of a corner takes its settled run and 5 to 10 trials, and the floating nodes come from history runs that the characterisation has cached already. The mapping of the seven CI corners took 3 s, and the new unit tests (timed path with its second simulation, mapping and planted bugs) about 40 s. The characterisation ran 7 minutes faster than in the run of commit f3eb383 above, with the same sample and the same search. The machine was loaded in both runs, by a release on six cores, and the two runs were not repeated to separate the difference from that load.
 
-In the release build of the same commit, verify simulated and timed the path at all 30 corners within its 1,001 s on six cores (`reports/release.md`).
+In the release build of the same commit, verify took 1,001 s and 1.62 core-hours on six cores with the timed path at all 30 corners. `reports/release.md` shows its resumption at commit 91b72d1, where the path deck's title had changed. There the path was simulated again (521 runs, with 120 history runs from the cache), and of verify's other 29,867 runs 643 were simulated again, as in every earlier resumption. It took 135 s and 0.19 core-hours.
 
 ## Against the targets
 
