@@ -1,6 +1,6 @@
 # Budget
 
-Figures below come from four runs. The release build tables are from `make release-characterise JOBS=7` on a clean worktree of commit 85def54, pinned to seven of the machine's eight cores and started with an empty cache. It built INVx1, NAND2xp33 and DFFHQNx1 at all 30 corners. The release of the derate issue was built again from an empty cache at commit 307dee8 (section Release of the derate issue). The release of `reports/release.md` was characterised from an empty cache at commit 0820653, verified, mapped and signed off at commit 9a59eb1 and resumed at commit 91b72d1 (section Timed path, mapping and SDF in CI). The CI sample figures come from `.ci/run` on a clean clone, pinned to two cores with HOME empty, as the section on CI names. Seconds are the wall time of one simulation in a worker, including loading the deck and `reset`, while every worker had a core of its own. The tables are what `figard budget --build build` printed after each run.
+Figures below come from four runs. The release build tables are from `make release-characterise JOBS=7` on a clean worktree of commit 85def54, pinned to seven of the machine's eight cores and started with an empty cache. It built INVx1, NAND2xp33 and DFFHQNx1 at all 30 corners. The release of the derate issue was built again from an empty cache at commit 307dee8 (section Release of the derate issue). The release of `reports/release.md` was characterised from an empty cache at commit 0820653, taken through its verify, map and signoff steps at commit 9a59eb1 and resumed at commit 91b72d1 (section Timed path, mapping and SDF in CI). The CI sample figures come from `.ci/run` on a clean clone, pinned to two cores with HOME empty, as the section on CI names. Seconds are the wall time of one simulation in a worker, including loading the deck and `reset`, while every worker had a core of its own. The tables are what `figard budget --build build` printed after each run.
 
 ## Release build
 
