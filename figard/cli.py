@@ -133,7 +133,8 @@ def verify_command(arguments):
 
 
 def derate_command(arguments):
-    from figard import derate, fit, sta, verify
+    from figard import derate, fit, verify
+    from figard.path import path_cells
     from figard.characterise import Build
 
     build = Build(Path(arguments.build))
@@ -151,7 +152,7 @@ def derate_command(arguments):
     fit_corners = _corner_list(arguments.fit_corners) if arguments.fit_corners else corner_list
     fits = fit.fit_rows(arguments.fit_cells or arguments.cells, fit_corners, build)
     scripts = []
-    if all(name in arguments.cells for name in sta.PATH_CELLS):
+    if all(name in arguments.cells for name in path_cells()):
         scripts = derate.script_rows(arguments.cells, made, build, derates, arguments.sta, "figard derate")
     else:
         for corner in made:

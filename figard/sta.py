@@ -12,7 +12,6 @@ STA_FOLDER = Path(__file__).resolve().parent.parent / "sta"
 NETLIST = STA_FOLDER / "path.v"
 CONSTRAINTS = STA_FOLDER / "path.sdc"
 DESIGN = "path"
-PATH_CELLS = ("DFFHQNx1", "NAND2xp33")  # short names of the cells in sta/path.v
 LAUNCH = "launch/CLK"
 CAPTURE = "capture/D"
 PROCEDURE = "set_aging_uncertainty"

@@ -1,6 +1,6 @@
 import math
 
-from figard import cells, derate, fit, jobs, path, sta
+from figard import cells, derate, fit, jobs, path
 from figard.characterise import BENCHES, grid, measure_point, prepare
 from figard.compare import ArcCheck, ArcRow, Check, Row
 from figard.constraints import STEP_SHARE, Point, pulse_point, setup_hold_point
@@ -210,8 +210,9 @@ def derived_rows(short_names, corner_list, build, direct_rows, fit_cells=None, f
     if not fit.fit_sets(fit_corners):
         notes.append("Eq. 3: no supply and mode has its fresh, 10, 20 and 44 mV corners among the corners")
 
-    path_cells = [cells.load(name).cell for name in sta.PATH_CELLS]
-    if made and all(name in short_names for name in sta.PATH_CELLS):
+    needed = path.path_cells()
+    path_cells = [cells.load(name).cell for name in needed]
+    if made and all(name in short_names for name in needed):
         rows += derate.script_rows(short_names, made, build, derates)
     elif made:
         notes.append(f"derate script: the timed path needs {' and '.join(path_cells)} among the cells")
