@@ -75,6 +75,7 @@ def test_row_missing_a_figure_fails():
 
 def test_sdf_just_past_its_rounding_fails():
     row = _row((1.0, 1.0))
+    row.sdf[0] = path.SdfCheck("rise", 100.0, 100.0025, 0.0025)
     assert row.passed
     row.sdf[0] = path.SdfCheck("rise", 100.0, 100.0026, 0.0025)
     assert not row.passed
@@ -398,6 +399,28 @@ def test_a_search_whose_capture_never_stores_the_launched_value_fails(monkeypatc
     with pytest.raises(SearchError, match="no bracket"):
         path.measure(_setup(tmp_path), path.stimulus(), parse(FRESH), "rise")
     assert len(runner.trials) == MOST_DOUBLINGS + 2 and runner.trials == sorted(runner.trials)
+
+
+class _Passing(_Runner):
+    """Answers every trial with a clean capture at the settled delay."""
+
+    def execute(self, run):
+        if run[0] == "settled":
+            return super().execute(run)
+        self.trials.append(run[1])
+        return {"captured": True, "delay": 50.0, "transition": 20.0, "arrival": 100.0}
+
+
+def test_a_search_that_passes_down_to_the_shortest_period_fails(monkeypatch, tmp_path):
+    runner = _Passing()
+    monkeypatch.setattr(jobs, "runner", lambda: runner)
+    monkeypatch.setattr(path, "floating_voltages", lambda *arguments: {})
+    monkeypatch.setattr(path, "path_run", lambda setup, stimulus, corner, edge, floating, period_ps=None, *rest,
+                        **stretch: ("settled",) if period_ps is None else ("trial", period_ps))
+    setup = _setup(tmp_path)
+    with pytest.raises(SearchError, match="the shortest period the clock allows"):
+        path.measure(setup, path.stimulus(), parse(FRESH), "rise")
+    assert runner.trials[-1] == pytest.approx(path.shortest_period(setup, path.stimulus()))
 
 
 # SIMULATION
