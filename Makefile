@@ -21,17 +21,20 @@ run: characterise
 	@echo "Liberty files are in build/lib/CORNER/CELL.lib, netlists in build/netlist"
 
 FIT_SAMPLE := $(shell $(PYTHON) -c "import sys; sys.path.insert(0, '.'); from figard.corners import FIT_SAMPLE_CELLS as c, FIT_SAMPLE_CORNERS as k; print('--fit-cells', *c, '--fit-corners', *k)")
+SMALL_SAMPLE := $(shell $(PYTHON) -c "import sys; sys.path.insert(0, '.'); from figard.corners import SMALL_SAMPLE_CELLS as c, SMALL_SAMPLE_CORNERS as k; print('--cells', *c, '--corners', *k)")
 FIT_ONLY := $(shell $(PYTHON) -c "import sys; sys.path.insert(0, '.'); from figard.corners import FIT_SAMPLE_CELLS as c, FIT_SAMPLE_CORNERS as k, SAMPLE_CORNERS as s; print('--cells', *c, '--corners', *[n for n in k if n not in s])")
 
 characterise: setup
 	$(FIGARD) characterise $(if $(JOBS),--jobs $(JOBS))
 	$(FIGARD) characterise $(FIT_ONLY) $(if $(JOBS),--jobs $(JOBS))
+	$(FIGARD) characterise $(SMALL_SAMPLE) $(if $(JOBS),--jobs $(JOBS))
 
 map: setup
 	$(FIGARD) map
 
 verify: setup
 	$(FIGARD) verify --require-derates --require-paths $(FIT_SAMPLE) $(if $(JOBS),--jobs $(JOBS))
+	$(FIGARD) verify $(SMALL_SAMPLE) $(if $(JOBS),--jobs $(JOBS))
 
 derate: setup
 	$(FIGARD) derate $(FIT_SAMPLE)
@@ -41,11 +44,13 @@ shift-proof: setup
 
 signoff-config: setup
 	$(FIGARD) signoff-config
+	$(FIGARD) signoff-config --small
 	$(FIGARD) signoff-config --release
 
 # EVERYTHING CI RUNS
 test: setup
-	$(FIGARD) signoff-config --check && $(FIGARD) signoff-config --release --check
+	$(FIGARD) signoff-config --check && $(FIGARD) signoff-config --small --check && \
+		$(FIGARD) signoff-config --release --check
 	$(MAKE) characterise
 	$(MAKE) map
 	$(MAKE) verify
@@ -57,8 +62,10 @@ test: setup
 unit: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q
 
+# both verdicts count; the small sample's comes last
 signoff:
 	signoff run signoff/figard.toml
+	signoff run signoff/figard-small.toml
 
 pending:
 	@cat signoff/pending

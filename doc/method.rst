@@ -44,8 +44,14 @@ Inputs are straight rail-to-rail ramps whose time between the header's slew thre
    * - clock to output
      - from the stored state, edge A captures new data; the data moves back while the clock is still active, and edge B a full cycle later stores the old data again
      - both output edges and their supply energies
+   * - latch opening
+     - the latch is closed on the stored state with the new data settled, edge A opens it; it closes before the data moves back, and edge B opens it again on the old data
+     - both output edges and their supply energies
+   * - data to output of an open latch
+     - the clock holds the latch open from the operating point, the data rises at edge A and falls at edge B
+     - both output edges and their supply energies
 
-The clock is held active after edge A until the output has settled and the data has moved. A clock that fell during a slow output transition moved DFFHQNx1's clock-to-QN by up to 3.6 % at 0.50 V.
+A flop's clock is held active after edge A until the output has settled and the data has moved. A clock that fell during a slow output transition moved DFFHQNx1's clock-to-QN by up to 3.6 % at 0.50 V. A latch must close before its data moves, or the data would pass straight through. The negative-edge flop DFFLQNx2 runs on the same benches as DFFHQNx1 with the clock levels swapped, because every bench takes its active level from the cell's ``clocked_on`` (or a latch's ``enable``).
 
 The window after each edge is sized from the supply, the shift and the load. An output must start within 2 % of its rail and, except after the last edge, reach the other rail within 2 % before the next change of the stimulus. A point whose output has not settled is run again with a window two and then four times as long, and fails with its slew and load named if it still has not settled. The table grids are the kit's own for each cell and arc.
 
@@ -54,11 +60,13 @@ Starting a sequential bench
 
 No sequential bench simulates an initialising cycle. Each starts from the operating point with the clock at rest, the data at its first level and the stored state set by ``.ic`` on internal nodes of the cell.
 
-* The storage nodes (the master and slave of DFFHQNx1) are named in the cell description with their level as a Liberty expression of the inputs and the state, for example ``(!CLK * !D) + (CLK * IQN)`` for a master that follows D while CLK is low. A ``.nodeset`` on the output does not serve, because the output net drives no gate inside the cell.
+* The storage nodes (the master and slave of a flop, the latch node of DHLx1, each on the gate net of the inverter it drives) are named in the cell description with their level as a Liberty expression of the inputs and the state, for example ``(!CLK * !D) + (CLK * IQN)`` for a master that follows D while CLK is low. A ``.nodeset`` on the output does not serve, because the output net drives no gate inside the cell.
 * The stack nodes between two series devices of a clocked inverter float in some states and keep the charge of the phase that last drove them. Left to the operating point they settle at a leakage equilibrium instead, which moved DFFHQNx1's clock-to-QN by 0.4 ps at 0.70 V and 4.2 ps at 0.50 V and 44 mV against an initialising cycle in a pilot at 20 ps and 1.44 fF, and at 0.50 V and 44 mV the operating point did not converge at all in one state. These nodes are listed as ``floating`` in the description. Their start voltages come from a history run, which simulates the initialising cycle once for each start condition and corner and is cached like any run.
 * A run fails when a storage node or the output is more than 2 % of the supply from its expected rail at time zero or just before the first edge.
 
-``tests/test_start.py`` holds every sequential bench of DFFHQNx1 to the same bench behind an initialising cycle, both data polarities, at 0.70 V and at 0.50 V and 44 mV, with ``tmax`` at 0.25 ps: clock-to-QN within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps.
+``tests/test_start.py`` holds every sequential bench of DFFHQNx1, DFFLQNx2 and DHLx1 to the same bench behind an initialising cycle, both data polarities, at 0.70 V and at 0.50 V and 44 mV, with ``tmax`` at 0.25 ps: every delay arc within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps.
+
+Every edge of a sequential stimulus starts and ends on a 1 fs grid. DHLx1 at ``tt_0p70v_fresh`` stopped on "timestep too small" in one hold trial whose clock ramp started 35 as after a time point of the solver, and ran with the start moved by 0.1 fs or more.
 
 Setup, hold and pulse width
 ---------------------------
@@ -76,8 +84,20 @@ A constraint is the offset at which the cell still captures, judged by clock-to-
      - the data holds the value to be stored through the clock edge and then moves away
    * - ``min_pulse_width``, rise (high pulse) and fall (low pulse)
      - one clock pulse of the given width with the data long settled at 0 and at 1; the table holds the larger width
+   * - latch ``setup_falling``, rise and fall
+     - the latch is open on the old value and the data moves to the new one before the closing edge
+   * - latch ``hold_falling``, rise and fall
+     - the latch is open on the value to be held, closes, and the data then moves away
+
+A latch's setup and hold are taken against its closing edge, and its reference moves the data with the latch left open. A setup trial passes when the latch ends on the new value and its data-to-output delay, from the data's 50 % crossing, is no more than 10 % above that reference. A hold trial has no output edge at all, so it passes when the output stays within 10 % of the supply of its level from the start of the run to the strobe and every storage node is right at the strobe. An output that glitches and recovers therefore fails. Such a trial gives the search no figure to interpolate on, so a latch's hold is closed by bisection. Both strobes sit after the later of the two crossings. ``tests/test_latch_sweep.py`` compares one latch setup, one latch hold and one DFFLQNx2 setup with a sweep in 1 ps steps on hand-written decks.
 
 A search is bracketed from a guess and closed to 0.2 ps, taking the passing end. A point's guess is the plane through its three searched neighbours, else a linear extrapolation along its row or column in the slews themselves (the kit's slews double, so the change doubles). Its first step is a tenth of the change extrapolated, at least 0.5 ps. The first point of a table starts at 0 ps (setup and hold) or 0.6 times the settled clock-to-output (pulse width), with a first step of the larger of 0.5 ps, a tenth of the larger slew and 5 % of the settled clock-to-output, because at the smallest slews a constraint follows the cell's own delay more than the slews. At most 6 doublings bracket it, and a search that has not closed within 2k + 10 trials fails with its trials printed. Closing steps are secant steps on the measured clock-to-output against its target, and bisections where a trial has no output edge. Where the answer is estimated within 0.2 ps of one end of a wider bracket, the closing trial goes 0.19 ps from that end, so that the verdict the estimate expects closes the bracket in one run.
+
+A constraint writes the tables that the kit gives it, listed as ``tables`` in the cell description where it is not both, and a test holds each list to the kit's. DHLx1's pulse width has the high pulse only.
+
+A description may add slews to both axes of a constraint's grid (``extra_slews``), and the tables are written on the merged index. DHLx1's setup takes 200, 240 and 280 ps. At 0.50 V its D-to-Q pushout falls only about 0.35 ps for each ps of offset near the 10 % limit, so the setup bends between the kit's last two slews, and ``figard verify`` missed the midpoint 240 / 240 ps of the kit's grid by 7.0 ps at ``tt_0p50v_both44``. With the three slews added, every cell centre from 160 ps up lay within 0.9 ps of its direct search at that corner.
+
+A pulse width extrapolated from the slews before it steps first by at least 2 % of its slew. Where the pulse gets narrower than its ramp the width bends up towards the ramp: the low pulse of DFFLQNx2 at ``tt_0p50v_both44`` and 160 ps passed between 200 and 240 ps, where the smaller slews pointed at 166 ps with a step of 0.5 ps, which six doublings cannot reach.
 
 A pulse width is never searched below the width at which a pulse with straight ramps of the table's slew still reaches the upper slew threshold. With 10 % and 90 % that width is the slew itself, which is where the kit's own tables sit from 40 ps up.
 
@@ -138,7 +158,7 @@ Eq. 3 of *Aging-Aware Voltage Scaling* (Section I), ``t = k / (Vdd - Vth_eff - d
 Leakage and internal power
 --------------------------
 
-Leakage is taken in every state: every input combination and, for a flop, both stored states. Both leakage benches set ngspice's ``gmin`` to 1e-15 S. At its default of 1e-12 S every node at the supply leaks about 1 pA through ``gmin``, which in the release build's first run put DFFHQNx1 at 225 pW in the state ``!CLK * D * !QN`` at ``tt_0p70v_nbti10``, where the same held run gives 134 pW with 1e-15 S and signoff's own simulation gave 139.7 pW. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium and the default ``gmin``, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW. That comparison has not been repeated with the smaller ``gmin``. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
+Leakage is taken in every state: every input combination and, for a flop or a closed latch, both stored states. An open latch holds its data, so it has one state for each input combination (six states for DHLx1, as in the kit). Both leakage benches set ngspice's ``gmin`` to 1e-15 S. At its default of 1e-12 S every node at the supply leaks about 1 pA through ``gmin``, which in the release build's first run put DFFHQNx1 at 225 pW in the state ``!CLK * D * !QN`` at ``tt_0p70v_nbti10``, where the same held run gives 134 pW with 1e-15 S and signoff's own simulation gave 139.7 pW. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium and the default ``gmin``, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW. That comparison has not been repeated with the smaller ``gmin``. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
 
 Internal energy comes from the delay runs. It is the supply energy drawn from the edge to the next change of the stimulus, less the quiet current just before the edge times the window, and for a rising output less the load's C V\ :sup:`2`, which the supply delivers into the load. It is written per arc as ``rise_power`` and ``fall_power`` on the output pin, over the arc's own grid.
 
@@ -164,4 +184,34 @@ A hand-written deck of the same path (``tests/cases/path_second.sp``) reaches it
 Mapping
 -------
 
-``figard map`` maps ``synth/counter.v`` with the libraries of each corner. The corner's cell kinds decide the defines: the logic kind alone gives a combinational counter step, and the positive-edge flop kind adds the register. ``synth -noabc`` is followed by ``dfflibmap`` with every sequential library of the corner and by a single ``abc -g NAND`` whose script leaves out ``scorr``, because that step prints a warning on every run once the flops are outside ABC. The techmap of ``synth/cells_map.v`` then turns ``$_NAND_`` and ``$_NOT_`` into NAND2xp33 and INVx1. The check fails on any ``$_`` cell left, on a cell that is not one of the corner's own, on a kind of the corner that ``stat`` does not show, and on any warning of Yosys or of OpenSTA, which then times the mapped netlist with ``check_setup -verbose``.
+``figard map`` maps ``synth/counter.v`` with the libraries of each corner. The counter is a four-bit step with an enable, and each cell kind of the corner sets the define of its own block. Every block drives an output or the count, so ``synth`` keeps it. The clock ``clk`` is a port whenever a sequential kind is present, and ``count`` is an input when no positive-edge flop holds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - define
+     - block
+     - cells
+   * - logic
+     - none
+     - ``count_next`` from ``count`` and ``enable``
+     - INVx1, NAND2xp33
+   * - posedge_flop
+     - ``POSEDGE_FLOP``
+     - ``count`` register on the rising edge of ``clk``
+     - DFFHQNx1
+   * - negedge_flop
+     - ``NEGEDGE_FLOP``
+     - ``count_next`` registered on the falling edge of ``clk`` into the output ``count_fall``
+     - DFFLQNx2
+   * - latch
+     - ``LATCH``
+     - ``count_next`` held in the output ``count_held``, transparent while ``clk`` is high
+     - DHLx1
+
+``synth -noabc`` is followed by ``dfflibmap`` with every sequential library of the corner and by a single ``abc -g NAND`` whose script leaves out ``scorr``, because that step prints a warning on every run once the flops are outside ABC. ``dfflibmap`` maps ``$_DFF_P_`` to DFFHQNx1, ``$_DFF_N_`` to DFFLQNx2 and ``$_DLATCH_P_`` to DHLx1, and adds the inverters that the QN-only flops need. The techmap of ``synth/cells_map.v`` then turns ``$_NAND_`` and ``$_NOT_`` into NAND2xp33 and INVx1.
+
+The latch is placed in the counter as a ``$dlatch`` cell and read with ``read_verilog -icells``. Yosys 0.69 warns on every latch it infers from a process, ``always_latch`` included, and any Yosys warning fails the check.
+
+The check fails on any ``$_`` cell left, on a cell that is not one of the corner's own, on a kind of the corner that ``stat`` does not show, and on any warning of Yosys or of OpenSTA, which then times the mapped netlist with ``check_setup -verbose``. Until the characterised libraries of DFFLQNx2 and DHLx1 are written, the tests map these kinds with made-up scalar libraries from ``tests/cases/mapping``.

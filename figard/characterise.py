@@ -2,16 +2,23 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from figard import cells, jobs, kit, liberty, netlist
-from figard.constraints import TABLES as CONSTRAINT_TABLES, pulse_job, pulse_table, setup_hold_job, slices, table_of
+from figard.constraints import pulse_job, pulse_table, setup_hold_job, slices, table_of
 from figard.measure import MeasureError, SettleError
 from figard.measure.capacitance import capacitance_run
 from figard.measure.delay import STRETCHES, Setup, combinational_run, settle_ps
 from figard.measure.leakage import condition, leakage_run, states
-from figard.measure.sequential import clock_to_output_run
+from figard.measure.sequential import clock_to_output_run, transparent_run
 from figard.results import CellResult, ConstraintTables, Leakage, PinCapacitance, TimingArc
 from figard.tables import Table
 
 BENCHES = {"combinational": combinational_run, "rising_edge": clock_to_output_run, "falling_edge": clock_to_output_run}
+
+
+def bench(description, arc):
+    """The bench of a delay arc; a latch's combinational arc is measured with the latch held open."""
+    if arc.timing_type == "combinational" and description.sequential:
+        return transparent_run
+    return BENCHES[arc.timing_type]
 
 
 @dataclass(frozen=True)
@@ -70,8 +77,19 @@ def grid(description, arc):
 
 
 def constraint_grid(description, constraint):
-    return kit_indices(description, constraint.pin, constraint.related_pin, constraint.timing_type,
-                       "rise_constraint")
+    """Indices of a constraint's tables: the kit's own, with the description's extra slews on every axis."""
+    indices = kit_indices(description, constraint.pin, constraint.related_pin, constraint.timing_type,
+                          constraint.tables[0])
+    if not constraint.extra_slews:
+        return indices
+    merged = []
+    for index in indices:
+        outside = [slew for slew in constraint.extra_slews if not index[0] < slew < index[-1] or slew in index]
+        if outside:
+            raise ValueError(f"{description.cell} {constraint.timing_type}: extra slews {outside} are not new points "
+                             f"inside the kit's index {index}")
+        merged.append(tuple(sorted((*index, *constraint.extra_slews))))
+    return tuple(merged)
 
 
 def measure_point(bench, setup, description, arc, corner, slew, load):
@@ -88,13 +106,13 @@ def measure_point(bench, setup, description, arc, corner, slew, load):
 def arc_job(setup, short_name, arc_index, corner, slews, loads):
     description = cells.load(short_name)
     arc = description.arcs[arc_index]
-    bench = BENCHES[arc.timing_type]
+    run = bench(description, arc)
     names = ("rise_delay", "rise_transition", "fall_delay", "fall_transition")
     grids = {name: [[None] * len(loads) for _ in slews] for name in names}
     energies = {}
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
-            values = measure_point(bench, setup, description, arc, corner, slew, load)
+            values = measure_point(run, setup, description, arc, corner, slew, load)
             for name in names:
                 grids[name][i][j] = values[name]
             energies[(i, j)] = values
@@ -223,7 +241,7 @@ def characterise(short_names, corners, build, jobs_count=None):
             for index, constraint in enumerate(description.constraints):
                 indices = constraint_grid(description, constraint)
                 pulse = constraint.timing_type == "min_pulse_width"
-                for table_name in CONSTRAINT_TABLES:
+                for table_name in constraint.tables:
                     for rows in [None] if pulse else slices(len(indices[0])):
                         key = (name, index, table_name, rows)
                         needs = tuple(searches[(*key, other.name)] for other in before)

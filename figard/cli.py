@@ -5,6 +5,8 @@ from pathlib import Path
 from figard import corners
 from figard.jobs import WorkerStartError
 
+SMALL_CONFIG = "signoff/figard-small.toml"
+
 
 def _corner_list(names):
     """Corners by name; `all` stands for the 30 corners of the release at the kit's nominal supply."""
@@ -57,6 +59,8 @@ def signoff_config_command(arguments):
 
     if arguments.release:
         text, path, command = signoff_config.render_release(), "signoff/release.toml", "figard signoff-config --release"
+    elif arguments.small:
+        text, path, command = signoff_config.render_small(), SMALL_CONFIG, "figard signoff-config --small"
     else:
         text, path, command = signoff_config.render(), "signoff/figard.toml", "figard signoff-config"
     path = Path(arguments.output or path)
@@ -196,11 +200,24 @@ def map_command(arguments):
     return 0 if all(result.passed for result in results) else 1
 
 
+def probe_command(arguments):
+    from figard import probe
+    from figard.characterise import Build
+
+    found = probe.probe(arguments.cell, arguments.constraint, arguments.table, arguments.slews, arguments.offsets,
+                        corners.parse(arguments.corner), Build(Path(arguments.build)), arguments.load)
+    print("\n".join(found.lines()))
+    return 0
+
+
 def release_report_command(arguments):
     from figard import kit, release
 
-    names = [corner.name for corner in corners.all_corners(kit.read_header().nom_voltage)]
-    text = release.render(Path(arguments.folder), Path(arguments.signoff), names)
+    nominal = kit.read_header().nom_voltage
+    names = [corner.name for corner in corners.all_corners(nominal)]
+    libraries = Path(arguments.build) / "lib" / corners.Corner(nominal).name
+    text = release.render(Path(arguments.folder), Path(arguments.signoff), names, libraries,
+                          Path(arguments.explanations))
     path = Path(arguments.output)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -276,9 +293,13 @@ def main(argv=None):
     command.set_defaults(handler=netlist_command)
 
     command = commands.add_parser("signoff-config", help="write the signoff configuration of the CI sample")
-    command.add_argument("--release", action="store_true",
-                         help="write signoff/release.toml: every cell built so far at all 30 corners")
-    command.add_argument("--output", default=None, help="default: signoff/figard.toml, or signoff/release.toml")
+    which = command.add_mutually_exclusive_group()
+    which.add_argument("--release", action="store_true",
+                       help="write signoff/release.toml: every cell built so far at all 30 corners")
+    which.add_argument("--small", action="store_true",
+                       help=f"write {SMALL_CONFIG}: the cells that CI builds at a few corners only")
+    command.add_argument("--output", default=None,
+                         help=f"default: signoff/figard.toml, {SMALL_CONFIG} or signoff/release.toml")
     command.add_argument("--check", action="store_true", help="fail if the file is not current")
     command.set_defaults(handler=signoff_config_command)
 
@@ -294,11 +315,29 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.set_defaults(handler=map_command)
 
+    command = commands.add_parser("probe", help="run the setup or hold trial of one table entry at given offsets "
+                                                "and print its verdict and pushout")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--constraint", required=True, help="timing type, e.g. setup_rising")
+    command.add_argument("--table", required=True, help="rise_constraint or fall_constraint")
+    command.add_argument("--slews", nargs=2, type=float, required=True, metavar=("CONSTRAINED", "RELATED"),
+                         help="slews of the constrained pin and the related pin in ps")
+    command.add_argument("--offsets", nargs="+", type=float, required=True, help="offsets to try in ps")
+    command.add_argument("--corner", default="tt_0p70v_fresh")
+    command.add_argument("--build", default="build")
+    command.add_argument("--load", type=float, default=None,
+                         help="load in fF (default: the load of the constraint searches)")
+    command.set_defaults(handler=probe_command)
+
     command = commands.add_parser("release-report", help="write the short report of a release build")
     command.add_argument("--folder", default="build/release")
     command.add_argument("--signoff", default="build/signoff/release/report.json")
     command.add_argument("--output", default="reports/release.md")
     command.add_argument("--derate", default=None, help="also write the derate step's report here")
+    command.add_argument("--build", default="build", help="build folder whose fresh libraries at the nominal "
+                                                          "supply are compared with the kit")
+    command.add_argument("--explanations", default="doc/kit_constraints.rst",
+                         help="note that explains each constraint table more than 3 ps from the kit")
     command.set_defaults(handler=release_report_command)
 
     arguments = parser.parse_args(argv)

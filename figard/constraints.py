@@ -12,6 +12,7 @@ PUSHOUT = 0.10  # clock-to-output may grow this much over its settled value
 SMALLEST_STEP_PS = 0.5
 STEP_SHARE = 0.1  # first step as a share of the change that a prediction extrapolates over
 COLD_STEP_SHARE = 0.05  # first step of an unpredicted point, as a share of the settled clock-to-output
+PULSE_STEP_SHARE = 0.02  # least first step of a pulse width extrapolated from the slews before it, a share of slew
 REFINE_PS = 0.8  # midpoint error that gives an interval its midpoint
 REFINE_PASSES = 3
 SLICE_ROWS = 4  # data-slew rows of a setup or hold table searched by one job
@@ -54,6 +55,22 @@ def judge(values, target):
     if delay is None:
         return Trial(False, None)
     return Trial(captured and delay <= target, delay - target)
+
+
+def judge_held(values):
+    """A trial's verdict where only a held output counts: a latch's hold, which has no output edge to push out."""
+    if not isinstance(values, dict) or set(values) != {"captured", "delay", "transition"}:
+        raise MeasureError(f"garbled trial values {values!r}")
+    if not isinstance(values["captured"], bool) or values["delay"] is not None or values["transition"] is not None:
+        raise MeasureError(f"garbled trial values {values!r}: a held output is judged on its level alone")
+    return Trial(values["captured"], None)
+
+
+def verdict(description, constraint):
+    """The judge of a setup or hold trial of the cell: on the held level for a latch's hold, else on the pushout."""
+    if description.is_latch and constraint.timing_type.startswith("hold"):
+        return lambda values, target: judge_held(values)
+    return judge
 
 
 def reference(execute, make_run, where):
@@ -223,10 +240,10 @@ class Prediction:
         return next((here[n] for n in neighbours if here.get(n) is not None), None)
 
 
-def search_point(execute, make_trial, target, guess, step, where, floor=None, slope=None):
+def search_point(execute, make_trial, target, guess, step, where, floor=None, slope=None, judged=judge):
     def trial(offset):
         try:
-            return judge(execute(make_trial(offset)), target)
+            return judged(execute(make_trial(offset)), target)
         except MeasureError as error:
             raise type(error)(f"{where}, trial at {offset:.3f} ps: {error}") from None
 
@@ -262,7 +279,7 @@ def setup_hold_point(setup, description, constraint, corner, table_name, data_sl
         change = 0.1 * max(data_slew, clock_slew) if change is None else change
         step = max(SMALLEST_STEP_PS, STEP_SHARE * change)
     point = search_point(execute, lambda offset: run(offset, ref=settled), (1 + PUSHOUT) * settled[0], guess, step,
-                         where, slope=slope)
+                         where, slope=slope, judged=verdict(description, constraint))
     return Point(point.value, point.runs, settled[0], point.slope)
 
 
@@ -305,7 +322,9 @@ def pulse_point(setup, description, constraint, corner, table_name, slew, data_v
         guess = max(floor, 0.6 * settled[0])
         step = max(SMALLEST_STEP_PS, 0.1 * slew, COLD_STEP_SHARE * settled[0])
     elif step is None:
-        step = max(SMALLEST_STEP_PS, 0.1 * slew if change is None else STEP_SHARE * change)
+        # Where the pulse gets narrower than its ramp, the width bends up towards the ramp, so a guess extrapolated
+        # from smaller slews can fall short by more than six doublings of a small step.
+        step = max(SMALLEST_STEP_PS, PULSE_STEP_SHARE * slew, 0.1 * slew if change is None else STEP_SHARE * change)
     point = search_point(execute, lambda width: run(width, ref=settled), (1 + PUSHOUT) * settled[0],
                          max(guess, floor), step, where, floor=floor, slope=slope)
     return Point(point.value, point.runs, settled[0], point.slope)

@@ -15,14 +15,21 @@ SAMPLE_CORNERS = ("tt_0p70v_fresh", "tt_0p70v_nbti44", "tt_0p70v_pbti44", "tt_0p
 FIT_SAMPLE_CELLS = ("INVx1", "NAND2xp33")
 FIT_SAMPLE_CORNERS = ("tt_0p70v_fresh", "tt_0p70v_both10", "tt_0p70v_both20", "tt_0p70v_both44")
 
+# Later cells join CI at the nominal fresh corner only, which is what the budget allows (reports/budget.md); their
+# other corners, derates and Eq. 3 fits run in the release build.
+SMALL_SAMPLE_CELLS = ("DFFLQNx2", "DHLx1")
+SMALL_SAMPLE_CORNERS = ("tt_0p70v_fresh",)
+
 # release run, every cell built so far
-RELEASE_CELLS = ("INVx1", "NAND2xp33", "DFFHQNx1")
+RELEASE_CELLS = ("INVx1", "NAND2xp33", "DFFHQNx1", "DFFLQNx2", "DHLx1")
 
 # cell kinds, as the mapping check places them in its design
 CELL_KINDS = {
     "INVx1": "logic",
     "NAND2xp33": "logic",
     "DFFHQNx1": "posedge_flop",
+    "DFFLQNx2": "negedge_flop",
+    "DHLx1": "latch",
 }
 
 
@@ -119,4 +126,6 @@ def ci_cells():
     held = {name: SAMPLE_CELLS for name in SAMPLE_CORNERS}
     for name in FIT_SAMPLE_CORNERS:
         held.setdefault(name, FIT_SAMPLE_CELLS)
+    for name in SMALL_SAMPLE_CORNERS:
+        held[name] = (*held.get(name, ()), *SMALL_SAMPLE_CELLS)
     return held

@@ -144,9 +144,9 @@ class _Writer:
             group = found.pop(key, None)
             if group is None:
                 self.fail(f"{name} is missing from the result")
-            if set(group.tables) != set(CONSTRAINT_TABLES):
-                self.fail(f"{name} has tables {sorted(group.tables)}, expected {', '.join(CONSTRAINT_TABLES)}")
-            for table_name in CONSTRAINT_TABLES:
+            if set(group.tables) != set(wanted.tables):
+                self.fail(f"{name} has tables {sorted(group.tables)}, expected {', '.join(wanted.tables)}")
+            for table_name in wanted.tables:
                 table = group.tables[table_name]
                 if table.one_dimensional != (wanted.timing_type == "min_pulse_width"):
                     self.fail(f"{name} {table_name} has the wrong number of variables")
@@ -232,6 +232,11 @@ class _Writer:
             self.emit(2, f"ff ({', '.join(d.ff.variables)}) {{")
             self.emit(3, f'clocked_on : "{d.ff.clocked_on}";')
             self.emit(3, f'next_state : "{d.ff.next_state}";')
+            self.emit(2, "}")
+        if d.latch is not None:
+            self.emit(2, f"latch ({', '.join(d.latch.variables)}) {{")
+            self.emit(3, f'enable : "{d.latch.enable}";')
+            self.emit(3, f'data_in : "{d.latch.data_in}";')
             self.emit(2, "}")
         self.emit(1, "}")
 
@@ -328,7 +333,7 @@ class _Writer:
         self.emit(3, "timing () {")
         self.emit(4, f'related_pin : "{wanted.related_pin}";')
         self.emit(4, f"timing_type : {wanted.timing_type};")
-        for table_name in CONSTRAINT_TABLES:
+        for table_name in wanted.tables:
             self.table_lines(4, table_name, template, group.tables[table_name], self.time_scale,
                              (self.time_scale, self.time_scale))
         self.emit(3, "}")

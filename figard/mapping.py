@@ -37,12 +37,14 @@ ABC_SCRIPT = "+strash;&get,-n;&fraig,-x;&put;dc2;dretime;strash;&get,-n;&dch,-f;
 class Kind:
     define: str | None  # Verilog define of its block in the counter
     cells: tuple  # short names the mapped counter must contain
-    sequential: bool = False  # its block adds a register on clk, mapped by dfflibmap with its libraries
+    sequential: bool = False  # its block adds a register or latch on clk, mapped by dfflibmap with its libraries
 
 
 KINDS = {
     "logic": Kind(None, ("INVx1", "NAND2xp33")),
     "posedge_flop": Kind("POSEDGE_FLOP", ("DFFHQNx1",), sequential=True),
+    "negedge_flop": Kind("NEGEDGE_FLOP", ("DFFLQNx2",), sequential=True),
+    "latch": Kind("LATCH", ("DHLx1",), sequential=True),
 }
 
 
@@ -105,7 +107,9 @@ def _yosys_path(path):
 def script(library_paths, sequential_paths, defines):
     """Yosys script that maps the counter and leaves its stat report and netlist in the run folder."""
     lines = [f"read_liberty -lib {_yosys_path(path)}" for path in library_paths]
-    lines.append(" ".join(["read_verilog", *(f"-D{define}" for define in defines), _yosys_path(DESIGN)]))
+
+    # The counter places its latch as a $dlatch cell, which read_verilog accepts only with -icells.
+    lines.append(" ".join(["read_verilog -icells", *(f"-D{define}" for define in defines), _yosys_path(DESIGN)]))
     lines.append(f"synth -top {TOP} -noabc")
     if sequential_paths:
         lines.append(" ".join(["dfflibmap", *(f"-liberty {_yosys_path(path)}" for path in sequential_paths)]))

@@ -1,7 +1,7 @@
 import math
 
 from figard import cells, derate, fit, jobs, path
-from figard.characterise import BENCHES, grid, measure_point, prepare
+from figard.characterise import bench, grid, measure_point, prepare
 from figard.compare import ArcCheck, ArcRow, Check, Row
 from figard.constraints import STEP_SHARE, Point, pulse_point, setup_hold_point
 from figard.corners import MODES, parse
@@ -92,7 +92,7 @@ def arc_point_task(setup, short_name, arc_index, corner, point):
     description = cells.load(short_name)
     arc = description.arcs[arc_index]
     slew, load = point
-    values = measure_point(BENCHES[arc.timing_type], setup, description, arc, corner, slew, load)
+    values = measure_point(bench(description, arc), setup, description, arc, corner, slew, load)
     return figures(values, f"{description.cell} {arc.related_pin}->{arc.pin} at {corner.name}, slew {slew:g} ps, "
                            f"load {load:g} fF")
 

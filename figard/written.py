@@ -4,7 +4,6 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from figard import kit
-from figard.constraints import TABLES
 from figard.tables import Table
 
 PULSE = "min_pulse_width"
@@ -136,7 +135,7 @@ def read_constraint_tables(path, description):
         where += f" {constraint.timing_type} timing from {constraint.related_pin}"
         timing = _timing(pin, constraint.related_pin, constraint.timing_type, where)
         variables = 1 if constraint.timing_type == PULSE else 2
-        for table_name in TABLES:
+        for table_name in constraint.tables:
             group = _one(timing.get_groups(table_name), f"{where} {table_name}")
             tables[(number, table_name)] = _table(library, path, group, f"{where} {table_name}", scale,
                                                   (scale,) * variables)

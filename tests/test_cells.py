@@ -1,10 +1,11 @@
 import itertools
 import re
+from dataclasses import replace
 
 import pytest
 
 from figard import cells, corners, kit, logic
-from figard.characterise import grid
+from figard.characterise import constraint_grid, grid
 
 ARC_TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
 CONSTRAINT_PREFIXES = ("setup_", "hold_", "recovery_", "removal_")
@@ -66,6 +67,13 @@ def test_description_matches_the_kit(short):
         assert d.ff.variables == tuple(kit_ff.args)
         assert _same_function(d.ff.clocked_on, _text(kit_ff["clocked_on"]))
         assert _same_function(d.ff.next_state, _text(kit_ff["next_state"]))
+    kit_latch = shipped.get_groups("latch")
+    assert (d.latch is not None) == bool(kit_latch)
+    if d.latch is not None:
+        (kit_latch,) = kit_latch
+        assert d.latch.variables == tuple(kit_latch.args)
+        assert _same_function(d.latch.enable, _text(kit_latch["enable"]))
+        assert _same_function(d.latch.data_in, _text(kit_latch["data_in"]))
 
 
 def _is_constraint(timing_type):
@@ -90,6 +98,20 @@ def test_no_kit_timing_group_is_dropped(short):
     assert arcs <= set(kit_groups), f"{short}: described arcs the kit does not have: {arcs - set(kit_groups)}"
     kit_constraints = {group[:3] for group in kit_groups if _is_constraint(group[2])}
     assert constraints <= kit_constraints, f"{short}: described constraints the kit does not have"
+
+
+@pytest.mark.parametrize("short", cells.available())
+def test_constraint_tables_are_the_kits(short):
+    d = cells.load(short)
+    kit_pins = {pin.args[0]: pin for pin in kit.shipped_cell(d.cell).get_groups("pin")}
+    for constraint in d.constraint:
+        found = set()
+        for timing in kit_pins[constraint.pin].get_groups("timing"):
+            if (_text(timing["related_pin"]), _text(timing.get("timing_type"))) == \
+                    (constraint.related_pin, constraint.timing_type):
+                found |= {group.group_name for group in timing.groups
+                          if group.group_name in ("rise_constraint", "fall_constraint")}
+        assert set(constraint.tables) == found, (short, constraint.timing_type)
 
 
 def test_flop_constraints_and_storage():
@@ -156,8 +178,12 @@ def test_accessors():
     inverter = cells.load("INVx1")
     with pytest.raises(KeyError, match="A has no function"):
         inverter.function("A")
-    with pytest.raises(ValueError, match="no \\[ff\\] group"):
+    with pytest.raises(ValueError, match="no \\[ff\\] or \\[latch\\] group"):
         inverter.next_state
+    latch = cells.load("DHLx1")
+    assert (latch.next_state, latch.active_when, latch.state_variables) == ("D", "CLK", ("IQ", "IQN"))
+    assert latch.is_latch and latch.sequential and not flop.is_latch
+    assert cells.load("DFFLQNx2").active_when == "!CLK"
 
 
 # --- faulty descriptions ------------------------------------------------------
@@ -235,7 +261,7 @@ FLOATING = 'floating = ["N_M3_s", "N_M5_s", "N_M8_d", "N_M14_d", "N_M16_d", "N_M
 
 
 def test_flop_without_storage(tmp_path):
-    _fails(tmp_path, _flop_text().replace(STORAGE, ""), r"a flop needs a \[storage\] table")
+    _fails(tmp_path, _flop_text().replace(STORAGE, ""), r"a flop or latch needs a \[storage\] table")
 
 
 def test_storage_level_naming_an_unknown_pin(tmp_path):
@@ -322,6 +348,87 @@ def test_constraint_on_a_cell_without_ff(tmp_path):
     text = _nand_text() + ('\n[[constraint]]\npin = "A"\nrelated_pin = "B"\ntiming_type = "setup_rising"\n'
                            'template = "constraint_template_7x7"\noutput = "Y"\n')
     _fails(tmp_path, text, r"\[\[constraint\]\] is given for a cell with no state", "NAND2xp33")
+
+
+def _latch_text():
+    return (cells.CELLS_DIR / "DHLx1.toml").read_text()
+
+
+def test_the_unchanged_latch_copy_loads(tmp_path):
+    assert cells.load_file(_write(tmp_path, _latch_text(), "DHLx1")) == replace(cells.load("DHLx1"),
+                                                                                   path=tmp_path / "DHLx1.toml")
+
+
+def test_ff_and_latch_together(tmp_path):
+    text = _latch_text() + '\n[ff]\nvariables = ["IQN", "IQNN"]\nclocked_on = "CLK"\nnext_state = "!D"\n'
+    _fails(tmp_path, text, r"an \[ff\] or a \[latch\] group, not both", "DHLx1")
+
+
+def test_latch_enabled_by_a_pin_that_is_not_a_clock(tmp_path):
+    _fails(tmp_path, _latch_text().replace('enable = "CLK"', 'enable = "D"'),
+           r"\[latch\]: enable names D, which is not declared clock = true", "DHLx1")
+
+
+def test_latch_without_data_in(tmp_path):
+    _fails(tmp_path, _latch_text().replace('data_in = "D"\n', ""), r"\[latch\] has no data_in", "DHLx1")
+
+
+def test_transparent_arc_with_the_latch_closed(tmp_path):
+    _fails(tmp_path, _latch_text().replace("side = { CLK = 1 }", "side = { CLK = 0 }"),
+           "needs a side that holds it transparent", "DHLx1")
+
+
+def test_latch_setup_on_the_opening_edge(tmp_path):
+    text = _latch_text().replace('"setup_falling"', '"setup_rising"')
+    _fails(tmp_path, text, "setup_rising of D is not on the closing edge", "DHLx1")
+
+
+def test_latch_opening_arc_on_the_falling_edge(tmp_path):
+    text = _latch_text().replace('"rising_edge"', '"falling_edge"')
+    _fails(tmp_path, text, "falling_edge is not the edge on which 'CLK' turns true", "DHLx1")
+
+
+def test_negative_edge_flop_with_a_rising_setup(tmp_path):
+    text = (cells.CELLS_DIR / "DFFLQNx2.toml").read_text().replace('"setup_falling"', '"setup_rising"')
+    _fails(tmp_path, text, "setup_rising of D is not on the capturing edge", "DFFLQNx2")
+
+
+@pytest.mark.parametrize("tables", ['[]', '["rise_constraint", "rise_constraint"]', '["high_constraint"]',
+                                    '"rise_constraint"'])
+def test_garbled_constraint_tables(tmp_path, tables):
+    text = _latch_text().replace('tables = ["rise_constraint"]', f"tables = {tables}")
+    _fails(tmp_path, text, "tables must list rise_constraint, fall_constraint or both", "DHLx1")
+
+
+@pytest.mark.parametrize("extra", ["[240.0, 200.0]", "[-5.0]", '["240"]', "240.0"])
+def test_garbled_extra_slews(tmp_path, extra):
+    text = _latch_text().replace("extra_slews = [200.0, 240.0, 280.0]", f"extra_slews = {extra}")
+    _fails(tmp_path, text, "extra_slews must be increasing positive slews", "DHLx1")
+
+
+def test_extra_slews_join_both_axes_of_the_kits_grid():
+    d = cells.load("DHLx1")
+    setup = next(c for c in d.constraint if c.timing_type == "setup_falling")
+    kit_slews = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+    merged = tuple(sorted(kit_slews + (200.0, 240.0, 280.0)))
+    assert constraint_grid(d, setup) == (merged, merged)
+    hold = next(c for c in d.constraint if c.timing_type == "hold_falling")
+    assert constraint_grid(d, hold) == (kit_slews, kit_slews)
+
+
+@pytest.mark.parametrize("extra", [(400.0,), (160.0,), (2.0,)])
+def test_extra_slews_must_be_new_points_inside_the_kits_grid(extra):
+    d = cells.load("DHLx1")
+    setup = replace(next(c for c in d.constraint if c.timing_type == "setup_falling"), extra_slews=extra)
+    with pytest.raises(ValueError, match="are not new points inside the kit's index"):
+        constraint_grid(d, setup)
+
+
+def test_constraint_tables_default_to_both():
+    (pulse,) = [c for c in cells.load("DFFHQNx1").constraint if c.timing_type == "min_pulse_width"]
+    assert pulse.tables == ("rise_constraint", "fall_constraint")
+    (pulse,) = [c for c in cells.load("DHLx1").constraint if c.timing_type == "min_pulse_width"]
+    assert pulse.tables == ("rise_constraint",)
 
 
 def test_unknown_cell():

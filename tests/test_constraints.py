@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from figard import characterise, constraints, corners, kit
-from figard.constraints import Point, judge, predict, reference, search_point
+from figard import cells, characterise, constraints, corners, kit
+from figard.constraints import Point, judge, judge_held, predict, reference, search_point, verdict
 from figard.measure import MeasureError, SettleError
 from figard.measure.delay import STRETCHES, Setup, ramp_ps
 from figard.measure.sequential import StartError, pulse_floor
@@ -270,6 +270,19 @@ def test_a_failing_check_searches_the_other_value_and_keeps_the_larger(monkeypat
     assert (40.0, 1) in calls and (40.0, 0) not in calls
 
 
+# The low pulse of DFFLQNx2 at tt_0p50v_both44 and 160 ps passed between 200 and 240 ps where the slews before it
+# pointed at 166 ps with a change of under 5 ps, so an extrapolated pulse search steps by at least 2 % of its slew.
+@pytest.mark.parametrize("slew, change, step", [(160.0, 4.0, 3.2), (160.0, 40.0, 4.0), (10.0, 1.0, 0.5)])
+def test_first_step_of_an_extrapolated_pulse(monkeypatch, slew, change, step):
+    seen = []
+    monkeypatch.setattr(constraints, "_pulse_trials", lambda *arguments: ("here", None, (250.0, 60.0), None))
+    monkeypatch.setattr(constraints, "search_point", lambda execute, make, target, guess, first, where, floor=None,
+                        slope=None: seen.append(first) or Point(guess, 1))
+    setup = _setup(characterise.thresholds(kit.read_header()))
+    constraints.pulse_point(setup, None, None, None, "fall_constraint", slew, 0, 1.44, guess=166.0, change=change)
+    assert seen == [pytest.approx(step)]
+
+
 # PREDICTION ACROSS CORNERS
 
 def _found(name, answers, settled=None):
@@ -487,3 +500,45 @@ def test_a_garbled_earlier_data_value_fails(worse):
     earlier.worse = worse
     with pytest.raises(ValueError, match="data value"):
         constraints.Prediction(corners.parse("tt_0p50v_both10"), [earlier])
+
+
+# LATCH CRITERIA
+# A latch setup is judged on its data-to-output delay against the same 10 % pushout, a latch hold on the held
+# level alone.
+
+@pytest.mark.parametrize("delay, passed", [(44.0, True), (44.01, False)])
+def test_latch_setup_pushout_just_inside_and_just_past(delay, passed):
+    description = cells.load("DHLx1")
+    setup = next(c for c in description.constraints if c.timing_type == "setup_falling")
+    assert verdict(description, setup)(_values(True, delay), 1.1 * 40.0).passed is passed
+
+
+def test_latch_setup_that_holds_the_wrong_value():
+    description = cells.load("DHLx1")
+    setup = next(c for c in description.constraints if c.timing_type == "setup_falling")
+    assert verdict(description, setup)({"captured": False, "delay": None, "transition": None}, 44.0).passed is False
+
+
+@pytest.mark.parametrize("captured", [True, False])
+def test_latch_hold_is_judged_on_the_held_level(captured):
+    description = cells.load("DHLx1")
+    hold = next(c for c in description.constraints if c.timing_type == "hold_falling")
+    trial = verdict(description, hold)({"captured": captured, "delay": None, "transition": None}, 44.0)
+    assert (trial.passed, trial.excess) == (captured, None)
+
+
+def test_flop_hold_keeps_the_pushout():
+    description = cells.load("DFFLQNx2")
+    hold = next(c for c in description.constraints if c.timing_type == "hold_falling")
+    assert verdict(description, hold) is judge
+
+
+@pytest.mark.parametrize("values", [
+    {"captured": True, "delay": 12.0, "transition": None},
+    {"captured": 1, "delay": None, "transition": None},
+    {"captured": True, "delay": None},
+    None,
+])
+def test_garbled_held_values_raise(values):
+    with pytest.raises(MeasureError, match="garbled"):
+        judge_held(values)

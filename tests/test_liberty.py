@@ -27,6 +27,8 @@ def _constraint_tables(constraint, offset):
     indices = kit.read_header().template(constraint.template).indices
     tables = {}
     for m, name in enumerate(liberty.CONSTRAINT_TABLES):
+        if name not in constraint.tables:
+            continue
         base = offset + 7.0 * m
         if constraint.timing_type == "min_pulse_width":
             tables[name] = Table.from_vector(indices[0], [base + 0.05 * slew for slew in indices[0]])
@@ -375,3 +377,36 @@ def test_power_without_fall_power_is_refused():
     result = _result(d)
     del result.arcs[1].power["fall_power"]
     _refused(result, d, r"arc B -> Y combinational has power tables \['rise_power'\]")
+
+
+# LATCH
+
+def test_latch_group_and_its_one_pulse_table():
+    d = cells.load("DHLx1")
+    library = _parsed(liberty.write_library(_result(d), d, kit.read_header()))
+    cell = library.get_group("cell", d.cell)
+    (latch,) = cell.get_groups("latch")
+    assert latch.args == ["IQ", "IQN"] and not cell.get_groups("ff")
+    assert (latch["enable"].value, latch["data_in"].value) == ("CLK", "D")
+    clock = cell.get_group("pin", "CLK")
+    (pulse,) = [t for t in clock.get_groups("timing") if t["timing_type"] == "min_pulse_width"]
+    assert [group.group_name for group in pulse.groups] == ["rise_constraint"]
+    kinds = {(t["related_pin"].value, t["timing_type"]) for t in cell.get_group("pin", "Q").get_groups("timing")}
+    assert kinds == {("CLK", "rising_edge"), ("D", "combinational")}
+
+
+def test_latch_pulse_with_a_table_the_kit_lacks_is_refused():
+    d = cells.load("DHLx1")
+    result = _result(d)
+    (pulse,) = [g for g in result.constraints if g.timing_type == "min_pulse_width"]
+    pulse.tables["fall_constraint"] = pulse.tables["rise_constraint"]
+    with pytest.raises(ValueError, match="expected rise_constraint"):
+        liberty.write_library(result, d, kit.read_header())
+
+
+def test_open_latch_has_one_leakage_state_per_input_combination():
+    found = leakage.states(cells.load("DHLx1"))
+    assert len(found) == 6
+    assert [state for inputs, state in found if inputs["CLK"] == 1] == [0, 1]
+    assert all(state == inputs["D"] for inputs, state in found if inputs["CLK"] == 1)
+    assert len(leakage.states(cells.load("DFFLQNx2"))) == 8

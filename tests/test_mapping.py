@@ -1,3 +1,4 @@
+import itertools
 import os
 import shutil
 from pathlib import Path
@@ -12,9 +13,13 @@ SAMPLES = ROOT / "lib" / "samples"
 CASES = Path(__file__).resolve().parent / "cases" / "mapping"
 CORNER = "tt_0p70v_fresh"
 FLOP = "DFFHQNx1_ASAP7_75t_R"
+NEGEDGE_FLOP = "DFFLQNx2_ASAP7_75t_R"
+LATCH = "DHLx1_ASAP7_75t_R"
 INVERTER = "INVx1_ASAP7_75t_R"
 NAND = "NAND2xp33_ASAP7_75t_R"
 LOGIC_CELLS = ("INVx1", "NAND2xp33")
+SEQUENTIAL_CELLS = {"DFFHQNx1": FLOP, "DFFLQNx2": NEGEDGE_FLOP, "DHLx1": LATCH}
+MADE_UP_CELLS = ("DFFLQNx2", "DHLx1")  # no sample yet, made-up libraries at CORNER only
 
 
 def sample_build(folder, corner=CORNER, short_names=corners.SAMPLE_CELLS):
@@ -23,7 +28,8 @@ def sample_build(folder, corner=CORNER, short_names=corners.SAMPLE_CELLS):
     libraries.mkdir(parents=True, exist_ok=True)
     for name in short_names:
         file_name = f"{cells.load(name).cell}.lib"
-        shutil.copy(SAMPLES / corner / file_name, libraries / file_name)
+        source = CASES / file_name if name in MADE_UP_CELLS else SAMPLES / corner / file_name
+        shutil.copy(source, libraries / file_name)
     return Path(folder)
 
 
@@ -49,17 +55,21 @@ def test_a_cell_with_no_kind_fails():
         corners.cell_kind("NOCELLx1")
 
 
-def test_ci_corners_hold_the_sample_cells_or_the_fit_cells():
+def test_ci_corners_hold_the_sample_fit_and_small_cells():
     held = corners.ci_cells()
     assert list(held)[:len(corners.SAMPLE_CORNERS)] == list(corners.SAMPLE_CORNERS)
-    assert all(held[name] == corners.SAMPLE_CELLS for name in corners.SAMPLE_CORNERS)
+    small = corners.SMALL_SAMPLE_CELLS
+    assert all(held[name] == corners.SAMPLE_CELLS + (small if name in corners.SMALL_SAMPLE_CORNERS else ())
+               for name in corners.SAMPLE_CORNERS)
+    assert held["tt_0p70v_fresh"] == ("INVx1", "NAND2xp33", "DFFHQNx1", "DFFLQNx2", "DHLx1")
     assert held["tt_0p70v_both10"] == held["tt_0p70v_both20"] == LOGIC_CELLS
-    assert set(held) == {*corners.SAMPLE_CORNERS, *corners.FIT_SAMPLE_CORNERS}
+    assert set(held) == {*corners.SAMPLE_CORNERS, *corners.FIT_SAMPLE_CORNERS, *corners.SMALL_SAMPLE_CORNERS}
 
 
 def test_kinds_follow_the_cells():
     assert mapping.corner_kinds(list(corners.SAMPLE_CELLS)) == ["logic", "posedge_flop"]
     assert mapping.corner_kinds(list(LOGIC_CELLS)) == ["logic"]
+    assert mapping.corner_kinds(["DHLx1", *LOGIC_CELLS, "DFFLQNx2"]) == ["logic", "negedge_flop", "latch"]
 
 
 @pytest.mark.parametrize("short_names, message", [
@@ -96,12 +106,27 @@ def test_a_logic_only_corner_maps_with_no_register(tmp_path):
     assert "create_clock -name clk -period 1000\n" in (build / "map" / CORNER / "sta" / "run.tcl").read_text()
 
 
-def test_a_missing_flop_library_fails_naming_it(tmp_path):
-    build = sample_build(tmp_path)
-    (build / "lib" / CORNER / f"{FLOP}.lib").unlink()
-    result = mapping.check_corner(CORNER, list(corners.SAMPLE_CELLS), build)
+@pytest.mark.parametrize("held", [mix for size in range(len(SEQUENTIAL_CELLS) + 1)
+                                  for mix in itertools.combinations(SEQUENTIAL_CELLS, size)],
+                         ids=lambda mix: "+".join(mix) or "logic")
+def test_every_mix_of_sequential_kinds_maps_and_times(tmp_path, held):
+    short_names = [*LOGIC_CELLS, *held]
+    build = sample_build(tmp_path, short_names=short_names)
+    result = mapping.check_corner(CORNER, short_names, build)
+    assert result.passed, result.failure
+    assert set(result.counts) == {INVERTER, NAND, *(SEQUENTIAL_CELLS[name] for name in held)}
+    assert all(result.counts[SEQUENTIAL_CELLS[name]] == 4 for name in held)
+
+
+@pytest.mark.parametrize("short_name", SEQUENTIAL_CELLS)
+def test_a_missing_sequential_library_fails_naming_it(tmp_path, short_name):
+    short_names = [*LOGIC_CELLS, short_name]
+    build = sample_build(tmp_path, short_names=short_names)
+    library = build / "lib" / CORNER / f"{SEQUENTIAL_CELLS[short_name]}.lib"
+    library.unlink()
+    result = mapping.check_corner(CORNER, short_names, build)
     assert not result.passed
-    assert f"missing library {build / 'lib' / CORNER / FLOP}.lib" in result.failure
+    assert f"missing library {library}" in result.failure
     assert not (build / "map" / CORNER / "map.ys").exists()
 
 
@@ -168,12 +193,31 @@ def test_an_unreadable_stat_report_fails(case, message):
 
 # YOSYS RUNS
 
-def test_the_flop_library_withheld_from_dfflibmap_leaves_internal_flops(tmp_path):
-    build = sample_build(tmp_path)
-    counts = mapping.map_counter(library_paths(build), [], ["POSEDGE_FLOP"], tmp_path / "withheld")
-    problems = mapping.judge(counts, list(corners.SAMPLE_CELLS))
-    assert FLOP not in counts
-    assert any(problem.startswith("internal cells left: $_DFF") for problem in problems)
+@pytest.mark.parametrize("short_name, internal", [("DFFHQNx1", "$_DFF_P_"), ("DFFLQNx2", "$_DFF_N_"),
+                                                  ("DHLx1", "$_DLATCH_P_")])
+def test_a_sequential_library_withheld_from_dfflibmap_leaves_internal_cells(tmp_path, short_name, internal):
+    short_names = [*LOGIC_CELLS, short_name]
+    build = sample_build(tmp_path, short_names=short_names)
+    define = mapping.KINDS[corners.cell_kind(short_name)].define
+    counts = mapping.map_counter(library_paths(build, short_names=short_names), [], [define], tmp_path / "withheld")
+    problems = mapping.judge(counts, short_names)
+    assert SEQUENTIAL_CELLS[short_name] not in counts
+    assert counts[internal] == 4
+    assert f"internal cells left: {internal}" in problems
+
+
+@pytest.mark.parametrize("short_name", MADE_UP_CELLS)
+def test_a_new_kind_mapped_to_a_cell_not_ours_fails(tmp_path, short_name):
+    cell = SEQUENTIAL_CELLS[short_name]
+    foreign = tmp_path / "NOCELLx1_ASAP7_75t_R.lib"
+    foreign.write_text((CASES / f"{cell}.lib").read_text().replace(cell, "NOCELLx1_ASAP7_75t_R"))
+    build = sample_build(tmp_path, short_names=LOGIC_CELLS)
+    kind = corners.cell_kind(short_name)
+    counts = mapping.map_counter([*library_paths(build, short_names=LOGIC_CELLS), foreign], [foreign],
+                                 [mapping.KINDS[kind].define], tmp_path / "foreign")
+    assert counts["NOCELLx1_ASAP7_75t_R"] == 4
+    assert mapping.judge(counts, [*LOGIC_CELLS, short_name]) == [
+        "cells from outside the corner's libraries: NOCELLx1_ASAP7_75t_R", f"no {cell} of the {kind} kind"]
 
 
 def test_a_run_that_writes_no_stat_report_fails(tmp_path, monkeypatch):
@@ -257,20 +301,24 @@ def test_a_missing_netlist_fails(tmp_path):
 
 # COMMAND
 
+# a sample corner that holds no cell of the small sample
+AGED = "tt_0p70v_nbti44"
+
+
 def test_map_command_passes_a_sample_corner(tmp_path, capsys):
-    build = sample_build(tmp_path)
-    assert cli.main(["map", "--build", str(build), "--corners", CORNER]) == 0
+    build = sample_build(tmp_path, AGED)
+    assert cli.main(["map", "--build", str(build), "--corners", AGED]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == [f"{CORNER}  {FLOP} 4, {INVERTER} 11, {NAND} 12  PASS"]
+    assert lines == [f"{AGED}  {FLOP} 4, {INVERTER} 11, {NAND} 12  PASS"]
 
 
 def test_map_command_fails_when_one_corner_fails(tmp_path, capsys):
-    build = sample_build(tmp_path)
-    sample_build(build, "tt_0p50v_both44", LOGIC_CELLS)
-    assert cli.main(["map", "--build", str(build), "--corners", CORNER, "tt_0p50v_both44"]) == 1
+    build = sample_build(tmp_path, AGED)
+    sample_build(build, "tt_0p70v_pbti44", LOGIC_CELLS)
+    assert cli.main(["map", "--build", str(build), "--corners", AGED, "tt_0p70v_pbti44"]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].endswith("  PASS")
-    assert lines[1].startswith("tt_0p50v_both44  no cells  FAIL missing library ")
+    assert lines[1].startswith("tt_0p70v_pbti44  no cells  FAIL missing library ")
 
 
 def test_map_command_checks_the_ci_corners_with_their_own_cells(monkeypatch, capsys):

@@ -1,10 +1,17 @@
 import json
+from pathlib import Path
 
 import pytest
 
 from figard import path, release
 
 CORNERS = ["tt_0p70v_fresh", "tt_0p70v_both4", "tt_0p70v_both44"]
+KIT_CASES = Path(__file__).parent / "cases" / "kitcompare"
+
+
+def _render(folder, signoff_report, explanations=KIT_CASES / "explained.rst"):
+    return release.render(folder, signoff_report, CORNERS, KIT_CASES / "lib", explanations, KIT_CASES / "kit.lib",
+                          ("INVx1", "NAND2xp33", "DFFHQNx1"))
 
 
 def _report(items, verdict="PASS", figures=None):
@@ -53,7 +60,7 @@ def test_items_are_counted_by_whole_corner_name(tmp_path):
 
 def test_report_names_commit_times_medians_and_left_out_corners(tmp_path):
     folder, path = _folder(tmp_path)
-    text = release.render(folder, path, CORNERS)
+    text = _render(folder, path)
     assert "is SIGNOFF PASS" in text
     assert "| characterise | 0123456789ab | clean | 0 | 1.00 h | 5.58 h |" in text
     assert "| signoff | 0123456789ab | uncommitted changes | 0 |" in text
@@ -76,13 +83,29 @@ def test_missing_path_table_or_mapping_fails(tmp_path, change):
     folder, path_json = _folder(tmp_path)
     change(folder)
     with pytest.raises((ValueError, FileNotFoundError)):
-        release.render(folder, path_json, CORNERS)
+        _render(folder, path_json)
+
+
+def test_constraints_against_the_kit_are_shown_with_their_explanation(tmp_path):
+    folder, path_json = _folder(tmp_path)
+    text = _render(folder, path_json)
+    assert "## Fresh constraints against the kit" in text
+    assert "| DFFHQNx1 | D | setup_rising | fall_constraint | 6 | 1 | +3.01 | 80 / 40 | +0.00 |" in text
+    assert "### DFFHQNx1 D setup_rising fall_constraint" in text
+
+
+def test_a_constraint_table_past_three_ps_without_an_explanation_fails(tmp_path):
+    folder, path_json = _folder(tmp_path)
+    note = tmp_path / "note.rst"
+    note.write_text("Constraints against the kit\n===========================\n\nNo explanation yet.\n")
+    with pytest.raises(ValueError, match="no explanation of DFFHQNx1 D setup_rising fall_constraint"):
+        _render(folder, path_json, note)
 
 
 def test_a_failed_corner_of_the_map_step_is_said(tmp_path):
     folder, path_json = _folder(tmp_path)
     (folder / "map.log").write_text("tt_0p70v_fresh  INVx1_ASAP7_75t_R 11  FAIL missing library\n")
-    assert "a corner failed" in release.render(folder, path_json, CORNERS)
+    assert "a corner failed" in _render(folder, path_json)
 
 
 @pytest.mark.parametrize("times", [
@@ -96,7 +119,7 @@ def test_a_failed_corner_of_the_map_step_is_said(tmp_path):
 def test_missing_or_garbled_steps_fail(tmp_path, times):
     folder, path = _folder(tmp_path, times=times)
     with pytest.raises(ValueError):
-        release.render(folder, path, CORNERS)
+        _render(folder, path)
 
 
 @pytest.mark.parametrize("report", [
@@ -108,14 +131,14 @@ def test_missing_or_garbled_steps_fail(tmp_path, times):
 def test_garbled_signoff_report_fails(tmp_path, report):
     folder, path = _folder(tmp_path, report=report)
     with pytest.raises(ValueError):
-        release.render(folder, path, CORNERS)
+        _render(folder, path)
 
 
 def test_missing_signoff_report_fails(tmp_path):
     folder, path = _folder(tmp_path)
     path.unlink()
     with pytest.raises(ValueError, match="no signoff report"):
-        release.render(folder, path, CORNERS)
+        _render(folder, path)
 
 
 @pytest.mark.parametrize("text", ["| table |\n", "verify: 1 PASS\nverify: 2 FAIL\n"])
@@ -123,7 +146,7 @@ def test_verify_summary_must_be_one_line(tmp_path, text):
     folder, path = _folder(tmp_path)
     (folder / "verify.md").write_text(text)
     with pytest.raises(ValueError, match="summary line"):
-        release.render(folder, path, CORNERS)
+        _render(folder, path)
 
 
 def test_a_step_from_an_empty_cache_is_reported_beside_its_resumption(tmp_path):
@@ -133,7 +156,7 @@ def test_a_step_from_an_empty_cache_is_reported_beside_its_resumption(tmp_path):
     for suffix, text in (("command", "figard characterise --corners all\n"), ("commit", COMMIT + "\n"),
                          ("status", "0\n"), ("time", "1800 12000 100\n")):
         (cold / f"characterise.{suffix}").write_text(text)
-    text = release.render(folder, path, CORNERS)
+    text = _render(folder, path)
     assert "| characterise, from an empty cache | 0123456789ab | clean | 0 | 0.50 h | 3.36 h |" in text
     assert "| characterise | 0123456789ab | clean | 0 | 1.00 h |" in text
 
@@ -144,7 +167,7 @@ def test_a_garbled_step_from_an_empty_cache_fails(tmp_path):
     cold.mkdir()
     (cold / "characterise.command").write_text("figard characterise\n")
     with pytest.raises(ValueError, match="left no"):
-        release.render(folder, path, CORNERS)
+        _render(folder, path)
 
 
 def test_derate_report_is_headed_by_its_run(tmp_path):

@@ -5,7 +5,7 @@ from figard import cells
 from figard.corners import Corner
 from figard.measure import MeasureError
 from figard.measure.sequential import (FAR_PS, StartError, Stimulus, Transition, _wave_parameters, check_start,
-                                       levels, parameters, snapshot, trial, with_prelude)
+                                       held, levels, parameters, snapshot, trial, with_prelude)
 from figard.measure.waveform import integral, supply_energy
 
 PS = 1e-12
@@ -174,6 +174,89 @@ def test_snapshot_with_a_storage_node_off_its_rail():
         snapshot(_history(qn=0.8 * VDD), VDD, START, 150 * PS, FLOATING)
 
 
+# HELD OUTPUT
+# A latch hold trial: Q sits at the supply, CLK closes over 50-70 ps and D falls at 90 ps. Q must stay within
+# 10 % of the supply of its level from 10 ps to the strobe at 200 ps.
+
+LATCH = "v(xdut.n_m6_g)"
+HELD_START = (("v(q)", 1), (LATCH, 0))
+HELD_FINAL = (("v(q)", 1), (LATCH, 0))
+
+
+def _latch_hold(dip=VDD, latch_end=0.0):
+    return {
+        "time": TIME,
+        "v(clk)": _wave([(0, VDD), (50, VDD), (70, 0), (300, 0)]),
+        "v(d)": _wave([(0, VDD), (90, VDD), (100, 0), (300, 0)]),
+        "v(q)": _wave([(0, VDD), (100, VDD), (110, dip), (120, VDD), (300, VDD)]),
+        LATCH: _wave([(0, 0), (100, 0), (110, latch_end), (300, latch_end)]),
+    }
+
+
+def _held(vectors, strobe_ps=200.0):
+    return held(vectors, VDD, "q", HELD_START, (0.0, 40 * PS), 10 * PS, strobe_ps * PS, HELD_FINAL)
+
+
+def test_output_that_holds():
+    assert _held(_latch_hold()) == {"captured": True, "delay": None, "transition": None}
+
+
+# a dip that recovers before the strobe still fails once it passes 10 % of the supply
+@pytest.mark.parametrize("dip, kept", [(0.905, True), (0.895, False), (0.2, False)])
+def test_glitch_just_inside_and_just_past_the_limit(dip, kept):
+    assert _held(_latch_hold(dip=dip * VDD))["captured"] is kept
+
+
+def test_glitch_after_the_strobe_is_not_judged():
+    assert _held(_latch_hold(dip=0.2 * VDD), strobe_ps=99.0)["captured"] is True
+
+
+def test_latch_node_that_flips():
+    assert _held(_latch_hold(latch_end=VDD))["captured"] is False
+
+
+def test_held_run_ending_before_the_strobe():
+    with pytest.raises(MeasureError, match="before the strobe at 310.0 ps"):
+        _held(_latch_hold(), 310.0)
+
+
+@pytest.mark.parametrize("name", ["v(q)", LATCH, "time"])
+def test_held_missing_vector(name):
+    vectors = _latch_hold()
+    del vectors[name]
+    with pytest.raises(KeyError):
+        _held(vectors)
+
+
+# LATCH SETUP TRIAL
+# The delay of a latch setup trial runs from the data's crossing: D rises over 40-60 ps and crosses 40 % at
+# 48 ps, Q rises over 80-105 ps and crosses 60 % at 95 ps, so the data-to-output delay is 47 ps.
+
+def _latch_setup(q_top=VDD):
+    return {
+        "time": TIME,
+        "v(clk)": _wave([(0, VDD), (120, VDD), (140, 0), (300, 0)]),
+        "v(d)": _wave([(0, 0), (40, 0), (60, VDD), (300, VDD)]),
+        "v(q)": _wave([(0, 0), (80, 0), (105, q_top), (300, q_top)]),
+        LATCH: _wave([(0, VDD), (75, VDD), (85, 0), (300, 0)]),
+    }
+
+
+def _setup_trial(vectors):
+    return trial(vectors, VDD, "d", "q", (("v(q)", 0), (LATCH, 1)), (0.0, 30 * PS), True, 39 * PS, True,
+                 HELD_FINAL, 250 * PS, THRESHOLDS)
+
+
+def test_latch_setup_delay_runs_from_the_data():
+    values = _setup_trial(_latch_setup())
+    assert values["captured"] is True
+    assert values["delay"] == pytest.approx(47.0, abs=1e-6)
+
+
+def test_latch_setup_that_stores_the_wrong_value():
+    assert _setup_trial(_latch_setup(q_top=0.0)) == {"captured": False, "delay": None, "transition": None}
+
+
 # WAVE PARAMETERS
 
 def test_parked_transitions_keep_the_level():
@@ -185,6 +268,22 @@ def test_parked_transitions_keep_the_level():
         assert found[f"tc{k}"] == pytest.approx((FAR_PS + k) * PS)
         assert found[f"lc{k}"] == 0.6
     assert found["tc4"] >= found["tc3"] + found["rc3"]
+
+
+# DHLx1 at tt_0p70v_fresh stopped on "timestep too small" with its clock ramp starting at 33.0000352 ps, and ran
+# with the start at 33.0 or 33.0005 ps
+def test_edges_fall_on_a_femtosecond_grid():
+    found = dict(_wave_parameters("c", 1, (Transition(33.00003519531245, 200.0004, 0),), 2))
+    assert (found["tc1"], found["rc1"]) == (33.0 * PS, 200.0 * PS)
+    found = dict(_wave_parameters("c", 1, (Transition(33.125, 12.5, 0),), 2))
+    assert (found["tc1"], found["rc1"]) == (33.125 * PS, 12.5 * PS)
+
+
+# a pulse narrower than its ramp turns at its peak, where the second ramp starts exactly as the first one ends
+@pytest.mark.parametrize("start, ramp", [(20.0, 34.95371), (20.00049, 34.9537), (33.00003519531245, 12.3456789)])
+def test_abutting_transitions_stay_abutting_on_the_grid(start, ramp):
+    found = dict(_wave_parameters("c", 0, (Transition(start, ramp, 0.8), Transition(start + ramp, ramp, 0)), 3))
+    assert found["tc2"] == pytest.approx(found["tc1"] + found["rc1"], abs=1e-24)
 
 
 def test_no_transition_parks_every_one_at_the_start_level():

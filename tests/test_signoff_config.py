@@ -11,11 +11,13 @@ from figard import cells, cli, corners, kit, signoff_config
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "signoff" / "figard.toml"
 RELEASE = ROOT / "signoff" / "release.toml"
+SMALL = ROOT / "signoff" / "figard-small.toml"
+SOURCES = {"committed": COMMITTED, "release": RELEASE, "small": SMALL}
 ALL_NAMES = [corner.name for corner in corners.all_corners(0.7)]
 
 
 def _corners(source):
-    return tomllib.loads((COMMITTED if source == "committed" else RELEASE).read_text())["corner"]
+    return tomllib.loads(SOURCES[source].read_text())["corner"]
 
 
 def test_committed_file_is_current():
@@ -31,7 +33,27 @@ def test_committed_file_covers_the_sample():
     assert len(data["library"]["cells"]) == len(corners.SAMPLE_CELLS)
 
 
-@pytest.mark.parametrize("source", ["committed", "release"])
+def test_small_file_is_current():
+    assert SMALL.read_text() == signoff_config.render_small(), \
+        "signoff/figard-small.toml is stale; run figard signoff-config --small and commit the file"
+
+
+def test_small_file_covers_the_small_sample_alone():
+    data = tomllib.loads(SMALL.read_text())
+    assert [corner["name"] for corner in data["corner"]] == list(corners.SMALL_SAMPLE_CORNERS)
+    assert data["library"]["cells"] == [cells.load(name).cell for name in corners.SMALL_SAMPLE_CELLS]
+    assert "rebuilt" not in data and "fault" not in data
+    assert not set(corners.SMALL_SAMPLE_CELLS) & set(corners.SAMPLE_CELLS)
+
+
+def test_committed_samples_hold_every_ci_cell_at_the_rebuilt_corners():
+    held = corners.ci_cells()
+    for name in corners.SAMPLE_CORNERS:
+        found = {path.stem for path in (ROOT / "lib" / "samples" / name).glob("*.lib")}
+        assert found == {cells.load(short).cell for short in held[name]}, name
+
+
+@pytest.mark.parametrize("source", ["committed", "release", "small"])
 def test_unlike_kit_on_every_corner_but_nominal_fresh(source):
     for corner in _corners(source):
         if corner["name"] == "tt_0p70v_fresh":
@@ -40,16 +62,20 @@ def test_unlike_kit_on_every_corner_but_nominal_fresh(source):
             assert corner["unlike_kit"], corner["name"]
 
 
-@pytest.mark.parametrize("source", ["committed", "release"])
+@pytest.mark.parametrize("source", ["committed", "release", "small"])
 def test_params_follow_the_corner(source):
+    names = tomllib.loads(SOURCES[source].read_text())["library"]["cells"]
     for entry in _corners(source):
         corner = corners.parse(entry["name"])
         assert entry["params"] == {"dvthn": corner.dvthn, "dvthp": corner.dvthp}
         assert (entry["vdd"], entry["temp"], entry["process"]) == (corner.vdd, corner.temperature, "tt")
-        assert entry["lib"] == [f"build/lib/{corner.name}/*.lib"]
+        if source == "release":
+            assert entry["lib"] == [f"build/lib/{corner.name}/*.lib"]
+        else:
+            assert entry["lib"] == [f"build/lib/{corner.name}/{name}.lib" for name in names]
 
 
-@pytest.mark.parametrize("path", [COMMITTED, RELEASE])
+@pytest.mark.parametrize("path", [COMMITTED, RELEASE, SMALL])
 def test_include_names_the_limits_file(path):
     assert tomllib.loads(path.read_text())["include"] == "signoff/figard.limits.toml"
     limits = tomllib.loads((ROOT / "signoff" / "figard.limits.toml").read_text())
@@ -93,12 +119,14 @@ def test_release_covers_every_corner_and_release_cell():
 
 
 def test_release_shares_the_sample_corners():
-    sample = {corner["name"]: corner for corner in _corners("committed")}
-    release = {corner["name"]: corner for corner in _corners("release")}
+    def settings(source):
+        return {corner["name"]: {k: v for k, v in corner.items() if k != "lib"} for corner in _corners(source)}
+    sample, release = settings("committed"), settings("release")
     assert sample == {name: release[name] for name in sample}
+    assert settings("small") == {name: release[name] for name in corners.SMALL_SAMPLE_CORNERS}
 
 
-@pytest.mark.parametrize("path", [COMMITTED, RELEASE])
+@pytest.mark.parametrize("path", [COMMITTED, RELEASE, SMALL])
 def test_signoff_accepts_the_configuration(path):
     signoff = shutil.which("signoff")
     assert signoff, "signoff is not on PATH, so the configuration cannot be validated"
@@ -139,7 +167,8 @@ def test_sample_check_fails_on_the_release_file(tmp_path):
     assert cli.main(["signoff-config", "--check", "--output", str(path)]) == 1
 
 
-@pytest.mark.parametrize("arguments, path", [([], "signoff/figard.toml"), (["--release"], "signoff/release.toml")])
+@pytest.mark.parametrize("arguments, path", [([], "signoff/figard.toml"), (["--release"], "signoff/release.toml"),
+                                             (["--small"], "signoff/figard-small.toml")])
 def test_check_reads_the_committed_file_by_default(monkeypatch, capsys, arguments, path):
     monkeypatch.chdir(ROOT)
     assert cli.main(["signoff-config", *arguments, "--check"]) == 0

@@ -3,7 +3,7 @@ from dataclasses import replace
 import pytest
 
 from figard import cells, corners, jobs, kit, netlist
-from figard.characterise import thresholds
+from figard.characterise import bench, thresholds
 from figard.constraints import pulse_point, setup_hold_point
 from figard.measure.delay import TMAX_PS as BENCH_TMAX_PS, Setup
 from figard.measure.sequential import StartError, clock_to_output_run, constraint_run, initial_nodes
@@ -11,22 +11,27 @@ from figard.measure.sequential import StartError, clock_to_output_run, constrain
 pytestmark = pytest.mark.spice
 
 CELL = "DFFHQNx1"
+CELLS = ("DFFHQNx1", "DFFLQNx2", "DHLx1")
 CORNERS = ("tt_0p70v_fresh", "tt_0p50v_both44")
 TMAX_PS = 0.25  # fine enough that the bound measures the start, not the time step
 SETTLED_PS = 0.1
 ANSWER_PS = 0.2
 LOAD_FF = 0.72
 
-# (table, constrained slew, related slew, data value) of each search: both data edges of setup and hold, and
-# a high pulse storing 0 and a low one storing 1, off the pulse floor at 10 ps
-SEARCHES = (
-    ("setup_rising", "rise_constraint", 40.0, 40.0, None),
-    ("setup_rising", "fall_constraint", 40.0, 40.0, None),
-    ("hold_rising", "rise_constraint", 40.0, 40.0, None),
-    ("hold_rising", "fall_constraint", 40.0, 40.0, None),
-    ("min_pulse_width", "rise_constraint", 10.0, None, 0),
-    ("min_pulse_width", "fall_constraint", 10.0, None, 1),
-)
+
+
+def searches(cell):
+    """(timing type, table, constrained slew, related slew, data value) of each search of a cell: both data edges
+    of setup and hold at 40 ps, and each pulse the kit gives, the high one storing 0 and the low one storing 1, off
+    the pulse floor at 10 ps."""
+    found = []
+    for constraint in cells.load(cell).constraints:
+        for table in constraint.tables:
+            if constraint.timing_type == "min_pulse_width":
+                found.append((constraint.timing_type, table, 10.0, None, int(table == "fall_constraint")))
+            else:
+                found.append((constraint.timing_type, table, 40.0, 40.0, None))
+    return found
 
 
 def _setup(folder, tmax=TMAX_PS):
@@ -34,15 +39,16 @@ def _setup(folder, tmax=TMAX_PS):
 
 
 # WORKER SIDE
-def _clock_to_output(folder, corner_name, full):
-    description = cells.load(CELL)
-    return jobs.runner().execute(clock_to_output_run(_setup(folder), description, description.arcs[0],
-                                                     corners.parse(corner_name), 20.0, 1.44, full=full))
+def _clock_to_output(folder, cell, number, corner_name, full):
+    description = cells.load(cell)
+    arc = description.arcs[number]
+    return jobs.runner().execute(bench(description, arc)(_setup(folder), description, arc, corners.parse(corner_name),
+                                                         20.0, 1.44, full=full))
 
 
-def _search(folder, corner_name, timing_type, table_name, constrained, related, data_value, guess, full):
+def _search(folder, cell, corner_name, timing_type, table_name, constrained, related, data_value, guess, full):
     """One search at the fine time step; a first search at the default one gives the guess if none is given."""
-    description = cells.load(CELL)
+    description = cells.load(cell)
     constraint = next(c for c in description.constraints if c.timing_type == timing_type)
     corner = corners.parse(corner_name)
     if guess is None:
@@ -66,7 +72,8 @@ def _point(setup, description, constraint, corner, table_name, constrained, rela
 @pytest.fixture(scope="module")
 def context(tmp_path_factory):
     folder = tmp_path_factory.mktemp("start")
-    netlist.write(cells.load(CELL).cell, folder / "netlist")
+    for cell in CELLS:
+        netlist.write(cells.load(cell).cell, folder / "netlist")
     runs = jobs.Context(str(kit.osdi_model()), str(folder / "runs"), str(folder / "cache"))
     return runs, folder / "netlist"
 
@@ -78,19 +85,25 @@ def _run(context, tasks):
     return values
 
 
-def test_clock_to_output_matches_the_full_stimulus(context):
+# every delay arc, the latch's open data-to-output arc among them
+@pytest.mark.parametrize("cell", CELLS)
+def test_clock_to_output_matches_the_full_stimulus(context, cell):
     folder = str(context[1])
-    tasks = [(_clock_to_output, (folder, corner, full)) for corner in CORNERS for full in (False, True)]
+    arcs = range(len(cells.load(cell).arcs))
+    cases = [(corner, number) for corner in CORNERS for number in arcs]
+    tasks = [(_clock_to_output, (folder, cell, number, corner, full)) for corner, number in cases
+             for full in (False, True)]
     values = _run(context, tasks)
-    for number, corner in enumerate(CORNERS):
-        short, full = values[2 * number], values[2 * number + 1]
+    for position, case in enumerate(cases):
+        short, full = values[2 * position], values[2 * position + 1]
         for name in ("rise_delay", "fall_delay"):
-            assert abs(short[name] - full[name]) <= SETTLED_PS, (corner, name, short[name], full[name])
+            assert abs(short[name] - full[name]) <= SETTLED_PS, (case, name, short[name], full[name])
 
 
-def test_constraint_answers_match_the_full_stimulus(context):
+@pytest.mark.parametrize("cell", CELLS)
+def test_constraint_answers_match_the_full_stimulus(context, cell):
     folder = str(context[1])
-    cases = [(corner, *search) for corner in CORNERS for search in SEARCHES]
+    cases = [(cell, corner, *search) for corner in CORNERS for search in searches(cell)]
     short = _run(context, [(_search, (folder, *case, None, False)) for case in cases])
     full = _run(context, [(_search, (folder, *case, answer, True)) for case, answer in zip(cases, short)])
     misses = [(case, a, b) for case, a, b in zip(cases, short, full) if abs(a - b) > ANSWER_PS]
@@ -105,7 +118,7 @@ def test_full_stimulus_differs_from_a_start_without_floating_nodes(context):
     setup = _setup(context[1])
     corner = corners.parse("tt_0p50v_both44")
     run = clock_to_output_run(setup, bare, bare.arcs[0], corner, 20.0, 1.44)
-    values = _run(context, [(_execute, (run,)), (_clock_to_output, (folder, "tt_0p50v_both44", True))])
+    values = _run(context, [(_execute, (run,)), (_clock_to_output, (folder, CELL, 0, "tt_0p50v_both44", True))])
     assert abs(values[0]["fall_delay"] - values[1]["fall_delay"]) > 1.0
 
 
@@ -113,10 +126,10 @@ def _execute(run):
     return jobs.runner().execute(run)
 
 
-def _wrong_start(folder, node):
+def _wrong_start(folder, cell, node):
     """A setup trial whose start puts one storage node at the other rail, run to its verdict."""
-    description = cells.load(CELL)
-    constraint = next(c for c in description.constraints if c.timing_type == "setup_rising")
+    description = cells.load(cell)
+    constraint = next(c for c in description.constraints if c.timing_type.startswith("setup"))
     corner = corners.parse("tt_0p70v_fresh")
     run = constraint_run(_setup(folder, BENCH_TMAX_PS), description, constraint, corner, True, 40.0, 40.0, 20.0,
                          LOAD_FF, reference=(60.0, 20.0))
@@ -130,7 +143,8 @@ def _wrong_start(folder, node):
     return None
 
 
-@pytest.mark.parametrize("node", ["N_M6_g", "N_M11_g"])
-def test_a_start_in_the_wrong_state_fails(context, node):
-    (message,) = _run(context, [(_wrong_start, (str(context[1]), node))])
+@pytest.mark.parametrize("cell, node", [("DFFHQNx1", "N_M6_g"), ("DFFHQNx1", "N_M11_g"), ("DFFLQNx2", "N_M6_g"),
+                                        ("DFFLQNx2", "N_M11_g"), ("DHLx1", "N_M7_g")])
+def test_a_start_in_the_wrong_state_fails(context, cell, node):
+    (message,) = _run(context, [(_wrong_start, (str(context[1]), cell, node))])
     assert message is not None and "expected" in message

@@ -14,12 +14,18 @@ GMIN = 1e-15  # siemens; ngspice's default of 1e-12 puts about 1 pA a node at th
 
 
 def states(description):
-    """Every input combination, and for a flop every stored state, as (inputs, state or None)."""
+    """Every input combination, and for a flop or a closed latch every stored state, as (inputs, state or None).
+
+    An open latch holds the value of its data, so it has one state for each input combination.
+    """
     names = [pin.name for pin in description.inputs]
     found = []
     for levels in itertools.product((0, 1), repeat=len(names)):
         inputs = dict(zip(names, levels))
-        for state in ((0, 1) if description.sequential else (None,)):
+        stored = (0, 1) if description.sequential else (None,)
+        if description.is_latch and logic.evaluate(description.active_when, inputs):
+            stored = (logic.evaluate(description.next_state, inputs),)
+        for state in stored:
             found.append((inputs, state))
     return found
 

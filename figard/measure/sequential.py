@@ -1,5 +1,7 @@
 from dataclasses import dataclass, replace
 
+import numpy as np
+
 from figard import logic
 from figard.measure import MeasureError
 from figard.measure.delay import FAST_PS, cell_fields, ramp_ps, render, settle_ps, side_sources, thresholds_for
@@ -8,7 +10,7 @@ from figard.measure.waveform import crossing, value_at
 from figard.spice.runner import Run
 
 CLOCK_EDGES = 3  # clock transitions in every sequential deck
-DATA_EDGES = 1
+DATA_EDGES = 2
 START_PS = 20.0  # quiet time before the first edge
 FAR_PS = 1e6  # where unused transitions are parked
 START_TOLERANCE = 0.02  # of the supply, storage nodes and outputs at the start
@@ -59,12 +61,12 @@ def clock_pin(description):
 
 
 def active_level(description):
-    """Clock level at which the flop's clocked_on expression is true."""
-    return logic.evaluate(description.ff.clocked_on, {clock_pin(description): 1})
+    """Clock level at which the cell takes data: a flop's clocked_on or a latch's enable is true."""
+    return logic.evaluate(description.active_when, {clock_pin(description): 1})
 
 
 def captured(description, inputs):
-    """First state variable after an active edge with these inputs."""
+    """First state variable after an active edge, or while a latch is transparent, with these inputs."""
     return logic.evaluate(description.next_state, inputs)
 
 
@@ -118,14 +120,17 @@ def _wave_parameters(prefix, first_level, transitions, count):
     for k in range(1, count + 1):
         if k <= len(transitions):
             t = transitions[k - 1]
-            if t.start < end or not t.ramp > 0:
-                raise ValueError(f"transition {k} of the {prefix} wave starts at {t.start:.2f} ps, before the one "
-                                 f"before it ends at {end:.2f} ps, or has no ramp")
-            start, ramp, level = t.start, t.ramp, float(t.level)
+            # corners on a 1 fs grid, so that none falls a few attoseconds from a time point the solver has taken
+            start, stop, level = round(t.start, 3), round(t.start + t.ramp, 3), float(t.level)
+            if start < end or not stop > start:
+                raise ValueError(f"transition {k} of the {prefix} wave starts at {t.start:.3f} ps, before the one "
+                                 f"before it ends at {end:.3f} ps, or has no ramp")
+            ramp = stop - start
         else:
             # parked transitions keep the level, so they change nothing
             start, ramp = FAR_PS + k, 1.0
-        end = start + ramp
+            stop = start + ramp
+        end = stop
         parameters += [(f"t{prefix}{k}", start * 1e-12), (f"r{prefix}{k}", ramp * 1e-12), (f"l{prefix}{k}", level)]
     return parameters
 
@@ -326,6 +331,24 @@ def trial(vectors, vdd, clock, output, start, start_times, capture_rising, after
     return {"captured": bool(right), "delay": delay, "transition": transition}
 
 
+def held(vectors, vdd, output, start, start_times, since, strobe, final):
+    """Whether the output stays within 10 % of the supply of its level from `since` to the strobe, and every
+    storage node is right at the strobe; an output that glitches and recovers fails."""
+    time = np.asarray(vectors["time"], dtype=float)
+    if time[-1] < strobe:
+        raise MeasureError(f"the run ends at {time[-1] * 1e12:.1f} ps, before the strobe at {strobe * 1e12:.1f} ps")
+    check_start(time, vectors, vdd, start, start_times)
+    name = f"v({output})"
+    level = dict(final)[name] * vdd
+    inside = (time > since) & (time < strobe)
+    samples = np.concatenate(([value_at(time, vectors[name], since)], np.asarray(vectors[name], dtype=float)[inside],
+                              [value_at(time, vectors[name], strobe)]))
+    kept = float(np.max(np.abs(samples - level))) <= LEVEL_TOLERANCE * vdd
+    right = all(abs(value_at(time, vectors[node], strobe) - value * vdd) <= LEVEL_TOLERANCE * vdd
+                for node, value in final)
+    return {"captured": bool(kept and right), "delay": None, "transition": None}
+
+
 def clock_to_output(vectors, vdd, clock, output, start, start_times, edges, energy):
     """Delay and transition of each output edge in ps, and the supply energy of each in fJ."""
     check_start(vectors["time"], vectors, vdd, start, start_times)
@@ -335,11 +358,13 @@ def clock_to_output(vectors, vdd, clock, output, start, start_times, edges, ener
 # BENCHES
 
 def _edge_of(description, timing_type):
-    """Active clock level of a timing type, checked against the flop's own edge."""
+    """Clock level after the edge of a timing type, checked against the cell's own edge: the edge that takes data
+    for a delay arc and a flop's setup and hold, the closing edge for a latch's setup and hold."""
     wanted = 1 if timing_type.endswith("rising") or timing_type == "rising_edge" else 0
-    if wanted != active_level(description):
-        raise ValueError(f"{description.cell}: {timing_type} does not match clocked_on "
-                         f"{description.ff.clocked_on!r}")
+    closing = description.is_latch and not timing_type.endswith("_edge")
+    expected = 1 - active_level(description) if closing else active_level(description)
+    if wanted != expected:
+        raise ValueError(f"{description.cell}: {timing_type} does not match {description.active_when!r}")
     return wanted
 
 
@@ -347,6 +372,15 @@ def _output_after(description, output, side, data, value):
     state = captured(description, {**side, data: value})
     first, second = description.state_variables
     return state, logic.evaluate(description.function(output), {first: state, second: 1 - state})
+
+
+def _stored(description, constraint, data, value):
+    """State before and after the data pin takes this value, and the output after."""
+    old_state, old_output = _output_after(description, constraint.output, constraint.side, data, 1 - value)
+    new_state, new_output = _output_after(description, constraint.output, constraint.side, data, value)
+    if old_output == new_output:
+        raise ValueError(f"{description.cell}: {data} does not reach {constraint.output}")
+    return old_state, new_state, new_output
 
 
 def clock_to_output_run(setup, description, arc, corner, slew_ps, load_ff, stretch=1, full=False):
@@ -364,11 +398,19 @@ def clock_to_output_run(setup, description, arc, corner, slew_ps, load_ff, stret
         raise ValueError(f"{description.cell}: {arc.data} does not reach {arc.pin}")
     a_rising = bool(second_output)
 
-    # the clock stays active until the data has moved, so its falling edge never meets an output edge
     ta = START_PS
-    td = ta + ramp + settle
-    tah = td + FAST_PS
-    tb = tah + FAST_PS + pulse
+    if description.is_latch:
+        # a latch closes before the data moves back, so the data never passes while it is open
+        tah = ta + ramp + settle
+        td = tah + FAST_PS + pulse
+        tb = td + FAST_PS + pulse
+        a_end = tah
+    else:
+        # the clock stays active until the data has moved, so its falling edge never meets an output edge
+        td = ta + ramp + settle
+        tah = td + FAST_PS
+        tb = tah + FAST_PS + pulse
+        a_end = td
     stop = tb + ramp + 0.7 * settle
     stimulus = Stimulus(
         clock=arc.related_pin, data=arc.data, clock_start=idle,
@@ -380,18 +422,61 @@ def clock_to_output_run(setup, description, arc, corner, slew_ps, load_ff, stret
 
     def arguments(at):
         edges = []
-        for name, target_rising, after, settle_by in (("A", a_rising, ta - 1.0, td), ("B", not a_rising, tb - 1.0, None)):
+        for name, target_rising, after, settle_by in (("A", a_rising, ta - 1.0, a_end),
+                                                      ("B", not a_rising, tb - 1.0, None)):
             levels = tuple(sorted(thresholds_for(setup, clock_rising, target_rising).items()))
             edges.append((name, clock_rising, target_rising, at(after), None if settle_by is None else at(settle_by),
                           levels))
         a_name = "rise_energy" if a_rising else "fall_energy"
         b_name = "fall_energy" if a_rising else "rise_energy"
-        energy = ((a_name, at(ta - 1.0), at(ta), at(td)), (b_name, at(tb - 1.0), at(tb), at(stop)))
+        energy = ((a_name, at(ta - 1.0), at(ta), at(a_end)), (b_name, at(tb - 1.0), at(tb), at(stop)))
         return (("vdd", corner.vdd), ("clock", arc.related_pin.lower()), ("output", arc.pin.lower()),
                 ("edges", tuple(edges)), ("energy", energy))
 
     return build(setup, description, "clock to output", stimulus, arc.pin, corner, load_ff, stop,
                  "figard.measure.sequential:clock_to_output", arguments, vectors=("i(vsupply)",), full=full)
+
+
+def transparent_run(setup, description, arc, corner, slew_ps, load_ff, stretch=1, full=False):
+    """Data to output of a latch held open: the data rises at edge A and falls at edge B."""
+    clock = clock_pin(description)
+    active = active_level(description)
+    if not description.is_latch or arc.side.get(clock) != active:
+        raise ValueError(f"{description.cell}: {arc.related_pin} -> {arc.pin} is not an arc of a latch held open")
+    ramp = ramp_ps(setup, slew_ps)
+    window = ramp + settle_ps(corner, load_ff) * stretch
+    ta = START_PS
+    tb = ta + window
+    stop = tb + ramp + 0.7 * (window - ramp)
+
+    data = arc.related_pin
+    low_state, low_output = _output_after(description, arc.pin, arc.side, data, 0)
+    _, high_output = _output_after(description, arc.pin, arc.side, data, 1)
+    if low_output == high_output:
+        raise ValueError(f"{description.cell}: {data} does not reach {arc.pin} with side {arc.side}")
+    a_rising = bool(high_output)
+    side = {pin: level for pin, level in arc.side.items() if pin != clock}
+    stimulus = Stimulus(
+        clock=clock, data=data, clock_start=active, clock_edges=(),
+        data_start=0, data_edges=(Transition(ta, ramp, 1), Transition(tb, ramp, 0)),
+        state=low_state, side=side)
+
+    def arguments(at):
+        edges = []
+        for name, source_rising, target_rising, after, settle_by in (("A", True, a_rising, ta - 1.0, tb),
+                                                                     ("B", False, not a_rising, tb - 1.0, None)):
+            levels = tuple(sorted(thresholds_for(setup, source_rising, target_rising).items()))
+            edges.append((name, source_rising, target_rising, at(after), None if settle_by is None else at(settle_by),
+                          levels))
+        a_name = "rise_energy" if a_rising else "fall_energy"
+        b_name = "fall_energy" if a_rising else "rise_energy"
+        energy = ((a_name, at(ta - 1.0), at(ta), at(tb)), (b_name, at(tb - 1.0), at(tb), at(stop)))
+        return (("vdd", corner.vdd), ("clock", data.lower()), ("output", arc.pin.lower()),
+                ("edges", tuple(edges)), ("energy", energy))
+
+    return build(setup, description, "data to output", stimulus, arc.pin, corner, load_ff, stop,
+                 "figard.measure.sequential:clock_to_output", arguments, vectors=("i(vsupply)", f"v({data.lower()})"),
+                 full=full)
 
 
 def _trial_arguments(setup, corner, stimulus, description, output, capture_rising, after_ps, output_rising, state,
@@ -427,14 +512,14 @@ def constraint_run(setup, description, constraint, corner, data_rising, constrai
     A setup offset is the time from the data's threshold crossing to the clock's, a hold offset the time from
     the clock's to the data's. Both grow towards the passing side.
     """
+    if description.is_latch:
+        return _latch_constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps,
+                                     offset_ps, load_ff, reference, stretch, full)
     active = _edge_of(description, constraint.timing_type)
     hold = constraint.timing_type.startswith("hold")
     data = constraint.pin
     value = (0 if data_rising else 1) if hold else (1 if data_rising else 0)  # the value the edge must store
-    old_state, old_output = _output_after(description, constraint.output, constraint.side, data, 1 - value)
-    new_state, new_output = _output_after(description, constraint.output, constraint.side, data, value)
-    if old_output == new_output:
-        raise ValueError(f"{description.cell}: {data} does not reach {constraint.output}")
+    old_state, new_state, new_output = _stored(description, constraint, data, value)
 
     clock_ramp = ramp_ps(setup, related_ps)
     data_ramp = ramp_ps(setup, constrained_ps)
@@ -472,6 +557,58 @@ def constraint_run(setup, description, constraint, corner, data_rising, constrai
                  "figard.measure.sequential:trial", arguments, full=full)
 
 
+def _latch_constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps, offset_ps,
+                          load_ff, reference, stretch, full):
+    """Setup or hold of a latch against its closing edge, with the latch open at the start.
+
+    Setup passes when the output ends at the new data and its data-to-output delay is within the pushout, hold
+    when the output keeps the value that the data had at closing through the whole window. The reference moves the
+    data with the latch left open.
+    """
+    closed = _edge_of(description, constraint.timing_type)
+    hold = constraint.timing_type.startswith("hold")
+    data = constraint.pin
+    new = 1 if data_rising else 0
+    old_state, new_state, new_output = _stored(description, constraint, data, new)
+
+    clock_ramp = ramp_ps(setup, related_ps)
+    data_ramp = ramp_ps(setup, constrained_ps)
+    clock_lead = crossing_share(setup, closed == 1) * clock_ramp
+    data_lead = crossing_share(setup, data_rising) * data_ramp
+    if offset_ps is None:
+        data_middle = START_PS + data_lead
+        clock_edges = ()
+        clock_middle = data_middle
+    else:
+        data_before = offset_ps if not hold else -offset_ps  # clock crossing less data crossing
+        clock_middle = START_PS + max(clock_lead, data_lead + data_before)
+        data_middle = clock_middle - data_before
+        clock_edges = (Transition(clock_middle - clock_lead, clock_ramp, closed),)
+    strobe = max(clock_middle, data_middle) + _window(reference, corner, load_ff, stretch)
+    data_edges = (Transition(data_middle - data_lead, data_ramp, new),)
+    stimulus = Stimulus(
+        clock=constraint.related_pin, data=data, clock_start=1 - closed, clock_edges=clock_edges,
+        data_start=1 - new, data_edges=data_edges, state=old_state, side=dict(constraint.side))
+    end_clock = closed if clock_edges else 1 - closed
+    kind = "hold" if hold else "setup"
+
+    if hold and offset_ps is not None:
+        final = tuple(sorted(levels(description, stimulus.inputs(end_clock, new), old_state,
+                                    constraint.output).items()))
+
+        def arguments(at):
+            return (("vdd", corner.vdd), ("output", constraint.output.lower()), ("since", at(START_PS - 1.0)),
+                    ("strobe", at(strobe)), ("final", final))
+        measure = "figard.measure.sequential:held"
+    else:
+        arguments = _trial_arguments(setup, corner, replace(stimulus, clock=data), description, constraint.output,
+                                     data_rising, data_middle - data_lead - 1.0, bool(new_output), new_state,
+                                     stimulus.inputs(end_clock, new), strobe)
+        measure = "figard.measure.sequential:trial"
+    return build(setup, description, f"latch {kind} constraint", stimulus, constraint.output, corner, load_ff, strobe,
+                 measure, arguments, vectors=(f"v({data.lower()})",), full=full)
+
+
 def pulse_floor(setup, slew_ps, high):
     """Narrowest pulse, between threshold crossings, whose peak still reaches the upper slew threshold."""
     t = setup.thresholds
@@ -488,12 +625,7 @@ def pulse_run(setup, description, constraint, corner, high, data_value, slew_ps,
     active = active_level(description)
     level = 1 if high else 0
     ramp = ramp_ps(setup, slew_ps)
-    old_state, old_output = _output_after(description, constraint.output, constraint.side, constraint.data,
-                                          1 - data_value)
-    new_state, new_output = _output_after(description, constraint.output, constraint.side, constraint.data,
-                                          data_value)
-    if old_output == new_output:
-        raise ValueError(f"{description.cell}: {constraint.data} does not reach {constraint.output}")
+    old_state, new_state, new_output = _stored(description, constraint, constraint.data, data_value)
 
     width = settle_ps(corner, load_ff) * stretch + ramp if width_ps is None else width_ps
     lead = crossing_share(setup, high) * ramp  # ramp start to threshold crossing, both edges alike

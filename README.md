@@ -11,11 +11,11 @@ Two commands do everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make run` | installs the Python packages into `build/venv`, then characterises the CI sample and prints where the files went |
-| `make test` | installs the same, then runs everything CI runs: the sample characterised afresh, the Yosys mapping check (`figard map`), `figard verify` at unseen points with the derate playback, Eq. 3, the derate script check and the timed path with its SDF, `figard derate`, the shift proof, the unit and simulation tests and `signoff run signoff/figard.toml` |
+| `make test` | installs the same, then runs everything CI runs: the sample characterised afresh, the Yosys mapping check (`figard map`), `figard verify` at unseen points with the derate playback, Eq. 3, the derate script check and the timed path with its SDF, `figard derate`, the shift proof, the unit and simulation tests, `signoff run signoff/figard.toml` and `signoff run signoff/figard-small.toml` |
 
 `.ci/run` calls `make test`, then prints `signoff/pending` and its own wall time.
 
-The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fresh`, `tt_0p70v_nbti44`, `tt_0p70v_pbti44`, `tt_0p70v_both44` and `tt_0p50v_both44`, with INVx1 and NAND2xp33 also at `tt_0p70v_both10` and `tt_0p70v_both20` for the Eq. 3 check. Other cells and corners are chosen on the command line:
+The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fresh`, `tt_0p70v_nbti44`, `tt_0p70v_pbti44`, `tt_0p70v_both44` and `tt_0p50v_both44`, with INVx1 and NAND2xp33 also at `tt_0p70v_both10` and `tt_0p70v_both20` for the Eq. 3 check. The small sample adds DFFLQNx2 (negative-edge flop) and DHLx1 (latch) at `tt_0p70v_fresh` only, and the release covers their other corners (`reports/budget.md` gives the reason). signoff judges every cell of a configuration at each of its corners, so the small sample has its own configuration, `signoff/figard-small.toml`, and both runs must end in `SIGNOFF PASS`. Other cells and corners are chosen on the command line:
 
     build/venv/bin/python -m figard characterise --cells DFFHQNx1 --corners tt_0p60v_nbti20 --jobs 8
     build/venv/bin/python -m figard verify --cells DFFHQNx1 --corners tt_0p60v_nbti20 --jobs 8
@@ -25,8 +25,9 @@ The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fr
     build/venv/bin/python -m figard budget
     build/venv/bin/python -m figard budget --compare-starts
     build/venv/bin/python -m figard map --corners tt_0p50v_both44
+    build/venv/bin/python -m figard probe --cell DHLx1 --constraint setup_falling --table fall_constraint --slews 40 40 --offsets 14 16 18
 
-`figard verify` searches every setup, hold and pulse-width table directly at points the characterisation never measured and fails when one differs from the written table by more than 3 ps. At aged corners it also simulates every delay and slew table at those points and fails on a difference over 5 % or 2 ps, whichever is larger. Where an aged corner's fresh corner of the same supply is also given, verify plays the derates back at the same points, and times the flop-to-flop path of `sta/path.v` with the derate script against the aged libraries. Where a supply and mode has its fresh, 10, 20 and 44 mV corners, it fits Eq. 3 of the reference on 0, 10 and 44 mV and fails where the 20 mV prediction errs by more than 5 %. At every corner verify also simulates the timed path of `sta/path.v` and times it in OpenSTA (section Timed path, mapping and SDF). `figard derate` writes the derate tables to `build/derate/CORNER.csv` and the OpenSTA derate scripts to `build/derate/sta/derate_CORNER.tcl`. `figard budget` summarises the simulations that the workers logged under `build/runs`, and with `--compare-starts` times every sequential bench from its operating point and behind an initialising cycle on one worker.
+`figard verify` searches every setup, hold and pulse-width table directly at points the characterisation never measured and fails when one differs from the written table by more than 3 ps. At aged corners it also simulates every delay and slew table at those points and fails on a difference over 5 % or 2 ps, whichever is larger. Where an aged corner's fresh corner of the same supply is also given, verify plays the derates back at the same points, and times the flop-to-flop path of `sta/path.v` with the derate script against the aged libraries. Where a supply and mode has its fresh, 10, 20 and 44 mV corners, it fits Eq. 3 of the reference on 0, 10 and 44 mV and fails where the 20 mV prediction errs by more than 5 %. At every corner verify also simulates the timed path of `sta/path.v` and times it in OpenSTA (section Timed path, mapping and SDF). `figard derate` writes the derate tables to `build/derate/CORNER.csv` and the OpenSTA derate scripts to `build/derate/sta/derate_CORNER.tcl`. `figard budget` summarises the simulations that the workers logged under `build/runs`, and with `--compare-starts` times every sequential bench from its operating point and behind an initialising cycle on one worker. `figard probe` runs the characterisation's own setup or hold trial of one table entry at the offsets given and prints each verdict with its delay and pushout.
 
 ## Release build
 
@@ -34,7 +35,7 @@ A release characterises the cells built so far (`RELEASE_CELLS` in `figard/corne
 
     make release JOBS=8
 
-Each step can also be run alone (`make release-characterise`, `release-verify`, `release-map`, `release-derate`, `release-signoff`, `release-report`). The characterisation resumes from `build/cache` after a kill, and a corner with any failed point is left out of the written library, with the pending row that names it printed at the end. `make release-derate` writes the derate scripts to `sta/`, and `make release-report` writes `reports/derate.md` from its report and `reports/release.md` with the commit, command, exit status, wall and core time of each step and signoff's items per check and corner. The records of a step first run from an empty cache may be moved to `build/release/cold/` before the step is resumed, and the report lists them beside it.
+Each step can also be run alone (`make release-characterise`, `release-verify`, `release-map`, `release-derate`, `release-signoff`, `release-report`). The characterisation resumes from `build/cache` after a kill, and a corner with any failed point is left out of the written library, with the pending row that names it printed at the end. `make release-derate` writes the derate scripts to `sta/`, and `make release-report` writes `reports/derate.md` from its report and `reports/release.md` with the commit, command, exit status, wall and core time of each step and signoff's items per check and corner. The records of a step first run from an empty cache may be moved to `build/release/cold/` before the step is resumed, and the report lists them beside it. The report also compares every fresh setup and hold table at the nominal supply with the kit's own, and fails where a table differs by more than 3 ps at any entry and `doc/kit_constraints.rst` holds no explanation of it.
 
 The release of `reports/release.md` (INVx1, NAND2xp33 and DFFHQNx1) took 1.98 core-hours to characterise from an empty cache on five cores (commit 0820653), 1.62 to verify on six with the timed path at all 30 corners (commit 9a59eb1, before the resumption that the report shows), and 0.10 for signoff. The map and derate steps take seconds. That is about 30 minutes on 8 cores and about 2 hours on 2.
 
@@ -57,7 +58,7 @@ signoff judges the libraries arc by arc, so we prove them where a design uses th
 
 - The critical path of `sta/path.v` (a DFFHQNx1 launch flop, two NAND2xp33 with their other inputs tied high and a DFFHQNx1 capture flop) is simulated in ngspice from the shifted netlists and timed by OpenSTA on the corner's libraries. One stimulus description writes both the deck and the SDC: a 20 ps clock slew (`set_clock_transition`), 1 fF on each net between cells, the flop's smallest load index (0.72 fF) on the capture output and no uncertainty. For the capture D rising and falling, the OpenSTA arrival and the arrival plus the capture flop's setup must each lie within 10 % of the SPICE arrival and minimum period. A miss fails `figard verify`.
 - OpenSTA writes the path's SDF at each corner, a fresh OpenSTA reads it back with no warning, and the annotated arrival must equal the table arrival within the SDF's rounding (three decimal places).
-- `figard map` maps the counter of `synth/counter.v` with each corner's libraries in Yosys (`dfflibmap` for the flops, `abc -g NAND` and the techmap `synth/cells_map.v` for the logic, because ABC refuses a library of two cell classes) and times the mapped netlist in OpenSTA. It fails on a leftover internal cell, a cell that is not ours, a kind of the corner missing from `stat`, or any warning.
+- `figard map` maps the counter of `synth/counter.v` with each corner's libraries in Yosys (`dfflibmap` for the flops and the latch, `abc -g NAND` and the techmap `synth/cells_map.v` for the logic, because ABC refuses a library of two cell classes) and times the mapped netlist in OpenSTA. It fails on a leftover internal cell, a cell that is not ours, a kind of the corner missing from `stat`, or any warning.
 
 We write no SPEF. The paths carry lumped net capacitors and no extracted wires, so there is nothing to annotate.
 
@@ -67,7 +68,7 @@ We write no SPEF. The paths carry lumped net capacitors and no extracted wires, 
 |---|---|
 | ngspice 45 with `libngspice.so.0` | every simulation, driven through ctypes (one session a worker process, one thread) |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty; OpenSTA times the derate script check, the timed path and its SDF, and Yosys maps the counter of `synth/` |
-| `signoff` | the project's sign-off; CI runs `signoff run signoff/figard.toml` whole |
+| `signoff` | the project's sign-off; CI runs `signoff run signoff/figard.toml` and `signoff run signoff/figard-small.toml` whole |
 | Python 3.11 with `venv`, GNU make, patch | the package, its tests and signoff's planted faults |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which also lists every part of the specification that is not built yet.
@@ -80,7 +81,7 @@ The specification allows ctypes or InSpice for libngspice. We use ctypes, so no 
 - The DC operating point of DFFHQNx1 does not converge with ngspice's default sparse solver (Sparse 1.3), so every deck sets `.options klu`.
 - The kit netlists are read where they lie under `$PDK_ROOT/asap7`, and the shipped Liberty and LEF under `$FLOW_HOME/platforms/asap7`. Both variables must be set, as for signoff, and figard stops with an error naming the variable when it is unset, empty or names a folder without the kit. Nothing of the kit is copied into the repository.
 - The shift is the BSIM-CMG instance parameter `delvtrand`, set to `-dvthn` on NMOS and `-dvthp` on PMOS. `figard shift-proof` shows it on one-fin devices before anything uses it.
-- Stack nodes of DFFHQNx1's clocked inverters float in some states and keep the charge of the last clock phase. Every sequential bench sets them, with the master and slave, from a simulated initialising cycle (`doc/method.rst`, Starting a sequential bench).
+- Stack nodes of the clocked inverters of DFFHQNx1, DFFLQNx2 and DHLx1 float in some states and keep the charge of the last clock phase. Every sequential bench sets them, with the master and slave, from a simulated initialising cycle (`doc/method.rst`, Starting a sequential bench).
 
 ## Layout
 
@@ -90,7 +91,7 @@ The specification allows ctypes or InSpice for libngspice. We use ctypes, so no 
 | `figard/cells/` | one description per cell in Liberty's own names |
 | `sta/` | the timed path (`path.v`) with the derate script check's SDC (`path.sdc`), and the release's derate scripts |
 | `synth/` | the counter that Yosys maps with each corner's libraries, and the techmap of its logic |
-| `signoff/` | `figard.toml` and `release.toml` (generated by `figard signoff-config` and `--release`), the locked `figard.limits.toml`, `pending` |
+| `signoff/` | `figard.toml`, `figard-small.toml` and `release.toml` (generated by `figard signoff-config`, `--small` and `--release`), the locked `figard.limits.toml`, `pending` |
 | `lib/samples/` | the CI sample's Liberty files, held equal to the build by signoff |
 | `tests/` | unit tests; `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
 | `reports/` | short reports, each naming the run that made it |
