@@ -64,7 +64,7 @@ No sequential bench simulates an initialising cycle. Each starts from the operat
 * The stack nodes between two series devices of a clocked inverter float in some states and keep the charge of the phase that last drove them. Left to the operating point they settle at a leakage equilibrium instead, which moved DFFHQNx1's clock-to-QN by 0.4 ps at 0.70 V and 4.2 ps at 0.50 V and 44 mV against an initialising cycle in a pilot at 20 ps and 1.44 fF, and at 0.50 V and 44 mV the operating point did not converge at all in one state. These nodes are listed as ``floating`` in the description. Their start voltages come from a history run, which simulates the initialising cycle once for each start condition and corner and is cached like any run.
 * A run fails when a storage node or the output is more than 2 % of the supply from its expected rail at time zero or just before the first edge.
 
-``tests/test_start.py`` holds every sequential bench of DFFHQNx1, DFFLQNx2 and DHLx1 to the same bench behind an initialising cycle, both data polarities, at 0.70 V and at 0.50 V and 44 mV, with ``tmax`` at 0.25 ps: every delay arc within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps.
+``tests/test_start.py`` holds every sequential bench of DFFHQNx1, DFFLQNx2 and DHLx1 to the same bench behind an initialising cycle, both data polarities, with ``tmax`` at 0.25 ps: every delay arc within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps. DFFHQNx1 is held at 0.70 V and at 0.50 V and 44 mV, the two later cells at 0.50 V and 44 mV only, where the floating nodes move the delay most, because CI has no room for both.
 
 Every edge of a sequential stimulus starts and ends on a 1 fs grid. DHLx1 at ``tt_0p70v_fresh`` stopped on "timestep too small" in one hold trial whose clock ramp started 35 as after a time point of the solver, and ran with the start moved by 0.1 fs or more.
 

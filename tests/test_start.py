@@ -13,6 +13,12 @@ pytestmark = pytest.mark.spice
 CELL = "DFFHQNx1"
 CELLS = ("DFFHQNx1", "DFFLQNx2", "DHLx1")
 CORNERS = ("tt_0p70v_fresh", "tt_0p50v_both44")
+
+
+def start_corners(cell):
+    """DFFHQNx1 at both corners; the later cells at the corner where the floating nodes move most, because CI has
+    no room for both (reports/budget.md)."""
+    return CORNERS if cell == CELL else CORNERS[1:]
 TMAX_PS = 0.25  # fine enough that the bound measures the start, not the time step
 SETTLED_PS = 0.1
 ANSWER_PS = 0.2
@@ -90,7 +96,7 @@ def _run(context, tasks):
 def test_clock_to_output_matches_the_full_stimulus(context, cell):
     folder = str(context[1])
     arcs = range(len(cells.load(cell).arcs))
-    cases = [(corner, number) for corner in CORNERS for number in arcs]
+    cases = [(corner, number) for corner in start_corners(cell) for number in arcs]
     tasks = [(_clock_to_output, (folder, cell, number, corner, full)) for corner, number in cases
              for full in (False, True)]
     values = _run(context, tasks)
@@ -103,7 +109,7 @@ def test_clock_to_output_matches_the_full_stimulus(context, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_constraint_answers_match_the_full_stimulus(context, cell):
     folder = str(context[1])
-    cases = [(cell, corner, *search) for corner in CORNERS for search in searches(cell)]
+    cases = [(cell, corner, *search) for corner in start_corners(cell) for search in searches(cell)]
     short = _run(context, [(_search, (folder, *case, None, False)) for case in cases])
     full = _run(context, [(_search, (folder, *case, answer, True)) for case, answer in zip(cases, short)])
     misses = [(case, a, b) for case, a, b in zip(cases, short, full) if abs(a - b) > ANSWER_PS]
