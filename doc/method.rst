@@ -95,7 +95,7 @@ A search is bracketed from a guess and closed to 0.2 ps, taking the passing end.
 
 A constraint writes the tables that the kit gives it, listed as ``tables`` in the cell description where it is not both, and a test holds each list to the kit's. DHLx1's pulse width has the high pulse only.
 
-A description may add slews to both axes of a constraint's grid (``extra_slews``), and the tables are written on the merged index. DHLx1's setup takes 200, 240 and 280 ps. At 0.50 V its D-to-Q pushout falls only about 0.35 ps for each ps of offset near the 10 % limit, so the setup bends between the kit's last two slews, and ``figard verify`` missed the midpoint 240 / 240 ps of the kit's grid by 7.0 ps at ``tt_0p50v_both44``. With the three slews added, every cell centre from 160 ps up lay within 0.9 ps of its direct search at that corner.
+A description may add slews to both axes of a constraint's grid (``extra_slews``), and the tables are written on the merged index. DHLx1's setup takes 60, 120, 200, 240 and 280 ps, and its hold 60 and 120 ps. At 0.50 V the latch's D-to-Q pushout falls only about 0.35 ps for each ps of offset near the 10 % limit, so its setup bends between the kit's slews, and ``figard verify`` missed the midpoint 240 / 240 ps of the kit's grid by 7.0 ps at ``tt_0p50v_both44``. With 200, 240 and 280 ps added, every cell centre from 160 ps up lay within 0.9 ps of its direct search at that corner. The release of commit 6caf1d0 then missed four more points by 3.04 to 3.41 ps, in the setup at 120 / 120 ps (0.50 V) and 120 / 320 ps (0.60 V) and in the hold at 120 / 320 ps (``tt_0p60v_pbti44``), and passed 5 / 60 ps of the setup and 60 / 320 ps of the hold by less than 0.5 ps, so 60 and 120 ps were added to both.
 
 A pulse width extrapolated from the slews before it steps first by at least 2 % of its slew. Where the pulse gets narrower than its ramp the width bends up towards the ramp: the low pulse of DFFLQNx2 at ``tt_0p50v_both44`` and 160 ps passed between 200 and 240 ps, where the smaller slews pointed at 166 ps with a step of 0.5 ps, which six doublings cannot reach.
 

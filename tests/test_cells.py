@@ -402,7 +402,7 @@ def test_garbled_constraint_tables(tmp_path, tables):
 
 @pytest.mark.parametrize("extra", ["[240.0, 200.0]", "[-5.0]", '["240"]', "240.0"])
 def test_garbled_extra_slews(tmp_path, extra):
-    text = _latch_text().replace("extra_slews = [200.0, 240.0, 280.0]", f"extra_slews = {extra}")
+    text = _latch_text().replace("extra_slews = [60.0, 120.0, 200.0, 240.0, 280.0]", f"extra_slews = {extra}")
     _fails(tmp_path, text, "extra_slews must be increasing positive slews", "DHLx1")
 
 
@@ -410,10 +410,13 @@ def test_extra_slews_join_both_axes_of_the_kits_grid():
     d = cells.load("DHLx1")
     setup = next(c for c in d.constraint if c.timing_type == "setup_falling")
     kit_slews = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
-    merged = tuple(sorted(kit_slews + (200.0, 240.0, 280.0)))
+    merged = tuple(sorted(kit_slews + (60.0, 120.0, 200.0, 240.0, 280.0)))
     assert constraint_grid(d, setup) == (merged, merged)
     hold = next(c for c in d.constraint if c.timing_type == "hold_falling")
-    assert constraint_grid(d, hold) == (kit_slews, kit_slews)
+    merged = tuple(sorted(kit_slews + (60.0, 120.0)))
+    assert constraint_grid(d, hold) == (merged, merged)
+    pulse = next(c for c in d.constraint if c.timing_type == "min_pulse_width")
+    assert constraint_grid(d, pulse) == (kit_slews,)
 
 
 @pytest.mark.parametrize("extra", [(400.0,), (160.0,), (2.0,)])

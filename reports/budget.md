@@ -1,6 +1,6 @@
 # Budget
 
-Figures below come from four runs. The release build tables are from `make release-characterise JOBS=7` on a clean worktree of commit 85def54, pinned to seven of the machine's eight cores and started with an empty cache. It built INVx1, NAND2xp33 and DFFHQNx1 at all 30 corners. The release of the derate issue was built again from an empty cache at commit 307dee8 (section Release of the derate issue). The release of `reports/release.md` was characterised from an empty cache at commit 0820653, taken through its verify, map and signoff steps at commit 9a59eb1 and resumed at commit 91b72d1 (section Timed path, mapping and SDF in CI). The CI sample figures come from `.ci/run` on a clean clone, pinned to two cores with HOME empty, as the section on CI names. Seconds are the wall time of one simulation in a worker, including loading the deck and `reset`, while every worker had a core of its own. The tables are what `figard budget --build build` printed after each run.
+Figures below come from four runs. The release build tables are from `make release-characterise JOBS=7` on a clean worktree of commit 85def54, pinned to seven of the machine's eight cores and started with an empty cache. It built INVx1, NAND2xp33 and DFFHQNx1 at all 30 corners. The release of the derate issue was built again from an empty cache at commit 307dee8 (section Release of the derate issue). The release of `reports/release.md` was characterised from an empty cache at commit 0820653, taken through its verify, map and signoff steps at commit 9a59eb1 and resumed at commit 91b72d1 (section Timed path, mapping and SDF in CI). The CI sample figures come from `.ci/run` on a clean clone, pinned to two cores with HOME empty, as each section on CI names, and the section DFFLQNx2 and DHLx1 in CI also names its own runs of the two cells alone. Seconds are the wall time of one simulation in a worker, including loading the deck and `reset`, while every worker had a core of its own. The tables are what `figard budget --build build` printed after each run.
 
 ## Release build
 
@@ -119,10 +119,40 @@ The new checks cost little against the 45 minutes. The timed path took 82 simula
 
 In the release build of the same commit, verify took 1,001 s and 1.62 core-hours on six cores with the timed path at all 30 corners. `reports/release.md` shows its resumption at commit 91b72d1, where the path deck's title had changed. There the path was simulated again (521 runs, with 120 history runs from the cache), and of verify's other 29,867 runs 643 were simulated again, as in every earlier resumption. It took 135 s and 0.19 core-hours.
 
+## DFFLQNx2 and DHLx1 in CI
+
+`.ci/run` on a clean clone of commit ce6219b, pinned to two cores with HOME empty and starting with no cache, ended in SIGNOFF PASS for both configurations after 40 min 13 s. The release build of commit 6caf1d0 ran `make release JOBS=6` on the other six cores throughout. The parts, from the times of the files each left:
+
+| part | wall |
+|---|---|
+| set-up | 0.5 min |
+| characterise, sample and Eq. 3 corners | 14.6 min |
+| characterise, small sample (DFFLQNx2 and DHLx1 at `tt_0p70v_fresh`) | 4.0 min |
+| map, seven corners | 0.1 min |
+| verify, sample with playback, Eq. 3, the derate script check and the timed path | 8.8 min |
+| verify, small sample | 2.2 min |
+| derate and shift proof | 0.1 min |
+| unit and simulation tests (1,272) | 8.0 min |
+| signoff, sample with four planted faults, then the small sample | 1.9 min |
+
+The small sample holds the two cells at `tt_0p70v_fresh` only. Their `tt_0p50v_both44` stays out of CI and is covered by the release build, which characterises and verifies both cells at all 30 corners (`reports/release.md`). On two cores with nothing else running, the two cells took 8.0 min to characterise at both corners (the tree of this issue before its first commit) against 2.9 min at `tt_0p70v_fresh` alone, and 5.3 min to verify at both corners. Scaled to the loaded machine of the CI run, both corners would have added about 7 min to the characterisation and about 3 min to verify, and the start test at both corners another 2.3 min (the first run below). CI would then have ended near 53 minutes.
+
+The test that holds each bench's start to an initialising cycle runs DFFHQNx1 at both corners, as before, and the later cells at `tt_0p50v_both44` only, where the floating nodes move the delay most (`doc/method.rst`, Starting a sequential bench). A first run of this issue's commit 6caf1d0, with both later cells also at 0.70 V in that test, ended after 43 min 33 s with its unit tests at 10.3 min, and failed the `rebuilt` check. Its DFFHQNx1 pulse-width table at `tt_0p50v_both44` had lost the refined slew at 30 ps, whose searched midpoint now lay 0.8 ps or less from the straight line, so the committed samples were rebuilt from that run.
+
+In the cold characterisation the two cells took these trials a point at `tt_0p70v_fresh` and `tt_0p50v_both44` (same build as the 8.0 min above, before the extra slews of DHLx1's setup):
+
+| constraint | DFFLQNx2, 0.70 V | DFFLQNx2, 0.50 V | DHLx1, 0.70 V | DHLx1, 0.50 V |
+|---|---|---|---|---|
+| setup_falling | 4.06 | 4.15 | 4.81 | 5.29 |
+| hold_falling | 4.21 | 3.97 | 5.49 | 6.65 |
+| min_pulse_width | 4.43 | 7.73 | 3.88 | 5.90 |
+
+A latch's hold trial has no output edge to interpolate on, so its search closes by bisection and takes 1.3 to 2.7 trials a point more than a flop's.
+
 ## Against the targets
 
 - Trials a point: 3.99 cold against at most 8, and 4.24 for the fresh corners predicted from 0.70 V against at most 5, are met. The aged points take 3.01 against at most 3. Setup and hold meet it (2.73 to 2.85) and pulse width does not (3.50 to 5.23), so the row `release1:speed:aged-pulse` stands with these figures.
 - DFFHQNx1 at all 30 corners took 3.18 core-hours of simulation against 3, so the row `release1:speed:dffhqnx1` stands.
 - A setup trial took 0.41 s at the aged 0.50 V corners against 0.45 s, and 0.43 s at the aged 0.70 V corners against 0.35 s (0.32 s fresh). The row `release1:speed:trial` stands with these figures.
-- CI ended after 29 min 18 s on two cores (commit 9a59eb1) against at most 45, with the derate checks, the timed path and the mapping at the sample's corners and DFFHQNx1's Eq. 3 check in the release. The run of commit f3eb383 took 39 min 31 s.
+- CI ended after 40 min 13 s on two cores (commit ce6219b) against at most 45, with DFFLQNx2 and DHLx1 at `tt_0p70v_fresh`. The run of commit 9a59eb1, before the two cells joined, took 29 min 18 s.
 - On eight cores the characterisation of the three cells at 30 corners takes about 26 min (3.41 core-hours), and on two about 1 h 45 min. `reports/release.md` adds verify and signoff.
