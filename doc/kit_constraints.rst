@@ -9,7 +9,7 @@ Each explanation is a subsection whose heading is the cell's short name, the con
 
 The explanations are measured with ``figard probe``, which runs the characterisation's own setup or hold trial of one table entry at the offsets given. It prints the settled delay, measured with the data long settled, and then for each offset whether the trial passes, the measured delay and its pushout in percent of the settled delay. A flop's trial passes when the new value is stored and the clock-to-output delay is at most 10 % over the settled delay, which is the criterion of the search that writes our tables. A latch's hold trial is judged on the held level alone, so the probe prints only pass or fail for it.
 
-The probes of DFFHQNx1 read the tables of the release build of commit 91b72d1. The report reads the release build of commit 6caf1d0, whose DFFHQNx1 tables have the same counts past 3 ps and largest differences within 0.02 ps of those below. The DFFLQNx2 and DHLx1 tables probed come from a characterisation of the two cells at ``tt_0p70v_fresh`` in a scratch build folder, and their files are identical to those of that release. Every probe of DFFHQNx1 below was run at commit 2b18e7d, whose working tree held uncommitted changes, at ``tt_0p70v_fresh`` with the load of the constraint searches (0.72 fF) and a scratch build folder. We first ran the probe once at each of the 61 entries past 3 ps, with our value and the kit's value as written in the two libraries as the offsets (``--offsets OURS KIT``). The results are:
+The probes of DFFHQNx1 read the tables of the release build of commit 91b72d1. The DFFLQNx2 and DHLx1 tables probed come from a characterisation of the two cells at ``tt_0p70v_fresh`` at commit 6caf1d0 in a scratch build folder. The report reads the release build of commit 4f6d86c. Its DFFHQNx1 tables have the same counts past 3 ps as those probed and largest differences within 0.02 ps of them, and its DFFLQNx2 tables are the files probed. DHLx1's setup and hold were searched again there on a finer grid (section Setup, hold and pulse width of the note Measurement method), which moved each table's largest difference by 0.05 to 0.07 ps at the same entry and left 13 entries of the hold ``fall_constraint`` past 3 ps instead of 15. The DHLx1 subsections below give the figures of the tables probed. Every probe of DFFHQNx1 below was run at commit 2b18e7d, whose working tree held uncommitted changes, at ``tt_0p70v_fresh`` with the load of the constraint searches (0.72 fF) and a scratch build folder. We first ran the probe once at each of the 61 entries past 3 ps, with our value and the kit's value as written in the two libraries as the offsets (``--offsets OURS KIT``). The results are:
 
 - Each of our values passes, with a pushout between 6.89 % and 10.00 %.
 - Wherever the kit's value is smaller than ours, it fails our trial, so the kit is optimistic there in our simulation.

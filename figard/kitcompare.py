@@ -222,8 +222,8 @@ def section(rows, explanations, corner_name, kit_library):
                          f"{BOUND_PS:g} ps from the kit needs a subsection under that heading in the note "
                          f"Constraints against the kit")
     lines = [f"Our setup and hold tables at {corner_name} less the kit's tables of the same cell in "
-             f"`{Path(kit_library).name}`, entry by entry on the same indices. An entry is past when it differs by "
-             f"more than {BOUND_PS:g} ps.",
+             f"`{Path(kit_library).name}`, entry by entry at the kit's own slews. Slews that a cell description adds "
+             f"to the grid are not compared. An entry is past when it differs by more than {BOUND_PS:g} ps.",
              "",
              f"| cell | pin | timing type | table | entries | past {BOUND_PS:g} ps | largest ps | at slews ps | "
              f"median ps |",

@@ -18,6 +18,11 @@ set_timing_derate -late -cell_delay -rise 1.1149 [get_lib_cells */NAND2xp33_ASAP
 set_timing_derate -late -cell_delay -fall 1.0719 [get_lib_cells */NAND2xp33_ASAP7_75t_R]
 # DFFHQNx1_ASAP7_75t_R, output rise 1.0679, fall 1.068
 set_timing_derate -late -cell_delay -rise 1.068 [get_lib_cells */DFFHQNx1_ASAP7_75t_R]
+# DFFLQNx2_ASAP7_75t_R, output rise 1.0603, fall 1.0653
+set_timing_derate -late -cell_delay -fall 1.0653 [get_lib_cells */DFFLQNx2_ASAP7_75t_R]
+# DHLx1_ASAP7_75t_R, output rise 1.0799, fall 1.0745
+set_timing_derate -late -cell_delay -rise 1.0799 [get_lib_cells */DHLx1_ASAP7_75t_R]
+set_timing_derate -late -cell_delay -fall 1.0745 [get_lib_cells */DHLx1_ASAP7_75t_R]
 
 # CLOCK UNCERTAINTY
 # Call after create_clock with the design's own margins in ps. set_clock_uncertainty needs
@@ -28,5 +33,5 @@ proc set_aging_uncertainty { setup_margin hold_margin } {
     error "set_aging_uncertainty: no clocks are defined, call it after create_clock"
   }
   set_clock_uncertainty -setup [expr {$setup_margin + (6.792)}] $clocks
-  set_clock_uncertainty -hold [expr {$hold_margin + (6.727)}] $clocks
+  set_clock_uncertainty -hold [expr {$hold_margin + (6.732)}] $clocks
 }

@@ -18,6 +18,11 @@ set_timing_derate -late -cell_delay -rise 1.1623 [get_lib_cells */NAND2xp33_ASAP
 set_timing_derate -late -cell_delay -fall 1.0022 [get_lib_cells */NAND2xp33_ASAP7_75t_R]
 # DFFHQNx1_ASAP7_75t_R, output rise 1.0551, fall 1.0584
 set_timing_derate -late -cell_delay -rise 1.0584 [get_lib_cells */DFFHQNx1_ASAP7_75t_R]
+# DFFLQNx2_ASAP7_75t_R, output rise 1.0161, fall 1.0275
+set_timing_derate -late -cell_delay -fall 1.0275 [get_lib_cells */DFFLQNx2_ASAP7_75t_R]
+# DHLx1_ASAP7_75t_R, output rise 1.0823, fall 1.0643
+set_timing_derate -late -cell_delay -rise 1.0823 [get_lib_cells */DHLx1_ASAP7_75t_R]
+set_timing_derate -late -cell_delay -fall 1.0643 [get_lib_cells */DHLx1_ASAP7_75t_R]
 
 # CLOCK UNCERTAINTY
 # Call after create_clock with the design's own margins in ps. set_clock_uncertainty needs
@@ -27,6 +32,6 @@ proc set_aging_uncertainty { setup_margin hold_margin } {
   if { [llength $clocks] == 0 } {
     error "set_aging_uncertainty: no clocks are defined, call it after create_clock"
   }
-  set_clock_uncertainty -setup [expr {$setup_margin + (4.929)}] $clocks
+  set_clock_uncertainty -setup [expr {$setup_margin + (5.44)}] $clocks
   set_clock_uncertainty -hold [expr {$hold_margin + (5.656)}] $clocks
 }

@@ -18,6 +18,11 @@ set_timing_derate -late -cell_delay -rise 1.3275 [get_lib_cells */NAND2xp33_ASAP
 set_timing_derate -late -cell_delay -fall 1.0028 [get_lib_cells */NAND2xp33_ASAP7_75t_R]
 # DFFHQNx1_ASAP7_75t_R, output rise 1.1113, fall 1.1176
 set_timing_derate -late -cell_delay -rise 1.1176 [get_lib_cells */DFFHQNx1_ASAP7_75t_R]
+# DFFLQNx2_ASAP7_75t_R, output rise 1.0333, fall 1.0553
+set_timing_derate -late -cell_delay -fall 1.0553 [get_lib_cells */DFFLQNx2_ASAP7_75t_R]
+# DHLx1_ASAP7_75t_R, output rise 1.1665, fall 1.1294
+set_timing_derate -late -cell_delay -rise 1.1665 [get_lib_cells */DHLx1_ASAP7_75t_R]
+set_timing_derate -late -cell_delay -fall 1.1294 [get_lib_cells */DHLx1_ASAP7_75t_R]
 
 # CLOCK UNCERTAINTY
 # Call after create_clock with the design's own margins in ps. set_clock_uncertainty needs
@@ -27,6 +32,6 @@ proc set_aging_uncertainty { setup_margin hold_margin } {
   if { [llength $clocks] == 0 } {
     error "set_aging_uncertainty: no clocks are defined, call it after create_clock"
   }
-  set_clock_uncertainty -setup [expr {$setup_margin + (9.724)}] $clocks
-  set_clock_uncertainty -hold [expr {$hold_margin + (11.428)}] $clocks
+  set_clock_uncertainty -setup [expr {$setup_margin + (10.931)}] $clocks
+  set_clock_uncertainty -hold [expr {$hold_margin + (11.426)}] $clocks
 }

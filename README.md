@@ -37,7 +37,7 @@ A release characterises the cells built so far (`RELEASE_CELLS` in `figard/corne
 
 Each step can also be run alone (`make release-characterise`, `release-verify`, `release-map`, `release-derate`, `release-signoff`, `release-report`). The characterisation resumes from `build/cache` after a kill, and a corner with any failed point is left out of the written library, with the pending row that names it printed at the end. `make release-derate` writes the derate scripts to `sta/`, and `make release-report` writes `reports/derate.md` from its report and `reports/release.md` with the commit, command, exit status, wall and core time of each step and signoff's items per check and corner. The records of a step first run from an empty cache may be moved to `build/release/cold/` before the step is resumed, and the report lists them beside it. The report also compares every fresh setup and hold table at the nominal supply with the kit's own, and fails where a table differs by more than 3 ps at any entry and `doc/kit_constraints.rst` holds no explanation of it.
 
-The release of `reports/release.md` (INVx1, NAND2xp33 and DFFHQNx1) took 1.98 core-hours to characterise from an empty cache on five cores (commit 0820653), 1.62 to verify on six with the timed path at all 30 corners (commit 9a59eb1, before the resumption that the report shows), and 0.10 for signoff. The map and derate steps take seconds. That is about 30 minutes on 8 cores and about 2 hours on 2.
+The release of `reports/release.md` (INVx1, NAND2xp33, DFFHQNx1, DFFLQNx2 and DHLx1) was built on six cores at commit 6caf1d0, whose changed benches invalidated the cached runs of every sequential cell. It took 6.08 core-hours and 62.5 minutes to characterise, 4.63 core-hours and 47 minutes to verify and 0.23 core-hours for signoff. DHLx1's setup and hold were then searched again on a finer grid at commit 4f6d86c (1.51 core-hours to characterise, 0.90 to verify), and the report shows the steps resumed from that cache. The map and derate steps take seconds. That is about 1.5 hours on 8 cores and about 6 hours on 2.
 
 Liberty files are written as `build/lib/CORNER/CELL.lib` with the library name `figard_CELL_CORNER`.
 

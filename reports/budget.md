@@ -149,6 +149,10 @@ In the cold characterisation the two cells took these trials a point at `tt_0p70
 
 A latch's hold trial has no output edge to interpolate on, so its search closes by bisection and takes 1.3 to 2.7 trials a point more than a flop's.
 
+## Release with DFFLQNx2 and DHLx1
+
+`make release JOBS=6` ran on a worktree of commit 6caf1d0, pinned to six cores, resuming from the cache of the previous release. The benches of this issue changed `figard/measure/sequential.py`, which is part of every sequential run's key, so DFFHQNx1 was simulated again in full and only INVx1 and NAND2xp33 came from the cache. The characterisation took 62.5 min and 6.08 core-hours (21,634 s user and 244 s system) and wrote all 150 libraries, and verify took 47.0 min and 4.63 core-hours. Verify missed four points of DHLx1 by 3.04 to 3.41 ps (`doc/design_review.rst`, L1), so the latch's setup and hold gained slews, and the release was resumed at commit 4f6d86c. That run searched DHLx1's setup and hold again in 15.2 min and 1.51 core-hours, and verify took 9.5 min and 0.90 core-hours. Over both runs the simulations of DFFLQNx2 took 4.16 core-hours and those of DHLx1 4.96, characterisation and verify together, against 3.18 core-hours for DFFHQNx1's characterisation alone in the build of commit 85def54. DFFLQNx2 is an x2 cell whose constraint searches run at 1.44 fF, and DHLx1's runs are short but its hold searches close by bisection and its setup now has 144 points a table.
+
 ## Against the targets
 
 - Trials a point: 3.99 cold against at most 8, and 4.24 for the fresh corners predicted from 0.70 V against at most 5, are met. The aged points take 3.01 against at most 3. Setup and hold meet it (2.73 to 2.85) and pulse width does not (3.50 to 5.23), so the row `release1:speed:aged-pulse` stands with these figures.
