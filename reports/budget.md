@@ -151,7 +151,7 @@ A latch's hold trial has no output edge to interpolate on, so its search closes 
 
 ## Release with DFFLQNx2 and DHLx1
 
-`make release JOBS=6` ran on a worktree of commit 6caf1d0, pinned to six cores, resuming from the cache of the previous release. The benches of this issue changed `figard/measure/sequential.py`, which is part of every sequential run's key, so DFFHQNx1 was simulated again in full and only INVx1 and NAND2xp33 came from the cache. The characterisation took 62.5 min and 6.08 core-hours (21,634 s user and 244 s system) and wrote all 150 libraries, and verify took 47.0 min and 4.63 core-hours. Verify missed four points of DHLx1 by 3.04 to 3.41 ps (`doc/design_review.rst`, L1), so the latch's setup and hold gained slews, and the release was resumed at commit 4f6d86c. That run searched DHLx1's setup and hold again in 15.2 min and 1.51 core-hours, and verify took 9.5 min and 0.90 core-hours. Over both runs the simulations of DFFLQNx2 took 4.16 core-hours and those of DHLx1 4.96, characterisation and verify together, against 3.18 core-hours for DFFHQNx1's characterisation alone in the build of commit 85def54. DFFLQNx2 is an x2 cell whose constraint searches run at 1.44 fF, and DHLx1's runs are short but its hold searches close by bisection and its setup now has 144 points a table.
+`make release JOBS=6` ran on a worktree of commit 6caf1d0, pinned to six cores, resuming from the cache of the previous release. The benches of this issue changed `figard/measure/sequential.py`, which is part of every sequential run's key, so DFFHQNx1 was simulated again in full and only INVx1 and NAND2xp33 came from the cache. The characterisation took 62.5 min and 6.08 core-hours (21,634 s user and 244 s system) and wrote all 150 libraries, and verify took 47.0 min and 4.63 core-hours. Verify missed four points of DHLx1 by 3.04 to 3.41 ps (`doc/design_review.rst`, L1), so the latch's setup and hold gained slews, and the release was resumed at commit 4f6d86c. That run searched DHLx1's setup and hold again in 15.2 min and 1.51 core-hours, and verify took 9.5 min and 0.90 core-hours. `reports/release.md` shows a last resumption at commit cf65ba2 on a clean tree, in which the characterisation simulated 961 of its 142,835 runs again, as in every resumption so far, and verify took 103 s. Over both runs the simulations of DFFLQNx2 took 4.16 core-hours and those of DHLx1 4.96, characterisation and verify together, against 3.18 core-hours for DFFHQNx1's characterisation alone in the build of commit 85def54. DFFLQNx2 is an x2 cell whose constraint searches run at 1.44 fF, and DHLx1's runs are short but its hold searches close by bisection and its setup now has 144 points a table.
 
 ## Against the targets
 
