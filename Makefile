@@ -45,12 +45,13 @@ shift-proof: setup
 signoff-config: setup
 	$(FIGARD) signoff-config
 	$(FIGARD) signoff-config --small
+	$(FIGARD) signoff-config --modes
 	$(FIGARD) signoff-config --release
 
 # EVERYTHING CI RUNS
 test: setup
 	$(FIGARD) signoff-config --check && $(FIGARD) signoff-config --small --check && \
-		$(FIGARD) signoff-config --release --check
+		$(FIGARD) signoff-config --modes --check && $(FIGARD) signoff-config --release --check
 	$(MAKE) characterise
 	$(MAKE) map
 	$(MAKE) verify
@@ -62,9 +63,10 @@ test: setup
 unit: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q
 
-# both verdicts count; the small sample's comes last
+# every verdict counts; the planted faults run with the first
 signoff:
 	signoff run signoff/figard.toml
+	signoff run signoff/figard-modes.toml
 	signoff run signoff/figard-small.toml
 
 pending:

@@ -50,6 +50,9 @@ Inputs are straight rail-to-rail ramps whose time between the header's slew thre
    * - data to output of an open latch
      - the clock holds the latch open from the operating point, the data rises at edge A and falls at edge B
      - both output edges and their supply energies
+   * - gated clock
+     - the clock gate is enabled (ENA high, SE low), CLK rises at edge A and falls at edge B
+     - both GCLK edges and their supply energies
 
 A flop's clock is held active after edge A until the output has settled and the data has moved. A clock that fell during a slow output transition moved DFFHQNx1's clock-to-QN by up to 3.6 % at 0.50 V. A latch must close before its data moves, or the data would pass straight through. The negative-edge flop DFFLQNx2 runs on the same benches as DFFHQNx1 with the clock levels swapped, because every bench takes its active level from the cell's ``clocked_on`` (or a latch's ``enable``).
 
@@ -63,8 +66,11 @@ No sequential bench simulates an initialising cycle. Each starts from the operat
 * The storage nodes (the master and slave of a flop, the latch node of DHLx1, each on the gate net of the inverter it drives) are named in the cell description with their level as a Liberty expression of the inputs and the state, for example ``(!CLK * !D) + (CLK * IQN)`` for a master that follows D while CLK is low. A ``.nodeset`` on the output does not serve, because the output net drives no gate inside the cell.
 * The stack nodes between two series devices of a clocked inverter float in some states and keep the charge of the phase that last drove them. Left to the operating point they settle at a leakage equilibrium instead, which moved DFFHQNx1's clock-to-QN by 0.4 ps at 0.70 V and 4.2 ps at 0.50 V and 44 mV against an initialising cycle in a pilot at 20 ps and 1.44 fF, and at 0.50 V and 44 mV the operating point did not converge at all in one state. These nodes are listed as ``floating`` in the description. Their start voltages come from a history run, which simulates the initialising cycle once for each start condition and corner and is cached like any run.
 * A run fails when a storage node or the output is more than 2 % of the supply from its expected rail at time zero or just before the first edge.
+* Every short start also carries a ``.nodeset`` of every circuit node, at the voltages of an operating point of the same start condition (cell, corner, stored state, clock, data and side levels and floating-node voltages). One run finds that operating point with the plain ``.ic`` start and reads every node at time zero, and it is cached like any run. The ``.ic`` on the storage and floating nodes stays, and the internal nodes of the OSDI devices are left out, because a nodeset on them made every ``reset`` slower by more than it saved. With the nodeset ngspice reaches the operating point without gmin stepping, and the output crossings of DFFHQNx1's setup trials moved by at most 5e-7 ps. The leakage bench, which sets its own ``gmin``, takes no nodeset.
 
-``tests/test_start.py`` holds every sequential bench of DFFHQNx1, DFFLQNx2 and DHLx1 to the same bench behind an initialising cycle, both data polarities, with ``tmax`` at 0.25 ps: every delay arc within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps. DFFHQNx1 is held at 0.70 V and at 0.50 V and 44 mV, the two later cells at 0.50 V and 44 mV only, where the floating nodes move the delay most, because CI has no room for both.
+The settled run of a constraint point takes its window from the settled run that its job measured last, 1.5 times that run's clock-to-output plus transition, and the first settled run of a job keeps the window of the supply, shift and load. The stretch retry stays. 1.5 covers the largest growth of the settled clock-to-output between neighbouring slews measured on DFFHQNx1, DFFLQNx2 and DHLx1 (1.47), and ``reports/budget.md`` (section Trial cost levers) gives what both levers saved.
+
+``tests/test_start.py`` holds every sequential bench of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2, with the nodeset, to the same bench behind an initialising cycle, both data polarities, with ``tmax`` at 0.25 ps: every delay arc within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps. DFFHQNx1 is held at 0.70 V and at 0.50 V and 44 mV, the later cells at 0.50 V and 44 mV only, where the floating nodes move the delay most, because CI has no room for both. ICGx2's test pin runs on the same benches as its enable and is left out there.
 
 Every edge of a sequential stimulus starts and ends on a 1 fs grid. DHLx1 at ``tt_0p70v_fresh`` stopped on "timestep too small" in one hold trial whose clock ramp started 35 as after a time point of the solver, and ran with the start moved by 0.1 fs or more.
 
@@ -88,8 +94,31 @@ A constraint is the offset at which the cell still captures, judged by clock-to-
      - the latch is open on the old value and the data moves to the new one before the closing edge
    * - latch ``hold_falling``, rise and fall
      - the latch is open on the value to be held, closes, and the data then moves away
+   * - clock gate ``setup_rising`` and ``hold_rising`` of ENA (SE low) and of SE (ENA low), rise and fall
+     - the gate's latch is open while CLK is low; the pin moves before the rising edge (setup) or holds its level through it and then moves away (hold)
+   * - clock gate ``min_pulse_width``, rise and fall
+     - a high pulse with the gate enabled, and a low pulse during which the open latch takes ENA at 0 and at 1; the table holds the larger width
 
 A latch's setup and hold are taken against its closing edge, and its reference moves the data with the latch left open. A setup trial passes when the latch ends on the new value and its data-to-output delay, from the data's 50 % crossing, is no more than 10 % above that reference. A hold trial has no output edge at all, so it passes when the output stays within 10 % of the supply of its level from the start of the run to the strobe and every storage node is right at the strobe. An output that glitches and recovers therefore fails. Such a trial gives the search no figure to interpolate on, so a latch's hold is closed by bisection. Both strobes sit after the later of the two crossings. ``tests/test_latch_sweep.py`` compares one latch setup, one latch hold and one DFFLQNx2 setup with a sweep in 1 ps steps on hand-written decks.
+
+ICGx2's latch is open while CLK is low and takes ENA + SE, as the kit's ``statetable`` gives it, and GCLK is ``CLK & IQ``. The cell description carries the ``statetable`` rows, and the reader derives from them the clock level at which the latch is open and the value it takes, which the benches use as they use a latch's ``enable`` and ``data_in``. Its setup and hold are taken against the rising edge, which closes the latch, and judged on the check and the pin's edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - the gate ends
+     - a trial passes when
+   * - setup with the pin rising, hold with it falling
+     - enabled
+     - GCLK crosses 50 % with CLK-to-GCLK no more than 10 % above its settled value, reaches within 10 % of the supply and stays there to the strobe, and the latch node is right at the strobe
+   * - setup with the pin falling, hold with it rising
+     - disabled
+     - GCLK stays within 10 % of ground from the start of the run to the strobe, and the latch node is right at the strobe
+
+A GCLK pulse that dips or stops short fails, and so does a GCLK glitch that recovers before the strobe. The reference of every trial is the enabled gate with the pin long settled, whose CLK-to-GCLK also places the strobe of the disabled trials. The disabled trials have no output edge and close by bisection. The side states are those of the kit's ``when`` conditions in which the pin sets the gate: ENA with SE low, and SE with ENA low. The cell reader refuses a side state of any cell in which the constrained pin does not change the next state, because the search would then see one verdict at every offset.
+
+The high pulse of CLK is searched with the gate enabled only, because a disabled gate passes no pulse to judge. Its GCLK pulse must cross 50 % within the pushout and reach within 10 % of the supply before the strobe, and it may fall once CLK has fallen. The low pulse opens the latch on the new ENA, and the rising edge that ends it must give a whole GCLK pulse (ENA at 1) or leave GCLK low from that edge to the strobe (ENA at 0).
 
 A search is bracketed from a guess and closed to 0.2 ps, taking the passing end. A point's guess is the plane through its three searched neighbours, else a linear extrapolation along its row or column in the slews themselves (the kit's slews double, so the change doubles). Its first step is a tenth of the change extrapolated, at least 0.5 ps. The first point of a table starts at 0 ps (setup and hold) or 0.6 times the settled clock-to-output (pulse width), with a first step of the larger of 0.5 ps, a tenth of the larger slew and 5 % of the settled clock-to-output, because at the smallest slews a constraint follows the cell's own delay more than the slews. At most 6 doublings bracket it, and a search that has not closed within 2k + 10 trials fails with its trials printed. Closing steps are secant steps on the measured clock-to-output against its target, and bisections where a trial has no output edge. Where the answer is estimated within 0.2 ps of one end of a wider bracket, the closing trial goes 0.19 ps from that end, so that the verdict the estimate expects closes the bracket in one run.
 
@@ -158,7 +187,7 @@ Eq. 3 of *Aging-Aware Voltage Scaling* (Section I), ``t = k / (Vdd - Vth_eff - d
 Leakage and internal power
 --------------------------
 
-Leakage is taken in every state: every input combination and, for a flop or a closed latch, both stored states. An open latch holds its data, so it has one state for each input combination (six states for DHLx1, as in the kit). Both leakage benches set ngspice's ``gmin`` to 1e-15 S. At its default of 1e-12 S every node at the supply leaks about 1 pA through ``gmin``, which in the release build's first run put DFFHQNx1 at 225 pW in the state ``!CLK * D * !QN`` at ``tt_0p70v_nbti10``, where the same held run gives 134 pW with 1e-15 S and signoff's own simulation gave 139.7 pW. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium and the default ``gmin``, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW. That comparison has not been repeated with the smaller ``gmin``. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
+Leakage is taken in every state: every input combination and, for a flop or a closed latch, both stored states. An open latch holds its data, so it has one state for each input combination (six states for DHLx1 and twelve for ICGx2, as in the kit). The history run of a held state stores it through the first input that can store it with the others at their levels. Both leakage benches set ngspice's ``gmin`` to 1e-15 S. At its default of 1e-12 S every node at the supply leaks about 1 pA through ``gmin``, which in the release build's first run put DFFHQNx1 at 225 pW in the state ``!CLK * D * !QN`` at ``tt_0p70v_nbti10``, where the same held run gives 134 pW with 1e-15 S and signoff's own simulation gave 139.7 pW. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium and the default ``gmin``, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW. That comparison has not been repeated with the smaller ``gmin``. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
 
 Internal energy comes from the delay runs. It is the supply energy drawn from the edge to the next change of the stimulus, less the quiet current just before the edge times the window, and for a rising output less the load's C V\ :sup:`2`, which the supply delivers into the load. It is written per arc as ``rise_power`` and ``fall_power`` on the output pin, over the arc's own grid.
 
@@ -209,9 +238,15 @@ Mapping
      - ``LATCH``
      - ``count_next`` held in the output ``count_held``, transparent while ``clk`` is high
      - DHLx1
+   * - clock_gate
+     - ``CLOCK_GATE``
+     - ``count_next`` registered on the rising edge of ``clk`` into ``count_taken`` when ``take`` is high
+     - ICGx2 and DFFHQNx1
 
 ``synth -noabc`` is followed by ``dfflibmap`` with every sequential library of the corner and by a single ``abc -g NAND`` whose script leaves out ``scorr``, because that step prints a warning on every run once the flops are outside ABC. ``dfflibmap`` maps ``$_DFF_P_`` to DFFHQNx1, ``$_DFF_N_`` to DFFLQNx2 and ``$_DLATCH_P_`` to DHLx1, and adds the inverters that the QN-only flops need. The techmap of ``synth/cells_map.v`` then turns ``$_NAND_`` and ``$_NOT_`` into NAND2xp33 and INVx1.
 
+``clockgate -liberty`` runs before ``dfflibmap`` where the corner has a clock gate, and turns the enable of ``count_taken`` into one ICGx2 in front of its four flops, whose SE it ties low. It gates rising-edge flops only, so the clock-gate kind needs the positive-edge flop kind at the same corner. OpenSTA then times the gated registers with a propagated clock, and the check fails unless their worst setup and hold paths run from ``clk`` through CLK and GCLK of the gate.
+
 The latch is placed in the counter as a ``$dlatch`` cell and read with ``read_verilog -icells``. Yosys 0.69 warns on every latch it infers from a process, ``always_latch`` included, and any Yosys warning fails the check.
 
-The check fails on any ``$_`` cell left, on a cell that is not one of the corner's own, on a kind of the corner that ``stat`` does not show, and on any warning of Yosys or of OpenSTA, which then times the mapped netlist with ``check_setup -verbose``. Until the characterised libraries of DFFLQNx2 and DHLx1 are written, the tests map these kinds with made-up scalar libraries from ``tests/cases/mapping``.
+The check fails on any ``$_`` cell left, on a cell that is not one of the corner's own, on a kind of the corner that ``stat`` does not show, and on any warning of Yosys or of OpenSTA, which then times the mapped netlist with ``check_setup -verbose``. The tests map the negative-edge flop, latch and clock-gate kinds with made-up scalar libraries from ``tests/cases/mapping``.

@@ -7,7 +7,7 @@ from figard.measure import MeasureError, SettleError
 from figard.measure.capacitance import capacitance_run
 from figard.measure.delay import STRETCHES, Setup, combinational_run, settle_ps
 from figard.measure.leakage import condition, leakage_run, states
-from figard.measure.sequential import clock_to_output_run, transparent_run
+from figard.measure.sequential import clock_to_output_run, gated_clock_run, transparent_run
 from figard.results import CellResult, ConstraintTables, Leakage, PinCapacitance, TimingArc
 from figard.tables import Table
 
@@ -15,7 +15,10 @@ BENCHES = {"combinational": combinational_run, "rising_edge": clock_to_output_ru
 
 
 def bench(description, arc):
-    """The bench of a delay arc; a latch's combinational arc is measured with the latch held open."""
+    """The bench of a delay arc; a latch's combinational arc is measured with the latch held open, and a clock
+    gate's with the gate enabled."""
+    if arc.timing_type == "combinational" and description.is_clock_gate:
+        return gated_clock_run
     if arc.timing_type == "combinational" and description.sequential:
         return transparent_run
     return BENCHES[arc.timing_type]

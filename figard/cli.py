@@ -6,6 +6,7 @@ from figard import corners
 from figard.jobs import WorkerStartError
 
 SMALL_CONFIG = "signoff/figard-small.toml"
+MODES_CONFIG = "signoff/figard-modes.toml"
 
 
 def _corner_list(names):
@@ -16,6 +17,12 @@ def _corner_list(names):
         from figard import kit
         return corners.all_corners(kit.read_header().nom_voltage)
     return [corners.parse(name) for name in names]
+
+
+def _cells_at(arguments):
+    """The corners and the cells built at each: --cells at every corner, else the sample cells CI builds there."""
+    corner_list = _corner_list(arguments.corners)
+    return corner_list, corners.cells_by_corner([corner.name for corner in corner_list], arguments.cells)
 
 
 def _report(path, text):
@@ -33,7 +40,13 @@ def characterise_command(arguments):
     from figard.characterise import Build, characterise
 
     build = Build(Path(arguments.build))
-    _, written, failed = characterise(arguments.cells, _corner_list(arguments.corners), build, arguments.jobs)
+    corner_list, held = _cells_at(arguments)
+    by_name = {corner.name: corner for corner in corner_list}
+    written, failed = [], {}
+    for short_names, names in corners.corner_groups(held):
+        _, made, lost = characterise(list(short_names), [by_name[name] for name in names], build, arguments.jobs)
+        written += made
+        failed.update(lost)
     for path in written:
         print(f"wrote {path}")
     for (corner_name, cell), error in sorted(failed.items()):
@@ -61,6 +74,8 @@ def signoff_config_command(arguments):
         text, path, command = signoff_config.render_release(), "signoff/release.toml", "figard signoff-config --release"
     elif arguments.small:
         text, path, command = signoff_config.render_small(), SMALL_CONFIG, "figard signoff-config --small"
+    elif arguments.modes:
+        text, path, command = signoff_config.render_modes(), MODES_CONFIG, "figard signoff-config --modes"
     else:
         text, path, command = signoff_config.render(), "signoff/figard.toml", "figard signoff-config"
     path = Path(arguments.output or path)
@@ -107,19 +122,18 @@ def verify_command(arguments):
     from figard import verify
     from figard.characterise import Build
 
-    corner_list = _corner_list(arguments.corners)
-    short_names = arguments.cells or list(corners.SAMPLE_CELLS)
+    corner_list, held = _cells_at(arguments)
     build = Build(Path(arguments.build))
-    rows = verify.verify(short_names, corner_list, build, arguments.jobs)
+    rows = verify.verify(held, corner_list, build, arguments.jobs)
     fit_corners = _corner_list(arguments.fit_corners) if arguments.fit_corners else None
-    derived, notes = verify.derived_rows(short_names, corner_list, build, rows, arguments.fit_cells, fit_corners)
+    derived, notes = verify.derived_rows(held, corner_list, build, rows, arguments.fit_cells, fit_corners)
     rows += derived
-    timed, timed_notes = verify.timed_path_rows(short_names, corner_list, build, arguments.jobs)
+    timed, timed_notes = verify.timed_path_rows(held, corner_list, build, arguments.jobs)
     rows += timed
     notes += timed_notes
-    missing = verify.missing_derived(rows) if arguments.require_derates else []
+    missing = verify.missing_derived(rows, held) if arguments.require_derates else []
     if arguments.require_paths:
-        missing += verify.missing_paths(rows, corner_list)
+        missing += verify.missing_paths(rows, corner_list, held)
 
     for line in verify.failure_lines(rows):
         print(line, file=sys.stderr)
@@ -138,32 +152,36 @@ def verify_command(arguments):
 
 def derate_command(arguments):
     from figard import derate, fit, verify
-    from figard.path import path_cells
     from figard.characterise import Build
 
     build = Build(Path(arguments.build))
-    corner_list = _corner_list(arguments.corners)
+    corner_list, held = _cells_at(arguments)
+    every = verify.every_cell(held)
     made, left = derate.derated_corners(corner_list)
     for corner in left:
         print(f"not derated: {corner.name}, its fresh corner {derate.fresh_corner(corner).name} is not among the "
               f"corners", file=sys.stderr)
     if not made:
         raise ValueError("no aged corner has its fresh corner among the corners")
-    derates = [d for corner in made for d in derate.corner_derates(arguments.cells, corner, build)]
+    derates = [d for corner in made for d in derate.corner_derates(held[corner.name], corner, build)]
     for path in derate.write_tables(derates, build.folder / "derate"):
         print(f"wrote {path}", file=sys.stderr)
 
     fit_corners = _corner_list(arguments.fit_corners) if arguments.fit_corners else corner_list
-    fits = fit.fit_rows(arguments.fit_cells or arguments.cells, fit_corners, build)
+    fits = fit.fit_rows(arguments.fit_cells or every, fit_corners, build)
+
+    # derate script, timed where the path's cells are built
     scripts = []
-    if all(name in arguments.cells for name in path_cells()):
-        scripts = derate.script_rows(arguments.cells, made, build, derates, arguments.sta, "figard derate")
-    else:
-        for corner in made:
-            origin = f"figard derate from the {derate.fresh_corner(corner).name} and {corner.name} libraries"
-            derate.write_script(arguments.sta or build.folder / "derate" / "sta", corner.name,
-                                [d for d in derates if d.corner == corner.name], origin)
-    text = derate.report(derates, fits, scripts, arguments.cells)
+    for corner in made:
+        missing = verify.path_missing(held, corner.name)
+        if not missing:
+            scripts += derate.script_rows(held[corner.name], [corner], build, derates, arguments.sta, "figard derate")
+            continue
+        print(f"derate script not timed at {corner.name}: {' and '.join(missing)} not built there", file=sys.stderr)
+        origin = f"figard derate from the {derate.fresh_corner(corner).name} and {corner.name} libraries"
+        derate.write_script(arguments.sta or build.folder / "derate" / "sta", corner.name,
+                            [d for d in derates if d.corner == corner.name], origin)
+    text = derate.report(derates, fits, scripts, every)
     for line in verify.misses(fits + scripts):
         print(line, file=sys.stderr)
     for line in verify.failure_lines(fits + scripts):
@@ -234,7 +252,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("characterise", help="measure cells at corners and write Liberty")
-    command.add_argument("--cells", nargs="+", default=list(corners.SAMPLE_CELLS))
+    command.add_argument("--cells", nargs="+", default=None, help="default: the sample cells CI builds at each corner")
     command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
     command.add_argument("--jobs", type=int, default=None,
                          help="worker processes (default: the cores this process may use)")
@@ -253,27 +271,32 @@ def main(argv=None):
     command = commands.add_parser("verify", help="search setup, hold and pulse width, and at aged corners simulate "
                                                  "delay and slew, off the grid and compare with the written tables")
     command.add_argument("--cells", nargs="+", default=None,
-                         help="default: the sample cells; constraints are searched for those that have them")
+                         help="default: the sample cells CI builds at each corner; constraints are searched for "
+                              "those that have them")
     command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--build", default="build")
     command.add_argument("--report", default=None, help="also write the table to this markdown file")
-    command.add_argument("--fit-cells", nargs="+", default=None, help="cells whose Eq. 3 is checked (default: --cells)")
+    command.add_argument("--fit-cells", nargs="+", default=None,
+                         help="cells whose Eq. 3 is checked (default: the cells of the run)")
     command.add_argument("--fit-corners", nargs="+", default=None,
                          help="corners that Eq. 3 is fitted and checked on (default: --corners)")
     command.add_argument("--require-derates", action="store_true",
                          help="fail unless the derates are played back at an nbti, a pbti and a both corner, Eq. 3 is "
-                              "checked for one supply and mode, and the derate script at every played-back corner")
+                              "checked for one supply and mode, and the derate script at every played-back corner "
+                              "where the path's cells are built")
     command.add_argument("--require-paths", action="store_true",
-                         help="fail unless the timed path is simulated and timed at every corner")
+                         help="fail unless the timed path is simulated and timed at every corner where its cells "
+                              "are built")
     command.set_defaults(handler=verify_command)
 
     command = commands.add_parser("derate", help="derate tables of the aged libraries against the fresh ones, the "
                                                  "OpenSTA derate scripts and the Eq. 3 fit")
-    command.add_argument("--cells", nargs="+", default=list(corners.SAMPLE_CELLS))
+    command.add_argument("--cells", nargs="+", default=None, help="default: the sample cells CI builds at each corner")
     command.add_argument("--corners", nargs="+", default=list(corners.SAMPLE_CORNERS))
     command.add_argument("--build", default="build")
-    command.add_argument("--fit-cells", nargs="+", default=None, help="cells whose Eq. 3 is checked (default: --cells)")
+    command.add_argument("--fit-cells", nargs="+", default=None,
+                         help="cells whose Eq. 3 is checked (default: the cells of the run)")
     command.add_argument("--fit-corners", nargs="+", default=None,
                          help="corners that Eq. 3 is fitted and checked on (default: --corners)")
     command.add_argument("--sta", default=None, help="folder of the derate scripts (default: build/derate/sta)")
@@ -298,8 +321,10 @@ def main(argv=None):
                        help="write signoff/release.toml: every cell built so far at all 30 corners")
     which.add_argument("--small", action="store_true",
                        help=f"write {SMALL_CONFIG}: the cells that CI builds at a few corners only")
+    which.add_argument("--modes", action="store_true",
+                       help=f"write {MODES_CONFIG}: the sample corners at which CI builds part of the sample")
     command.add_argument("--output", default=None,
-                         help=f"default: signoff/figard.toml, {SMALL_CONFIG} or signoff/release.toml")
+                         help=f"default: signoff/figard.toml, {SMALL_CONFIG}, {MODES_CONFIG} or signoff/release.toml")
     command.add_argument("--check", action="store_true", help="fail if the file is not current")
     command.set_defaults(handler=signoff_config_command)
 

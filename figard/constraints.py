@@ -4,7 +4,9 @@ from dataclasses import dataclass, field
 from figard import cells, jobs
 from figard.measure import MeasureError, SettleError
 from figard.measure.delay import STRETCHES
-from figard.measure.sequential import constraint_run, pulse_floor, pulse_run
+from figard.measure.sequential import (captured, constraint_run, gate_enabled, pulse_floor, pulse_run,
+                                       pulse_values)
+from figard.measure.sequential import SettledRuns, sharing_settled_runs
 from figard.search import SearchError, Trial, least_passing
 from figard.tables import Table
 
@@ -66,19 +68,51 @@ def judge_held(values):
     return Trial(values["captured"], None)
 
 
-def verdict(description, constraint):
-    """The judge of a setup or hold trial of the cell: on the held level for a latch's hold, else on the pushout."""
+def _held_judge(values, target):
+    return judge_held(values)
+
+
+def verdict(description, constraint, table_name):
+    """The judge of a setup or hold trial: on the held level for a latch's hold and for a clock gate's trial that
+    must leave it disabled, else on the pushout."""
     if description.is_latch and constraint.timing_type.startswith("hold"):
-        return lambda values, target: judge_held(values)
+        return _held_judge
+    if description.is_clock_gate and not gate_enabled(description, constraint, table_name):
+        return _held_judge
+    return judge
+
+
+def pulse_verdict(description, constraint, table_name, data_value):
+    """The judge of a pulse-width trial: on the held level where a clock gate's low pulse must disable it."""
+    if description.is_clock_gate and table_name == "fall_constraint" and \
+            not captured(description, {**constraint.side, constraint.data: data_value}):
+        return _held_judge
     return judge
 
 
 def reference(execute, make_run, where):
-    """Clock-to-output and transition with the data long settled, in ps, stretching the window if needed."""
+    """Clock-to-output and transition with the data long settled, in ps, stretching the window if needed.
+
+    Inside a job that shares its settled runs, a run that differs from one measured before in its window alone
+    takes the values measured then, and a new one is made by make_run(stretch, nearby), its window sized from the
+    settled run measured last. The first one of a job, and every one outside a job, has the generous window of
+    settle_ps.
+    """
+    shared = SettledRuns.current
+    nearby = None
+    if shared is not None:
+        first = make_run(1)
+        known = shared.get(first)
+        if known is not None:
+            return known
+        nearby = shared.nearby()
     for stretch in STRETCHES:
-        values = execute(make_run(stretch))
+        values = execute(make_run(stretch) if nearby is None else make_run(stretch, nearby))
         if values.get("captured") and values.get("delay") is not None and values.get("transition") is not None:
-            return values["delay"], values["transition"]
+            settled = values["delay"], values["transition"]
+            if shared is not None:
+                shared.add(first, settled)
+            return settled
     raise SettleError(f"{where}: the reference capture did not settle (window stretched {STRETCHES[-1]} times)")
 
 
@@ -266,7 +300,7 @@ def setup_hold_point(setup, description, constraint, corner, table_name, data_sl
         return constraint_run(setup, description, constraint, corner, data_rising, data_slew, clock_slew, offset, load,
                               reference=ref, stretch=stretch, full=full)
 
-    settled = reference(execute, lambda stretch: run(None, stretch), where)
+    settled = reference(execute, lambda stretch, nearby=None: run(None, stretch, ref=nearby), where)
     step = None
     if plan is not None:
         planned, step = plan(settled[0])
@@ -279,7 +313,7 @@ def setup_hold_point(setup, description, constraint, corner, table_name, data_sl
         change = 0.1 * max(data_slew, clock_slew) if change is None else change
         step = max(SMALLEST_STEP_PS, STEP_SHARE * change)
     point = search_point(execute, lambda offset: run(offset, ref=settled), (1 + PUSHOUT) * settled[0], guess, step,
-                         where, slope=slope, judged=verdict(description, constraint))
+                         where, slope=slope, judged=verdict(description, constraint, table_name))
     return Point(point.value, point.runs, settled[0], point.slope)
 
 
@@ -294,7 +328,7 @@ def _pulse_trials(setup, description, constraint, corner, table_name, slew, data
         return pulse_run(setup, description, constraint, corner, high, data_value, slew, width, load, reference=ref,
                          stretch=stretch, full=full)
 
-    settled = reference(execute, lambda stretch: run(None, stretch), where)
+    settled = reference(execute, lambda stretch, nearby=None: run(None, stretch, ref=nearby), where)
     return where, execute, settled, run
 
 
@@ -302,8 +336,9 @@ def pulse_passes(setup, description, constraint, corner, table_name, slew, data_
     """Whether one pulse of this width passes, which bounds the narrowest one from above."""
     where, execute, settled, run = _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value,
                                                  load, False)
+    judged = pulse_verdict(description, constraint, table_name, data_value)
     try:
-        return judge(execute(run(width, ref=settled)), (1 + PUSHOUT) * settled[0]).passed
+        return judged(execute(run(width, ref=settled)), (1 + PUSHOUT) * settled[0]).passed
     except MeasureError as error:
         raise type(error)(f"{where}, trial at {width:.3f} ps: {error}") from None
 
@@ -326,7 +361,8 @@ def pulse_point(setup, description, constraint, corner, table_name, slew, data_v
         # from smaller slews can fall short by more than six doublings of a small step.
         step = max(SMALLEST_STEP_PS, PULSE_STEP_SHARE * slew, 0.1 * slew if change is None else STEP_SHARE * change)
     point = search_point(execute, lambda width: run(width, ref=settled), (1 + PUSHOUT) * settled[0],
-                         max(guess, floor), step, where, floor=floor, slope=slope)
+                         max(guess, floor), step, where, floor=floor, slope=slope,
+                         judged=pulse_verdict(description, constraint, table_name, data_value))
     return Point(point.value, point.runs, settled[0], point.slope)
 
 
@@ -336,12 +372,13 @@ def slices(rows):
     return [tuple(numbers[k:k + SLICE_ROWS]) for k in range(0, rows, SLICE_ROWS)]
 
 
+@sharing_settled_runs
 def setup_hold_job(setup, short_name, constraint_index, corner, table_name, constrained, related, load, rows=None,
                    earlier=None):
     """Rows of one setup or hold table of one cell at one corner, searched point by point.
 
     With the answers of earlier corners at the same points each point is predicted across corners, else from
-    the points searched before it in this job.
+    the points searched before it in this job. A settled run is sized from the one this job measured last.
     """
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
@@ -382,24 +419,27 @@ def table_of(constrained, related, jobs_found):
     return Table.from_grid(constrained, related, grid)
 
 
+@sharing_settled_runs
 def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, load, earlier=None):
     """Minimum pulse width of the clock, high for rise_constraint and low for fall_constraint, worst data value.
 
     The kit's slews are refined where the width bends: an interval gains its midpoint wherever the searched
-    midpoint lies more than 0.8 ps from the straight line between its ends.
+    midpoint lies more than 0.8 ps from the straight line between its ends. A settled run is sized from the one
+    this job measured last.
     """
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
     answers = {0: {}, 1: {}}  # data value -> slew -> width, or the worst width where this one was not searched
     prediction = Prediction(corner, earlier)
     found = Found(corner, source=prediction.source)
-    worse = [0]  # the data value that needed the wider pulse last
+    values = pulse_values(description, constraint, table_name)
+    worse = [values[0]]  # the data value that needed the wider pulse last
 
     # Only the wider of the two pulses is written, so the other data value is searched only where a
     # single trial at the wider one's answer fails.
     def search(slew, guesses, neighbours):
         earlier_worse = prediction.worse(slew)
-        first = worse[0] if earlier_worse is None else earlier_worse
+        first = worse[0] if earlier_worse not in values else earlier_worse
         second = 1 - first
         guess, change = guesses(first)
         plan = prediction.plan(slew, neighbours) if prediction else None
@@ -410,6 +450,10 @@ def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, lo
         if point.slope is not None:
             found.slopes[slew] = point.slope
         answers[first][slew] = answers[second][slew] = point.value
+        if second not in values:
+            found.worse[slew] = first
+            prediction.found(slew, point.value)
+            return point.value
         if pulse_passes(setup, description, constraint, corner, table_name, slew, second, load, point.value):
             found.runs[-1] += 1
             worse[0] = found.worse[slew] = first

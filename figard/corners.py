@@ -15,13 +15,18 @@ SAMPLE_CORNERS = ("tt_0p70v_fresh", "tt_0p70v_nbti44", "tt_0p70v_pbti44", "tt_0p
 FIT_SAMPLE_CELLS = ("INVx1", "NAND2xp33")
 FIT_SAMPLE_CORNERS = ("tt_0p70v_fresh", "tt_0p70v_both10", "tt_0p70v_both20", "tt_0p70v_both44")
 
+# Sample cells that CI leaves to the release at some of the sample corners, to make room for the later cells.
+# INVx1 and NAND2xp33 keep the nbti and pbti playback of delay derates, and DFFHQNx1 keeps its constraint playback
+# at tt_0p70v_both44.
+RELEASE_ONLY = {"DFFHQNx1": ("tt_0p70v_nbti44", "tt_0p70v_pbti44")}
+
 # Later cells join CI at the nominal fresh corner only, which is what the budget allows (reports/budget.md); their
 # other corners, derates and Eq. 3 fits run in the release build.
-SMALL_SAMPLE_CELLS = ("DFFLQNx2", "DHLx1")
+SMALL_SAMPLE_CELLS = ("DFFLQNx2", "DHLx1", "ICGx2")
 SMALL_SAMPLE_CORNERS = ("tt_0p70v_fresh",)
 
 # release run, every cell built so far
-RELEASE_CELLS = ("INVx1", "NAND2xp33", "DFFHQNx1", "DFFLQNx2", "DHLx1")
+RELEASE_CELLS = ("INVx1", "NAND2xp33", "DFFHQNx1", "DFFLQNx2", "DHLx1", "ICGx2")
 
 # cell kinds, as the mapping check places them in its design
 CELL_KINDS = {
@@ -30,6 +35,7 @@ CELL_KINDS = {
     "DFFHQNx1": "posedge_flop",
     "DFFLQNx2": "negedge_flop",
     "DHLx1": "latch",
+    "ICGx2": "clock_gate",
 }
 
 
@@ -121,9 +127,42 @@ def cell_kind(short_name):
                          f"{', '.join(CELL_KINDS)}") from None
 
 
+def sample_cells(corner_name):
+    """The sample cells CI builds at a corner; all of them at a corner outside the sample."""
+    return tuple(name for name in SAMPLE_CELLS if corner_name not in RELEASE_ONLY.get(name, ()))
+
+
+def cells_by_corner(corner_names, cell_names=None):
+    """The cells built at each corner: the given cells at every one, else the sample cells that CI builds there."""
+    return {name: tuple(cell_names) if cell_names else sample_cells(name) for name in corner_names}
+
+
+def corner_groups(held):
+    """The corners of a {corner: cells} mapping gathered by their cells, in first-seen order, as (cells, corners)."""
+    groups = {}
+    for name, cell_names in held.items():
+        groups.setdefault(tuple(cell_names), []).append(name)
+    return [(cell_names, tuple(names)) for cell_names, names in groups.items()]
+
+
+def full_sample_corners():
+    """The sample corners at which CI builds every sample cell."""
+    return tuple(name for name in SAMPLE_CORNERS if sample_cells(name) == SAMPLE_CELLS)
+
+
+def modes_sample():
+    """The cells and corners of the sample that CI builds only in part. signoff judges every cell of a
+    configuration at each of its corners, so they need one cell set to share a configuration."""
+    partial = [group for group in corner_groups(cells_by_corner(SAMPLE_CORNERS)) if group[0] != SAMPLE_CELLS]
+    if len(partial) != 1:
+        raise ValueError(f"RELEASE_ONLY leaves {len(partial)} cell sets at the sample corners; the modes "
+                         f"configuration holds exactly one")
+    return partial[0]
+
+
 def ci_cells():
     """Cells CI builds at each of its corners, the sample corners first."""
-    held = {name: SAMPLE_CELLS for name in SAMPLE_CORNERS}
+    held = cells_by_corner(SAMPLE_CORNERS)
     for name in FIT_SAMPLE_CORNERS:
         held.setdefault(name, FIT_SAMPLE_CELLS)
     for name in SMALL_SAMPLE_CORNERS:

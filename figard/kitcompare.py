@@ -96,6 +96,7 @@ def _groups(path, cell):
     if len(found) != 1:
         raise ValueError(f"{path}: found {len(found)} cell groups of {cell}, expected one")
     groups = {}
+    conditional = {}
     for pin in found[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
             kinds = [_text(value) for value in timing.get_attributes("timing_type")]
@@ -103,9 +104,22 @@ def _groups(path, cell):
                 continue
             related = [_text(value) for value in timing.get_attributes("related_pin")]
             key = (_text(pin.args[0]), " ".join(related), kinds[0])
+            tables = {name for name in TABLES if timing.get_groups(name)}
+
+            # a group under a when condition counts only where the unconditional one is missing
+            if timing.get_attributes("when"):
+                conditional.setdefault(key, []).append(tables)
+                continue
             if key in groups:
                 raise ValueError(f"{path}: {cell} has two {key[2]} groups on pin {key[0]} from {key[1]}")
-            groups[key] = {name for name in TABLES if timing.get_groups(name)}
+            groups[key] = tables
+    for key, found_tables in conditional.items():
+        if key in groups:
+            continue
+        if len(found_tables) > 1:
+            raise ValueError(f"{path}: {cell} has {len(found_tables)} {key[2]} groups on pin {key[0]} from {key[1]} "
+                             "under when conditions and none without")
+        groups[key] = found_tables[0]
     return groups
 
 

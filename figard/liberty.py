@@ -219,6 +219,8 @@ class _Writer:
         d = self.description
         self.emit(1, f"cell ({d.cell}) {{")
         self.emit(2, f"area : {_number(kit.cell_area(d.cell))};")
+        if d.clock_gate is not None:
+            self.emit(2, f"clock_gating_integrated_cell : {d.clock_gate.integrated_cell};")
         for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
             self.emit(2, f"pg_pin ({name}) {{")
             self.emit(3, f"pg_type : {kind};")
@@ -238,7 +240,23 @@ class _Writer:
             self.emit(3, f'enable : "{d.latch.enable}";')
             self.emit(3, f'data_in : "{d.latch.data_in}";')
             self.emit(2, "}")
+        if d.clock_gate is not None:
+            self.statetable_lines(d.clock_gate)
         self.emit(1, "}")
+
+    def statetable_lines(self, gate):
+        node = gate.variables[0]
+        self.emit(2, f'statetable ("{" ".join(gate.statetable_inputs)}", "{node}") {{')
+        rows = gate.statetable
+        for number, row in enumerate(rows):
+            start = 'table : "' if number == 0 else "         "
+            end = '";' if number == len(rows) - 1 else ", \\"
+            self.emit(3, f"{start}{row}{end}")
+        self.emit(2, "}")
+        self.emit(2, f"pin ({node}) {{")
+        self.emit(3, "direction : internal;")
+        self.emit(3, f'internal_node : "{node}";')
+        self.emit(2, "}")
 
     def leakage_lines(self):
         states = self.result.leakage
@@ -264,9 +282,18 @@ class _Writer:
         self.emit(3, f"direction : {pin.direction};")
         if pin.clock:
             self.emit(3, "clock : true;")
+        gate = self.description.clock_gate
+        if gate is not None:
+            for attribute in ("clock_pin", "enable_pin", "test_pin", "out_pin"):
+                if getattr(gate, attribute) == pin.name:
+                    self.emit(3, f"clock_gate_{attribute} : true;")
         if pin.direction == "input":
             self.capacitance_lines(pin.name)
             self.emit(3, f"input_voltage : {INPUT_VOLTAGE};")
+        elif pin.state_function is not None:
+            self.emit(3, f'state_function : "{pin.state_function}";')
+            self.emit(3, f"max_capacitance : {_number(pin.max_capacitance * self.load_scale)};")
+            self.emit(3, f"output_voltage : {OUTPUT_VOLTAGE};")
         else:
             self.emit(3, f'function : "{pin.function}";')
             self.emit(3, f"max_capacitance : {_number(pin.max_capacitance * self.load_scale)};")

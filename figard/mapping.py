@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 
 from figard import cells
 from figard.corners import cell_kind, parse
-from figard.sta import SLACK_LINE, StaError, design_lines, run_sta
+from figard.sta import CHECKS, SLACK_LINE, StaError, design_lines, run_sta
 
 SYNTH_FOLDER = Path(__file__).resolve().parent.parent / "synth"
 DESIGN = SYNTH_FOLDER / "counter.v"
@@ -21,12 +22,16 @@ STAT_FILE = "stat.json"
 NETLIST_FILE = "mapped.v"
 TIMEOUT_S = 300  # a run takes well under a second
 YOSYS_TMPDIR = "/tmp"
+GATED_HEADING = "GATED CLOCK PATHS"  # printed ahead of the report on the registers behind a clock gate
 
 # timing of the mapped counter, ps and fF
 PERIOD_PS = 1000
 IO_DELAY_PS = 20
 TRANSITION_PS = 20
 OUTPUT_LOAD_FF = 2
+
+# a pin line of report_checks, e.g. "  26.000   26.000 ^ _55_/GCLK (ICGx2_ASAP7_75t_R)"
+PIN_LINE = re.compile(r"^\s*(?:\S+\s+)?\S+\s+[\^v]\s+(\S+)/([^/\s]+)\s+\((\S+)\)\s*$")
 
 # ABC's default script less scorr. The flops stay outside ABC, so every network it is given is combinational, and
 # scorr prints a warning for each one.
@@ -38,6 +43,8 @@ class Kind:
     define: str | None  # Verilog define of its block in the counter
     cells: tuple  # short names the mapped counter must contain
     sequential: bool = False  # its block adds a register or latch on clk, mapped by dfflibmap with its libraries
+    clock_gate: bool = False  # its cell is placed by clockgate -liberty on the clock of an enable register
+    needs: tuple = ()  # other kinds whose cells its block maps to
 
 
 KINDS = {
@@ -45,6 +52,7 @@ KINDS = {
     "posedge_flop": Kind("POSEDGE_FLOP", ("DFFHQNx1",), sequential=True),
     "negedge_flop": Kind("NEGEDGE_FLOP", ("DFFLQNx2",), sequential=True),
     "latch": Kind("LATCH", ("DHLx1",), sequential=True),
+    "clock_gate": Kind("CLOCK_GATE", ("ICGx2",), clock_gate=True, needs=("posedge_flop",)),
 }
 
 
@@ -82,6 +90,12 @@ def corner_kinds(short_names):
         absent = [name for name in KINDS[kind].cells if name not in short_names]
         if absent:
             raise MappingError(f"the {kind} kind needs {' and '.join(absent)}, which the cells do not include")
+
+    # The register behind ICGx2 maps to DFFHQNx1, so a corner with clock_gate needs posedge_flop as well.
+    for kind in present:
+        missing = [need for need in KINDS[kind].needs if need not in present]
+        if missing:
+            raise MappingError(f"the {kind} kind needs the {' and '.join(missing)} kind, which the cells lack")
     return [kind for kind in KINDS if kind in present]
 
 
@@ -104,13 +118,18 @@ def _yosys_path(path):
     return text
 
 
-def script(library_paths, sequential_paths, defines):
+def script(library_paths, sequential_paths, defines, gate_paths=()):
     """Yosys script that maps the counter and leaves its stat report and netlist in the run folder."""
     lines = [f"read_liberty -lib {_yosys_path(path)}" for path in library_paths]
 
     # The counter places its latch as a $dlatch cell, which read_verilog accepts only with -icells.
     lines.append(" ".join(["read_verilog -icells", *(f"-D{define}" for define in defines), _yosys_path(DESIGN)]))
     lines.append(f"synth -top {TOP} -noabc")
+
+    # clockgate runs before dfflibmap, which would otherwise turn the register enable into a multiplexer in
+    # front of a flop without enable.
+    if gate_paths:
+        lines.append(" ".join(["clockgate", *(f"-liberty {_yosys_path(path)}" for path in gate_paths)]))
     if sequential_paths:
         lines.append(" ".join(["dfflibmap", *(f"-liberty {_yosys_path(path)}" for path in sequential_paths)]))
 
@@ -190,9 +209,9 @@ def read_stat(path):
     return dict(counts)
 
 
-def map_counter(library_paths, sequential_paths, defines, folder):
+def map_counter(library_paths, sequential_paths, defines, folder, gate_paths=()):
     """Cell counts by type of the counter mapped by Yosys in folder."""
-    run_yosys(script(library_paths, sequential_paths, defines), folder)
+    run_yosys(script(library_paths, sequential_paths, defines, gate_paths), folder)
     return read_stat(Path(folder) / STAT_FILE)
 
 
@@ -219,8 +238,14 @@ def judge(counts, short_names):
 
 # OPENSTA
 
-def sta_commands(library_paths, netlist, registered):
-    """OpenSTA Tcl that times the mapped counter with every input and output constrained."""
+def sta_commands(library_paths, netlist, registered, gate=None):
+    """OpenSTA Tcl that times the mapped counter with every input and output constrained.
+
+    With gate, the lib cell of a clock gate, the clock is propagated and a second report holds the worst setup and
+    hold path to the registers that the gate clocks.
+    """
+    if gate is not None and not registered:
+        raise MappingError(f"{gate} gates the clock of a register, so the counter needs its clock port")
     lines = design_lines(library_paths, netlist, TOP)
 
     # Without a register the clock is virtual and only times the IO paths.
@@ -232,6 +257,11 @@ def sta_commands(library_paths, netlist, registered):
         ]
     else:
         lines += [f"create_clock -name {CLOCK} -period {PERIOD_PS}", "set inputs [all_inputs]"]
+
+    # An ideal clock reaches every register at zero, through the gate or not, so the gated clock is timed only
+    # when the clock is propagated.
+    if gate is not None:
+        lines.append(f"set_propagated_clock [get_clocks {CLOCK}]")
     lines += [
         f"set_input_delay {IO_DELAY_PS} -clock {CLOCK} $inputs",
         f"set_input_transition {TRANSITION_PS} $inputs",
@@ -240,15 +270,75 @@ def sta_commands(library_paths, netlist, registered):
         "check_setup -verbose",
         "report_checks -path_delay min_max -format full -digits 3",
     ]
+
+    # registers on the gated clock
+    if gate is not None:
+        lines += [
+            f'set gates [get_cells -filter "ref_name == {gate}"]',
+            "if { [llength $gates] == 0 } {",
+            f'  error "no {gate} in the netlist"',
+            "}",
+            'set gated_clocks [get_nets -of_objects [get_pins -of_objects $gates -filter "direction == output"]]',
+            'set gated [get_cells -of_objects [get_pins -of_objects $gated_clocks -filter "direction == input"]]',
+            "if { [llength $gated] == 0 } {",
+            f'  error "{gate} clocks no register"',
+            "}",
+            f'puts "{GATED_HEADING}"',
+            "report_checks -path_delay min_max -format full_clock_expanded -fields {input_pins} -digits 3 "
+            "-to $gated",
+        ]
     return "\n".join(lines) + "\n"
 
 
-def time_counter(library_paths, netlist, registered, folder):
-    """Time the mapped counter in OpenSTA, which must warn of nothing and report a setup and a hold path."""
+def check_gated_paths(text, gate):
+    """Raise unless text holds one setup and one hold path, each captured on a clock through CLK and GCLK of gate."""
+    paths = [path.splitlines() for path in text.split("Startpoint:")[1:]]
+    types = [[line.split()[2] for line in lines if line.startswith("Path Type:") and len(line.split()) > 2]
+             for lines in paths]
+    slacks = [line for line in text.splitlines() if SLACK_LINE.match(line)]
+    if "No paths found" in text or sorted(types) != [["max"], ["min"]] or len(slacks) != 2:
+        raise MappingError(f"OpenSTA did not report one setup and one hold path to the registers behind {gate}")
+
+    for lines, (path_type,) in zip(paths, types):
+        check = CHECKS[path_type]
+        endpoint = [line.split()[1] for line in lines if line.startswith("Endpoint:") and len(line.split()) > 1]
+        arrival = [index for index, line in enumerate(lines) if line.strip().endswith("data arrival time")]
+        if len(endpoint) != 1 or not arrival:
+            raise MappingError(f"the {check} path to the registers behind {gate} has no single endpoint or no arrival")
+
+        # capture clock, from the clock port to the register
+        pins = []
+        for line in lines[arrival[0] + 1:]:
+            if line.strip().endswith("data required time"):
+                break
+            match = PIN_LINE.match(line)
+            if match:
+                pins.append(match.groups())
+        through = any(clock[1:] == ("CLK", gate) and gated == (clock[0], "GCLK", gate) and register[0] == endpoint[0]
+                      for clock, gated, register in zip(pins, pins[1:], pins[2:]))
+        if not through:
+            raise MappingError(f"the {check} path to {endpoint[0]} is not clocked through CLK to GCLK of {gate}")
+
+
+def time_counter(library_paths, netlist, registered, folder, gate=None):
+    """Time the mapped counter in OpenSTA, which must warn of nothing and report a setup and a hold path.
+
+    With gate, the registers behind it must also be reported on a clock timed through the gate.
+    """
     netlist = Path(netlist)
     if not netlist.is_file():
         raise MappingError(f"no mapped netlist {netlist}")
-    output = run_sta(sta_commands(library_paths, netlist, registered), folder)
+    output = run_sta(sta_commands(library_paths, netlist, registered, gate), folder)
+
+    if gate is not None:
+        parts = output.split(f"\n{GATED_HEADING}\n")
+        if len(parts) != 2:
+            raise MappingError(f"OpenSTA did not report the paths to the registers behind {gate} in {folder}")
+        output, gated = parts
+        try:
+            check_gated_paths(gated, gate)
+        except MappingError as error:
+            raise MappingError(f"{error} in {folder}") from None
     lines = output.splitlines()
     types = sorted(line.split()[2] for line in lines if line.startswith("Path Type:") and len(line.split()) > 2)
     slacks = [line for line in lines if SLACK_LINE.match(line)]
@@ -269,12 +359,14 @@ def check_corner(corner_name, short_names, build_folder):
         kinds = corner_kinds(short_names)
         paths = libraries(short_names, build_folder / "lib" / corner_name)
         sequential = [paths[name] for name in short_names if KINDS[cell_kind(name)].sequential]
+        gates = [name for name in short_names if KINDS[cell_kind(name)].clock_gate]
         defines = [KINDS[kind].define for kind in kinds if KINDS[kind].define]
-        result.counts = map_counter(paths.values(), sequential, defines, folder)
+        result.counts = map_counter(paths.values(), sequential, defines, folder, [paths[name] for name in gates])
         problems = judge(result.counts, short_names)
         if problems:
             raise MappingError("; ".join(problems))
-        time_counter(paths.values(), folder / NETLIST_FILE, bool(sequential), folder / "sta")
+        gate = cells.load(gates[0]).cell if gates else None
+        time_counter(paths.values(), folder / NETLIST_FILE, bool(sequential), folder / "sta", gate)
     except (MappingError, StaError, ValueError, OSError) as error:
         result.failure = " ".join(str(error).split())
     return result

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from figard import cells, jobs, verify
 from figard.characterise import prepare
-from figard.constraints import PUSHOUT, reference, verdict
+from figard.constraints import PUSHOUT, judge, reference, verdict
 from figard.measure import MeasureError
 from figard.measure.sequential import constraint_run
 
@@ -117,8 +117,8 @@ def probe(short_name, timing_type, table_name, slews, offsets, corner, build, lo
     (settled, _), measured = values[0]
 
     # judged as the search judges it
-    judged = verdict(description, constraint)
-    held = description.is_latch and timing_type.startswith("hold")
+    judged = verdict(description, constraint, table_name)
+    held = judged is not judge
     outcomes = []
     for offset, found in zip(offsets, measured):
         trial = judged(found, (1 + PUSHOUT) * settled)

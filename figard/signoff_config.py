@@ -53,14 +53,17 @@ def _nominal(nominal):
     return kit.read_header().nom_voltage if nominal is None else nominal
 
 
-def render(cell_names=corners.SAMPLE_CELLS, corner_names=corners.SAMPLE_CORNERS, nominal=None):
-    """The CI configuration: the sample, its committed Liberty and the planted faults.
+def render(cell_names=corners.SAMPLE_CELLS, corner_names=None, rebuilt_names=corners.SAMPLE_CORNERS, nominal=None):
+    """The CI configuration: the sample at the corners where CI builds all of it, the committed Liberty and the
+    planted faults.
 
-    The committed Liberty of every CI cell at these corners is compared, the small sample's too.
+    The committed Liberty is compared at every sample corner, so the cells of the modes and the small
+    configurations are compared here too.
     """
     nominal = _nominal(nominal)
+    corner_names = corners.full_sample_corners() if corner_names is None else corner_names
     lines = _library_and_corners("figard signoff-config", cell_names, corner_names, nominal, by_file=True)
-    for corner_name in corner_names:
+    for corner_name in rebuilt_names:
         lines += [
             "",
             "[[rebuilt]]",
@@ -79,6 +82,15 @@ def render_small(cell_names=corners.SMALL_SAMPLE_CELLS, corner_names=corners.SMA
     sample's."""
     nominal = _nominal(nominal)
     lines = _library_and_corners("figard signoff-config --small", cell_names, corner_names, nominal, by_file=True)
+    return "\n".join(lines) + "\n"
+
+
+def render_modes(nominal=None):
+    """The sample corners at which CI builds part of the sample, with the cells it builds there. Their committed
+    Liberty and the faults stay with the sample's configuration."""
+    cell_names, corner_names = corners.modes_sample()
+    lines = _library_and_corners("figard signoff-config --modes", cell_names, corner_names, _nominal(nominal),
+                                 by_file=True)
     return "\n".join(lines) + "\n"
 
 

@@ -112,6 +112,32 @@ def aged_corners(corners):
     return [corner for corner in corners if not corner.fresh]
 
 
+def cells_at(short_names, corners):
+    """The cells at each corner by name: a {corner: cells} mapping as given, or the same cells at every corner."""
+    if isinstance(short_names, dict):
+        return {corner.name: tuple(short_names[corner.name]) for corner in corners}
+    return {corner.name: tuple(short_names) for corner in corners}
+
+
+def every_cell(held):
+    return list(dict.fromkeys(name for names in held.values() for name in names))
+
+
+def path_built(held):
+    """The corners at which every cell of the timed path is built."""
+    return [name for name in held if not path_missing(held, name)]
+
+
+def path_missing(held, corner_name):
+    """The cells of the timed path that are not built at a corner."""
+    return [name for name in path.path_cells() if name not in held.get(corner_name, ())]
+
+
+def _not_built(names, where):
+    full = " and ".join(cells.load(name).cell for name in names)
+    return f"{full} {'is' if len(names) == 1 else 'are'} not built {where}"
+
+
 def constraint_load(description):
     """The load the constraint searches ran with: the smallest of the cell's arc grids."""
     loads = [grid(description, arc)[1][0] for arc in description.arcs]
@@ -120,11 +146,14 @@ def constraint_load(description):
 
 def verify(short_names, corners, build, jobs_count=None):
     """Search every constraint table of the cells at every corner, and simulate every delay and slew table at
-    every aged corner, at their unseen points; one row a table."""
-    descriptions = {name: cells.load(name) for name in short_names}
-    searched = constraint_cells(short_names)
-    aged = aged_corners(corners)
-    if not searched and not aged:
+    every aged corner, at their unseen points; one row a table. short_names is a list of cells built at every
+    corner, or a {corner name: cells} mapping of those built at each."""
+    held = cells_at(short_names, corners)
+    every = every_cell(held)
+    descriptions = {name: cells.load(name) for name in every}
+    searched = {name: constraint_cells(names) for name, names in held.items()}
+    aged = [corner for corner in aged_corners(corners) if held[corner.name]]
+    if not any(searched.values()) and not aged:
         raise ValueError(f"nothing to verify: {', '.join(d.cell for d in descriptions.values())} "
                          f"{'has' if len(descriptions) == 1 else 'have'} no constraint tables and no corner given "
                          f"is aged")
@@ -132,19 +161,20 @@ def verify(short_names, corners, build, jobs_count=None):
     # written tables
     constraint_tables, arc_tables = {}, {}
     for corner in corners:
-        for name in searched:
+        for name in searched[corner.name]:
             constraint_tables[(corner.name, name)] = read_constraint_tables(
                 library_path(build, corner, descriptions[name]), descriptions[name])
     for corner in aged:
-        for name, description in descriptions.items():
+        for name in held[corner.name]:
+            description = descriptions[name]
             arc_tables[(corner.name, name)] = read_arc_tables(library_path(build, corner, description), description)
 
-    _, descriptions, setup = prepare(short_names, build)
+    _, descriptions, setup = prepare(every, build)
 
     # constraint searches
     rows, tasks, slots = [], [], []
     for corner in corners:
-        for name in searched:
+        for name in searched[corner.name]:
             description = descriptions[name]
             load = constraint_load(description)
             for (number, table_name), table in constraint_tables[(corner.name, name)].items():
@@ -161,7 +191,8 @@ def verify(short_names, corners, build, jobs_count=None):
 
     # delay and slew points, one simulation for the four tables of an arc
     for corner in aged:
-        for name, description in descriptions.items():
+        for name in held[corner.name]:
+            description = descriptions[name]
             tables = arc_tables[(corner.name, name)]
             for number, arc in enumerate(description.arcs):
                 at_point = {}
@@ -195,33 +226,52 @@ def verify(short_names, corners, build, jobs_count=None):
 
 def derived_rows(short_names, corner_list, build, direct_rows, fit_cells=None, fit_corners=None):
     """Playback, Eq. 3 and derate-script rows, and a plain line for each of them that the corners or cells do not
-    allow. Eq. 3 is fitted for fit_cells at fit_corners, by default the same cells and corners."""
-    fit_cells = short_names if fit_cells is None else fit_cells
+    allow. short_names is a list or a {corner name: cells} mapping, as verify takes it. Eq. 3 is fitted for
+    fit_cells at fit_corners, by default every cell and the same corners."""
+    held = cells_at(short_names, corner_list)
+    fit_cells = every_cell(held) if fit_cells is None else fit_cells
     fit_corners = corner_list if fit_corners is None else fit_corners
     notes = []
     made, left = derate.derated_corners(corner_list)
     for corner in left:
         notes.append(f"derate playback and derate script at {corner.name}: its fresh corner "
                      f"{derate.fresh_corner(corner).name} is not among the corners")
-    derates = [d for corner in made for d in derate.corner_derates(short_names, corner, build)]
+
+    # a cell is derated only where its fresh library is built too
+    derated = {}
+    for corner in made:
+        fresh_name = derate.fresh_corner(corner).name
+        derated[corner.name] = tuple(name for name in held[corner.name] if name in held[fresh_name])
+        left_out = [name for name in held[corner.name] if name not in derated[corner.name]]
+        if left_out:
+            notes.append(f"derate playback at {corner.name}: {_not_built(left_out, f'at {fresh_name}')}")
+    derates = [d for corner in made for d in derate.corner_derates(derated[corner.name], corner, build)]
     rows = derate.playback_rows(direct_rows, derates)
 
     rows += fit.fit_rows(fit_cells, fit_corners, build)
     if not fit.fit_sets(fit_corners):
         notes.append("Eq. 3: no supply and mode has its fresh, 10, 20 and 44 mV corners among the corners")
 
-    needed = path.path_cells()
-    path_cells = [cells.load(name).cell for name in needed]
-    if made and all(name in short_names for name in needed):
-        rows += derate.script_rows(short_names, made, build, derates)
-    elif made:
-        notes.append(f"derate script: the timed path needs {' and '.join(path_cells)} among the cells")
+    if made and not path_built(derated):
+        needed = " and ".join(cells.load(name).cell for name in path.path_cells())
+        notes.append(f"derate script: the timed path needs {needed} among the cells")
+        return rows, notes
+    for corner in made:
+        fresh_name = derate.fresh_corner(corner).name
+        missing, where = path_missing(held, corner.name), "there"
+        if not missing:
+            missing, where = path_missing(held, fresh_name), f"at {fresh_name}"
+        if missing:
+            notes.append(f"derate script at {corner.name}: the timed path's {_not_built(missing, where)}")
+        else:
+            rows += derate.script_rows(derated[corner.name], [corner], build, derates)
     return rows, notes
 
 
-def missing_derived(rows):
+def missing_derived(rows, held=None):
     """What the CI sample and the release must hold: playback at an nbti, a pbti and a both corner, one Eq. 3
-    set and the derate script at every played-back corner."""
+    set and the derate script at every played-back corner. With held, the {corner name: cells} of the run, the
+    script is needed only where the path's cells are built, and at one corner at least."""
     missing = []
     played = {row.corner for row in rows if isinstance(row, derate.Playback)}
     for mode in MODES:
@@ -229,23 +279,41 @@ def missing_derived(rows):
             missing.append(f"no derate playback at a {mode} corner")
     if not any(isinstance(row, fit.FitRow) for row in rows):
         missing.append("no Eq. 3 check")
+    needed = played
+    if held is not None:
+        built = set(path_built(held))
+        needed = {name for name in played if name in built and derate.fresh_corner(parse(name)).name in built}
+        if played and not needed:
+            missing.append(f"no played-back corner builds {' and '.join(path.path_cells())} with its fresh corner, "
+                           f"so the derate script is checked nowhere")
     timed = {row.corner for row in rows if isinstance(row, derate.ScriptRow)}
-    missing += [f"no derate script check at {name}" for name in sorted(played - timed)]
+    missing += [f"no derate script check at {name}" for name in sorted(needed - timed)]
     return missing
 
 
 def timed_path_rows(short_names, corner_list, build, jobs_count=None):
-    """The critical path simulated and timed at every corner, and a plain line where its cells are not given."""
-    needed = path.path_cells()
-    if not all(name in short_names for name in needed):
-        return [], [f"timed path: the path needs {' and '.join(needed)} among the cells"]
-    return path.path_rows(corner_list, build, jobs_count), []
+    """The critical path simulated and timed at every corner where its cells are built, and a plain line for each
+    corner where they are not. short_names is a list or a {corner name: cells} mapping, as verify takes it."""
+    held = cells_at(short_names, corner_list)
+    built = path_built(held)
+    if not built:
+        return [], [f"timed path: the path needs {' and '.join(path.path_cells())} among the cells"]
+    notes = [f"timed path at {corner.name}: the path's {_not_built(path_missing(held, corner.name), 'there')}"
+             for corner in corner_list if corner.name not in built]
+    return path.path_rows([corner for corner in corner_list if corner.name in built], build, jobs_count), notes
 
 
-def missing_paths(rows, corner_list):
-    """Corners that the CI sample and the release time the path at, but this run did not."""
+def missing_paths(rows, corner_list, held=None):
+    """Corners that the CI sample and the release time the path at, but this run did not. With held, the
+    {corner name: cells} of the run, those are the corners where the path's cells are built, one at least."""
     timed = {row.corner for row in rows if isinstance(row, path.PathTimingRow)}
-    return [f"no timed path at {corner.name}" for corner in corner_list if corner.name not in timed]
+    names = [corner.name for corner in corner_list]
+    if held is not None:
+        built = path_built(held)
+        if not any(name in built for name in names):
+            return [f"no corner builds {' and '.join(path.path_cells())}, so the path is timed nowhere"]
+        names = [name for name in names if name in built]
+    return [f"no timed path at {name}" for name in names if name not in timed]
 
 
 # MISSES, FAILURES AND REPORT

@@ -119,9 +119,12 @@ def _timing(pin, related_pin, timing_type, where):
         # Liberty's default timing type is combinational
         return [_text(v) for v in timing.get_attributes("timing_type")] or ["combinational"]
 
-    return _one([t for t in pin.get_groups("timing")
-                 if [_text(v) for v in t.get_attributes("related_pin")] == [related_pin]
-                 and kind(t) == [timing_type]], where)
+    matches = [t for t in pin.get_groups("timing")
+               if [_text(v) for v in t.get_attributes("related_pin")] == [related_pin] and kind(t) == [timing_type]]
+
+    # The kit repeats some groups under a when condition beside the unconditional one, which is the default.
+    unconditional = [t for t in matches if not t.get_attributes("when")]
+    return _one(unconditional or matches, where)
 
 
 def read_constraint_tables(path, description):

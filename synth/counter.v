@@ -5,6 +5,8 @@
   `define CLOCKED
 `elsif LATCH
   `define CLOCKED
+`elsif CLOCK_GATE
+  `define CLOCKED
 `endif
 
 module counter (
@@ -19,6 +21,10 @@ module counter (
 `endif
 `ifdef LATCH
   output     [3:0] count_held,  // count_next passed while clk is high
+`endif
+`ifdef CLOCK_GATE
+  input            take,
+  output reg [3:0] count_taken, // count_next taken on a rising edge with take high
 `endif
   input            enable,
   output     [3:0] count_next
@@ -47,6 +53,14 @@ module counter (
   // HIGH LATCH
   // The latch is placed as a Yosys cell because this Yosys warns on every inferred latch, always_latch included.
   \$dlatch #(.WIDTH(4), .EN_POLARITY(1'b1)) held (.EN(clk), .D(count_next), .Q(count_held));
+`endif
+
+`ifdef CLOCK_GATE
+  // GATED REGISTER
+  // The enable stays a register enable here; clockgate moves it into an ICGx2 in front of the register's clock.
+  always @(posedge clk)
+    if (take)
+      count_taken <= count_next;
 `endif
 
 endmodule

@@ -50,15 +50,35 @@ def test_description_matches_the_kit(short):
     shipped = kit.shipped_cell(d.cell)
 
     kit_pins = {pin.args[0]: pin for pin in shipped.get_groups("pin")}
-    assert {p.name: p.direction for p in d.pin} == {name: _text(p["direction"]) for name, p in kit_pins.items()}
+    internal = {name for name, pin in kit_pins.items() if _text(pin["direction"]) == "internal"}
+    assert {p.name: p.direction for p in d.pin} == {name: _text(p["direction"]) for name, p in kit_pins.items()
+                                                   if name not in internal}
     for pin in d.pin:
         kit_pin = kit_pins[pin.name]
         assert pin.clock == (_text(kit_pin.get("clock", "false")) == "true"), pin.name
-        kit_function = kit_pin.get("function")
-        assert (pin.function is None) == (kit_function is None), pin.name
-        if pin.function is not None:
-            assert _same_function(pin.function, _text(kit_function)), pin.name
-            assert re.sub(r"\s", "", pin.function) == re.sub(r"\s", "", _text(kit_function)), pin.name
+        for ours, theirs in ((pin.function, kit_pin.get("function")), (pin.state_function,
+                                                                       kit_pin.get("state_function"))):
+            assert (ours is None) == (theirs is None), pin.name
+            if ours is not None:
+                assert _same_function(ours, _text(theirs)), pin.name
+                assert re.sub(r"\s", "", ours) == re.sub(r"\s", "", _text(theirs)), pin.name
+
+    gate = d.clock_gate
+    assert (gate is not None) == (shipped.get("clock_gating_integrated_cell") is not None)
+    if gate is not None:
+        assert gate.integrated_cell == _text(shipped["clock_gating_integrated_cell"])
+        for attribute in ("clock_pin", "enable_pin", "test_pin", "out_pin"):
+            flagged = [name for name, pin in kit_pins.items()
+                       if _text(pin.get(f"clock_gate_{attribute}", "")) == "true"]
+            assert flagged == [getattr(gate, attribute)], attribute
+        (table,) = shipped.get_groups("statetable")
+        assert tuple(_text(table.args[0]).strip('"').split()) == gate.statetable_inputs
+        assert _text(table.args[1]).strip('"') == gate.variables[0]
+        assert internal == {gate.variables[0]}
+        rows = [" ".join(row.split()) for row in _text(table["table"]).strip('"').replace("\\", "").split(",")]
+        assert tuple(rows) == gate.statetable
+    else:
+        assert not internal
 
     kit_ff = shipped.get_groups("ff")
     assert (d.ff is not None) == bool(kit_ff)
@@ -89,6 +109,9 @@ def test_no_kit_timing_group_is_dropped(short):
     for pin, related_pin, timing_type, timing_sense in kit_groups:
         if timing_type in ARC_TIMING_TYPES:
             described = (pin, related_pin, timing_type, timing_sense) in arcs
+        elif timing_type in ("combinational_rise", "combinational_fall"):
+            # the kit splits one edge of an arc by when; our combinational arc, which carries no when, writes both
+            described = (pin, related_pin, "combinational", timing_sense) in arcs
         elif _is_constraint(timing_type):
             described = (pin, related_pin, timing_type) in constraints
         else:
@@ -178,7 +201,7 @@ def test_accessors():
     inverter = cells.load("INVx1")
     with pytest.raises(KeyError, match="A has no function"):
         inverter.function("A")
-    with pytest.raises(ValueError, match="no \\[ff\\] or \\[latch\\] group"):
+    with pytest.raises(ValueError, match="no \\[ff\\], \\[latch\\] or \\[clock_gate\\] group"):
         inverter.next_state
     latch = cells.load("DHLx1")
     assert (latch.next_state, latch.active_when, latch.state_variables) == ("D", "CLK", ("IQ", "IQN"))
@@ -361,7 +384,7 @@ def test_the_unchanged_latch_copy_loads(tmp_path):
 
 def test_ff_and_latch_together(tmp_path):
     text = _latch_text() + '\n[ff]\nvariables = ["IQN", "IQNN"]\nclocked_on = "CLK"\nnext_state = "!D"\n'
-    _fails(tmp_path, text, r"an \[ff\] or a \[latch\] group, not both", "DHLx1")
+    _fails(tmp_path, text, r"one of \[ff\], \[latch\] and \[clock_gate\], not ff and latch", "DHLx1")
 
 
 def test_latch_enabled_by_a_pin_that_is_not_a_clock(tmp_path):
@@ -439,3 +462,18 @@ def test_unknown_cell():
         cells.load("NOCELLx1")
     with pytest.raises(ValueError, match="plain name"):
         cells.load("../INVx1")
+
+
+# A setup, hold or pulse-width search under a side state in which its pin does not change the next state sees one
+# verdict at every time and cannot converge.
+@pytest.mark.parametrize("short", [name for name in cells.available() if cells.load(name).sequential])
+def test_every_constrained_pin_changes_the_next_state_under_its_side_state(short):
+    d = cells.load(short)
+    clock = next(pin.name for pin in d.inputs if pin.clock)
+    taking = {clock: logic.evaluate(d.active_when, {clock: 1})}
+    for constraint in d.constraints:
+        pin = constraint.data if constraint.timing_type == "min_pulse_width" else constraint.pin
+        values = {**taking, **constraint.side}
+        assert set(values) | {pin} == {p.name for p in d.inputs}, constraint
+        assert logic.evaluate(d.next_state, {**values, pin: 0}) != logic.evaluate(d.next_state, {**values, pin: 1}), \
+            (short, constraint.timing_type, pin, constraint.side)

@@ -277,9 +277,12 @@ def test_first_step_of_an_extrapolated_pulse(monkeypatch, slew, change, step):
     seen = []
     monkeypatch.setattr(constraints, "_pulse_trials", lambda *arguments: ("here", None, (250.0, 60.0), None))
     monkeypatch.setattr(constraints, "search_point", lambda execute, make, target, guess, first, where, floor=None,
-                        slope=None: seen.append(first) or Point(guess, 1))
+                        slope=None, judged=None: seen.append(first) or Point(guess, 1))
     setup = _setup(characterise.thresholds(kit.read_header()))
-    constraints.pulse_point(setup, None, None, None, "fall_constraint", slew, 0, 1.44, guess=166.0, change=change)
+    description = cells.load("DFFLQNx2")
+    pulse = next(c for c in description.constraints if c.timing_type == "min_pulse_width")
+    constraints.pulse_point(setup, description, pulse, None, "fall_constraint", slew, 0, 1.44, guess=166.0,
+                            change=change)
     assert seen == [pytest.approx(step)]
 
 
@@ -510,27 +513,27 @@ def test_a_garbled_earlier_data_value_fails(worse):
 def test_latch_setup_pushout_just_inside_and_just_past(delay, passed):
     description = cells.load("DHLx1")
     setup = next(c for c in description.constraints if c.timing_type == "setup_falling")
-    assert verdict(description, setup)(_values(True, delay), 1.1 * 40.0).passed is passed
+    assert verdict(description, setup, "rise_constraint")(_values(True, delay), 1.1 * 40.0).passed is passed
 
 
 def test_latch_setup_that_holds_the_wrong_value():
     description = cells.load("DHLx1")
     setup = next(c for c in description.constraints if c.timing_type == "setup_falling")
-    assert verdict(description, setup)({"captured": False, "delay": None, "transition": None}, 44.0).passed is False
+    assert verdict(description, setup, "rise_constraint")({"captured": False, "delay": None, "transition": None}, 44.0).passed is False
 
 
 @pytest.mark.parametrize("captured", [True, False])
 def test_latch_hold_is_judged_on_the_held_level(captured):
     description = cells.load("DHLx1")
     hold = next(c for c in description.constraints if c.timing_type == "hold_falling")
-    trial = verdict(description, hold)({"captured": captured, "delay": None, "transition": None}, 44.0)
+    trial = verdict(description, hold, "rise_constraint")({"captured": captured, "delay": None, "transition": None}, 44.0)
     assert (trial.passed, trial.excess) == (captured, None)
 
 
 def test_flop_hold_keeps_the_pushout():
     description = cells.load("DFFLQNx2")
     hold = next(c for c in description.constraints if c.timing_type == "hold_falling")
-    assert verdict(description, hold) is judge
+    assert verdict(description, hold, "rise_constraint") is judge
 
 
 @pytest.mark.parametrize("values", [

@@ -242,3 +242,45 @@ def test_explanation_ends_before_the_overline_of_the_next_heading(tmp_path):
 
 def test_the_committed_note_reads():
     kitcompare.read_explanations(NOTE)
+
+
+# KIT GROUPS UNDER WHEN
+# The kit repeats ICGx2's setup and hold groups under a when condition beside the unconditional ones.
+
+SETUP_GROUP = re.compile(r"\n( *)timing \(\) \{\n *related_pin : \"CLK\";\n *timing_type : setup_rising;.*?\n\1\}",
+                         re.DOTALL)
+
+
+def _setup_group(kit):
+    match = SETUP_GROUP.search(kit.read_text())
+    assert match
+    return match
+
+
+def _with_when(group, when, old="10.0, 12.0", new="30.0, 32.0"):
+    text = group.replace("timing_type : setup_rising;", f'timing_type : setup_rising;\n        when : "{when}";')
+    return text.replace(old, new)
+
+
+def test_a_group_under_when_beside_the_unconditional_one_is_not_compared(tmp_path):
+    folder, kit = _copy(tmp_path)
+    expected = _rows(folder, kit)
+    group = _setup_group(kit).group(0)
+    kit.write_text(kit.read_text().replace(group, _with_when(group, "!SE") + group, 1))
+    assert _rows(folder, kit) == expected
+
+
+def test_a_lone_group_under_when_is_compared(tmp_path):
+    folder, kit = _copy(tmp_path)
+    group = _setup_group(kit).group(0)
+    kit.write_text(kit.read_text().replace(group, _with_when(group, "!SE"), 1))
+    assert _rows(folder, kit)["DFFHQNx1 D setup_rising rise_constraint"].largest != \
+        _rows()["DFFHQNx1 D setup_rising rise_constraint"].largest
+
+
+def test_two_groups_under_when_and_none_without_fail(tmp_path):
+    folder, kit = _copy(tmp_path)
+    group = _setup_group(kit).group(0)
+    kit.write_text(kit.read_text().replace(group, _with_when(group, "!SE") + _with_when(group, "SE"), 1))
+    with pytest.raises(ValueError, match="2 setup_rising groups on pin D from CLK under when conditions and none"):
+        _rows(folder, kit)

@@ -96,7 +96,25 @@ def test_tables_read_back(short):
         assert pin["capacitance"] == pytest.approx(max(capacitance.rise, capacitance.fall), rel=1e-6)
         assert pin["rise_capacitance_range"] == pytest.approx(list(capacitance.rise_range), rel=1e-6)
     for pin in d.outputs:
-        assert cell.get_group("pin", pin.name)["function"].value == pin.function
+        group = cell.get_group("pin", pin.name)
+        if pin.state_function is not None:
+            assert group["state_function"].value == pin.state_function
+            assert "function" not in group
+        else:
+            assert group["function"].value == pin.function
+    gate = d.clock_gate
+    if gate is not None:
+        assert cell["clock_gating_integrated_cell"] == gate.integrated_cell
+        for attribute in ("clock_pin", "enable_pin", "test_pin", "out_pin"):
+            assert str(cell.get_group("pin", getattr(gate, attribute))[f"clock_gate_{attribute}"]) == "true", attribute
+        (table,) = cell.get_groups("statetable")
+        assert [str(arg).strip('"') for arg in table.args] == [" ".join(gate.statetable_inputs), gate.variables[0]]
+        rows = [" ".join(row.split()) for row in str(table["table"]).strip('"').replace("\\", "").split(",")]
+        assert tuple(rows) == gate.statetable
+        internal = cell.get_group("pin", gate.variables[0])
+        assert (internal["direction"], internal["internal_node"].value) == ("internal", gate.variables[0])
+    else:
+        assert not cell.get_groups("statetable")
     if d.ff is not None:
         ff = cell.get_group("ff")
         assert tuple(ff.args) == d.ff.variables

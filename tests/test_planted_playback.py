@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "playback_ratio_divided.patch"
-CORNERS = ("tt_0p70v_fresh", "tt_0p70v_nbti44")
+CORNERS = ("tt_0p70v_fresh", "tt_0p70v_both44")
 
 # The aged table's own value at each unseen point stands in for the direct run, so the count is of playback misses
 # that come from the playback alone.
@@ -19,7 +19,7 @@ from figard.compare import ArcCheck, ArcRow
 from figard.corners import parse
 from figard.tables import table_value
 
-build, corner = Build(Path(sys.argv[1])), parse("tt_0p70v_nbti44")
+build, corner = Build(Path(sys.argv[1])), parse("tt_0p70v_both44")
 rows = []
 for name in ("INVx1", "NAND2xp33", "DFFHQNx1"):
     description = cells.load(name)

@@ -6,12 +6,13 @@ from figard import cells, corners, jobs, kit, netlist
 from figard.characterise import bench, thresholds
 from figard.constraints import pulse_point, setup_hold_point
 from figard.measure.delay import TMAX_PS as BENCH_TMAX_PS, Setup
-from figard.measure.sequential import StartError, clock_to_output_run, constraint_run, initial_nodes
+from figard.measure.sequential import (StartError, clock_to_output_run, constraint_run, initial_nodes,
+                                       pulse_run, pulse_values)
 
 pytestmark = pytest.mark.spice
 
 CELL = "DFFHQNx1"
-CELLS = ("DFFHQNx1", "DFFLQNx2", "DHLx1")
+CELLS = ("DFFHQNx1", "DFFLQNx2", "DHLx1", "ICGx2")
 CORNERS = ("tt_0p70v_fresh", "tt_0p50v_both44")
 
 
@@ -31,10 +32,17 @@ def searches(cell):
     of setup and hold at 40 ps, and each pulse the kit gives, the high one storing 0 and the low one storing 1, off
     the pulse floor at 10 ps."""
     found = []
-    for constraint in cells.load(cell).constraints:
+    description = cells.load(cell)
+    for constraint in description.constraints:
+        # the clock gate's test pin runs on the same benches as its enable
+        if cell == "ICGx2" and constraint.pin == "SE":
+            continue
         for table in constraint.tables:
             if constraint.timing_type == "min_pulse_width":
-                found.append((constraint.timing_type, table, 10.0, None, int(table == "fall_constraint")))
+                # the clock gate's high pulse is searched enabled only
+                value = int(table == "fall_constraint")
+                value = value if value in pulse_values(description, constraint, table) else 1 - value
+                found.append((constraint.timing_type, table, 10.0, None, value))
             else:
                 found.append((constraint.timing_type, table, 40.0, 40.0, None))
     return found
@@ -48,8 +56,9 @@ def _setup(folder, tmax=TMAX_PS):
 def _clock_to_output(folder, cell, number, corner_name, full):
     description = cells.load(cell)
     arc = description.arcs[number]
-    return jobs.runner().execute(bench(description, arc)(_setup(folder), description, arc, corners.parse(corner_name),
-                                                         20.0, 1.44, full=full))
+    run = bench(description, arc)(_setup(folder), description, arc, corners.parse(corner_name), 20.0, 1.44, full=full)
+    assert (".nodeset" in run.deck) != full
+    return jobs.runner().execute(run)
 
 
 def _search(folder, cell, corner_name, timing_type, table_name, constrained, related, data_value, guess, full):
@@ -62,6 +71,26 @@ def _search(folder, cell, corner_name, timing_type, table_name, constrained, rel
                        related, data_value, None, None, full)
     return _point(_setup(folder), description, constraint, corner, table_name, constrained, related, data_value, guess,
                   2.0, full)  # a 0.2 ps first step around a known answer
+
+
+def _search_decks(folder, cell, corner_name):
+    """Whether the settled run and a trial of each search carry a nodeset, with the short start and the full one."""
+    description = cells.load(cell)
+    corner = corners.parse(corner_name)
+    found = []
+    for timing_type, table_name, constrained, related, data_value in searches(cell):
+        constraint = next(c for c in description.constraints if c.timing_type == timing_type)
+        rising = table_name == "rise_constraint"
+        for full in (False, True):
+            for offset, settled in ((None, None), (30.0, (60.0, 20.0))):
+                if timing_type == "min_pulse_width":
+                    run = pulse_run(_setup(folder), description, constraint, corner, rising, data_value, constrained,
+                                    offset, LOAD_FF, reference=settled, full=full)
+                else:
+                    run = constraint_run(_setup(folder), description, constraint, corner, rising, constrained, related,
+                                         offset, LOAD_FF, reference=settled, full=full)
+                found.append((timing_type, table_name, full, offset, ".nodeset" in run.deck))
+    return found
 
 
 def _point(setup, description, constraint, corner, table_name, constrained, related, data_value, guess, change, full):
@@ -116,19 +145,29 @@ def test_constraint_answers_match_the_full_stimulus(context, cell):
     assert not misses, misses
 
 
+# the short start compared above is the one the searches use, with the nodeset of its operating point
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_short_start_of_every_search_carries_the_nodeset(context, cell):
+    found = _run(context, [(_search_decks, (str(context[1]), cell, corner)) for corner in start_corners(cell)])
+    decks = [deck for decks in found for deck in decks]
+    assert len(decks) == 4 * len(searches(cell)) * len(start_corners(cell))
+    assert [deck for deck in decks if deck[4] == deck[2]] == []
+
+
 def test_full_stimulus_differs_from_a_start_without_floating_nodes(context):
     """The floating stack nodes are what the history run adds; without them the 0.50 V start is off by ps."""
     folder = str(context[1])
-    description = cells.load(CELL)
-    bare = replace(description, floating=())
-    setup = _setup(context[1])
-    corner = corners.parse("tt_0p50v_both44")
-    run = clock_to_output_run(setup, bare, bare.arcs[0], corner, 20.0, 1.44)
-    values = _run(context, [(_execute, (run,)), (_clock_to_output, (folder, CELL, 0, "tt_0p50v_both44", True))])
+    values = _run(context, [(_bare_clock_to_output, (folder, "tt_0p50v_both44")),
+                            (_clock_to_output, (folder, CELL, 0, "tt_0p50v_both44", True))])
     assert abs(values[0]["fall_delay"] - values[1]["fall_delay"]) > 1.0
 
 
-def _execute(run):
+def _bare_clock_to_output(folder, corner_name):
+    """Clock-to-output of the flop with its floating nodes left out of the short start; the run is built in the
+    worker, whose session finds the operating point of its nodeset."""
+    description = cells.load(CELL)
+    bare = replace(description, floating=())
+    run = clock_to_output_run(_setup(folder), bare, bare.arcs[0], corners.parse(corner_name), 20.0, 1.44)
     return jobs.runner().execute(run)
 
 
@@ -150,7 +189,7 @@ def _wrong_start(folder, cell, node):
 
 
 @pytest.mark.parametrize("cell, node", [("DFFHQNx1", "N_M6_g"), ("DFFHQNx1", "N_M11_g"), ("DFFLQNx2", "N_M6_g"),
-                                        ("DFFLQNx2", "N_M11_g"), ("DHLx1", "N_M7_g")])
+                                        ("DFFLQNx2", "N_M11_g"), ("DHLx1", "N_M7_g"), ("ICGx2", "N_M6_g")])
 def test_a_start_in_the_wrong_state_fails(context, cell, node):
     (message,) = _run(context, [(_wrong_start, (str(context[1]), cell, node))])
     assert message is not None and "expected" in message

@@ -2,10 +2,11 @@ import dataclasses
 
 import pytest
 
-from figard import cells, cli, compare, corners, jobs, kit, liberty, path, verify
+from figard import cells, cli, compare, corners, derate, fit, jobs, kit, liberty, path, sta, verify
 from figard.characterise import Build
 from figard.compare import ArcCheck, ArcRow, Check, Row
 from figard.constraints import TABLES, Point
+from figard.derate import PlaybackArcRow, ScriptRow
 from figard.corners import parse
 from figard.measure import MeasureError
 from figard.results import CellResult, ConstraintTables, PinCapacitance, TimingArc
@@ -574,10 +575,12 @@ def _stand_in(monkeypatch, rows):
     return asked
 
 
-def test_command_defaults_to_every_sample_cell(tmp_path, monkeypatch, capsys):
+def test_command_defaults_to_the_sample_cells_ci_builds_at_each_corner(tmp_path, monkeypatch, capsys):
     asked = _stand_in(monkeypatch, _rows() + _arc_rows()[:1])
     assert cli.main(["verify", "--build", str(tmp_path)]) == 0
-    assert asked == [(list(corners.SAMPLE_CELLS), list(corners.SAMPLE_CORNERS))]
+    assert asked == [(corners.cells_by_corner(corners.SAMPLE_CORNERS), list(corners.SAMPLE_CORNERS))]
+    held = asked[0][0]
+    assert [name for name in held if "DFFHQNx1" not in held[name]] == ["tt_0p70v_nbti44", "tt_0p70v_pbti44"]
     assert capsys.readouterr().out.endswith("2 delay and slew points, worst +6.00 ps (+3.0 %), PASS\n")
 
 
@@ -609,3 +612,191 @@ def test_require_paths_fails_at_a_corner_left_untimed(tmp_path, monkeypatch, cap
 def test_timed_path_needs_its_cells(tmp_path):
     rows, notes = verify.timed_path_rows(["INVx1", "DFFHQNx1"], corners.sample_corners(), tmp_path)
     assert rows == [] and notes == ["timed path: the path needs DFFHQNx1 and NAND2xp33 among the cells"]
+
+
+# CELLS BUILT PER CORNER
+LOGIC = ("INVx1", "NAND2xp33")
+SAMPLE = ("INVx1", "NAND2xp33", "DFFHQNx1")
+PER_CORNER = corners.cells_by_corner(corners.SAMPLE_CORNERS)
+FLOP_NAME = "DFFHQNx1_ASAP7_75t_R"
+
+
+def test_per_corner_cells_leave_the_flop_out_where_it_is_not_built(tmp_path, monkeypatch):
+    _write(tmp_path, "DFFHQNx1", CORNER)
+    _write(tmp_path, "INVx1", CORNER)
+    _write(tmp_path, "INVx1", AGED)
+
+    def run_all(context, tasks, jobs_count=None, weight=None):
+        values = [FIGURE_VALUES if function is verify.arc_point_task else Point(arguments[-1], 4)
+                  for function, arguments in tasks]
+        return values, []
+
+    monkeypatch.setattr(jobs, "run_all", run_all)
+    held = {CORNER.name: ("INVx1", "DFFHQNx1"), AGED.name: ("INVx1",)}
+    rows = verify.verify(held, [CORNER, AGED], Build(tmp_path), 2)
+    assert {(row.corner, row.cell) for row in rows} == {(CORNER.name, FLOP_NAME), (AGED.name, "INVx1_ASAP7_75t_R")}
+    assert [type(row) for row in rows] == [Row] * 6 + [ArcRow] * 4
+
+
+def _played(names, fits=True, scripts=(), timed=()):
+    rows = [PlaybackArcRow(name, "INVx1_ASAP7_75t_R", "A->Y", "cell_rise", [ArcCheck((10.0, 1.0), 20.0, 20.0)])
+            for name in names]
+    if fits:
+        rows.append(fit.FitRow(0.7, "both", "INVx1_ASAP7_75t_R", "A->Y", "cell_rise",
+                               fit.Comparison(1.0, 320.0, 0.72, 101.0, 100.0)))
+    rows += [ScriptRow(name, sta.PathCheck(name, sta.Slacks(10.0, 5.0), sta.Slacks(12.0, 6.0))) for name in scripts]
+    rows += [_timed_path(name) for name in timed]
+    return rows
+
+
+def _timed_path(name):
+    comparisons = [path.Comparison(edge, figure, 100.0, 101.0) for edge in path.EDGES
+                   for figure in ("arrival", "period")]
+    checks = [path.SdfCheck(edge, 50.0, 50.0, 0.01) for edge in path.EDGES]
+    return path.PathTimingRow(name, comparisons, checks)
+
+
+CI_PLAYED = ("tt_0p70v_nbti44", "tt_0p70v_pbti44", "tt_0p70v_both44")
+CI_TIMED = ("tt_0p70v_fresh", "tt_0p70v_both44", "tt_0p50v_both44")
+
+
+def test_ci_sample_needs_the_script_only_where_the_path_is_built():
+    rows = _played(CI_PLAYED, scripts=["tt_0p70v_both44"])
+    assert verify.missing_derived(rows, PER_CORNER) == []
+    assert verify.missing_derived(rows) == ["no derate script check at tt_0p70v_nbti44",
+                                            "no derate script check at tt_0p70v_pbti44"]
+
+
+@pytest.mark.parametrize("played, scripts, missing", [
+    (CI_PLAYED[1:], ["tt_0p70v_both44"], ["no derate playback at a nbti corner"]),
+    (CI_PLAYED[:1] + CI_PLAYED[2:], ["tt_0p70v_both44"], ["no derate playback at a pbti corner"]),
+    (CI_PLAYED[:2], [], ["no derate playback at a both corner",
+                         "no played-back corner builds DFFHQNx1 and NAND2xp33 with its fresh corner, so the derate "
+                         "script is checked nowhere"]),
+    (CI_PLAYED, [], ["no derate script check at tt_0p70v_both44"]),
+])
+def test_ci_sample_fails_when_a_required_check_is_missing(played, scripts, missing):
+    assert verify.missing_derived(_played(played, scripts=scripts), PER_CORNER) == missing
+
+
+def test_a_path_built_at_the_aged_corner_alone_needs_no_script_there():
+    held = {"tt_0p70v_fresh": LOGIC, "tt_0p70v_nbti44": LOGIC, "tt_0p70v_pbti44": SAMPLE, "tt_0p70v_both44": SAMPLE}
+    assert verify.missing_derived(_played(CI_PLAYED), held) == [
+        "no played-back corner builds DFFHQNx1 and NAND2xp33 with its fresh corner, so the derate script is checked "
+        "nowhere"]
+    held["tt_0p70v_fresh"] = SAMPLE
+    assert verify.missing_derived(_played(CI_PLAYED), held) == ["no derate script check at tt_0p70v_both44",
+                                                                "no derate script check at tt_0p70v_pbti44"]
+
+
+def test_missing_eq3_fails_with_per_corner_cells():
+    rows = _played(CI_PLAYED, fits=False, scripts=["tt_0p70v_both44"])
+    assert verify.missing_derived(rows, PER_CORNER) == ["no Eq. 3 check"]
+
+
+@pytest.mark.parametrize("timed, missing", [
+    (CI_TIMED, []),
+    (CI_TIMED[:2], ["no timed path at tt_0p50v_both44"]),
+    (CI_TIMED[1:], ["no timed path at tt_0p70v_fresh"]),
+    ((), [f"no timed path at {name}" for name in CI_TIMED]),
+])
+def test_path_is_needed_at_every_corner_where_its_cells_are_built(timed, missing):
+    rows = [_timed_path(name) for name in timed]
+    assert verify.missing_paths(rows, corners.sample_corners(), PER_CORNER) == missing
+
+
+def test_path_built_nowhere_fails():
+    held = corners.cells_by_corner(corners.SAMPLE_CORNERS, LOGIC)
+    assert verify.missing_paths([], corners.sample_corners(), held) == [
+        "no corner builds DFFHQNx1 and NAND2xp33, so the path is timed nowhere"]
+
+
+def test_timed_path_names_each_corner_without_its_cells(tmp_path, monkeypatch):
+    asked = []
+    monkeypatch.setattr(path, "path_rows", lambda corner_list, build, jobs_count=None: asked.append(
+        [corner.name for corner in corner_list]) or [])
+    rows, notes = verify.timed_path_rows(PER_CORNER, corners.sample_corners(), Build(tmp_path))
+    assert asked == [list(CI_TIMED)]
+    assert notes == [f"timed path at {name}: the path's {FLOP_NAME} is not built there"
+                     for name in ("tt_0p70v_nbti44", "tt_0p70v_pbti44")]
+
+    asked.clear()
+    held = dict(PER_CORNER, tt_0p70v_nbti44=("INVx1",))
+    _, notes = verify.timed_path_rows(held, corners.sample_corners(), Build(tmp_path))
+    assert notes[0] == (f"timed path at tt_0p70v_nbti44: the path's {FLOP_NAME} and NAND2xp33_ASAP7_75t_R are not "
+                        "built there")
+
+
+def _record_derived(monkeypatch):
+    asked = {"derates": [], "scripts": []}
+    monkeypatch.setattr(derate, "corner_derates",
+                        lambda names, corner, build: asked["derates"].append((corner.name, tuple(names))) or [])
+    monkeypatch.setattr(fit, "fit_rows", lambda names, corner_list, build: [])
+    monkeypatch.setattr(derate, "script_rows", lambda names, corner_list, build, derates: asked["scripts"].append(
+        (tuple(names), [corner.name for corner in corner_list])) or [ScriptRow(corner_list[0].name)])
+    return asked
+
+
+def test_derived_rows_follow_the_cells_of_each_corner(tmp_path, monkeypatch):
+    asked = _record_derived(monkeypatch)
+    rows, notes = verify.derived_rows(PER_CORNER, corners.sample_corners(), Build(tmp_path), [])
+    assert asked["derates"] == [(name, PER_CORNER[name]) for name in CI_PLAYED]
+    assert asked["scripts"] == [(SAMPLE, ["tt_0p70v_both44"])]
+    assert [row.corner for row in rows] == ["tt_0p70v_both44"]
+    assert notes == [
+        "derate playback and derate script at tt_0p50v_both44: its fresh corner tt_0p50v_fresh is not among the "
+        "corners",
+        "Eq. 3: no supply and mode has its fresh, 10, 20 and 44 mV corners among the corners",
+        f"derate script at tt_0p70v_nbti44: the timed path's {FLOP_NAME} is not built there",
+        f"derate script at tt_0p70v_pbti44: the timed path's {FLOP_NAME} is not built there",
+    ]
+
+
+def test_a_cell_not_built_at_the_fresh_corner_is_not_derated(tmp_path, monkeypatch):
+    asked = _record_derived(monkeypatch)
+    held = {"tt_0p70v_fresh": LOGIC, "tt_0p70v_both44": SAMPLE}
+    corner_list = [parse(name) for name in held]
+    _, notes = verify.derived_rows(held, corner_list, Build(tmp_path), [])
+    assert asked["derates"] == [("tt_0p70v_both44", LOGIC)] and asked["scripts"] == []
+    assert f"derate playback at tt_0p70v_both44: {FLOP_NAME} is not built at tt_0p70v_fresh" in notes
+    assert notes[-1] == ("derate script: the timed path needs DFFHQNx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R "
+                         "among the cells")
+
+    # the path built at a supply with its fresh corner, and at another supply's aged corner alone
+    asked["derates"].clear()
+    held.update({"tt_0p50v_fresh": SAMPLE, "tt_0p50v_both44": SAMPLE})
+    corner_list = [parse(name) for name in held]
+    _, notes = verify.derived_rows(held, corner_list, Build(tmp_path), [])
+    assert asked["derates"] == [("tt_0p70v_both44", LOGIC), ("tt_0p50v_both44", SAMPLE)]
+    assert asked["scripts"] == [(SAMPLE, ["tt_0p50v_both44"])]
+    assert notes[-1] == (f"derate script at tt_0p70v_both44: the timed path's {FLOP_NAME} is not built at "
+                         "tt_0p70v_fresh")
+
+
+def _stand_in_derived(monkeypatch, rows):
+    monkeypatch.setattr(verify, "verify", lambda *arguments: [])
+    monkeypatch.setattr(verify, "derived_rows", lambda *arguments: (rows, []))
+    monkeypatch.setattr(path, "path_rows",
+                        lambda corner_list, build, jobs_count=None: [_timed_path(c.name) for c in corner_list])
+
+
+def test_command_passes_the_ci_sample_with_every_required_check(tmp_path, monkeypatch, capsys):
+    _stand_in_derived(monkeypatch, _played(CI_PLAYED, scripts=["tt_0p70v_both44"]))
+    assert cli.main(["verify", "--build", str(tmp_path), "--require-derates", "--require-paths"]) == 0
+    out = capsys.readouterr().out
+    assert f"Not made: timed path at tt_0p70v_nbti44: the path's {FLOP_NAME} is not built there" in out
+    assert f"Not made: timed path at tt_0p70v_pbti44: the path's {FLOP_NAME} is not built there" in out
+
+
+def test_command_fails_without_the_nbti_playback(tmp_path, monkeypatch, capsys):
+    _stand_in_derived(monkeypatch, _played(CI_PLAYED[1:], scripts=["tt_0p70v_both44"]))
+    assert cli.main(["verify", "--build", str(tmp_path), "--require-derates", "--require-paths"]) == 1
+    assert capsys.readouterr().err.splitlines() == ["FAIL no derate playback at a nbti corner"]
+
+
+def test_command_fails_where_the_path_is_built_but_not_timed(tmp_path, monkeypatch, capsys):
+    _stand_in_derived(monkeypatch, _played(CI_PLAYED, scripts=["tt_0p70v_both44"]))
+    monkeypatch.setattr(path, "path_rows", lambda corner_list, build, jobs_count=None: [
+        _timed_path(corner.name) for corner in corner_list if corner.name != "tt_0p50v_both44"])
+    assert cli.main(["verify", "--build", str(tmp_path), "--require-derates", "--require-paths"]) == 1
+    assert capsys.readouterr().err.splitlines() == ["FAIL no timed path at tt_0p50v_both44"]

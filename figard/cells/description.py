@@ -14,10 +14,14 @@ EDGE_TIMING_TYPES = ("rising_edge", "falling_edge")
 CONSTRAINT_TIMING_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 
-TOP_KEYS = {"cell", "ports", "ff", "latch", "storage", "floating", "pin", "arc", "constraint", "capacitance"}
+TOP_KEYS = {"cell", "ports", "ff", "latch", "clock_gate", "storage", "floating", "leakage_from_operating_point",
+            "pin", "arc", "constraint", "capacitance"}
 FF_KEYS = {"variables", "clocked_on", "next_state"}
 LATCH_KEYS = {"variables", "enable", "data_in"}
-PIN_KEYS = {"name", "direction", "clock", "function", "max_capacitance"}
+CLOCK_GATE_KEYS = {"integrated_cell", "clock_pin", "enable_pin", "test_pin", "out_pin", "variables",
+                   "statetable_inputs", "statetable"}
+INTEGRATED_CELLS = ("latch_posedge", "latch_posedge_precontrol", "latch_negedge", "latch_negedge_precontrol")
+PIN_KEYS = {"name", "direction", "clock", "function", "state_function", "max_capacitance"}
 ARC_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "template", "data", "side"}
 CAPACITANCE_KEYS = {"pin", "side"}
 CONSTRAINT_KEYS = {"pin", "related_pin", "timing_type", "template", "output", "data", "side", "tables", "extra_slews"}
@@ -35,6 +39,7 @@ class Pin:
     clock: bool = False
     function: str | None = None  # outputs only, Liberty syntax
     max_capacitance: float | None = None  # outputs only, fF
+    state_function: str | None = None  # a clock gate's output, over its clock and internal node
 
 
 @dataclass(frozen=True)
@@ -49,6 +54,20 @@ class Latch:
     variables: tuple  # (state, inverted state), e.g. ("IQ", "IQN")
     enable: str
     data_in: str
+
+
+@dataclass(frozen=True)
+class ClockGate:
+    integrated_cell: str  # clock_gating_integrated_cell
+    clock_pin: str
+    enable_pin: str
+    test_pin: str | None
+    out_pin: str
+    variables: tuple  # (internal node of the statetable, its inverse)
+    statetable_inputs: tuple
+    statetable: tuple  # rows as the kit writes them, e.g. "L H L : - : H"
+    enable: str  # clock level at which the latch is open, from the statetable
+    data_in: str  # what the open latch takes, from the statetable
 
 
 @dataclass(frozen=True)
@@ -95,6 +114,8 @@ class CellDescription:
     constraint: tuple = ()  # Constraint
     path: Path | None = None
     latch: Latch | None = None
+    clock_gate: ClockGate | None = None
+    leakage_from_operating_point: tuple = ()  # floating nodes that a held leakage state leaves to the operating point
 
     @property
     def pins(self):
@@ -111,11 +132,12 @@ class CellDescription:
         raise KeyError(f"{self.cell} has no pin {name}")
 
     def function(self, pin_name):
-        """Liberty function string of an output pin."""
+        """Liberty function string of an output pin, or the state_function of a clock gate's output."""
         pin = self.get_pin(pin_name)
-        if pin.function is None:
+        value = pin.function if pin.function is not None else pin.state_function
+        if value is None:
             raise KeyError(f"{self.cell} pin {pin_name} has no function")
-        return pin.function
+        return value
 
     @property
     def next_state(self):
@@ -135,10 +157,19 @@ class CellDescription:
     def is_latch(self):
         return self.latch is not None
 
+    @property
+    def is_clock_gate(self):
+        return self.clock_gate is not None
+
+    @property
+    def transparent(self):
+        """Whether the state is held by a latch that opens on one clock level: a latch or a clock gate."""
+        return self.latch is not None or self.clock_gate is not None
+
     def _state_group(self):
-        group = self.ff if self.ff is not None else self.latch
+        group = self.ff or self.latch or self.clock_gate
         if group is None:
-            raise ValueError(f"{self.cell} has no [ff] or [latch] group")
+            raise ValueError(f"{self.cell} has no [ff], [latch] or [clock_gate] group")
         return group
 
     @property
@@ -147,7 +178,7 @@ class CellDescription:
 
     @property
     def sequential(self):
-        return self.ff is not None or self.latch is not None
+        return self.ff is not None or self.latch is not None or self.clock_gate is not None
 
     @property
     def inputs(self):
@@ -225,26 +256,39 @@ class _Validator:
         by_name = {pin.name: pin for pin in pins}
         inputs = {pin.name for pin in pins if pin.direction == "input"}
 
-        if "ff" in data and "latch" in data:
-            self.fail("a cell has an [ff] or a [latch] group, not both")
+        groups = [name for name in ("ff", "latch", "clock_gate") if name in data]
+        if len(groups) > 1:
+            self.fail(f"a cell has one of [ff], [latch] and [clock_gate], not {' and '.join(groups)}")
         ff = self.flip_flop(data.get("ff"), by_name) if "ff" in data else None
         latch = self.latch(data.get("latch"), by_name) if "latch" in data else None
-        group = ff or latch
+        gate = self.clock_gate(data.get("clock_gate"), by_name) if "clock_gate" in data else None
+        group = ff or latch or gate
         state = set(group.variables) if group else set()
         for pin in pins:
             if pin.function is not None:
                 self.expression(pin.function, inputs | state, f"pin {pin.name} function")
+            if pin.state_function is not None:
+                if gate is None or pin.name != gate.out_pin:
+                    self.fail(f"pin {pin.name}: only the out_pin of a [clock_gate] has a state_function")
+                self.expression(pin.state_function, inputs | state, f"pin {pin.name} state_function")
+        if gate is not None and by_name[gate.out_pin].state_function is None:
+            self.fail(f"pin {gate.out_pin}: the out_pin of a [clock_gate] needs a state_function")
 
         ports = self.ports(data.get("ports"), by_name)
-        arcs = self.arcs(data.get("arc"), by_name, latch)
+        arcs = self.arcs(data.get("arc"), by_name, latch or gate)
         capacitance = self.capacitances(data.get("capacitance"), by_name)
         storage = self.storage(data.get("storage"), group, inputs | state)
         floating = self.floating(data.get("floating", []), storage)
+        operating = data.get("leakage_from_operating_point", [])
+        if not isinstance(operating, list) or len(set(operating)) != len(operating) or \
+                not all(node in floating for node in operating):
+            self.fail(f"leakage_from_operating_point must list floating nodes once each, got {operating!r}")
         constraints = self.constraints(data.get("constraint", []), by_name, group)
         if group is not None:
-            self.edges(arcs, constraints, group, latch is not None)
+            self.edges(arcs, constraints, group, ff is None)
+            self.side_states(constraints, group, by_name)
         return CellDescription(short_name, cell, ports, pins, arcs, capacitance, ff, storage, floating, constraints,
-                               self.path, latch)
+                               self.path, latch, gate, tuple(operating))
 
     def pins(self, entries):
         if not isinstance(entries, list) or not entries:
@@ -267,9 +311,13 @@ class _Validator:
                 self.fail(f"{where}: clock must be true or false, got {clock!r}")
             if clock and direction != "input":
                 self.fail(f"{where}: only an input can be a clock")
-            function = self.string(entry, "function", where, required=direction == "output")
-            if function is not None and direction != "output":
+            state_function = self.string(entry, "state_function", where, required=False)
+            function = self.string(entry, "function", where,
+                                   required=direction == "output" and state_function is None)
+            if (function is not None or state_function is not None) and direction != "output":
                 self.fail(f"{where}: only an output has a function")
+            if function is not None and state_function is not None:
+                self.fail(f"{where}: an output has a function or a state_function, not both")
             max_capacitance = entry.get("max_capacitance")
             if direction == "output":
                 if isinstance(max_capacitance, bool) or not isinstance(max_capacitance, (int, float)) \
@@ -278,7 +326,7 @@ class _Validator:
                 max_capacitance = float(max_capacitance)
             elif max_capacitance is not None:
                 self.fail(f"{where}: only an output has max_capacitance")
-            pins.append(Pin(name, direction, clock, function, max_capacitance))
+            pins.append(Pin(name, direction, clock, function, max_capacitance, state_function))
         if not any(pin.direction == "output" for pin in pins):
             self.fail("no output pin")
         return tuple(pins)
@@ -330,6 +378,87 @@ class _Validator:
         enable = self.clock_expression(entry, "enable", by_name, where)
         data_in = self.data_expression(entry, "data_in", by_name, where)
         return Latch(variables, enable, data_in)
+
+    def clock_gate(self, entry, by_name):
+        where = "[clock_gate]"
+        self.keys(entry, CLOCK_GATE_KEYS, where)
+        integrated_cell = self.string(entry, "integrated_cell", where)
+        if integrated_cell not in INTEGRATED_CELLS:
+            self.fail(f"{where}: integrated_cell {integrated_cell!r} is not one of {', '.join(INTEGRATED_CELLS)}")
+        names = {}
+        for key, direction in (("clock_pin", "input"), ("enable_pin", "input"), ("test_pin", "input"),
+                               ("out_pin", "output")):
+            name = self.name(entry, key, where, required=key != "test_pin")
+            if name is not None and (name not in by_name or by_name[name].direction != direction):
+                self.fail(f"{where}: {key} {name} is not a declared {direction} pin")
+            names[key] = name
+        if not by_name[names["clock_pin"]].clock:
+            self.fail(f"{where}: clock_pin {names['clock_pin']} is not declared clock = true")
+        for key in ("enable_pin", "test_pin"):
+            if names[key] is not None and by_name[names[key]].clock:
+                self.fail(f"{where}: {key} {names[key]} is declared clock = true")
+        if ("precontrol" in integrated_cell) != (names["test_pin"] is not None):
+            self.fail(f"{where}: a {integrated_cell} cell {'needs' if 'precontrol' in integrated_cell else 'has no'} "
+                      "test_pin")
+        variables = self.variables(entry, by_name, where)
+
+        inputs = entry.get("statetable_inputs")
+        if not isinstance(inputs, str) or not inputs.split():
+            self.fail(f"{where}: statetable_inputs must name the statetable's input pins, got {inputs!r}")
+        inputs = tuple(inputs.split())
+        expected = {names["clock_pin"], names["enable_pin"]} | ({names["test_pin"]} if names["test_pin"] else set())
+        if len(set(inputs)) != len(inputs) or set(inputs) != expected:
+            self.fail(f"{where}: statetable_inputs {' '.join(inputs)} must name {', '.join(sorted(expected))} once")
+        rows = entry.get("statetable")
+        if not isinstance(rows, list) or not rows or not all(isinstance(row, str) for row in rows):
+            self.fail(f"{where}: statetable must be a list of rows such as \"L H : - : H\", got {rows!r}")
+        enable, data_in = self.statetable(tuple(rows), inputs, names["clock_pin"], where)
+        closed = 1 if integrated_cell.startswith("latch_posedge") else 0
+        if logic.evaluate(enable, {names["clock_pin"]: closed}):
+            self.fail(f"{where}: the statetable holds its state with {names['clock_pin']} at {1 - closed}, which is "
+                      f"not a {integrated_cell} cell")
+        return ClockGate(integrated_cell, names["clock_pin"], names["enable_pin"], names["test_pin"],
+                         names["out_pin"], variables, inputs, tuple(rows), enable, data_in)
+
+    def statetable(self, rows, inputs, clock, where):
+        """The latch that a statetable of one internal node describes: the clock level at which it is open, and
+        what it takes then, as Liberty expressions."""
+        parsed = []
+        for row in rows:
+            fields = [part.split() for part in row.split(":")]
+            if (len(fields) != 3 or len(fields[0]) != len(inputs) or len(fields[1]) != 1 or len(fields[2]) != 1
+                    or not all(level in ("L", "H", "-") for level in fields[0])
+                    or fields[1][0] not in ("L", "H", "-") or fields[2][0] not in ("L", "H", "N")):
+                self.fail(f"{where}: statetable row {row!r} is not inputs : current : next over L, H, - and N")
+            if fields[1][0] != "-":
+                self.fail(f"{where}: statetable row {row!r} depends on the current state, which this reader "
+                          "does not take")
+            parsed.append((fields[0], fields[2][0]))
+
+        others = [name for name in inputs if name != clock]
+        position = inputs.index(clock)
+        taken = {}
+        for levels in _combinations(len(inputs)):
+            matches = [following for pattern, following in parsed
+                       if all(p == "-" or (p == "H") == bool(level) for p, level in zip(pattern, levels))]
+            if len(matches) != 1:
+                text = " ".join("H" if level else "L" for level in levels)
+                self.fail(f"{where}: {len(matches)} statetable rows match the inputs {text}, not one")
+            taken[levels] = matches[0]
+        open_levels = {levels[position] for levels, following in taken.items() if following != "N"}
+        held_levels = {levels[position] for levels, following in taken.items() if following == "N"}
+        if len(open_levels) != 1 or open_levels & held_levels:
+            self.fail(f"{where}: the statetable is not a latch that opens on one level of {clock}")
+        opening = open_levels.pop()
+        terms = []
+        for levels, following in taken.items():
+            if levels[position] == opening and following == "H":
+                terms.append(" * ".join(name if level else f"!{name}"
+                                        for name, level in zip(inputs, levels) if name != clock))
+        if not terms:
+            self.fail(f"{where}: the statetable never sets its state high")
+        data_in = " + ".join(f"({term})" for term in terms) if others else "1"
+        return (clock if opening else f"!{clock}"), data_in
 
     def ports(self, ports, by_name):
         if not isinstance(ports, list) or not all(isinstance(p, str) for p in ports):
@@ -394,9 +523,16 @@ class _Validator:
                            if p.direction == "input" and name not in driven and name not in side)
             if unset:
                 self.fail(f"{where}: side does not hold {', '.join(unset)}")
-            if latch is not None and timing_type == "combinational" and not logic.evaluate(latch.enable, side):
+            if isinstance(latch, Latch) and timing_type == "combinational" and not logic.evaluate(latch.enable, side):
                 self.fail(f"{where}: a latch's combinational arc needs a side that holds it transparent "
                           f"(enable {latch.enable!r})")
+            if isinstance(latch, ClockGate) and timing_type == "combinational":
+                if related_pin != latch.clock_pin or pin != latch.out_pin:
+                    self.fail(f"{where}: a clock gate's combinational arc runs from {latch.clock_pin} to "
+                              f"{latch.out_pin}")
+                if not logic.evaluate(latch.data_in, side):
+                    self.fail(f"{where}: a clock gate's combinational arc needs a side that enables it "
+                              f"({latch.data_in!r})")
             arc = Arc(pin, related_pin, timing_type, timing_sense, template, data, side)
             if arc in arcs:
                 self.fail(f"{where}: {timing_type} arc is listed twice")
@@ -405,7 +541,7 @@ class _Validator:
 
     def edges(self, arcs, constraints, group, is_latch):
         """Edge arcs on the edge that starts taking data; setup and hold on the edge that captures it, which is the
-        closing edge of a latch."""
+        closing edge of a latch or a clock gate."""
         expression = group.enable if is_latch else group.clocked_on
         clocks = _IDENTIFIER.findall(expression)
         opening = logic.evaluate(expression, {name: 1 for name in clocks})
@@ -419,6 +555,27 @@ class _Validator:
                 kind = "closing" if is_latch else "capturing"
                 self.fail(f"constraint {constraint.timing_type} of {constraint.pin} is not on the {kind} edge of "
                           f"{expression!r}")
+
+    def side_states(self, constraints, group, by_name):
+        """Every setup, hold and pulse-width side state must leave the next state to the pin that it drives; under
+        a side state in which that pin does not matter, the search sees one verdict at every time."""
+        active = group.enable if not isinstance(group, FlipFlop) else group.clocked_on
+        clocks = _IDENTIFIER.findall(active)
+        level = {name: logic.evaluate(active, {name: 1}) for name in clocks} if len(clocks) == 1 else None
+        if level is None:
+            self.fail(f"the clock expression {active!r} names {len(clocks)} pins, not one")
+        taking = group.next_state if isinstance(group, FlipFlop) else group.data_in
+        for constraint in constraints:
+            driven = constraint.data if constraint.timing_type == "min_pulse_width" else constraint.pin
+            values = {name: 0 for name, pin in by_name.items() if pin.direction == "input"}
+            values.update(level)
+            values.update(constraint.side)
+            low = logic.evaluate(taking, {**values, driven: 0})
+            high = logic.evaluate(taking, {**values, driven: 1})
+            if low == high:
+                side = ", ".join(f"{name} = {value}" for name, value in sorted(constraint.side.items())) or "none"
+                self.fail(f"constraint {constraint.timing_type} of {constraint.pin}: {driven} does not change the "
+                          f"next state under its side state ({side})")
 
     def storage(self, table, group, known):
         if table is None:
@@ -533,6 +690,13 @@ class _Validator:
         if missing:
             self.fail(f"no [[capacitance]] entry for input {', '.join(missing)}")
         return tuple(found)
+
+
+def _combinations(count):
+    levels = [()]
+    for _ in range(count):
+        levels = [(*head, level) for head in levels for level in (0, 1)]
+    return levels
 
 
 def _edge_level(timing_type):

@@ -17,5 +17,5 @@ $side
 cload $pin 0 {cload}
 
 * STORED STATE
-$initial
+$initial$nodeset
 .end

@@ -4,7 +4,7 @@ from dataclasses import replace
 from figard import logic
 from figard.measure import MeasureError
 from figard.measure.delay import cell_fields, render
-from figard.measure.sequential import Stimulus, build, check_start, clock_pin, history
+from figard.measure.sequential import Stimulus, build, captured, check_start, clock_pin, history, node_vector
 from figard.measure.waveform import value_at
 from figard.spice.runner import Run
 
@@ -16,14 +16,15 @@ GMIN = 1e-15  # siemens; ngspice's default of 1e-12 puts about 1 pA a node at th
 def states(description):
     """Every input combination, and for a flop or a closed latch every stored state, as (inputs, state or None).
 
-    An open latch holds the value of its data, so it has one state for each input combination.
+    An open latch, also that of a clock gate, holds the value of its data, so it has one state for each input
+    combination.
     """
     names = [pin.name for pin in description.inputs]
     found = []
     for levels in itertools.product((0, 1), repeat=len(names)):
         inputs = dict(zip(names, levels))
         stored = (0, 1) if description.sequential else (None,)
-        if description.is_latch and logic.evaluate(description.active_when, inputs):
+        if description.transparent and logic.evaluate(description.active_when, inputs):
             stored = (logic.evaluate(description.next_state, inputs),)
         for state in stored:
             found.append((inputs, state))
@@ -69,12 +70,22 @@ def leakage_run(setup, description, corner, inputs, state):
 
 def _held_run(setup, description, corner, inputs, state):
     clock = clock_pin(description)
-    data = [name for name in inputs if name != clock]
-    if len(data) != 1:
-        raise ValueError(f"{description.cell}: a held state needs one clock and one data pin, found {list(inputs)}")
     output = description.outputs[0].name
-    stimulus = Stimulus(clock=clock, data=data[0], clock_start=inputs[clock], clock_edges=(),
-                        data_start=inputs[data[0]], data_edges=(), state=state, side={})
+
+    # The initialising cycle stores the state through the first input that can with the others held, else through
+    # the first input with the others moved as well.
+    others = [name for name in inputs if name != clock]
+    if not others:
+        raise ValueError(f"{description.cell}: a held state needs an input besides {clock}")
+    data = others[0]
+    for name in others:
+        side = {other: level for other, level in inputs.items() if other not in (name, clock)}
+        if any(captured(description, {**side, name: value}) == state for value in (0, 1)):
+            data = name
+            break
+    stimulus = Stimulus(clock=clock, data=data, clock_start=inputs[clock], clock_edges=(),
+                        data_start=inputs[data], data_edges=(), state=state,
+                        side={name: level for name, level in inputs.items() if name not in (data, clock)})
 
     def arguments(at):
         return (("vdd", corner.vdd), ("end", at(HOLD_PS)))
@@ -84,6 +95,13 @@ def _held_run(setup, description, corner, inputs, state):
     # drops in the cycle are rounded away, because they leak off within nanoseconds.
     levels = history(setup, description, stimulus, output, corner)
     floating = {node: corner.vdd * min(max(round(value / corner.vdd), 0), 1) for node, value in levels.items()}
+
+    # nodes that sit a threshold from a rail in a held state are left to the operating point
+    left = {node_vector(node) for node in description.leakage_from_operating_point}
+    if left:
+        description = replace(description, floating=tuple(node for node in description.floating
+                                                           if node_vector(node) not in left))
+        floating = {node: value for node, value in floating.items() if node not in left}
     run = build(setup, description, "leakage", stimulus, output, corner, 1.0, HOLD_PS,
                 "figard.measure.leakage:held", arguments, vectors=("i(vsupply)",), floating=floating)
     if run.deck.count("\n.options klu\n") != 1:

@@ -1,3 +1,5 @@
+import functools
+import math
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -8,6 +10,7 @@ from figard.measure.delay import FAST_PS, cell_fields, ramp_ps, render, settle_p
 from figard.measure.delay import edges as output_edges
 from figard.measure.waveform import crossing, value_at
 from figard.spice.runner import Run
+from figard.spice.session import NODES
 
 CLOCK_EDGES = 3  # clock transitions in every sequential deck
 DATA_EDGES = 2
@@ -40,6 +43,7 @@ class Stimulus:
     data_edges: tuple  # Transition
     state: int  # value of the first state variable at time zero
     side: dict  # other inputs, held
+    side_moves: tuple = ()  # (pin, level, ps) of a side input that an initialising cycle holds at another level
 
     def inputs(self, clock, data):
         values = dict(self.side)
@@ -139,7 +143,9 @@ def _counts(full):
     return (CLOCK_EDGES + 2, DATA_EDGES + 1) if full else (CLOCK_EDGES, DATA_EDGES)
 
 
-def deck(setup, description, bench, stimulus, output, full=False):
+def deck(setup, description, bench, stimulus, output, full=False, nodeset=None):
+    """Deck of one sequential run; `nodeset` gives the voltages of an operating point by vector name, set on every
+    node that no .ic sets."""
     clock_count, data_count = _counts(full)
     defaults = _defaults("c", clock_count) + _defaults("d", data_count)
     if full:
@@ -149,6 +155,19 @@ def deck(setup, description, bench, stimulus, output, full=False):
         defaults += [f"ls{k}=0" for k in range(1, len(nodes) + 1)]
         initial = ".ic " + "\n+ ".join(f"v(xdut.{node})={{ls{k}}}" for k, node in enumerate(nodes, 1))
     lines = [".param " + " ".join(defaults[i:i + 6]) for i in range(0, len(defaults), 6)]
+
+    # Literal values, sorted, so that the deck is the same whether the voltages come from a run or from the cache.
+    # Brace parameters work too, but the alterparam of every node cost more than loading the deck anew.
+    guesses = ""
+    if nodeset is not None:
+        fixed = {node_vector(node) for node in initial_nodes(description)}
+        names = sorted(name for name in nodeset if name not in fixed)
+        if full or not names:
+            raise ValueError(f"{description.cell}: a nodeset needs a short start and a node that no .ic sets")
+        bad = [name for name in names if not math.isfinite(nodeset[name])]
+        if bad:
+            raise ValueError(f"{description.cell}: nodeset voltage of {bad[0]} is not finite")
+        guesses = "\n\n* OPERATING POINT\n.nodeset " + "\n+ ".join(f"{name}={nodeset[name]:.9g}" for name in names)
     return render(
         "sequential.sp",
         **cell_fields(setup, description, setup.temperature),
@@ -160,8 +179,9 @@ def deck(setup, description, bench, stimulus, output, full=False):
         data=stimulus.data,
         clock_wave=_wave("c", clock_count),
         data_wave=_wave("d", data_count),
-        side=side_sources(stimulus.side),
+        side=_side_lines(stimulus),
         initial=initial,
+        nodeset=guesses,
     )
 
 
@@ -170,14 +190,45 @@ def initial_nodes(description):
     return [*sorted(description.storage), *description.floating]
 
 
+def _side_lines(stimulus):
+    """Sources of the side inputs; one that an initialising cycle moves steps to its level with a fast ramp."""
+    moving = {pin: (level, time) for pin, level, time in stimulus.side_moves}
+    lines = [side_sources({pin: value}) for pin, value in sorted(stimulus.side.items()) if pin not in moving]
+    for pin, (level, time) in sorted(moving.items()):
+        before, after = ("{vdd}" if value else "0" for value in (level, stimulus.side[pin]))
+        lines.append(f"vside_{pin.lower()} {pin} 0 pwl(0 {before} {time:.3f}p {before} {time + FAST_PS:.3f}p "
+                     f"{after})")
+    return "\n".join(lines)
+
+
+def _prelude_levels(description, stimulus):
+    """Data value that stores the state in an initialising cycle, with the side inputs that must sit at another
+    level meanwhile, fewest first; a clock gate with SE high stores a low state only with ENA and SE both low."""
+    side = sorted(stimulus.side)
+    for count in range(len(side) + 1):
+        for flipped in _subsets(side, count):
+            levels = {pin: (1 - value if pin in flipped else value) for pin, value in stimulus.side.items()}
+            for value in (0, 1):
+                if captured(description, {**levels, stimulus.data: value}) == stimulus.state:
+                    return value, {pin: levels[pin] for pin in flipped}
+    raise ValueError(f"{description.cell}: no levels of the inputs store state {stimulus.state}")
+
+
+def _subsets(items, count):
+    if count == 0:
+        return [()]
+    return [(first, *rest) for k, first in enumerate(items) for rest in _subsets(items[k + 1:], count - 1)]
+
+
 def with_prelude(description, stimulus, corner):
     """The stimulus behind a cycle that stores its state, and the time by which every event moved.
 
     The data pin first holds the value that stores the state, the clock makes one active pulse, and then
-    both settle at the levels at which the short stimulus starts.
+    both settle at the levels at which the short stimulus starts. A side input that must sit at another level for
+    the state to be stored moves with the data.
     """
     active = active_level(description)
-    old = storing(description, stimulus.data, stimulus.side, stimulus.state)
+    old, held = _prelude_levels(description, stimulus)
     wait = max(PRELUDE_SETTLE_PS, 1.5 * settle_ps(corner, HISTORY_LOAD_FF))
     clock_edges = [Transition(START_PS, FAST_PS, active)]
     time = START_PS + FAST_PS + wait
@@ -189,7 +240,8 @@ def with_prelude(description, stimulus, corner):
     clock_edges += [replace(t, start=t.start + shift) for t in stimulus.clock_edges]
     data_edges += [replace(t, start=t.start + shift) for t in stimulus.data_edges]
     longer = replace(stimulus, clock_start=1 - active, clock_edges=tuple(clock_edges), data_start=old,
-                     data_edges=tuple(data_edges))
+                     data_edges=tuple(data_edges),
+                     side_moves=tuple((pin, level, time) for pin, level in sorted(held.items())))
     return longer, shift
 
 
@@ -217,10 +269,13 @@ def start_levels(description, stimulus, output):
 
 
 def build(setup, description, bench, stimulus, output, corner, load_ff, stop_ps, measure, arguments, vectors=(),
-          full=False, floating=None):
+          full=False, floating=None, nodeset=True):
     """Run of one sequential bench; `arguments` gives the measurement's times in ps from the short start.
 
-    The short start takes its floating nodes from the history run unless `floating` gives them.
+    The short start takes its floating nodes from the history run unless `floating` gives them. Where this module
+    measures the run, the short start also carries a nodeset from the operating point of its start condition,
+    unless `nodeset` is false. A bench of another module may change the deck after build (the leakage bench sets
+    its own gmin), which the operating point would not follow, so it gets none.
     """
     shift = 0.0
     short = stimulus
@@ -228,6 +283,9 @@ def build(setup, description, bench, stimulus, output, corner, load_ff, stop_ps,
         stimulus, shift = with_prelude(description, stimulus, corner)
     elif floating is None and description.floating:
         floating = history(setup, description, short, output, corner)
+    voltages = None
+    if nodeset and not full and measure.partition(":")[0] == __name__:
+        voltages = operating_point(setup, description, short, output, corner, floating)
     start = start_levels(description, short, output)
     quiet = max(min(short.first_event(), stop_ps) - 1.0, 0.0)
     names = ["time", f"v({stimulus.clock.lower()})", f"v({output.lower()})"]
@@ -237,7 +295,7 @@ def build(setup, description, bench, stimulus, output, corner, load_ff, stop_ps,
     timed["start"] = start
     timed["start_times"] = (shift * 1e-12, (quiet + shift) * 1e-12)
     return Run(
-        deck=deck(setup, description, bench, stimulus, output, full),
+        deck=deck(setup, description, bench, stimulus, output, full, voltages),
         parameters=parameters(description, stimulus, corner, load_ff, full, floating),
         analysis=f"tran 1p {stop_ps + shift + 2.0:.2f}p 0 {setup.tmax_ps:g}p",
         vectors=tuple(names),
@@ -295,6 +353,133 @@ def snapshot(vectors, vdd, start, when, nodes):
     time = vectors["time"]
     check_start(time, vectors, vdd, start, (when,))
     return {name: value_at(time, vectors[name], when) for name in nodes}
+
+
+def node_voltages(vectors, vdd, start, nodes):
+    """Voltage of every circuit node at time zero, by vector name, with every storage node and the output at its
+    rail; the run must list the storage, floating and output nodes, and no value may be missing or not finite.
+
+    The OSDI devices' internal nodes (drain and thermal, named with '#') are left out. They follow from the
+    device terminals within the first iterations, and a nodeset on them gave the same crossings but made every
+    reset of the deck slower by more than it saved.
+    """
+    time = np.asarray(vectors.get("time", ()), dtype=float)
+    if time.size == 0 or time[0] != 0.0:
+        raise MeasureError("the operating point run has no time vector starting at zero")
+    missing = [name for name in (*(name for name, _ in start), *nodes) if name not in vectors]
+    if missing:
+        raise MeasureError(f"the operating point run has no vector {', '.join(missing)}")
+    found = {}
+    for name, wave in vectors.items():
+        if name == "time":
+            continue
+        if not (name.startswith("v(") and name.endswith(")") and len(name) > 3):
+            raise MeasureError(f"the operating point run lists {name!r}, which is not a node voltage")
+        wave = np.asarray(wave, dtype=float)
+        if wave.size == 0 or not math.isfinite(wave[0]):
+            raise MeasureError(f"{name} has no finite value at time zero")
+        if "#" not in name:
+            found[name] = float(wave[0])
+    check_start(time, vectors, vdd, start, (0.0,))
+    return found
+
+
+_operating_points = {}
+
+
+def operating_point_run(setup, description, stimulus, output, corner, floating=None):
+    """A short start at rest, read at time zero on every node. Edges, load and slews do not reach the operating
+    point, so every run that starts from the same levels, state and floating voltages shares it."""
+    resting = replace(stimulus, clock_edges=(), data_edges=())
+    return Run(
+        deck=deck(setup, description, "start operating point", resting, output),
+        parameters=parameters(description, resting, corner, HISTORY_LOAD_FF, floating=floating),
+        analysis=f"tran 1p 2p 0 {setup.tmax_ps:g}p",
+        vectors=("time", NODES),
+        measure="figard.measure.sequential:node_voltages",
+        arguments=(("vdd", corner.vdd), ("start", start_levels(description, resting, output)),
+                   ("nodes", tuple(node_vector(node) for node in initial_nodes(description)))),
+    )
+
+
+def operating_point(setup, description, stimulus, output, corner, floating=None):
+    """Node voltages of the operating point of a short start, from the worker's session."""
+    from figard import jobs
+
+    run = operating_point_run(setup, description, stimulus, output, corner, floating)
+    key = (run.deck, run.parameters, run.analysis)
+    if key not in _operating_points:
+        _operating_points[key] = jobs.runner().execute(run)
+    return _operating_points[key]
+
+
+# Above the largest growth of the settled clock-to-output between neighbouring slews that we measured (1.47,
+# DHLx1 hold from 160 to 320 ps at 0.50 V 44 mV), and above the largest window a settled run needed over the
+# clock-to-output plus transition of the run before it (1.38, DFFLQNx2 high pulse at 0.70 V, data 1 after 0).
+NEARBY_MARGIN = 1.5
+
+
+@dataclass(frozen=True)
+class Nearby:
+    """Settled clock-to-output and transition in ps of a nearby point at the same corner and load, which size the
+    window of a settled run."""
+    delay: float
+    transition: float
+
+    def __post_init__(self):
+        for name in ("delay", "transition"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or not value > 0:
+                raise ValueError(f"a nearby settled {name} of {value!r} ps cannot size a window")
+
+    def window(self):
+        return NEARBY_MARGIN * (self.delay + self.transition)
+
+
+class SettledRuns:
+    """Settled clock-to-output and transition of the settled runs that one job measured, in the order measured,
+    keyed by each run at its first window.
+
+    Used as a context around a job, it lets reference() in figard.constraints take the values of a settled run
+    measured before, and size the window of a new one from the run measured last. The order of a job's points
+    decides every window, so a job run again meets the same runs in the cache.
+    """
+    current = None
+
+    def __init__(self):
+        self.values = {}
+
+    def __enter__(self):
+        if SettledRuns.current is not None:
+            raise RuntimeError("a job is sharing its settled runs already")
+        SettledRuns.current = self
+        return self
+
+    def __exit__(self, *error):
+        SettledRuns.current = None
+        return False
+
+    def get(self, run):
+        return self.values.get(run)
+
+    def nearby(self):
+        """The settled run measured last, or None before the first."""
+        if not self.values:
+            return None
+        return Nearby(*next(reversed(self.values.values())))
+
+    def add(self, run, values):
+        self.values[run] = values
+
+
+def sharing_settled_runs(job):
+    """A job function that runs inside SettledRuns of its own."""
+    @functools.wraps(job)
+    def shared(*arguments, **keywords):
+        with SettledRuns():
+            return job(*arguments, **keywords)
+    return shared
 
 
 def trial(vectors, vdd, clock, output, start, start_times, capture_rising, after, output_rising, final, strobe,
@@ -361,7 +546,7 @@ def _edge_of(description, timing_type):
     """Clock level after the edge of a timing type, checked against the cell's own edge: the edge that takes data
     for a delay arc and a flop's setup and hold, the closing edge for a latch's setup and hold."""
     wanted = 1 if timing_type.endswith("rising") or timing_type == "rising_edge" else 0
-    closing = description.is_latch and not timing_type.endswith("_edge")
+    closing = description.transparent and not timing_type.endswith("_edge")
     expected = 1 - active_level(description) if closing else active_level(description)
     if wanted != expected:
         raise ValueError(f"{description.cell}: {timing_type} does not match {description.active_when!r}")
@@ -498,9 +683,12 @@ def crossing_share(setup, rising):
 
 
 def _window(reference, corner, load_ff, stretch):
-    """Time after the capturing edge at which a trial is judged."""
+    """Time after the capturing edge at which a trial is judged. A settled run has no reference, or a Nearby that
+    sizes its window, and stretches it."""
     if reference is None:
         return settle_ps(corner, load_ff) * stretch
+    if isinstance(reference, Nearby):
+        return reference.window() * stretch
     delay, transition = reference
     return 1.5 * delay + 1.5 * transition + 10.0
 
@@ -515,6 +703,9 @@ def constraint_run(setup, description, constraint, corner, data_rising, constrai
     if description.is_latch:
         return _latch_constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps,
                                      offset_ps, load_ff, reference, stretch, full)
+    if description.is_clock_gate:
+        return _gate_constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps,
+                                    offset_ps, load_ff, reference, stretch, full)
     active = _edge_of(description, constraint.timing_type)
     hold = constraint.timing_type.startswith("hold")
     data = constraint.pin
@@ -622,6 +813,9 @@ def pulse_floor(setup, slew_ps, high):
 def pulse_run(setup, description, constraint, corner, high, data_value, slew_ps, width_ps, load_ff,
               reference=None, stretch=1, full=False):
     """Clock pulse of a given width between threshold crossings; width_ps None gives the reference capture."""
+    if description.is_clock_gate:
+        return _gate_pulse_run(setup, description, constraint, corner, high, data_value, slew_ps, width_ps, load_ff,
+                               reference, stretch, full)
     active = active_level(description)
     level = 1 if high else 0
     ramp = ramp_ps(setup, slew_ps)
@@ -650,3 +844,205 @@ def pulse_run(setup, description, constraint, corner, high, data_value, slew_ps,
                                  bool(new_output), new_state, stimulus.inputs(1 - level, data_value), strobe)
     return build(setup, description, "pulse width", stimulus, constraint.output, corner, load_ff, strobe,
                  "figard.measure.sequential:trial", arguments, full=full)
+
+
+# CLOCK GATE
+
+def enabling(description, pin, side):
+    """Level of a clock gate's enable or test pin that opens the gate with the other held at its side level."""
+    for value in (1, 0):
+        if captured(description, {**side, pin: value}):
+            return value
+    raise ValueError(f"{description.cell}: no level of {pin} enables the gate with side {side}")
+
+
+def gate_enabled(description, constraint, table_name):
+    """Whether a setup or hold trial of a clock gate leaves it enabled: setup with the pin rising and hold with it
+    falling need a whole GCLK pulse, the other two need GCLK to stay low."""
+    rising = table_name == "rise_constraint"
+    hold = constraint.timing_type.startswith("hold")
+    at_edge = (0 if rising else 1) if hold else (1 if rising else 0)
+    return bool(captured(description, {**constraint.side, constraint.pin: at_edge}))
+
+
+def pulse_values(description, constraint, table_name):
+    """Data values a pulse-width table is searched with: both, except for the pulse during which a clock gate's
+    latch is closed, where only the enabled gate makes a GCLK pulse to judge."""
+    if not description.is_clock_gate:
+        return (0, 1)
+    high = table_name == "rise_constraint"
+    if (1 if high else 0) == active_level(description):
+        return (0, 1)
+    return (enabling(description, constraint.data, constraint.side),)
+
+
+def whole_pulse(vectors, vdd, clock, output, start, start_times, capture_rising, after, output_rising, final, strobe,
+                thresholds):
+    """A clock gate's capture: the trial of a flop, and the output reaching within 10 % of its rail after the edge
+    and staying there until the clock turns back or the strobe comes, so a pulse that dips or stops short fails."""
+    values = trial(vectors, vdd, clock, output, start, start_times, capture_rising, after, output_rising, final,
+                   strobe, thresholds)
+    if values["delay"] is None:
+        return values
+    time = np.asarray(vectors["time"], dtype=float)
+    wave = np.asarray(vectors[f"v({output})"], dtype=float)
+    level = dict(thresholds)["input"] * vdd
+    edge_time = crossing(time, vectors[f"v({clock})"], level, capture_rising, after)
+    try:
+        until = min(crossing(time, vectors[f"v({clock})"], level, not capture_rising, edge_time), strobe)
+    except MeasureError:
+        until = strobe
+    rail = vdd if output_rising else 0.0
+    near = np.abs(wave - rail) <= LEVEL_TOLERANCE * vdd
+    reached = np.nonzero(near & (time > edge_time) & (time <= strobe))[0]
+    if reached.size == 0:
+        return {**values, "captured": False}
+    first = time[reached[0]]
+    span = (time >= first) & (time <= until)
+    kept = bool(np.all(near[span]))
+    return {**values, "captured": bool(values["captured"] and kept)}
+
+
+def gated_clock_run(setup, description, arc, corner, slew_ps, load_ff, stretch=1, full=False):
+    """CLK to GCLK of an enabled clock gate: the clock rises at edge A and falls at edge B."""
+    gate = description.clock_gate
+    if gate is None or (arc.related_pin, arc.pin) != (gate.clock_pin, gate.out_pin):
+        raise ValueError(f"{description.cell}: {arc.related_pin} -> {arc.pin} is not the arc of a clock gate")
+    ramp = ramp_ps(setup, slew_ps)
+    window = ramp + settle_ps(corner, load_ff) * stretch
+    ta = START_PS
+    tb = ta + window
+    stop = tb + ramp + 0.7 * (window - ramp)
+
+    # the enable pin carries the stimulus's data wave, held at its side level
+    data = gate.enable_pin
+    side = {pin: level for pin, level in arc.side.items() if pin != data}
+    state = captured(description, arc.side)
+    if not state:
+        raise ValueError(f"{description.cell}: side {arc.side} does not enable the gate")
+    stimulus = Stimulus(
+        clock=gate.clock_pin, data=data, clock_start=0,
+        clock_edges=(Transition(ta, ramp, 1), Transition(tb, ramp, 0)),
+        data_start=arc.side[data], data_edges=(), state=state, side=side)
+
+    def arguments(at):
+        edges = []
+        for name, rising, after, settle_by in (("A", True, ta - 1.0, tb), ("B", False, tb - 1.0, None)):
+            levels = tuple(sorted(thresholds_for(setup, rising, rising).items()))
+            edges.append((name, rising, rising, at(after), None if settle_by is None else at(settle_by), levels))
+        energy = (("rise_energy", at(ta - 1.0), at(ta), at(tb)), ("fall_energy", at(tb - 1.0), at(tb), at(stop)))
+        return (("vdd", corner.vdd), ("clock", gate.clock_pin.lower()), ("output", arc.pin.lower()),
+                ("edges", tuple(edges)), ("energy", energy))
+
+    return build(setup, description, "gated clock", stimulus, arc.pin, corner, load_ff, stop,
+                 "figard.measure.sequential:clock_to_output", arguments, vectors=("i(vsupply)",), full=full)
+
+
+def _gate_constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps, offset_ps,
+                         load_ff, reference, stretch, full):
+    """Setup or hold of a clock gate's enable or test pin against the clock edge that closes its latch.
+
+    A trial that should leave the gate enabled passes on a whole GCLK pulse within the pushout, one that should
+    leave it disabled when GCLK stays low through the whole window. Both need the latch node on its rail at the
+    strobe, because the clock stays high after it and a node still between its rails can yet move GCLK. The
+    reference is the enabled gate with the pin long settled.
+    """
+    closing = _edge_of(description, constraint.timing_type)
+    hold = constraint.timing_type.startswith("hold")
+    pin = constraint.pin
+    at_edge = (0 if data_rising else 1) if hold else (1 if data_rising else 0)
+    if offset_ps is None:
+        at_edge = enabling(description, pin, constraint.side)
+    enabled = captured(description, {**constraint.side, pin: at_edge})
+
+    clock_ramp = ramp_ps(setup, related_ps)
+    data_ramp = ramp_ps(setup, constrained_ps)
+    clock_lead = crossing_share(setup, closing == 1) * clock_ramp
+    if offset_ps is None:
+        clock_middle = START_PS + clock_lead
+        data_edges = ()
+        data_start = data_end = at_edge
+    elif hold:
+        data_lead = crossing_share(setup, at_edge == 0) * data_ramp
+        clock_middle = START_PS + max(clock_lead, data_lead - offset_ps)
+        data_edges = (Transition(clock_middle + offset_ps - data_lead, data_ramp, 1 - at_edge),)
+        data_start, data_end = at_edge, 1 - at_edge
+    else:
+        data_lead = crossing_share(setup, at_edge == 1) * data_ramp
+        clock_middle = START_PS + max(clock_lead, data_lead + offset_ps)
+        data_edges = (Transition(clock_middle - offset_ps - data_lead, data_ramp, at_edge),)
+        data_start, data_end = 1 - at_edge, at_edge
+    strobe = clock_middle + _window(reference, corner, load_ff, stretch)
+    if data_edges and data_edges[0].start > strobe:
+        data_end = data_start
+    stimulus = Stimulus(
+        clock=constraint.related_pin, data=pin, clock_start=1 - closing,
+        clock_edges=(Transition(clock_middle - clock_lead, clock_ramp, closing),),
+        data_start=data_start, data_edges=data_edges,
+        state=captured(description, {**constraint.side, pin: data_start}), side=dict(constraint.side))
+    final = tuple(sorted(levels(description, stimulus.inputs(closing, data_end), enabled, constraint.output).items()))
+    kind = "hold" if hold else "setup"
+    after = clock_middle - clock_lead - 1.0
+    return _gate_trial(setup, description, f"clock gate {kind} constraint", stimulus, constraint.output, corner,
+                       load_ff, enabled, closing == 1, after, START_PS - 1.0, strobe, final, full)
+
+
+def _gate_pulse_run(setup, description, constraint, corner, high, data_value, slew_ps, width_ps, load_ff, reference,
+                    stretch, full):
+    """Clock pulse of a clock gate. During the high pulse the latch is closed and the enabled gate must pass a whole
+    GCLK pulse. During the low pulse the latch is open and must take the data value, which the following rising
+    edge shows as a whole GCLK pulse or as GCLK held low; the reference is the enabled gate with a long pulse."""
+    active = active_level(description)
+    level = 1 if high else 0
+    pin = constraint.data
+    if width_ps is None:
+        data_value = enabling(description, pin, constraint.side)
+    if data_value not in pulse_values(description, constraint, "rise_constraint" if high else "fall_constraint"):
+        raise ValueError(f"{description.cell}: the {'high' if high else 'low'} pulse is not searched with "
+                         f"{pin} = {data_value}")
+    new = captured(description, {**constraint.side, pin: data_value})
+    old = new if level != active else 1 - new
+    ramp = ramp_ps(setup, slew_ps)
+
+    width = settle_ps(corner, load_ff) * stretch + ramp if width_ps is None else width_ps
+    lead = crossing_share(setup, high) * ramp
+    start = START_PS
+    if width >= ramp:
+        edges = (Transition(start, ramp, level), Transition(start + width, ramp, 1 - level))
+    else:
+        height = lead / ramp + width / (2 * ramp)
+        peak = height if high else 1 - height
+        edges = (Transition(start, height * ramp, peak), Transition(start + height * ramp, height * ramp, 1 - level))
+    opening = start + lead
+    closing = opening + width
+    strobe = closing + _window(reference, corner, load_ff, stretch)
+    stimulus = Stimulus(
+        clock=constraint.related_pin, data=pin, clock_start=1 - level, clock_edges=edges,
+        data_start=data_value, data_edges=(), state=old, side=dict(constraint.side))
+    final = tuple(sorted(levels(description, stimulus.inputs(1 - level, data_value), new, constraint.output).items()))
+
+    # the GCLK pulse starts on the rising clock edge, the opening one of a high pulse and the closing one of a low
+    after = start - 1.0 if high else opening
+    return _gate_trial(setup, description, "clock gate pulse width", stimulus, constraint.output, corner, load_ff,
+                       new, True, after, closing, strobe, final, full)
+
+
+def _gate_trial(setup, description, bench, stimulus, output, corner, load_ff, enabled, capture_rising, after_ps,
+                since_ps, strobe_ps, final, full):
+    """Run of a clock gate trial: judged on a whole GCLK pulse where the gate ends enabled, else on GCLK held low
+    from `since_ps` to the strobe, with the latch node right at the strobe in both."""
+    if enabled:
+        thresholds = tuple(sorted(thresholds_for(setup, capture_rising, True).items()))
+
+        def arguments(at):
+            return (("vdd", corner.vdd), ("clock", stimulus.clock.lower()), ("output", output.lower()),
+                    ("capture_rising", capture_rising), ("after", at(after_ps)), ("output_rising", True),
+                    ("final", final), ("strobe", at(strobe_ps)), ("thresholds", thresholds))
+        measure = "figard.measure.sequential:whole_pulse"
+    else:
+        def arguments(at):
+            return (("vdd", corner.vdd), ("output", output.lower()), ("since", at(since_ps)),
+                    ("strobe", at(strobe_ps)), ("final", final))
+        measure = "figard.measure.sequential:held"
+    return build(setup, description, bench, stimulus, output, corner, load_ff, strobe_ps, measure, arguments,
+                 full=full)

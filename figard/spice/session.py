@@ -1,5 +1,6 @@
 import ctypes
 import ctypes.util
+import itertools
 import math
 import os
 import re
@@ -21,6 +22,9 @@ FAILURE = re.compile(r"\berror\b|aborted|timestep too small|singular matrix|simu
 # a singular matrix on the way to an operating point that gmin or source stepping then finds is no failure
 STEPPED = re.compile(r"^Note: ((dynamic |true )?gmin stepping|source stepping) completed", re.IGNORECASE)
 STEPPING_WARNING = re.compile(r"^Warning: singular matrix:\s+check node \S+$")
+
+NODES = "v(*)"  # among a run's vectors: every node voltage of the plot
+VOLTAGE = 3  # ngspice's vector type of a node voltage
 
 
 class SpiceError(RuntimeError):
@@ -85,6 +89,9 @@ class Session:
             raise SpiceError(f"cannot load {LIBRARY}: {error}") from None
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self._lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         self.output = []
         self._exited = None
         self._callbacks = (_SendChar(self._print), _SendStat(lambda *_: 0), _Exit(self._exit))
@@ -160,11 +167,33 @@ class Session:
             raise SpiceError(f"vector {name} holds a value that is not finite")
         return data
 
+    def node_voltages(self):
+        """Every node voltage of the current plot, named v(node)."""
+        plot = self._lib.ngSpice_CurPlot()
+        if not plot:
+            raise SpiceError("ngspice has no current plot to list")
+        names = self._lib.ngSpice_AllVecs(plot)
+        if not names:
+            raise SpiceError(f"ngspice lists no vectors of plot {plot.decode()}")
+        found = []
+        for k in itertools.count():
+            if not names[k]:
+                break
+            name = names[k].decode()
+            pointer = self._lib.ngGet_Vec_Info(names[k])
+            if pointer and pointer.contents.v_type == VOLTAGE:
+                found.append(f"v({name})")
+        if not found:
+            raise SpiceError(f"plot {plot.decode()} holds no node voltage")
+        return found
+
     def run(self, analysis, vectors):
-        """Run one analysis and return the named vectors; the plot is freed afterwards."""
+        """Run one analysis and return the named vectors, NODES standing for every node voltage; the plot is freed
+        afterwards."""
         self.command("destroy all")
         self.command(analysis)
-        result = {name: self.vector(name) for name in vectors}
+        names = [name for wanted in vectors for name in (self.node_voltages() if wanted == NODES else (wanted,))]
+        result = {name: self.vector(name) for name in names}
         self.command("destroy all")
         return result
 

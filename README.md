@@ -11,11 +11,11 @@ Two commands do everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make run` | installs the Python packages into `build/venv`, then characterises the CI sample and prints where the files went |
-| `make test` | installs the same, then runs everything CI runs: the sample characterised afresh, the Yosys mapping check (`figard map`), `figard verify` at unseen points with the derate playback, Eq. 3, the derate script check and the timed path with its SDF, `figard derate`, the shift proof, the unit and simulation tests, `signoff run signoff/figard.toml` and `signoff run signoff/figard-small.toml` |
+| `make test` | installs the same, then runs everything CI runs: the sample characterised afresh, the Yosys mapping check (`figard map`), `figard verify` at unseen points with the derate playback, Eq. 3, the derate script check and the timed path with its SDF, `figard derate`, the shift proof, the unit and simulation tests, and `signoff run` on `signoff/figard.toml`, `signoff/figard-modes.toml` and `signoff/figard-small.toml` |
 
 `.ci/run` calls `make test`, then prints `signoff/pending` and its own wall time.
 
-The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fresh`, `tt_0p70v_nbti44`, `tt_0p70v_pbti44`, `tt_0p70v_both44` and `tt_0p50v_both44`, with INVx1 and NAND2xp33 also at `tt_0p70v_both10` and `tt_0p70v_both20` for the Eq. 3 check. The small sample adds DFFLQNx2 (negative-edge flop) and DHLx1 (latch) at `tt_0p70v_fresh` only, and the release covers their other corners (`reports/budget.md` gives the reason). signoff judges every cell of a configuration at each of its corners, so the small sample has its own configuration, `signoff/figard-small.toml`, and both runs must end in `SIGNOFF PASS`. Other cells and corners are chosen on the command line:
+The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fresh`, `tt_0p70v_both44` and `tt_0p50v_both44`. INVx1 and NAND2xp33 are also built at `tt_0p70v_nbti44` and `tt_0p70v_pbti44` for the playback of delay derates in those modes, and at `tt_0p70v_both10` and `tt_0p70v_both20` for the Eq. 3 check. DFFHQNx1 at `tt_0p70v_nbti44` and `tt_0p70v_pbti44` is built in the release only. `RELEASE_ONLY` in `figard/corners.py` holds that exception, and the default cells of `characterise`, `verify`, `derate` and `map` follow it corner by corner. The small sample adds DFFLQNx2 (negative-edge flop), DHLx1 (latch) and ICGx2 (clock gate) at `tt_0p70v_fresh` only, and the release covers their other corners. `reports/budget.md` gives the reasons in its sections DFFLQNx2 and DHLx1 in CI and DFFHQNx1's nbti44 and pbti44 in the release. signoff judges every cell of a configuration at each of its corners, so the nbti and pbti corners have their own configuration, `signoff/figard-modes.toml`, as does the small sample, `signoff/figard-small.toml`. All three runs must end in `SIGNOFF PASS`. Other cells and corners are chosen on the command line:
 
     build/venv/bin/python -m figard characterise --cells DFFHQNx1 --corners tt_0p60v_nbti20 --jobs 8
     build/venv/bin/python -m figard verify --cells DFFHQNx1 --corners tt_0p60v_nbti20 --jobs 8
@@ -68,7 +68,7 @@ We write no SPEF. The paths carry lumped net capacitors and no extracted wires, 
 |---|---|
 | ngspice 45 with `libngspice.so.0` | every simulation, driven through ctypes (one session a worker process, one thread) |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty; OpenSTA times the derate script check, the timed path and its SDF, and Yosys maps the counter of `synth/` |
-| `signoff` | the project's sign-off; CI runs `signoff run signoff/figard.toml` and `signoff run signoff/figard-small.toml` whole |
+| `signoff` | the project's sign-off; CI runs `signoff run` on `signoff/figard.toml`, `signoff/figard-modes.toml` and `signoff/figard-small.toml`, each whole |
 | Python 3.11 with `venv`, GNU make, patch | the package, its tests and signoff's planted faults |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which also lists every part of the specification that is not built yet.
@@ -81,7 +81,7 @@ The specification allows ctypes or InSpice for libngspice. We use ctypes, so no 
 - The DC operating point of DFFHQNx1 does not converge with ngspice's default sparse solver (Sparse 1.3), so every deck sets `.options klu`.
 - The kit netlists are read where they lie under `$PDK_ROOT/asap7`, and the shipped Liberty and LEF under `$FLOW_HOME/platforms/asap7`. Both variables must be set, as for signoff, and figard stops with an error naming the variable when it is unset, empty or names a folder without the kit. Nothing of the kit is copied into the repository.
 - The shift is the BSIM-CMG instance parameter `delvtrand`, set to `-dvthn` on NMOS and `-dvthp` on PMOS. `figard shift-proof` shows it on one-fin devices before anything uses it.
-- Stack nodes of the clocked inverters of DFFHQNx1, DFFLQNx2 and DHLx1 float in some states and keep the charge of the last clock phase. Every sequential bench sets them, with the master and slave, from a simulated initialising cycle (`doc/method.rst`, Starting a sequential bench).
+- Stack nodes of the clocked inverters of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2 float in some states and keep the charge of the last clock phase. Every sequential bench sets them, with the master and slave, from a simulated initialising cycle (`doc/method.rst`, Starting a sequential bench).
 
 ## Layout
 
@@ -91,7 +91,7 @@ The specification allows ctypes or InSpice for libngspice. We use ctypes, so no 
 | `figard/cells/` | one description per cell in Liberty's own names |
 | `sta/` | the timed path (`path.v`) with the derate script check's SDC (`path.sdc`), and the release's derate scripts |
 | `synth/` | the counter that Yosys maps with each corner's libraries, and the techmap of its logic |
-| `signoff/` | `figard.toml`, `figard-small.toml` and `release.toml` (generated by `figard signoff-config`, `--small` and `--release`), the locked `figard.limits.toml`, `pending` |
+| `signoff/` | `figard.toml`, `figard-modes.toml`, `figard-small.toml` and `release.toml` (generated by `figard signoff-config`, `--modes`, `--small` and `--release`), the locked `figard.limits.toml`, `pending` |
 | `lib/samples/` | the CI sample's Liberty files, held equal to the build by signoff |
 | `tests/` | unit tests; `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
 | `reports/` | short reports, each naming the run that made it |

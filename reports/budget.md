@@ -153,6 +153,35 @@ A latch's hold trial has no output edge to interpolate on, so its search closes 
 
 `make release JOBS=6` ran on a worktree of commit 6caf1d0, pinned to six cores, resuming from the cache of the previous release. The benches of this issue changed `figard/measure/sequential.py`, which is part of every sequential run's key, so DFFHQNx1 was simulated again in full and only INVx1 and NAND2xp33 came from the cache. The characterisation took 62.5 min and 6.08 core-hours (21,634 s user and 244 s system) and wrote all 150 libraries, and verify took 47.0 min and 4.63 core-hours. Verify missed four points of DHLx1 by 3.04 to 3.41 ps (`doc/design_review.rst`, L1), so the latch's setup and hold gained slews, and the release was resumed at commit 4f6d86c. That run searched DHLx1's setup and hold again in 15.2 min and 1.51 core-hours, and verify took 9.5 min and 0.90 core-hours. `reports/release.md` shows a last resumption at commit cf65ba2 on a clean tree, in which the characterisation simulated 961 of its 142,835 runs again, as in every resumption so far, and verify took 103 s. Over both runs the simulations of DFFLQNx2 took 4.16 core-hours and those of DHLx1 4.96, characterisation and verify together, against 3.18 core-hours for DFFHQNx1's characterisation alone in the build of commit 85def54. DFFLQNx2 is an x2 cell whose constraint searches run at 1.44 fF, and DHLx1's runs are short but its hold searches close by bisection and its setup now has 144 points a table.
 
+## DFFHQNx1's nbti44 and pbti44 in the release
+
+CI now builds DFFHQNx1 at `tt_0p70v_fresh`, `tt_0p70v_both44` and `tt_0p50v_both44` only. Its `tt_0p70v_nbti44` and `tt_0p70v_pbti44` are characterised, verified and signed off in the release run, which builds every cell at all 30 corners. INVx1 and NAND2xp33 stay at both corners. The exception is `RELEASE_ONLY` in `figard/corners.py`, and the default cells of `figard characterise`, `verify`, `derate` and `map` follow it corner by corner.
+
+We made the trade for the reason given in row R21 of the design review. CI took 39.5 minutes on two cores when that row was written, and the cells still to join bring about 36 constraint tables, about 25 more minutes at one fresh corner. Those cells need the room. ICGx2 joins the small sample at `tt_0p70v_fresh` in the same change.
+
+| figure | value | source |
+|---|---|---|
+| CI time saved by leaving out DFFHQNx1 at `tt_0p70v_nbti44` and `tt_0p70v_pbti44` | about 11 min on two cores | estimate of the Figard architecture (section Verification) and of the design review (R21), not measured |
+| CI wall time on two cores with this sample and ICGx2 | not measured yet | to be taken from the next `.ci/run` on two cores |
+
+These checks stay in CI:
+
+- the nbti and pbti playback of delay derates, on INVx1 and NAND2xp33 at `tt_0p70v_nbti44` and `tt_0p70v_pbti44`;
+- DFFHQNx1's constraint playback at `tt_0p70v_both44` against `tt_0p70v_fresh`, and the delay playback of all three cells there;
+- the derate script check at `tt_0p70v_both44`, the only played-back corner where DFFHQNx1 and NAND2xp33 are both built;
+- the timed path with its SDF at `tt_0p70v_fresh`, `tt_0p70v_both44` and `tt_0p50v_both44`;
+- signoff of all three cells at those three corners (`signoff/figard.toml`, with the planted faults and every `[[rebuilt]]` comparison), and of INVx1 and NAND2xp33 at the nbti and pbti corners (`signoff/figard-modes.toml`).
+
+These checks move to the release:
+
+- DFFHQNx1's setup, hold and pulse width at unseen points, and its aged delay and slew, at `tt_0p70v_nbti44` and `tt_0p70v_pbti44`;
+- DFFHQNx1's constraint and delay playback in the nbti and pbti modes;
+- the derate script check and the timed path at `tt_0p70v_nbti44` and `tt_0p70v_pbti44`;
+- the flop in the mapping check at those two corners, where CI now maps the logic alone;
+- signoff of DFFHQNx1 at those two corners, in `signoff/release.toml`.
+
+`figard verify` names each corner where the path's cells are not built in its report, and `--require-derates --require-paths` still fails without playback at an nbti, a pbti and a both corner, without an Eq. 3 set, or without the script check or the timed path at a corner where the path's cells are built.
+
 ## Against the targets
 
 - Trials a point: 3.99 cold against at most 8, and 4.24 for the fresh corners predicted from 0.70 V against at most 5, are met. The aged points take 3.01 against at most 3. Setup and hold meet it (2.73 to 2.85) and pulse width does not (3.50 to 5.23), so the row `release1:speed:aged-pulse` stands with these figures.
@@ -160,3 +189,22 @@ A latch's hold trial has no output edge to interpolate on, so its search closes 
 - A setup trial took 0.41 s at the aged 0.50 V corners against 0.45 s, and 0.43 s at the aged 0.70 V corners against 0.35 s (0.32 s fresh). The row `release1:speed:trial` stands with these figures.
 - CI ended after 40 min 13 s on two cores (commit ce6219b) against at most 45, with DFFLQNx2 and DHLx1 at `tt_0p70v_fresh`. The run of commit 9a59eb1, before the two cells joined, took 29 min 18 s.
 - On eight cores the characterisation of the three cells at 30 corners takes about 26 min (3.41 core-hours), and on two about 1 h 45 min. `reports/release.md` adds verify and signoff.
+
+## Trial cost levers
+
+Every clock-to-output run, trial and settled run with the short start now carries a `.nodeset` next to the `.ic` on its storage and floating nodes. The voltages come from one run a start condition (cell, corner, stored state, clock, data and side levels, floating-node voltages, but not the load, slews or edge times), which finds the operating point with the plain `.ic` start and reads every circuit node at time zero. That run is cached and memoised in the worker like the start history, and the rendered deck holds its values, so the cache key covers them. With the nodeset, ngspice reaches the operating point without gmin stepping. The settled run of a constraint point takes its window from the settled run that its job measured last, 1.5 times that run's clock-to-output plus transition, and the stretch retry stays. The first settled run of a job keeps the window of `settle_ps`, and a settled run that differs from one measured before in its window alone is not run again.
+
+We measured both levers on DFFHQNx1 setup_rising, rise_constraint, at 0.72 fF. Each round ran one `figard.constraints.setup_hold_job` a corner, through `jobs.run_all`, over rows 0, 3 and 6 of the 7 x 7 grid (21 points), on one worker with an empty cache, first with the `figard` package as last committed and then with the working tree of 20 December 2026, which has both levers. We ran nine rounds. Seconds are those each run logged in `runs.csv`, and a run whose data edge is parked counts as a settled run. The table gives the median over the rounds of each round's mean. The machine was shared, and the mean of the same code varied by up to half between rounds.
+
+| bench | corner | s a trial, before / after | s a settled run, before / after | settled runs, before / after | trials a point, before / after | core s a point, before / after |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 setup constraint | `tt_0p70v_fresh` | 0.146 / 0.124 | 0.107 / 0.108 | 8 / 7 | 6.24 / 6.24 | 0.98 / 0.85 |
+| DFFHQNx1 setup constraint | `tt_0p50v_both44` | 0.280 / 0.232 | 0.242 / 0.188 | 8 / 7 | 6.10 / 6.10 | 1.88 / 1.55 |
+
+The searches took the same trials at every point and gave answers within 0.0005 ps of each other and settled clock-to-output within 1.4e-6 ps. Trials a point are higher than in the release build because rows 0, 3 and 6 have no searched row above them to predict from.
+
+- The nodeset alone was timed on one session, with setup trials at 5, 40 and 320 ps slews and two offsets, each run twelve times with each start in alternating blocks. It saved 21 to 32 ms of 99 to 165 ms a trial at 0.70 V and 37 to 46 ms of 175 to 263 ms at 0.50 V and 44 mV. That is less than the pilot's figures in the Figard architecture (section Budgets), because most of a trial is the transient itself. The output crossings moved by at most 5e-7 ps.
+- The snapshot lists 449 node voltages of DFFHQNx1, of which 48 are internal nodes of the OSDI devices (drain and thermal). We leave those out, so the nodeset names 393 nodes (every node but the eight set by `.ic`). With the internal nodes as well, the crossings were the same, but each `reset` took about 0.14 s longer, more than the nodeset on them saved in the run.
+- Literal values in the deck were faster than brace parameters. Setting the parameters, with an `alterparam` for every node value, took 0.044 s a run against 0.011 s, while loading a changed deck takes 0.01 to 0.02 s and happens only when a job switches between start conditions. Over five alternating rounds the brace form took 0.151 s and 0.293 s a trial against 0.128 s and 0.232 s for literal values.
+- The window of `settle_ps` was too short at the largest clock slew (320 ps) at both corners, so that settled run ran twice. The sized window covers it, and at 0.70 V it is shorter than `settle_ps` below 80 ps. At 0.50 V and 44 mV it is about 3 % longer at the small slews (327 ps against 317 ps), so there the lever saves the repeated run only. The 1.5 covers the largest ratio we measured over DFFHQNx1, DFFLQNx2 and DHLx1 at both corners, 1.38 of the window needed to the last settled run's clock-to-output plus transition, and the largest growth of the settled clock-to-output between neighbouring slews, 1.47.
+- A table's settled runs depend on one slew only (the clock slew of a flop), and the rows after the first find them measured. They were 7 of the 138 and 135 constraint runs here, so the settled window is the smaller lever. The third of a point in the Figard architecture (section Budgets) assumed one settled run a point with a 1.5 ns window.
