@@ -25,6 +25,8 @@ The probes of DFFLQNx2 and DHLx1 were run in the same way at commit 6caf1d0, who
 
 DFFLQNx2's master and slave nodes carry the same names as DFFHQNx1's, and DHLx1 stores its state on ``N_M7_g``. The levels of these nodes and of D, CLK and the output were read with a scratch script outside the repository. It builds each trial with the characterisation's own ``constraint_run`` and runs it in the probe's simulator session at the same offsets with these nodes saved as well. Its verdicts agree with the probe's at all 181 trials that both ran. The probe prints only pass or fail for a latch hold, so the sizes of Q's glitch in the two DHLx1 hold subsections come from that script.
 
+ICGx2's tables probed come from a characterisation of the cell at ``tt_0p70v_fresh`` at commit 004b609 in a scratch build folder, and every ICGx2 probe below was run on them at that commit, with the ``--pin`` option added to the probe in the working tree, at the load of the constraint searches (1.44 fF). The kit repeats each of these groups under a ``when`` condition (``!SE`` for ENA, ``!ENA`` for SE) with the same values, and the unconditional group is compared. An enabled trial (setup with the pin rising, hold with it falling) passes on a whole GCLK pulse with CLK-to-GCLK at most 10 % over the settled value, and a disabled trial (setup with the pin falling, hold with it rising) when GCLK stays within 10 % of ground from the start to the strobe. Both need the latch node ``N_M6_g`` on its rail at the strobe. A script run once at each of the 261 ICGx2 entries past 3 ps, with our value and the kit's as the two offsets, gave the counts in the subsections below. It called the probe's own trial function and verdict, and each of our values passed.
+
 DFFHQNx1 D setup_rising rise_constraint
 ---------------------------------------
 
@@ -399,3 +401,113 @@ At D slew 160 ps and CLK slew 5 ps the script gave a dip of Q of 91.5 mV at -30.
 At all 15 entries past 3 ps ours is below the kit's, and the kit's value passes. The scratch script, run at both values at each of them, gave a dip of Q of 66.1 mV to 69.6 mV (9.44 % to 9.94 %) at ours and of 14.4 mV to 32.6 mV (2.06 % to 4.66 %) at the kit's.
 
 The kit's values for a falling D leave Q a dip of 2 % to 5 % of the supply, while those for a rising D leave a rise of about 1 %, so no single glitch size reproduces both of the kit's tables in our simulation. What sets them stays unexplained by what we ran.
+
+ICGx2 ENA setup_rising rise_constraint
+--------------------------------------
+
+The largest difference (ENA slew 320 ps, CLK slew 160 ps, ours 109.52 ps, the kit's 94.74 ps)::
+
+    figard probe --cell ICGx2 --pin ENA --constraint setup_rising --table rise_constraint --slews 320 160 --offsets 94.738 100 105 109 109.3 109.516 115
+
+    settled CLK to GCLK 37.50 ps, limit 41.26 ps (10% pushout)
+     offset ps  trial        delay ps  pushout %
+       94.7380  fail   no output edge
+      100.0000  fail   no output edge
+      105.0000  fail           46.58     +24.20
+      109.0000  fail           41.56     +10.82
+      109.3000  fail           41.34     +10.23
+      109.5160  pass           41.19      +9.83
+      115.0000  pass           38.87      +3.63
+
+At the kit's value the latch has not taken ENA when CLK rises, and GCLK makes no pulse at all. At 105 ps it pulses 24 % late. At 40 ps and 40 ps, where ours is 2.4 ps above the kit's, the kit's 52.06 ps gave a pulse 19.16 % late.
+
+At all 31 entries past 3 ps ours is above the kit's, and the kit's value fails our trial, at 16 of them without a GCLK pulse. Our values pass with a pushout of 9.58 % to 9.99 %. The kit's setup with ENA rising is optimistic by up to 14.8 ps in our simulation, and what criterion places it stays unexplained by what we ran.
+
+ICGx2 ENA setup_rising fall_constraint
+--------------------------------------
+
+The largest difference (ENA slew 10 ps, CLK slew 320 ps, ours 29.95 ps, the kit's 39.62 ps), a disabled trial judged on the held level alone::
+
+    figard probe --cell ICGx2 --pin ENA --constraint setup_rising --table fall_constraint --slews 10 320 --offsets 29.5 29.946 32 35 39.62
+
+The probe failed the trial at 29.5 ps and passed it at 29.946 ps and above, the kit's value among them. At all 9 entries past 3 ps ours is below the kit's, all with the 160 ps or 320 ps CLK slew, and the kit's value passes. The kit asks for ENA to fall up to 9.7 ps earlier than GCLK held low needs.
+
+ICGx2 ENA hold_rising rise_constraint
+-------------------------------------
+
+The largest difference (ENA slew 320 ps, CLK slew 320 ps, ours -118.92 ps, the kit's -71.42 ps), a disabled trial::
+
+    figard probe --cell ICGx2 --pin ENA --constraint hold_rising --table rise_constraint --slews 320 320 --offsets -119.3 -118.92 -110 -100 -90 -71.416
+
+The probe failed the trial at -119.3 ps and passed it at -118.92 ps and above. At 40 ps and 40 ps, ours -47.38 ps at the 0.72 fF of ``tests/test_gate_sweep.py`` and the kit's -29.84 ps, the trials at -47.6, -47.375, -40, -35 and -29.8438 ps at 1.44 fF all passed. That test's sweep found GCLK below 13 mV there while the latch node rose to 0.45 V and came back to its rail by the strobe.
+
+At all 49 entries ours is more than 3 ps below the kit's, and the kit's value passes. In our tables the setup with ENA rising lies 6.05 ps to 13.46 ps above the negative of the hold with ENA rising (6.43 ps at 40 ps and 40 ps), so a rising ENA leaves the gate neither cleanly enabled nor cleanly disabled only within that window. The kit's two tables put it 22.2 ps wide at 40 ps and 40 ps. The kit's hold is pessimistic here in our simulation by up to 47.5 ps (median 22.8 ps).
+
+ICGx2 ENA hold_rising fall_constraint
+-------------------------------------
+
+The largest difference (ENA slew 160 ps, CLK slew 160 ps, ours -48.66 ps, the kit's -40.73 ps), an enabled trial::
+
+    figard probe --cell ICGx2 --pin ENA --constraint hold_rising --table fall_constraint --slews 160 160 --offsets -49 -48.66 -46 -44 -40.728
+
+    settled CLK to GCLK 37.50 ps, limit 41.26 ps (10% pushout)
+     offset ps  trial        delay ps  pushout %
+      -49.0000  fail           41.63     +11.00
+      -48.6600  pass           41.18      +9.81
+      -46.0000  pass           39.10      +4.25
+      -44.0000  pass           38.39      +2.35
+      -40.7280  pass           37.83      +0.88
+
+At all 41 entries past 3 ps ours is below the kit's, and the kit's value passes with a pushout of 0.32 % to 3.50 %, against 9.28 % to 9.99 % at ours. The kit's hold with ENA falling sits at a pushout of a few percent of our simulation, so it is pessimistic against our 10 % by up to 7.9 ps.
+
+ICGx2 SE setup_rising rise_constraint
+-------------------------------------
+
+The largest difference (SE slew 320 ps, CLK slew 320 ps, ours 136.22 ps, the kit's 122.39 ps), an enabled trial::
+
+    figard probe --cell ICGx2 --pin SE --constraint setup_rising --table rise_constraint --slews 320 320 --offsets 122.39 128 132 136 136.223
+
+    settled CLK to GCLK 47.47 ps, limit 52.22 ps (10% pushout)
+     offset ps  trial        delay ps  pushout %
+      122.3900  fail   no output edge
+      128.0000  fail           61.77     +30.13
+      132.0000  fail           55.74     +17.41
+      136.0000  fail           52.34     +10.26
+      136.2230  pass           52.21      +9.97
+
+At all 37 entries past 3 ps ours is above the kit's, and the kit's value fails our trial, at 24 of them without a GCLK pulse. Our values pass with a pushout of 9.70 % to 10.00 %. As for ENA, the kit's setup with the pin rising is optimistic in our simulation, here by up to 13.8 ps.
+
+ICGx2 SE setup_rising fall_constraint
+-------------------------------------
+
+The largest difference (SE slew 20 ps, CLK slew 320 ps, ours 32.82 ps, the kit's 39.82 ps), a disabled trial::
+
+    figard probe --cell ICGx2 --pin SE --constraint setup_rising --table fall_constraint --slews 20 320 --offsets 32.5 32.822 35 37 39.822
+
+The probe failed the trial at 32.5 ps and passed it at 32.822 ps and above. Of the 10 entries past 3 ps, 9 are below the kit's, all with the 160 ps or 320 ps CLK slew, and the kit's value passes there. At the tenth ours is above the kit's by just over 3 ps, and the kit's value fails our trial.
+
+ICGx2 SE hold_rising rise_constraint
+------------------------------------
+
+The largest difference (SE slew 320 ps, CLK slew 320 ps, ours -122.79 ps, the kit's -74.23 ps), a disabled trial::
+
+    figard probe --cell ICGx2 --pin SE --constraint hold_rising --table rise_constraint --slews 320 320 --offsets -123.2 -122.794 -110 -100 -90 -74.225
+
+The probe failed the trial at -123.2 ps and passed it at -122.794 ps and above. At all 49 entries ours is more than 3 ps below the kit's, and the kit's value passes, as for ENA (median 23.7 ps).
+
+ICGx2 SE hold_rising fall_constraint
+------------------------------------
+
+The largest difference (SE slew 320 ps, CLK slew 320 ps, ours -57.75 ps, the kit's -49.90 ps), an enabled trial::
+
+    figard probe --cell ICGx2 --pin SE --constraint hold_rising --table fall_constraint --slews 320 320 --offsets -58 -57.745 -55 -52 -49.899
+
+    settled CLK to GCLK 47.47 ps, limit 52.22 ps (10% pushout)
+     offset ps  trial        delay ps  pushout %
+      -58.0000  fail           52.53     +10.65
+      -57.7450  pass           52.17      +9.91
+      -55.0000  pass           49.75      +4.81
+      -52.0000  pass           48.59      +2.35
+      -49.8990  pass           48.15      +1.43
+
+At all 35 entries past 3 ps ours is below the kit's, and the kit's value passes with a pushout of 0.04 % to 3.43 %, against 9.29 % to 9.98 % at ours.

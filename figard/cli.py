@@ -223,7 +223,8 @@ def probe_command(arguments):
     from figard.characterise import Build
 
     found = probe.probe(arguments.cell, arguments.constraint, arguments.table, arguments.slews, arguments.offsets,
-                        corners.parse(arguments.corner), Build(Path(arguments.build)), arguments.load)
+                        corners.parse(arguments.corner), Build(Path(arguments.build)), arguments.load,
+                        arguments.pin)
     print("\n".join(found.lines()))
     return 0
 
@@ -344,6 +345,7 @@ def main(argv=None):
                                                 "and print its verdict and pushout")
     command.add_argument("--cell", required=True)
     command.add_argument("--constraint", required=True, help="timing type, e.g. setup_rising")
+    command.add_argument("--pin", default=None, help="constrained pin, where the cell has more than one")
     command.add_argument("--table", required=True, help="rise_constraint or fall_constraint")
     command.add_argument("--slews", nargs=2, type=float, required=True, metavar=("CONSTRAINED", "RELATED"),
                          help="slews of the constrained pin and the related pin in ps")

@@ -46,16 +46,22 @@ class Probe:
 
 # CHOICES
 
-def constraint_of(description, timing_type, table_name):
-    """The index of the cell's setup or hold constraint of this timing type, failing with the choices."""
+def constraint_of(description, timing_type, table_name, pin=None):
+    """The index of the cell's setup or hold constraint of this timing type, on the given pin where the cell has
+    more than one, failing with the choices."""
     choices = [c.timing_type for c in description.constraints if c.timing_type in PROBED]
     if timing_type not in choices:
         offered = ", ".join(choices) if choices else "none, the cell has no setup or hold constraint"
         raise ValueError(f"{description.short_name} has no {timing_type!r} constraint to probe; choices: {offered}")
-    if choices.count(timing_type) > 1:
-        raise ValueError(f"{description.short_name} has {choices.count(timing_type)} {timing_type} constraints, "
-                         f"which the probe cannot tell apart")
-    number = next(n for n, c in enumerate(description.constraints) if c.timing_type == timing_type)
+    pins = [c.pin for c in description.constraints if c.timing_type == timing_type]
+    if pin is None and len(pins) > 1:
+        raise ValueError(f"{description.short_name} has {len(pins)} {timing_type} constraints, on "
+                         f"{' and '.join(pins)}; name the pin")
+    if pin is not None and pin not in pins:
+        raise ValueError(f"{description.short_name} has no {timing_type} constraint on pin {pin}; choices: "
+                         f"{', '.join(pins)}")
+    number = next(n for n, c in enumerate(description.constraints)
+                  if c.timing_type == timing_type and (pin is None or c.pin == pin))
     tables = description.constraints[number].tables
     if table_name not in tables:
         raise ValueError(f"{description.short_name} {timing_type} has no table {table_name!r}; choices: "
@@ -95,10 +101,10 @@ def trials(setup, short_name, number, corner, table_name, slews, load, offsets):
 
 # PARENT SIDE
 
-def probe(short_name, timing_type, table_name, slews, offsets, corner, build, load=None):
+def probe(short_name, timing_type, table_name, slews, offsets, corner, build, load=None, pin=None):
     """Run the characterisation's trial of one setup or hold entry at each offset, one worker, cached runs."""
     description = cells.load(short_name)
-    number = constraint_of(description, timing_type, table_name)
+    number = constraint_of(description, timing_type, table_name, pin)
     constraint = description.constraints[number]
     if len(slews) != 2:
         raise ValueError(f"expected two slews, {constraint.pin} and {constraint.related_pin}, got {len(slews)}")

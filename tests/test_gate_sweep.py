@@ -1,4 +1,3 @@
-import re
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,8 +7,10 @@ import pytest
 
 from figard import cells, corners, jobs, kit, netlist
 from figard.characterise import thresholds
-from figard.constraints import setup_hold_point
+from figard.constraints import pulse_point, setup_hold_point
 from figard.measure.delay import Setup
+from figard.measure.sequential import pulse_floor
+from sweeps import boundary, ps, sweep, value
 
 pytestmark = pytest.mark.spice
 
@@ -27,9 +28,6 @@ QUIET_PS = 900.0  # after the initialising cycle, before any judged ramp
 STOP_PS = 1400.0
 PUSHOUT = 0.10
 LEVEL = 0.10 * VDD
-SWEEP_PS = 6
-FINE_PS = 0.1
-TIMING_PS = 0.05  # measured offset against the one the deck was given
 
 # The search closes its bracket within 0.2 ps above its own boundary, the sweep resolves its boundary to 0.1 ps,
 # and the two start from different histories (an initialising cycle here, a history run and .ic there).
@@ -73,20 +71,6 @@ CHECKS = {
 
 
 # WORKER SIDE
-def _value(session, name, text):
-    start = len(session.output)
-    session.command(f"meas tran {name} {text}")
-    for line in session.output[start:]:
-        match = re.match(rf"\s*{name}\s*=\s*(\S+)", line, re.IGNORECASE)
-        if match:
-            return float(match.group(1))
-    raise AssertionError(f"ngspice printed no value for {name}: " + " | ".join(session.output[start:]))
-
-
-def _ps(seconds):
-    return seconds * 1e12
-
-
 def _simulate(cell_netlist, rising, enable_middle):
     session = jobs.runner().session
     deck = Template(DECK.read_text()).substitute(model=kit.model_card(), netlist=cell_netlist)
@@ -103,14 +87,14 @@ def _simulate(cell_netlist, rising, enable_middle):
 def _settled(cell_netlist):
     """CLK-to-GCLK and GCLK's 10-90 % transition in ps with ENA long high."""
     session = _simulate(cell_netlist, True, REFERENCE_ENABLE_PS)
-    end = _value(session, "final", f"find v(gclk) at={STOP_PS - 10:g}p")
+    end = value(session, "final", f"find v(gclk) at={STOP_PS - 10:g}p")
     if abs(end - VDD) > LEVEL:
         raise AssertionError(f"the reference run ends with GCLK at {end:.4f} V")
-    clock = _value(session, "tclock", f"when v(clk)={MIDDLE} rise=2")
-    output = _value(session, "toutput", f"when v(gclk)={MIDDLE} rise=1")
-    transition = _value(session, "slew", f"trig v(gclk) val={0.1 * VDD:g} rise=1 "
+    clock = value(session, "tclock", f"when v(clk)={MIDDLE} rise=2")
+    output = value(session, "toutput", f"when v(gclk)={MIDDLE} rise=1")
+    transition = value(session, "slew", f"trig v(gclk) val={0.1 * VDD:g} rise=1 "
                                           f"targ v(gclk) val={0.9 * VDD:g} rise=1")
-    return _ps(output - clock), _ps(transition)
+    return ps(output - clock), ps(transition)
 
 
 def _trial(check, cell_netlist, offset, window):
@@ -121,24 +105,24 @@ def _trial(check, cell_netlist, offset, window):
 
     # crossings
     edge = "rise" if check.rising else "fall"
-    times = {"enable": _ps(_value(session, "tenable", f"when v(ena)={MIDDLE} {edge}=1")),
-             "clock": _ps(_value(session, "tclock", f"when v(clk)={MIDDLE} rise=2"))}
+    times = {"enable": ps(value(session, "tenable", f"when v(ena)={MIDDLE} {edge}=1")),
+             "clock": ps(value(session, "tclock", f"when v(clk)={MIDDLE} rise=2"))}
     strobe = times["clock"] + window
 
     # GCLK over the window, the latch node at the strobe
-    high = _value(session, "high", f"max v(gclk) from={QUIET_PS:g}p to={strobe:g}p")
-    low = _value(session, "low", f"min v(gclk) from={QUIET_PS:g}p to={strobe:g}p")
-    latch = _value(session, "latch", f"find v(xdut.{LATCH_NODE}) at={strobe:g}p")
+    high = value(session, "high", f"max v(gclk) from={QUIET_PS:g}p to={strobe:g}p")
+    low = value(session, "low", f"min v(gclk) from={QUIET_PS:g}p to={strobe:g}p")
+    latch = value(session, "latch", f"find v(xdut.{LATCH_NODE}) at={strobe:g}p")
     trial = {"times": times, "strobe": strobe, "high": high, "low": low, "latch": latch}
     if not check.enabled:
         return trial
 
     # whole pulse
     if high > MIDDLE:
-        times["output"] = _ps(_value(session, "toutput", f"when v(gclk)={MIDDLE} rise=1"))
+        times["output"] = ps(value(session, "toutput", f"when v(gclk)={MIDDLE} rise=1"))
     if high >= VDD - LEVEL:
-        times["top"] = _ps(_value(session, "ttop", f"when v(gclk)={VDD - LEVEL:g} rise=1"))
-        trial["floor"] = _value(session, "floor", f"min v(gclk) from={times['top']:g}p to={strobe:g}p")
+        times["top"] = ps(value(session, "ttop", f"when v(gclk)={VDD - LEVEL:g} rise=1"))
+        trial["floor"] = value(session, "floor", f"min v(gclk) from={times['top']:g}p to={strobe:g}p")
     return trial
 
 
@@ -164,56 +148,17 @@ def _sweep(check, cell_netlist, centre):
     window = STROBE_DELAYS * (settled + transition) + STROBE_PS
     limit = (1 + PUSHOUT) * settled if check.enabled else LEVEL
 
-    trials = {}
+    def trial(offset):
+        found = _trial(check, cell_netlist, offset, window)
+        found["figure"] = _figure(check, found)
+        return found
 
-    def run(offsets):
-        for offset in offsets:
-            offset = round(offset, 3)
-            trial = _trial(check, cell_netlist, offset, window)
-            times = trial["times"]
-            measured = times["enable"] - times["clock"] if check.hold else times["clock"] - times["enable"]
-            if abs(measured - offset) > TIMING_PS:
-                raise AssertionError(f"offset {offset:g} ps measures {measured:.3f} ps: {trial}")
-            trial["figure"] = _figure(check, trial)
-            trials[offset] = trial
+    def measured(found):
+        times = found["times"]
+        return times["enable"] - times["clock"] if check.hold else times["clock"] - times["enable"]
 
-    run(range(round(centre) - SWEEP_PS, round(centre) + SWEEP_PS + 1))
-    step = _step(trials, limit)
-    if step is not None and step[0] is not None:
-        low, high = step
-        count = round((high - low) / FINE_PS)
-        run(low + k * FINE_PS for k in range(1, count))
+    trials = sweep(trial, centre, limit, measured)
     return settled, limit, trials
-
-
-# BOUNDARY
-def _step(trials, limit):
-    """The last failing offset and the first from which every offset passes; the failing one is None where
-    every offset passes."""
-    offsets = sorted(trials)
-
-    def passed(offset):
-        figure = trials[offset]["figure"]
-        return figure is not None and figure <= limit
-
-    if not offsets or not passed(offsets[-1]):
-        return None
-    index = len(offsets) - 1
-    while index > 0 and passed(offsets[index - 1]):
-        index -= 1
-    return (offsets[index - 1] if index else None), offsets[index]
-
-
-def _boundary(trials, limit):
-    """Least passing offset, interpolated where the failing neighbour has a figure, else the first passing."""
-    step = _step(trials, limit)
-    if step is None or step[0] is None:
-        return None
-    low, high = step
-    below, above = trials[low]["figure"], trials[high]["figure"]
-    if below is None:
-        return float(high)
-    return low + (below - limit) / (below - above) * (high - low)
 
 
 # SECOND SIMULATION
@@ -245,7 +190,7 @@ def _report(settled, limit, trials):
     for offset in sorted(trials):
         trial = trials[offset]
         times = ", ".join(f"{name} {value:.2f}" for name, value in trial["times"].items())
-        levels = ", ".join(f"{name} {trial[name]:.4f} V" for name in ("high", "low", "floor", "latch")
+        levels = ", ".join(f"{name} {trial[name]:.4f} V" for name in ("high", "low", "floor", "end", "latch")
                            if name in trial)
         lines.append(f"{offset:8.3f} ps: figure {trial['figure']}, {levels}, {times}, strobe {trial['strobe']:.2f}")
     return "\n".join(lines)
@@ -259,31 +204,139 @@ def test_search_agrees_with_a_sweep(tmp_path, name):
     (result,), failures = jobs.run_all(context, [(_sweep, (check, cell_netlist, answer))], 1)
     assert not failures, failures
     settled, limit, trials = result
-    boundary = _boundary(trials, limit)
-    assert boundary is not None, _report(*result)
-    assert abs(answer - boundary) <= AGREEMENT_PS, f"search {answer}, sweep {boundary}\n" + _report(*result)
+    edge = boundary(trials, limit)
+    assert edge is not None, _report(*result)
+    assert abs(answer - edge) <= AGREEMENT_PS, f"search {answer}, sweep {edge}\n" + _report(*result)
 
 
-# BOUNDARY AGAINST HAND CALCULATIONS
-def _figures(values):
-    return {offset: {"figure": figure} for offset, figure in values.items()}
+# HIGH PULSE
+PULSE_DECK = Path(__file__).parent / "cases" / "gate_pulse_sweep.sp"
+PULSE_SLEW_PS = 10.0
+PULSE_RAMP_PS = 12.5  # 10 ps between 10 and 90 %, rail to rail
+PULSE_START_PS = 1000.0  # foot of the judged pulse's rising ramp
+REFERENCE_WIDTH_PS = 200.0
+
+# The search gave the high pulse 13.625 ps here, above its floor of 10 ps, and 20.0 ps on its floor of 20 ps at a
+# slew of 20 ps. The low pulse at this slew needs 31.24 ps with ENA high and 22.75 ps with it low. Each came from
+# this line run in the repository with PYTHONPATH=.:tests, with the table, ENA level and slew of the case
+#  build/venv/bin/python -c "import test_gate_sweep as t; print(t.pulse_searched('fall_constraint', 1))"
+# Halved or doubled, the high pulse would be 6.81 or 27.25 ps. GCLK's peak decides it: a 13.5 ps pulse tops out at
+# 0.621 V, one of 13.6 ps at 0.634 V with CLK-to-GCLK 14.39 ps against a limit of 15.95 ps.
 
 
-def test_boundary_interpolates_a_glitch_between_steps():
-    trials = _figures({-50: 0.7, -49: 0.12, -48: 0.03, -47: 0.01})
-    assert _boundary(trials, 0.07) == pytest.approx(-49 + (0.12 - 0.07) / (0.12 - 0.03))
+def _pulse_simulate(cell_netlist, width):
+    """The judged pulse this wide between its 50 % crossings. One narrower than its ramp turns at the peak that
+    puts its crossings the width apart, on ramps as steep as the full one."""
+    session = jobs.runner().session
+    deck = Template(PULSE_DECK.read_text()).substitute(model=kit.model_card(), netlist=cell_netlist)
+    if session.circuit != deck:
+        session.load(deck)
+    height = min(1.0, 0.5 + width / (2 * PULSE_RAMP_PS))
+    climb = height * PULSE_RAMP_PS
+    session.set_parameters({"vdd": VDD, "dvthn": 0.0, "dvthp": 0.0, "height": height, "climb": climb * 1e-12,
+                            "turn": (PULSE_START_PS + max(width, climb)) * 1e-12})
+    session.command("destroy all")
+    session.command(f"tran 1p {STOP_PS:g}p 0 2p")
+    return session
 
 
-def test_boundary_is_the_first_pass_after_a_broken_pulse():
-    assert _boundary(_figures({54.3: None, 54.4: 23.6, 54.5: 23.4}), 23.8) == 54.4
+def _clock_crossings(session):
+    return (ps(value(session, "trise", f"when v(clk)={MIDDLE} rise=2")),
+            ps(value(session, "tfall", f"when v(clk)={MIDDLE} fall=2")))
 
 
-def test_boundary_needs_a_failure_below_and_passes_above():
-    assert _boundary(_figures({1: 0.01, 2: 0.02}), 0.07) is None
-    assert _boundary(_figures({1: 0.01, 2: 0.2}), 0.07) is None
-    assert _boundary(_figures({}), 0.07) is None
+def _pulse_settled(cell_netlist):
+    """CLK-to-GCLK and GCLK's 10-90 % transition in ps of a long pulse, after the initialising cycle left the
+    latch node high and GCLK low."""
+    session = _pulse_simulate(cell_netlist, REFERENCE_WIDTH_PS)
+    quiet = {node: value(session, f"quiet{k}", f"find v({node}) at={QUIET_PS:g}p")
+             for k, node in enumerate(("gclk", f"xdut.{LATCH_NODE}"))}
+    if abs(quiet["gclk"]) > LEVEL or abs(quiet[f"xdut.{LATCH_NODE}"] - VDD) > LEVEL:
+        raise AssertionError(f"the initialising cycle leaves {quiet}")
+    rise, fall = _clock_crossings(session)
+    top = value(session, "top", f"max v(gclk) from={rise:g}p to={fall:g}p")
+    if top < VDD - LEVEL:
+        raise AssertionError(f"GCLK of the reference peaks at {top:.4f} V")
+    output = ps(value(session, "toutput", f"when v(gclk)={MIDDLE} rise=1 td={rise:g}p"))
+    transition = value(session, "slew", f"trig v(gclk) val={0.1 * VDD:g} rise=1 td={rise:g}p "
+                                          f"targ v(gclk) val={0.9 * VDD:g} rise=1 td={rise:g}p")
+    return output - rise, ps(transition)
 
 
-def test_step_marks_where_a_fine_sweep_goes():
-    assert _step(_figures({53: None, 54: 24.1, 55: 23.2}), 23.8) == (54, 55)
-    assert _step(_figures({53: 23.6, 54: 23.2}), 23.8) == (None, 53)
+def _pulse_trial(cell_netlist, width, window):
+    """Key times in ps and GCLK and latch levels in V of one pulse, judged at a strobe that long after the clock's
+    falling crossing."""
+    session = _pulse_simulate(cell_netlist, width)
+    rise, fall = _clock_crossings(session)
+    times = {"clock": rise, "fall": fall}
+    strobe = fall + window
+    high = value(session, "high", f"max v(gclk) from={rise:g}p to={strobe:g}p")
+    end = value(session, "end", f"find v(gclk) at={strobe:g}p")
+    latch = value(session, "latch", f"find v(xdut.{LATCH_NODE}) at={strobe:g}p")
+    trial = {"times": times, "strobe": strobe, "high": high, "end": end, "latch": latch}
+    if high > MIDDLE:
+        times["output"] = ps(value(session, "toutput", f"when v(gclk)={MIDDLE} rise=1 td={rise:g}p"))
+    if high >= VDD - LEVEL:
+        times["top"] = ps(value(session, "ttop", f"when v(gclk)={VDD - LEVEL:g} rise=1 td={rise:g}p"))
+
+        # A dip is GCLK crossing back below the top, because ngspice's min over a span with no time point in it
+        # gives 0 V.
+        if end < VDD - LEVEL:
+            times["drop"] = ps(value(session, "tdrop", f"when v(gclk)={VDD - LEVEL:g} fall=1 "
+                                                          f"td={times['top']:g}p"))
+    return trial
+
+
+def _pulse_figure(trial):
+    """CLK-to-GCLK, or None where GCLK does not reach the top, leaves it before the clock's falling crossing, or
+    where GCLK or the latch node is off its rail at the strobe."""
+    times = trial["times"]
+    if "output" not in times or "top" not in times or times.get("drop", times["fall"]) < times["fall"]:
+        return None
+    if abs(trial["end"]) > LEVEL or abs(trial["latch"] - VDD) > LEVEL:
+        return None
+    return times["output"] - times["clock"]
+
+
+def _pulse_sweep(cell_netlist, centre):
+    """Widths in 1 ps steps around the centre, then in 0.1 ps steps across the step where the verdict changes."""
+    settled, transition = _pulse_settled(cell_netlist)
+    window = STROBE_DELAYS * (settled + transition) + STROBE_PS
+    limit = (1 + PUSHOUT) * settled
+
+    def trial(width):
+        found = _pulse_trial(cell_netlist, width, window)
+        found["figure"] = _pulse_figure(found)
+        return found
+
+    trials = sweep(trial, centre, limit, lambda found: found["times"]["fall"] - found["times"]["clock"], "width")
+    return settled, limit, trials
+
+
+def _pulse_search(cell_netlist, table, data_value, slew):
+    description = cells.load(CELL)
+    setup = Setup(str(kit.model_card()), str(Path(cell_netlist).parent), thresholds(kit.read_header()), 25.0)
+    constraint = next(c for c in description.constraints if c.timing_type == "min_pulse_width")
+    point = pulse_point(setup, description, constraint, corners.parse("tt_0p70v_fresh"), table, slew, data_value,
+                        LOAD_FF)
+    return point.value, pulse_floor(setup, slew, table == "rise_constraint")
+
+
+def pulse_searched(table="rise_constraint", data_value=1, slew=PULSE_SLEW_PS, folder=None):
+    """The search's narrowest pulse and its floor in ps, on one worker, under a fresh folder unless one is given."""
+    cell_netlist, context = _pool(tempfile.mkdtemp() if folder is None else folder)
+    (answer,), failures = jobs.run_all(context, [(_pulse_search, (cell_netlist, table, data_value, slew))], 1)
+    assert not failures, failures
+    return answer
+
+
+def test_search_agrees_with_a_sweep_of_the_high_pulse(tmp_path):
+    answer, floor = pulse_searched(folder=tmp_path / "search")
+    assert answer - floor > 2 * AGREEMENT_PS, f"search {answer} ps against its floor of {floor} ps"
+    cell_netlist, context = _pool(tmp_path / "sweep")
+    (result,), failures = jobs.run_all(context, [(_pulse_sweep, (cell_netlist, answer))], 1)
+    assert not failures, failures
+    settled, limit, trials = result
+    edge = boundary(trials, limit)
+    assert edge is not None, _report(*result)
+    assert abs(answer - edge) <= AGREEMENT_PS, f"search {answer}, sweep {edge}\n" + _report(*result)

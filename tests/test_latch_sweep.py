@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 from string import Template
@@ -9,6 +8,7 @@ from figard import cells, corners, jobs, kit, netlist
 from figard.characterise import thresholds
 from figard.constraints import setup_hold_point
 from figard.measure.delay import Setup
+from sweeps import boundary, measure, ps, sweep, value
 
 pytestmark = pytest.mark.spice
 
@@ -24,9 +24,6 @@ QUIET_PS = 900.0  # after the initialising cycle, before any judged ramp
 STOP_PS = 1400.0
 PUSHOUT = 0.10
 LEVEL = 0.10 * VDD
-SWEEP_PS = 6
-FINE_PS = 0.1
-TIMING_PS = 0.05  # measured offset against the one the deck was given
 
 # The search closes its bracket within 0.2 ps above its own boundary, the sweep resolves its boundary to 0.1 ps,
 # and the two start from different histories (an initialising cycle here, a history run and .ic there).
@@ -75,25 +72,6 @@ STROBE_PS = 10.0
 
 
 # WORKER SIDE
-def _measure(session, name, text):
-    """Value of one meas, with the time of the extreme where ngspice gives one."""
-    start = len(session.output)
-    session.command(f"meas tran {name} {text}")
-    for line in session.output[start:]:
-        match = re.match(rf"\s*{name}\s*=\s*(\S+)(?:\s+at\s*=\s*(\S+))?", line, re.IGNORECASE)
-        if match:
-            return float(match.group(1)), None if match.group(2) is None else float(match.group(2))
-    raise AssertionError(f"ngspice printed no value for {name}: " + " | ".join(session.output[start:]))
-
-
-def _value(session, name, text):
-    return _measure(session, name, text)[0]
-
-
-def _ps(seconds):
-    return None if seconds is None else seconds * 1e12
-
-
 def _trial(check, cell_netlist, offset, window=None):
     """Key times in ps and output levels in V of one trial; offset None gives the reference run, and a window
     reads the storage nodes that long after the later crossing.
@@ -125,27 +103,27 @@ def _trial(check, cell_netlist, offset, window=None):
     out = check.output.lower()
     data_edge = "rise" if check.data_rising else "fall"
     extreme = "max" if check.output_rising else "min"
-    times = {"data": _ps(_value(session, "tdata", f"when v(d)={MIDDLE} {data_edge}=1"))}
+    times = {"data": ps(value(session, "tdata", f"when v(d)={MIDDLE} {data_edge}=1"))}
     if closing:
         judged = 1 if check.latch else 2
-        times["clock"] = _ps(_value(session, "tclock", f"when v(clk)={MIDDLE} fall={judged}"))
+        times["clock"] = ps(value(session, "tclock", f"when v(clk)={MIDDLE} fall={judged}"))
     # The window opens before the closing ramp, because at a negative hold D moves before CLK crosses.
-    level, when = _measure(session, "extreme", f"{extreme} v({out}) from={QUIET_PS:g}p to={STOP_PS:g}p")
-    times["extreme at"] = _ps(when)
-    end = _value(session, "final", f"find v({out}) at={STOP_PS - 10:g}p")
+    level, when = measure(session, "extreme", f"{extreme} v({out}) from={QUIET_PS:g}p to={STOP_PS:g}p")
+    times["extreme at"] = ps(when)
+    end = value(session, "final", f"find v({out}) at={STOP_PS - 10:g}p")
     crossed = level > MIDDLE if check.output_rising else level < MIDDLE
     edge = "rise" if check.output_rising else "fall"
     if crossed:
-        times["output"] = _ps(_value(session, "toutput", f"when v({out})={MIDDLE} {edge}=last"))
+        times["output"] = ps(value(session, "toutput", f"when v({out})={MIDDLE} {edge}=last"))
     trial = {"times": times, "extreme": level, "end": end}
     if offset is None and crossed:
         low, high = (0.1 * VDD, 0.9 * VDD) if check.output_rising else (0.9 * VDD, 0.1 * VDD)
-        trial["transition"] = _ps(_value(session, "slew", f"trig v({out}) val={low:g} {edge}=last "
+        trial["transition"] = ps(value(session, "slew", f"trig v({out}) val={low:g} {edge}=last "
                                                           f"targ v({out}) val={high:g} {edge}=last"))
     if window is not None:
         strobe = max(times["data"], times.get("clock", times["data"])) + window
         trial["strobe"] = strobe
-        trial["nodes"] = {node: _value(session, f"node{k}", f"find v(xdut.{node.lower()}) at={strobe:g}p")
+        trial["nodes"] = {node: value(session, f"node{k}", f"find v(xdut.{node.lower()}) at={strobe:g}p")
                           for k, (node, _) in enumerate(check.nodes)}
     return trial
 
@@ -185,56 +163,17 @@ def _sweep(check, cell_netlist, centre):
         window = STROBE_DELAYS * (settled + reference["transition"]) + STROBE_PS
     limit = _limit(check, settled)
 
-    trials = {}
+    def trial(offset):
+        found = _trial(check, cell_netlist, offset, window)
+        found["figure"] = _figure(check, found)
+        return found
 
-    def run(offsets):
-        for offset in offsets:
-            offset = round(offset, 3)
-            trial = _trial(check, cell_netlist, offset, window)
-            times = trial["times"]
-            measured = times["data"] - times["clock"] if check.hold else times["clock"] - times["data"]
-            if abs(measured - offset) > TIMING_PS:
-                raise AssertionError(f"offset {offset:g} ps measures {measured:.3f} ps: {trial}")
-            trial["figure"] = _figure(check, trial)
-            trials[offset] = trial
+    def measured(found):
+        times = found["times"]
+        return times["data"] - times["clock"] if check.hold else times["clock"] - times["data"]
 
-    run(range(round(centre) - SWEEP_PS, round(centre) + SWEEP_PS + 1))
-    step = _step(trials, limit)
-    if step is not None and step[0] is not None:
-        low, high = step
-        count = round((high - low) / FINE_PS)
-        run(low + k * FINE_PS for k in range(1, count))
+    trials = sweep(trial, centre, limit, measured)
     return settled, limit, trials
-
-
-# BOUNDARY
-def _step(trials, limit):
-    """The last failing offset and the first from which every offset passes; the failing one is None where
-    every offset passes."""
-    offsets = sorted(trials)
-
-    def passed(offset):
-        figure = trials[offset]["figure"]
-        return figure is not None and figure <= limit
-
-    if not offsets or not passed(offsets[-1]):
-        return None
-    index = len(offsets) - 1
-    while index > 0 and passed(offsets[index - 1]):
-        index -= 1
-    return (offsets[index - 1] if index else None), offsets[index]
-
-
-def _boundary(trials, limit):
-    """Least passing offset, interpolated where the failing neighbour has a figure, else the first passing."""
-    step = _step(trials, limit)
-    if step is None or step[0] is None:
-        return None
-    low, high = step
-    below, above = trials[low]["figure"], trials[high]["figure"]
-    if below is None:
-        return float(high)
-    return low + (below - limit) / (below - above) * (high - low)
 
 
 # SECOND SIMULATION
@@ -266,36 +205,6 @@ def test_search_agrees_with_a_sweep(tmp_path, name):
     (result,), failures = jobs.run_all(context, [(_sweep, (check, cell_netlist, answer))], 1)
     assert not failures, failures
     settled, limit, trials = result
-    boundary = _boundary(trials, limit)
-    assert boundary is not None, _report(*result)
-    assert abs(answer - boundary) <= AGREEMENT_PS, f"search {answer}, sweep {boundary}\n" + _report(*result)
-
-
-# BOUNDARY AGAINST HAND CALCULATIONS
-def _figures(values):
-    return {offset: {"figure": figure} for offset, figure in values.items()}
-
-
-def test_boundary_interpolates_between_steps():
-    trials = _figures({8: None, 9: 12.0, 10: 10.5, 11: 10.2})
-    assert _boundary(trials, 11.0) == pytest.approx(9 + (12.0 - 11.0) / (12.0 - 10.5))
-
-
-def test_boundary_is_the_first_pass_after_a_lost_capture():
-    assert _boundary(_figures({15.8: None, 15.9: 36.5, 16.0: 36.3}), 36.8) == 15.9
-
-
-def test_boundary_needs_a_failure_below_and_passes_above():
-    assert _boundary(_figures({1: 0.01, 2: 0.02}), 0.07) is None
-    assert _boundary(_figures({1: 0.01, 2: 0.2}), 0.07) is None
-    assert _boundary(_figures({}), 0.07) is None
-
-
-def test_boundary_ignores_a_pass_below_a_later_failure():
-    trials = _figures({1: 0.01, 2: 0.3, 3: 0.1, 4: 0.05, 5: 0.02})
-    assert _boundary(trials, 0.07) == pytest.approx(3 + (0.1 - 0.07) / (0.1 - 0.05))
-
-
-def test_step_marks_where_a_fine_sweep_goes():
-    assert _step(_figures({15: None, 16: 36.3, 17: 35.4}), 36.8) == (15, 16)
-    assert _step(_figures({15: 36.3, 16: 36.0}), 36.8) == (None, 15)
+    edge = boundary(trials, limit)
+    assert edge is not None, _report(*result)
+    assert abs(answer - edge) <= AGREEMENT_PS, f"search {answer}, sweep {edge}\n" + _report(*result)

@@ -142,3 +142,25 @@ def test_a_trial_with_the_data_long_settled_passes_at_the_settled_delay(capsys, 
     _, verdict, _, pushout = lines[3].split()
     assert verdict == "pass"
     assert abs(float(pushout)) < 0.5
+
+
+# ICGx2 constrains ENA and SE against CLK with the same timing types, so its probe names the pin.
+ICG = ["probe", "--cell", "ICGx2", "--constraint", "setup_rising", "--table", "rise_constraint", "--slews", "40", "40"]
+
+
+def test_a_cell_with_two_pins_of_one_timing_type_needs_the_pin(capsys, tmp_path):
+    assert cli.main([*ICG, "--build", str(tmp_path), "--offsets", "1"]) == 2
+    assert "2 setup_rising constraints, on ENA and SE; name the pin" in capsys.readouterr().err
+
+
+def test_a_pin_without_the_timing_type_names_the_choices(capsys, tmp_path):
+    assert cli.main([*ICG, "--pin", "CLK", "--build", str(tmp_path), "--offsets", "1"]) == 2
+    assert "no setup_rising constraint on pin CLK; choices: ENA, SE" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pin", ["ENA", "SE"])
+def test_the_named_pin_picks_its_constraint(pin):
+    from figard import cells
+    description = cells.load("ICGx2")
+    number = probe.constraint_of(description, "hold_rising", "fall_constraint", pin)
+    assert (description.constraints[number].pin, description.constraints[number].timing_type) == (pin, "hold_rising")
