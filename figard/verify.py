@@ -6,6 +6,7 @@ from figard.compare import ArcCheck, ArcRow, Check, Row
 from figard.constraints import STEP_SHARE, Point, pulse_point, setup_hold_point
 from figard.corners import MODES, parse
 from figard.measure import MeasureError
+from figard.measure.sequential import pulse_values
 from figard.tables import table_value
 from figard.written import FIGURES, PULSE, library_path, read_arc_tables, read_constraint_tables
 
@@ -67,12 +68,12 @@ def setup_hold_task(setup, short_name, constraint_index, corner, table_name, poi
 
 
 def pulse_task(setup, short_name, constraint_index, corner, table_name, point, load, guess):
-    """The wider of the narrowest pulses with the data at 0 and at 1, as the table holds it."""
+    """The wider of the narrowest pulses with each data value the table is searched with, as the table holds it."""
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
     found = [pulse_point(setup, description, constraint, corner, table_name, point[0], data_value, load, guess,
                          FIRST_STEP_PS / STEP_SHARE)
-             for data_value in (0, 1)]
+             for data_value in pulse_values(description, constraint, table_name)]
     return Point(max(p.value for p in found), sum(p.runs for p in found))
 
 
