@@ -187,7 +187,7 @@ Eq. 3 of *Aging-Aware Voltage Scaling* (Section I), ``t = k / (Vdd - Vth_eff - d
 Leakage and internal power
 --------------------------
 
-Leakage is taken in every state: every input combination and, for a flop or a closed latch, both stored states. An open latch holds its data, so it has one state for each input combination (six states for DHLx1 and twelve for ICGx2, as in the kit). The history run of a held state stores it through the first input that can store it with the others at their levels. Both leakage benches set ngspice's ``gmin`` to 1e-15 S. At its default of 1e-12 S every node at the supply leaks about 1 pA through ``gmin``, which in the release build's first run put DFFHQNx1 at 225 pW in the state ``!CLK * D * !QN`` at ``tt_0p70v_nbti10``, where the same held run gives 134 pW with 1e-15 S and signoff's own simulation gave 139.7 pW. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium and the default ``gmin``, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW. That comparison has not been repeated with the smaller ``gmin``. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
+Leakage is taken in every state: every input combination and, for a flop or a closed latch, both stored states. An open latch holds its data, so it has one state for each input combination (six states for DHLx1 and twelve for ICGx2, as in the kit). The history run of a held state stores it through the first input that can store it with the others at their levels, else with the other inputs moved to levels that store it and back once the latch has closed (ICGx2 in ``CLK * ENA * SE`` with IQ low). A cell description may leave some floating nodes to the operating point in the held states (``leakage_from_operating_point``). ICGx2 does so for the stack of its output NAND, which sits a threshold below the supply with CLK high and IQ low, where rounding puts it at the supply. Rounded, it gave 174.7 pW in ``CLK * ENA * SE * !GCLK`` at ``tt_0p70v_fresh`` against signoff's 254.1 pW, and 239.4 pW left to the operating point. The benches keep these nodes' history voltages, because at 0.50 V and 44 mV the NAND stack moved the setup with ENA rising by 2.3 ps. Both leakage benches set ngspice's ``gmin`` to 1e-15 S. At its default of 1e-12 S every node at the supply leaks about 1 pA through ``gmin``, which in the release build's first run put DFFHQNx1 at 225 pW in the state ``!CLK * D * !QN`` at ``tt_0p70v_nbti10``, where the same held run gives 134 pW with 1e-15 S and signoff's own simulation gave 139.7 pW. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium and the default ``gmin``, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW. That comparison has not been repeated with the smaller ``gmin``. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
 
 Internal energy comes from the delay runs. It is the supply energy drawn from the edge to the next change of the stimulus, less the quiet current just before the edge times the window, and for a rising output less the load's C V\ :sup:`2`, which the supply delivers into the load. It is written per arc as ``rise_power`` and ``fall_power`` on the output pin, over the arc's own grid.
 

@@ -8,6 +8,7 @@ from figard.measure.sequential import (captured, constraint_run, gate_enabled, p
                                        pulse_values)
 from figard.measure.sequential import SettledRuns, sharing_settled_runs
 from figard.search import SearchError, Trial, least_passing
+from figard.spice.session import SpiceError
 from figard.tables import Table
 
 PUSHOUT = 0.10  # clock-to-output may grow this much over its settled value
@@ -19,6 +20,8 @@ REFINE_PS = 0.8  # midpoint error that gives an interval its midpoint
 REFINE_PASSES = 3
 SLICE_ROWS = 4  # data-slew rows of a setup or hold table searched by one job
 SHIFT_STEP_SHARE = 0.5  # first step of an aged point, as a share of the change between its two previous shifts
+TIMESTEP_STOP = "Timestep too small"
+RETRY_PS = 0.001
 TABLES = ("rise_constraint", "fall_constraint")
 
 
@@ -274,10 +277,25 @@ class Prediction:
         return next((here[n] for n in neighbours if here.get(n) is not None), None)
 
 
+def run_trial(execute, make_trial, offset):
+    """Measured values of one trial. ngspice can stop a run on "Timestep too small" just short of its stop time
+    (ICGx2 at tt_0p70v_pbti10, 4e-25 s from the end), so such a trial runs once more 1 fs later, a two-hundredth of
+    the search's resolution, and a second stop fails."""
+    try:
+        return execute(make_trial(offset))
+    except SpiceError as error:
+        if TIMESTEP_STOP not in str(error):
+            raise
+    try:
+        return execute(make_trial(offset + RETRY_PS))
+    except SpiceError as error:
+        raise SpiceError(f"trial at {offset:.3f} ps and {RETRY_PS * 1000:g} fs later: {error}") from None
+
+
 def search_point(execute, make_trial, target, guess, step, where, floor=None, slope=None, judged=judge):
     def trial(offset):
         try:
-            return judged(execute(make_trial(offset)), target)
+            return judged(run_trial(execute, make_trial, offset), target)
         except MeasureError as error:
             raise type(error)(f"{where}, trial at {offset:.3f} ps: {error}") from None
 
@@ -338,7 +356,8 @@ def pulse_passes(setup, description, constraint, corner, table_name, slew, data_
                                                  load, False)
     judged = pulse_verdict(description, constraint, table_name, data_value)
     try:
-        return judged(execute(run(width, ref=settled)), (1 + PUSHOUT) * settled[0]).passed
+        return judged(run_trial(execute, lambda trial_width: run(trial_width, ref=settled), width),
+                      (1 + PUSHOUT) * settled[0]).passed
     except MeasureError as error:
         raise type(error)(f"{where}, trial at {width:.3f} ps: {error}") from None
 

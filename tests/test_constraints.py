@@ -8,6 +8,7 @@ from figard.measure import MeasureError, SettleError
 from figard.measure.delay import STRETCHES, Setup, ramp_ps
 from figard.measure.sequential import StartError, pulse_floor
 from figard.search import TOLERANCE_PS, Trial
+from figard.spice.session import SpiceError
 
 
 def _values(captured, delay, transition=3.5):
@@ -545,3 +546,43 @@ def test_flop_hold_keeps_the_pushout():
 def test_garbled_held_values_raise(values):
     with pytest.raises(MeasureError, match="garbled"):
         judge_held(values)
+
+
+# A TRIAL THAT NGSPICE STOPS
+# ngspice stopped one ICGx2 trial on "Timestep too small" 4e-25 s before its stop time; such a trial runs once more
+# 1 fs later, and any other error, or a second stop, fails.
+
+STOP = 'ngspice failed during \'tran 1p 160.64p 0 2p\': doAnalyses: TRAN:  Timestep too small; time = 1.6064e-10'
+
+
+def _stopping(stops, other=None):
+    asked = []
+
+    def execute(offset):
+        asked.append(offset)
+        if other is not None:
+            raise other
+        if len(asked) <= stops:
+            raise SpiceError(STOP)
+        return {"offset": offset}
+    return execute, asked
+
+
+def test_a_stopped_trial_runs_once_more_a_femtosecond_later():
+    execute, asked = _stopping(1)
+    assert constraints.run_trial(execute, lambda offset: offset, 12.0) == {"offset": pytest.approx(12.001)}
+    assert asked == [12.0, pytest.approx(12.001)]
+
+
+def test_a_trial_stopped_twice_fails():
+    execute, asked = _stopping(2)
+    with pytest.raises(SpiceError, match="trial at 12.000 ps and 1 fs later: .*Timestep too small"):
+        constraints.run_trial(execute, lambda offset: offset, 12.0)
+    assert len(asked) == 2
+
+
+def test_another_ngspice_error_is_not_run_again():
+    execute, asked = _stopping(0, SpiceError("ngspice failed during 'tran': singular matrix"))
+    with pytest.raises(SpiceError, match="singular matrix"):
+        constraints.run_trial(execute, lambda offset: offset, 12.0)
+    assert asked == [12.0]

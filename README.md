@@ -27,7 +27,7 @@ The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fr
     build/venv/bin/python -m figard map --corners tt_0p50v_both44
     build/venv/bin/python -m figard probe --cell DHLx1 --constraint setup_falling --table fall_constraint --slews 40 40 --offsets 14 16 18
 
-`figard verify` searches every setup, hold and pulse-width table directly at points the characterisation never measured and fails when one differs from the written table by more than 3 ps. At aged corners it also simulates every delay and slew table at those points and fails on a difference over 5 % or 2 ps, whichever is larger. Where an aged corner's fresh corner of the same supply is also given, verify plays the derates back at the same points, and times the flop-to-flop path of `sta/path.v` with the derate script against the aged libraries. Where a supply and mode has its fresh, 10, 20 and 44 mV corners, it fits Eq. 3 of the reference on 0, 10 and 44 mV and fails where the 20 mV prediction errs by more than 5 %. At every corner verify also simulates the timed path of `sta/path.v` and times it in OpenSTA (section Timed path, mapping and SDF). `figard derate` writes the derate tables to `build/derate/CORNER.csv` and the OpenSTA derate scripts to `build/derate/sta/derate_CORNER.tcl`. `figard budget` summarises the simulations that the workers logged under `build/runs`, and with `--compare-starts` times every sequential bench from its operating point and behind an initialising cycle on one worker. `figard probe` runs the characterisation's own setup or hold trial of one table entry at the offsets given and prints each verdict with its delay and pushout.
+`figard verify` searches every setup, hold and pulse-width table directly at points the characterisation never measured and fails when one differs from the written table by more than 3 ps. At aged corners it also simulates every delay and slew table at those points and fails on a difference over 5 % or 2 ps, whichever is larger. Where an aged corner's fresh corner of the same supply is also given, verify plays the derates back at the same points, and times the flop-to-flop path of `sta/path.v` with the derate script against the aged libraries. Where a supply and mode has its fresh, 10, 20 and 44 mV corners, it fits Eq. 3 of the reference on 0, 10 and 44 mV and fails where the 20 mV prediction errs by more than 5 %. At every corner where DFFHQNx1 and NAND2xp33 are both built, verify also simulates the timed path of `sta/path.v` and times it in OpenSTA (section Timed path, mapping and SDF), and it names every other corner in its report. `figard derate` writes the derate tables to `build/derate/CORNER.csv` and the OpenSTA derate scripts to `build/derate/sta/derate_CORNER.tcl`. `figard budget` summarises the simulations that the workers logged under `build/runs`, and with `--compare-starts` times every sequential bench from its operating point and behind an initialising cycle on one worker. `figard probe` runs the characterisation's own setup or hold trial of one table entry at the offsets given and prints each verdict with its delay and pushout.
 
 ## Release build
 
