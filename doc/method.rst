@@ -72,7 +72,7 @@ The settled run of a constraint point takes its window from the settled run that
 
 ``tests/test_start.py`` holds every sequential bench of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2, with the nodeset, to the same bench behind an initialising cycle, both data polarities, with ``tmax`` at 0.25 ps: every delay arc within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps. DFFHQNx1 is held at 0.70 V and at 0.50 V and 44 mV, the later cells at 0.50 V and 44 mV only, where the floating nodes move the delay most, because CI has no room for both. ICGx2's test pin runs on the same benches as its enable and is left out there.
 
-Every edge of a sequential stimulus starts and ends on a 1 fs grid. DHLx1 at ``tt_0p70v_fresh`` stopped on "timestep too small" in one hold trial whose clock ramp started 35 as after a time point of the solver, and ran with the start moved by 0.1 fs or more.
+Every edge of a sequential stimulus starts and ends on a 1 fs grid. DHLx1 at ``tt_0p70v_fresh`` stopped on "timestep too small" in one hold trial whose clock ramp started 35 as after a time point of the solver, and ran with the start moved by 0.1 fs or more. ICGx2 at ``tt_0p70v_pbti10`` stopped the same way in one SE setup trial (SE slew 10 ps, CLK slew 80 ps) at its stop time, 4e-25 s short of it, so a search trial that stops on "Timestep too small" runs once more 1 fs later, a two-hundredth of the search's resolution, and fails if it stops again. Any other ngspice error fails the trial at once.
 
 Setup, hold and pulse width
 ---------------------------
