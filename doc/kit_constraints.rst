@@ -9,7 +9,7 @@ Each explanation is a subsection whose heading is the cell's short name, the con
 
 The explanations are measured with ``figard probe``, which runs the characterisation's own setup or hold trial of one table entry at the offsets given. It prints the settled delay, measured with the data long settled, and then for each offset whether the trial passes, the measured delay and its pushout in percent of the settled delay. A flop's trial passes when the new value is stored and the clock-to-output delay is at most 10 % over the settled delay, which is the criterion of the search that writes our tables. A latch's hold trial is judged on the held level alone, so the probe prints only pass or fail for it.
 
-The probes of DFFHQNx1 read the tables of the release build of commit 91b72d1. The DFFLQNx2 and DHLx1 tables probed come from a characterisation of the two cells at ``tt_0p70v_fresh`` at commit 6caf1d0 in a scratch build folder. The report reads the release build of commit 4f6d86c. Its DFFHQNx1 tables have the same counts past 3 ps as those probed and largest differences within 0.02 ps of them, and its DFFLQNx2 tables are the files probed. DHLx1's setup and hold were searched again there on a finer grid (section Setup, hold and pulse width of the note Measurement method), which moved each table's largest difference by 0.05 to 0.07 ps at the same entry and left 13 entries of the hold ``fall_constraint`` past 3 ps instead of 15. The DHLx1 subsections below give the figures of the tables probed. Every probe of DFFHQNx1 below was run at commit 2b18e7d, whose working tree held uncommitted changes, at ``tt_0p70v_fresh`` with the load of the constraint searches (0.72 fF) and a scratch build folder. We first ran the probe once at each of the 61 entries past 3 ps, with our value and the kit's value as written in the two libraries as the offsets (``--offsets OURS KIT``). The results are:
+The probes of DFFHQNx1 read the tables of the release build of commit 91b72d1. The DFFLQNx2 and DHLx1 tables probed come from a characterisation of the two cells at ``tt_0p70v_fresh`` at commit 6caf1d0 in a scratch build folder. The report reads the release build of commit 453fc2b, whose constraint tables at ``tt_0p70v_fresh`` differ from those of the release build of commit 4f6d86c by a nodeset start and sized settled windows, with the same counts past 3 ps and largest differences within 0.01 ps. Against the probed tables, its DFFHQNx1 tables have the same counts past 3 ps and largest differences within 0.02 ps, and its DFFLQNx2 tables the same counts and largest differences within 0.01 ps. DHLx1's setup and hold were searched again there on a finer grid (section Setup, hold and pulse width of the note Measurement method), which moved each table's largest difference by 0.05 to 0.07 ps at the same entry and left 13 entries of the hold ``fall_constraint`` past 3 ps instead of 15. The DHLx1 subsections below give the figures of the tables probed. Every probe of DFFHQNx1 below was run at commit 2b18e7d, whose working tree held uncommitted changes, at ``tt_0p70v_fresh`` with the load of the constraint searches (0.72 fF) and a scratch build folder. We first ran the probe once at each of the 61 entries past 3 ps, with our value and the kit's value as written in the two libraries as the offsets (``--offsets OURS KIT``). The results are:
 
 - Each of our values passes, with a pushout between 6.89 % and 10.00 %.
 - Wherever the kit's value is smaller than ours, it fails our trial, so the kit is optimistic there in our simulation.
@@ -25,7 +25,7 @@ The probes of DFFLQNx2 and DHLx1 were run in the same way at commit 6caf1d0, who
 
 DFFLQNx2's master and slave nodes carry the same names as DFFHQNx1's, and DHLx1 stores its state on ``N_M7_g``. The levels of these nodes and of D, CLK and the output were read with a scratch script outside the repository. It builds each trial with the characterisation's own ``constraint_run`` and runs it in the probe's simulator session at the same offsets with these nodes saved as well. Its verdicts agree with the probe's at all 181 trials that both ran. The probe prints only pass or fail for a latch hold, so the sizes of Q's glitch in the two DHLx1 hold subsections come from that script.
 
-ICGx2's tables probed come from a characterisation of the cell at ``tt_0p70v_fresh`` at commit 004b609 in a scratch build folder, and every ICGx2 probe below was run on them at that commit, with the ``--pin`` option added to the probe in the working tree, at the load of the constraint searches (1.44 fF). The kit repeats each of these groups under a ``when`` condition (``!SE`` for ENA, ``!ENA`` for SE) with the same values, and the unconditional group is compared. An enabled trial (setup with the pin rising, hold with it falling) passes on a whole GCLK pulse with CLK-to-GCLK at most 10 % over the settled value, and a disabled trial (setup with the pin falling, hold with it rising) when GCLK stays within 10 % of ground from the start to the strobe. Both need the latch node ``N_M6_g`` on its rail at the strobe. A script run once at each of the 261 ICGx2 entries past 3 ps, with our value and the kit's as the two offsets, gave the counts in the subsections below. It called the probe's own trial function and verdict, and each of our values passed.
+ICGx2's tables probed come from a characterisation of the cell at ``tt_0p70v_fresh`` at commit 004b609 in a scratch build folder, and the release build of commit 453fc2b wrote the same file, and every ICGx2 probe below was run on them at that commit, with the ``--pin`` option added to the probe in the working tree, at the load of the constraint searches (1.44 fF). The kit repeats each of these groups under a ``when`` condition (``!SE`` for ENA, ``!ENA`` for SE) with the same values, and the unconditional group is compared. An enabled trial (setup with the pin rising, hold with it falling) passes on a whole GCLK pulse with CLK-to-GCLK at most 10 % over the settled value, and a disabled trial (setup with the pin falling, hold with it rising) when GCLK stays within 10 % of ground from the start to the strobe. Both need the latch node ``N_M6_g`` on its rail at the strobe. A script run once at each of the 261 ICGx2 entries past 3 ps, with our value and the kit's as the two offsets, gave the counts in the subsections below. It called the probe's own trial function and verdict, and each of our values passed.
 
 DFFHQNx1 D setup_rising rise_constraint
 ---------------------------------------

@@ -23,6 +23,9 @@ set_timing_derate -late -cell_delay -fall 1.1163 [get_lib_cells */DFFLQNx2_ASAP7
 # DHLx1_ASAP7_75t_R, output rise 1.1658, fall 1.1347
 set_timing_derate -late -cell_delay -rise 1.1658 [get_lib_cells */DHLx1_ASAP7_75t_R]
 set_timing_derate -late -cell_delay -fall 1.1347 [get_lib_cells */DHLx1_ASAP7_75t_R]
+# ICGx2_ASAP7_75t_R, output rise 1.1729, fall 1.125
+set_timing_derate -late -cell_delay -rise 1.1729 [get_lib_cells */ICGx2_ASAP7_75t_R]
+set_timing_derate -late -cell_delay -fall 1.125 [get_lib_cells */ICGx2_ASAP7_75t_R]
 
 # CLOCK UNCERTAINTY
 # Call after create_clock with the design's own margins in ps. set_clock_uncertainty needs
@@ -32,6 +35,6 @@ proc set_aging_uncertainty { setup_margin hold_margin } {
   if { [llength $clocks] == 0 } {
     error "set_aging_uncertainty: no clocks are defined, call it after create_clock"
   }
-  set_clock_uncertainty -setup [expr {$setup_margin + (8.923)}] $clocks
+  set_clock_uncertainty -setup [expr {$setup_margin + (17.394)}] $clocks
   set_clock_uncertainty -hold [expr {$hold_margin + (9.447)}] $clocks
 }

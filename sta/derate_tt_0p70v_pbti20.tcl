@@ -23,6 +23,9 @@ set_timing_derate -late -cell_delay -fall 1.0553 [get_lib_cells */DFFLQNx2_ASAP7
 # DHLx1_ASAP7_75t_R, output rise 1.1665, fall 1.1294
 set_timing_derate -late -cell_delay -rise 1.1665 [get_lib_cells */DHLx1_ASAP7_75t_R]
 set_timing_derate -late -cell_delay -fall 1.1294 [get_lib_cells */DHLx1_ASAP7_75t_R]
+# ICGx2_ASAP7_75t_R, output rise 1.1917, fall 1.0576
+set_timing_derate -late -cell_delay -rise 1.1917 [get_lib_cells */ICGx2_ASAP7_75t_R]
+set_timing_derate -late -cell_delay -fall 1.0576 [get_lib_cells */ICGx2_ASAP7_75t_R]
 
 # CLOCK UNCERTAINTY
 # Call after create_clock with the design's own margins in ps. set_clock_uncertainty needs

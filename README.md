@@ -37,7 +37,7 @@ A release characterises the cells built so far (`RELEASE_CELLS` in `figard/corne
 
 Each step can also be run alone (`make release-characterise`, `release-verify`, `release-map`, `release-derate`, `release-signoff`, `release-report`). The characterisation resumes from `build/cache` after a kill, and a corner with any failed point is left out of the written library, with the pending row that names it printed at the end. `make release-derate` writes the derate scripts to `sta/`, and `make release-report` writes `reports/derate.md` from its report and `reports/release.md` with the commit, command, exit status, wall and core time of each step and signoff's items per check and corner. The records of a step first run from an empty cache may be moved to `build/release/cold/` before the step is resumed, and the report lists them beside it. The report also compares every fresh setup and hold table at the nominal supply with the kit's own, and fails where a table differs by more than 3 ps at any entry and `doc/kit_constraints.rst` holds no explanation of it.
 
-The release of `reports/release.md` (INVx1, NAND2xp33, DFFHQNx1, DFFLQNx2 and DHLx1) was built on six cores at commit 6caf1d0, whose changed benches invalidated the cached runs of every sequential cell. It took 6.08 core-hours and 62.5 minutes to characterise, 4.63 core-hours and 47 minutes to verify and 0.23 core-hours for signoff. DHLx1's setup and hold were then searched again on a finer grid at commit 4f6d86c (1.51 core-hours to characterise, 0.90 to verify), and the report shows the steps resumed from that cache. The map and derate steps take seconds. That is about 1.5 hours on 8 cores and about 6 hours on 2.
+The release of `reports/release.md` (INVx1, NAND2xp33, DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2) was characterised from an empty cache, because the nodeset start changed the key of every run. It ran 22 minutes on five cores at commit 004b609, was stopped and resumed on eight cores at commit 1570d49 for about 50 minutes, and was resumed at commit 453fc2b for one ICGx2 job that ngspice had stopped. Verify took 58 minutes and 6.36 core-hours on eight cores, and signoff 0.30 core-hours. The simulations of the characterisation and verify logged 16.2 core-hours together, so the characterisation took about 10. The map and derate steps take seconds. That is about 2.2 hours on 8 cores and about 8.5 hours on 2.
 
 Liberty files are written as `build/lib/CORNER/CELL.lib` with the library name `figard_CELL_CORNER`.
 

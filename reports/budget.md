@@ -153,6 +153,26 @@ A latch's hold trial has no output edge to interpolate on, so its search closes 
 
 `make release JOBS=6` ran on a worktree of commit 6caf1d0, pinned to six cores, resuming from the cache of the previous release. The benches of this issue changed `figard/measure/sequential.py`, which is part of every sequential run's key, so DFFHQNx1 was simulated again in full and only INVx1 and NAND2xp33 came from the cache. The characterisation took 62.5 min and 6.08 core-hours (21,634 s user and 244 s system) and wrote all 150 libraries, and verify took 47.0 min and 4.63 core-hours. Verify missed four points of DHLx1 by 3.04 to 3.41 ps (`doc/design_review.rst`, L1), so the latch's setup and hold gained slews, and the release was resumed at commit 4f6d86c. That run searched DHLx1's setup and hold again in 15.2 min and 1.51 core-hours, and verify took 9.5 min and 0.90 core-hours. `reports/release.md` shows a last resumption at commit cf65ba2 on a clean tree, in which the characterisation simulated 961 of its 142,835 runs again, as in every resumption so far, and verify took 103 s. Over both runs the simulations of DFFLQNx2 took 4.16 core-hours and those of DHLx1 4.96, characterisation and verify together, against 3.18 core-hours for DFFHQNx1's characterisation alone in the build of commit 85def54. DFFLQNx2 is an x2 cell whose constraint searches run at 1.44 fF, and DHLx1's runs are short but its hold searches close by bisection and its setup now has 144 points a table.
 
+## Release with ICGx2
+
+The nodeset start changed every run's key, so the release of `reports/release.md` was characterised from an empty cache. `make release JOBS=5` ran on a clean worktree of commit 004b609, pinned to five cores while CI ran on the other two, and was stopped after 22 min (406 of 2,310 jobs) to continue on eight cores. `make release JOBS=8` then resumed it at commit 1570d49, which also let verify search the clock gate's high pulse with the gate enabled only. Its characterisation took about 50 min by the console log, and its step record was overwritten by the next resumption. One job of ICGx2 at `tt_0p70v_pbti10` failed there, because ngspice stopped an SE setup trial on "Timestep too small" 4e-25 s before its stop time. The release was resumed once more at commit 453fc2b, which runs such a trial again 1 fs later. That resumption characterised the corner in 171 s, verify took 57.7 min and 6.36 core-hours (22,608 s user and 298 s system), and signoff 0.30 core-hours. All 180 libraries were written, verify passed and signoff gave SIGNOFF PASS.
+
+Over all three runs the workers logged 290,169 simulations and 16.18 core-hours, characterisation and verify together:
+
+| cell | runs | core-hours |
+|---|---|---|
+| INVx1 | 2,424 | 0.03 |
+| NAND2xp33 | 7,473 | 0.17 |
+| DFFHQNx1 | 49,320 | 3.26 |
+| DFFLQNx2 | 50,473 | 4.15 |
+| DHLx1 | 89,021 | 3.21 |
+| ICGx2 | 90,937 | 5.23 |
+| timed path | 521 | 0.13 |
+
+ICGx2 has eight setup and hold tables against DFFHQNx1's four, and its disabled trials close by bisection. Its aged points took 3.43 to 4.15 trials (setup and hold) and 2.78 to 3.81 (pulse width), which the row `release1:speed:aged-later-cells` lists. `figard budget --build build` gave the figures of this section and of the row.
+
+Verify's worst constraint point was ICGx2's ENA `setup_rising` `fall_constraint` at `tt_0p50v_both44` and 240 ps / 240 ps, printed as -3.00 ps against the bound of 3 ps. It passed, with no margin to speak of at that point.
+
 ## DFFHQNx1's nbti44 and pbti44 in the release
 
 CI now builds DFFHQNx1 at `tt_0p70v_fresh`, `tt_0p70v_both44` and `tt_0p50v_both44` only. Its `tt_0p70v_nbti44` and `tt_0p70v_pbti44` are characterised, verified and signed off in the release run, which builds every cell at all 30 corners. INVx1 and NAND2xp33 stay at both corners. The exception is `RELEASE_ONLY` in `figard/corners.py`, and the default cells of `figard characterise`, `verify`, `derate` and `map` follow it corner by corner.
@@ -161,8 +181,8 @@ We made the trade for the reason given in row R21 of the design review. CI took 
 
 | figure | value | source |
 |---|---|---|
-| CI time saved by leaving out DFFHQNx1 at `tt_0p70v_nbti44` and `tt_0p70v_pbti44` | about 11 min on two cores | estimate of the Figard architecture (section Verification) and of the design review (R21), not measured |
-| CI wall time on two cores with this sample and ICGx2 | not measured yet | to be taken from the next `.ci/run` on two cores |
+| CI time saved by leaving out DFFHQNx1 at `tt_0p70v_nbti44` and `tt_0p70v_pbti44` | about 11 min on two cores | estimate of the Figard architecture (section Verification) and of the design review (R21), not measured on its own |
+| CI wall time on two cores with this sample and ICGx2 | 34 min 14 s | `.ci/run` of commit 2be5684 (section ICGx2 in CI) |
 
 These checks stay in CI:
 
@@ -182,19 +202,37 @@ These checks move to the release:
 
 `figard verify` names each corner where the path's cells are not built in its report, and `--require-derates --require-paths` still fails without playback at an nbti, a pbti and a both corner, without an Eq. 3 set, or without the script check or the timed path at a corner where the path's cells are built.
 
+## ICGx2 in CI
+
+`.ci/run` on a clean clone of commit 2be5684, pinned to two cores with HOME empty and starting with no cache, ended in SIGNOFF PASS for `signoff/figard.toml` (with the four planted faults caught), `signoff/figard-modes.toml` and `signoff/figard-small.toml` after 34 min 14 s. 1,515 tests passed. The release build of commit 453fc2b ran `make release JOBS=8` pinned to the other six cores throughout. The parts, from the times of the files each left, against the run of commit ce6219b in section DFFLQNx2 and DHLx1 in CI:
+
+| part | wall, ce6219b | wall, 2be5684 |
+|---|---|---|
+| set-up | 0.5 min | 0.9 min |
+| characterise, sample, nbti and pbti corners and Eq. 3 corners | 14.6 min | 7.4 min |
+| characterise, small sample | 4.0 min (two cells) | 6.5 min (three cells) |
+| map | 0.1 min | 0.1 min |
+| verify, sample with playback, Eq. 3, the derate script check and the timed path | 8.8 min | 4.4 min |
+| verify, small sample | 2.2 min | 2.7 min |
+| derate and shift proof | 0.1 min | 0.2 min |
+| unit and simulation tests | 8.0 min (1,272) | 10.2 min (1,515) |
+| signoff | 1.9 min (two configurations) | 1.8 min (three configurations) |
+
+The sample's characterisation and verify took 10.6 min less. Both the trade of the section above and the trial cost levers of the section below act on those two parts, and the run does not separate them. ICGx2 added about 2.5 min to the small sample's characterisation and 0.5 min to its verify, and its two simulation tests (the short start against the full stimulus at `tt_0p50v_both44`, and the sweeps of one setup, one hold and the high pulse) about 2 min to the tests. In an earlier run of commit 004b609 on the same two cores the ICGx2 runs logged 530 core-seconds of simulation, characterisation and the part of verify that ran before verify stopped on the high pulse (fixed in commit 1570d49).
+
 ## Against the targets
 
 - Trials a point: 3.99 cold against at most 8, and 4.24 for the fresh corners predicted from 0.70 V against at most 5, are met. The aged points take 3.01 against at most 3. Setup and hold meet it (2.73 to 2.85) and pulse width does not (3.50 to 5.23), so the row `release1:speed:aged-pulse` stands with these figures.
 - DFFHQNx1 at all 30 corners took 3.18 core-hours of simulation against 3, so the row `release1:speed:dffhqnx1` stands.
-- A setup trial took 0.41 s at the aged 0.50 V corners against 0.45 s, and 0.43 s at the aged 0.70 V corners against 0.35 s (0.32 s fresh). The row `release1:speed:trial` stands with these figures.
-- CI ended after 40 min 13 s on two cores (commit ce6219b) against at most 45, with DFFLQNx2 and DHLx1 at `tt_0p70v_fresh`. The run of commit 9a59eb1, before the two cells joined, took 29 min 18 s.
+- A setup trial of DFFHQNx1 took 0.41 s at the aged 0.50 V corners against 0.45 s, and 0.43 s at the aged 0.70 V corners against 0.35 s (0.32 s fresh), in the release build of commit 85def54. In the release of commit 453fc2b, with the nodeset start and eight workers on eight cores, it took 0.239 s and 0.184 s (0.163 s fresh), over the runs of its characterisation and verify together as `figard budget` reports them, so the row `release1:speed:trial` is closed.
+- CI ended after 34 min 14 s on two cores (commit 2be5684) against at most 45, with DFFLQNx2, DHLx1 and ICGx2 at `tt_0p70v_fresh` and DFFHQNx1 no longer at `tt_0p70v_nbti44` and `tt_0p70v_pbti44`. It took 40 min 13 s at commit ce6219b with DFFLQNx2 and DHLx1, and 29 min 18 s at commit 9a59eb1 before they joined.
 - On eight cores the characterisation of the three cells at 30 corners takes about 26 min (3.41 core-hours), and on two about 1 h 45 min. `reports/release.md` adds verify and signoff.
 
 ## Trial cost levers
 
 Every clock-to-output run, trial and settled run with the short start now carries a `.nodeset` next to the `.ic` on its storage and floating nodes. The voltages come from one run a start condition (cell, corner, stored state, clock, data and side levels, floating-node voltages, but not the load, slews or edge times), which finds the operating point with the plain `.ic` start and reads every circuit node at time zero. That run is cached and memoised in the worker like the start history, and the rendered deck holds its values, so the cache key covers them. With the nodeset, ngspice reaches the operating point without gmin stepping. The settled run of a constraint point takes its window from the settled run that its job measured last, 1.5 times that run's clock-to-output plus transition, and the stretch retry stays. The first settled run of a job keeps the window of `settle_ps`, and a settled run that differs from one measured before in its window alone is not run again.
 
-We measured both levers on DFFHQNx1 setup_rising, rise_constraint, at 0.72 fF. Each round ran one `figard.constraints.setup_hold_job` a corner, through `jobs.run_all`, over rows 0, 3 and 6 of the 7 x 7 grid (21 points), on one worker with an empty cache, first with the `figard` package as last committed and then with the working tree of 20 December 2026, which has both levers. We ran nine rounds. Seconds are those each run logged in `runs.csv`, and a run whose data edge is parked counts as a settled run. The table gives the median over the rounds of each round's mean. The machine was shared, and the mean of the same code varied by up to half between rounds.
+We measured both levers on DFFHQNx1 setup_rising, rise_constraint, at 0.72 fF. Each round ran one `figard.constraints.setup_hold_job` a corner, through `jobs.run_all`, over rows 0, 3 and 6 of the 7 x 7 grid (21 points), on one worker with an empty cache, first with the `figard` package of commit b53c9e1 and then with the working tree of 20 December 2026, which has both levers as commit 004b609 holds them. We ran nine rounds. Seconds are those each run logged in `runs.csv`, and a run whose data edge is parked counts as a settled run. The table gives the median over the rounds of each round's mean. The machine was shared, and the mean of the same code varied by up to half between rounds.
 
 | bench | corner | s a trial, before / after | s a settled run, before / after | settled runs, before / after | trials a point, before / after | core s a point, before / after |
 |---|---|---|---|---|---|---|
