@@ -74,6 +74,35 @@ The settled run of a constraint point takes its window from the settled run that
 
 Every edge of a sequential stimulus starts and ends on a 1 fs grid. DHLx1 at ``tt_0p70v_fresh`` stopped on "timestep too small" in one hold trial whose clock ramp started 35 as after a time point of the solver, and ran with the start moved by 0.1 fs or more. ICGx2 at ``tt_0p70v_pbti10`` stopped the same way in one SE setup trial (SE slew 10 ps, CLK slew 80 ps) at its stop time, 4e-25 s short of it, so a search trial that stops on "Timestep too small" runs once more 1 fs later, a two-hundredth of the search's resolution, and fails if it stops again. Any other ngspice error fails the trial at once.
 
+Histories
+---------
+
+The floating stack nodes remember what the cell did before the run, and at 0.50 V a setup or hold moves with that memory by several ps. Each cell description lists the histories that its setup, hold and pulse-width tables are searched under, and every entry holds the largest answer over them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - history
+     - how the run starts
+     - searched for
+   * - ``same``
+     - the initialising cycle above. A latch or clock gate that starts open is first closed on the state the run starts from, then opened again one wait (the larger of 400 ps and 1.5 settle times at 1 fF) before the run
+     - every bench, and every constraint table
+   * - ``settled``
+     - the inputs held at the run's first levels until every floating node has settled. The floating nodes get no ``.ic`` and take the DC operating point of the start
+     - the constraint tables of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2
+   * - ``other``
+     - as ``same``, but the closed phase holds the other state, and the data moves to its first level while the latch is closed
+     - the constraint tables of DHLx1 and ICGx2 whose trials start with the latch open, which leaves out DHLx1's pulse and ICGx2's low pulse
+
+A settled start is the limit of a clock stopped at the run's first level, as a clock gate or a wait during a voltage switch leaves it. The nodes take hundreds of ns to get there. DHLx1's setup with D falling at 320 / 320 ps and ``tt_0p50v_both44`` was 129.02 ps under ``same``, 134.87, 138.54 and 139.86 ps with the latch held open 10 ns, 100 ns and 1 us before the run (the history run at a 20 ps time step, the trials at 2 ps), and 139.86 ps settled. ngspice stopped on a singular matrix in some of these operating points, in DFFHQNx1's at 0.50 V and 44 mV when solved free and in ICGx2's high pulse there when solved from the floating voltages of ``same``. A settled operating point is therefore solved free and, where ngspice stops, once more from those voltages, and a second stop fails the run.
+
+A flop reaches no closed phase that held the other state, because its master holds the stored state through the phase before every edge, so the cell reader refuses ``other`` for it. Which histories a cell lists comes from ``reports/history_study.md``, made by ``figard history-study`` at ``tt_0p70v_fresh`` and ``tt_0p50v_both44``. It searches every constraint table under every history that the cell's logic reaches, at the first, middle and last slews of both axes, and lists ``same`` and then, while some history needs more than the search's 0.2 ps over all those listed at some point, the one that needs most. ``tests/test_historystudy.py`` holds every description to the committed study.
+
+Each point is searched first under the history that needed most at the same point at the nearest earlier corner, else at the point before it in the job, else under the first listed. Every other history gets its own settled run and one trial at that answer, and is searched from that answer with a 1 ps first step only where the trial fails. ``figard verify`` does the same at its unseen points, and searches each data value and history of a pulse-width point in full. ``tests/test_latch_history.py`` compares DHLx1's setup with D falling at 160 / 320 ps and ``tt_0p50v_both44`` with a sweep on a hand-written deck in which the latch has been open on the old value since the operating point, measured with ngspice's ``meas``.
+
+The settled start does not bound every open time. At ``tt_0p50v_both44`` ICGx2's SE setup with the pin falling at 5 / 320 ps needs 82.0 ps under ``same``, 91.5, 98.1 and 102.1 ps with the latch held open 10 ns, 100 ns and 1 us, and 99.1 ps settled, because N_M3_s passes 0.492 V at 1 us on its way to the 0.455 V of the operating point. That miss stands on ``signoff/pending``.
+
 Setup, hold and pulse width
 ---------------------------
 
@@ -154,16 +183,18 @@ A release searches each cell's constraint tables cold only at the fresh nominal 
      - the fresh 0.70 V table
      - the plane of this corner's searched neighbours plus the 0.70 V answer's departure from the plane through the same neighbours, times the ratio of the settled clock-to-output at the two supplies; for a point with no neighbours the 0.70 V answer times that ratio
      - a tenth of the change from 0.70 V, at least 0.5 ps
-   * - 10 mV
-     - the fresh answer of the same supply
-     - the fresh answer
-     - 0.5 ps
+   * - 10 mV, or any aged corner with one lower shift built
+     - the one lower shift of the same supply and mode, fresh counting as 0 mV
+     - its answer times the ratio of the settled clock-to-output here to that there; an earlier pulse width on its floor stays on the floor
+     - a tenth of the predicted change, at least 0.5 ps
    * - 20 mV and 44 mV
      - the two highest lower shifts of the same supply and mode, fresh counting as 0 mV
      - linear extrapolation in the shift
      - half the change between the two, at least 0.5 ps; once a neighbour has been searched at this corner, its miss (found less predicted), at least 0.5 ps
 
-An aged prediction then adds the residual (found less predicted) of the point searched before it in the same row, else the same column, at this corner. At 10 mV its first step becomes half that residual, at least 0.5 ps. The residual is taken against the prediction before any residual, so a constant offset is carried from point to point rather than alternating.
+An aged prediction then adds the residual (found less predicted) of the point searched before it in the same row, else the same column, at this corner. Where one lower shift predicts, its first step becomes half that residual, at least 0.5 ps. The residual is taken against the prediction before any residual, so a constant offset is carried from point to point rather than alternating.
+
+The ratio carries a large aging step. DFFHQNx1's high pulse at a CLK slew of 5 ps needs 81.86 ps at ``tt_0p50v_fresh`` and 127.14 ps at ``tt_0p50v_both44``. Built without the 10 and 20 mV corners at commit 9aa232c, the 44 mV search started from the fresh answer with a 0.5 ps step, doubled six times to 113.86 ps with every trial failed, and left the corner out (``doc/design_review.rst``, H6). A constraint near zero still brackets with the 0.5 ps floor on the step (DFFHQNx1's hold fall at 80 / 5 ps moves from -0.60 ps fresh to +1.16 ps at ``tt_0p50v_pbti10``). A pulse width on its floor says nothing of the ratio, so it is predicted on the floor, at the fresh lower supplies too.
 
 Where the slope of the excess (clock-to-output less its target, against the offset) is known from the same point at the nearest earlier corner, or else from the point searched before it at this corner, the first step is read off the first trial. It goes to where that trial's excess and the slope put the answer, and 0.05 ps past it, provided that lies within four plain first steps. A prediction places the first trials only, so every answer still rests on a passing and a failing trial 0.2 ps apart. A needed job that failed is passed as missing, and the job predicts from what remains, or searches cold.
 

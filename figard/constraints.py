@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 from figard import cells, jobs
 from figard.measure import MeasureError, SettleError
 from figard.measure.delay import STRETCHES
-from figard.measure.sequential import (captured, constraint_run, gate_enabled, pulse_floor, pulse_run,
+from figard.cells.description import HISTORIES
+from figard.measure.sequential import (captured, constraint_run, gate_enabled, histories, pulse_floor, pulse_run,
                                        pulse_values)
 from figard.measure.sequential import SettledRuns, sharing_settled_runs
 from figard.search import SearchError, Trial, least_passing
@@ -20,6 +21,9 @@ REFINE_PS = 0.8  # midpoint error that gives an interval its midpoint
 REFINE_PASSES = 3
 SLICE_ROWS = 4  # data-slew rows of a setup or hold table searched by one job
 SHIFT_STEP_SHARE = 0.5  # first step of an aged point, as a share of the change between its two previous shifts
+HISTORY_STEP_PS = 1.0  # first step of a history searched after another history's answer failed it
+RESIDUAL_SHARE = 0.5  # first step as a share of a neighbour's miss, where one earlier corner predicts
+FLOOR_TOLERANCE_PS = 1e-6  # an earlier pulse width this close to its floor sits on it
 TIMESTEP_STOP = "Timestep too small"
 RETRY_PS = 0.001
 TABLES = ("rise_constraint", "fall_constraint")
@@ -46,6 +50,7 @@ class Found:
     source: str = "cold"  # what predicted the points: cold, supply or shift
     slopes: dict = field(default_factory=dict)  # point -> excess against offset where the search closed
     worse: dict = field(default_factory=dict)  # pulse width: slew -> the data value that needed the wider pulse
+    histories: dict = field(default_factory=dict)  # point -> the history that needed the larger answer
 
 
 def judge(values, target):
@@ -144,6 +149,10 @@ def predict(answers, i, j, rows=None, columns=None):
     return None, None
 
 
+def _on_floor(value, floor):
+    return floor is not None and abs(value - floor) <= FLOOR_TOLERANCE_PS
+
+
 def _finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
@@ -179,6 +188,9 @@ class Prediction:
                 raise ValueError(f"an earlier search at {corner.name} is garbled: {job!r}")
             if not all(type(value) is int and value in (0, 1) for value in job.worse.values()):
                 raise ValueError(f"the earlier search at {job.corner.name} holds a data value that is not 0 or 1")
+            if not all(value in HISTORIES for value in job.histories.values()):
+                raise ValueError(f"the earlier search at {job.corner.name} holds a history that is not one of "
+                                 f"{', '.join(HISTORIES)}")
             for values in (job.answers, job.settled, job.slopes):
                 if not all(_finite(value) for value in values.values()):
                     raise ValueError(f"the earlier search at {job.corner.name} holds a value that is not a number")
@@ -202,25 +214,29 @@ class Prediction:
     def source(self):
         return "shift" if self.shifts else "supply" if self.supply is not None else "cold"
 
-    def base(self, point, settled, here=None, axes=None):
-        """(prediction, first step, carry) before the residual; the step is None where the residual should size it,
-        and carry is whether the residual of a neighbour applies."""
+    def base(self, point, settled, here=None, axes=None, floor=None):
+        """(prediction, first step, carry, share) before the residual; carry is whether the residual of a neighbour
+        applies, and share the part of that residual which sizes the first step."""
         if self.shifts:
-            known = [(job.corner.shift_mv, _at(job.answers, point)) for job in self.shifts]
-            known = [(shift, value) for shift, value in known if value is not None]
+            known = [(job, _at(job.answers, point)) for job in self.shifts]
+            known = [(job, value) for job, value in known if value is not None]
             if len(known) >= 2:
-                (first_shift, first), (second_shift, second) = known[-2:]
-                slope = (second - first) / (second_shift - first_shift)
+                (first_job, first), (second_job, second) = known[-2:]
+                second_shift = second_job.corner.shift_mv
+                slope = (second - first) / (second_shift - first_job.corner.shift_mv)
                 change = second - first
                 return (second + slope * (self.corner.shift_mv - second_shift),
-                        max(SMALLEST_STEP_PS, SHIFT_STEP_SHARE * abs(change)), True)
+                        max(SMALLEST_STEP_PS, SHIFT_STEP_SHARE * abs(change)), True, 1.0)
             if known:
-                return known[-1][1], None, True
+                job, value = known[-1]
+                return (*self.scaled(value, _at(job.settled, point), settled, floor), True, RESIDUAL_SHARE)
             return None
         if self.supply is not None:
             value, reference_delay = _at(self.supply.answers, point), _at(self.supply.settled, point)
             if value is None or not reference_delay or settled is None:
                 return None
+            if _on_floor(value, floor):
+                return floor, SMALLEST_STEP_PS, True, RESIDUAL_SHARE
             scale = settled / reference_delay
             step = max(SMALLEST_STEP_PS, STEP_SHARE * abs(scale * value - value))
 
@@ -231,27 +247,37 @@ class Prediction:
                 other, _ = predict({p: self.supply.answers[p] for p in here if p in self.supply.answers}, *point,
                                    *axes)
                 if local is not None and other is not None:
-                    return local + scale * (value - other), step, False
-            return scale * value, step, True
+                    return local + scale * (value - other), step, False, RESIDUAL_SHARE
+            return scale * value, step, True, RESIDUAL_SHARE
         return None
 
+    @staticmethod
+    def scaled(value, earlier_delay, settled, floor):
+        """(prediction, first step) from a single earlier shift: its answer times the ratio of the settled
+        clock-to-output here to that there, stepping a tenth of the predicted change. An answer on its floor stays
+        there, and without both settled delays the answer is taken as it is."""
+        if _on_floor(value, floor):
+            return floor, SMALLEST_STEP_PS
+        if not earlier_delay or not settled:
+            return value, SMALLEST_STEP_PS
+        predicted = value * settled / earlier_delay
+        return predicted, max(SMALLEST_STEP_PS, STEP_SHARE * abs(predicted - value))
+
     def plan(self, point, neighbours, here=None, axes=None):
-        """A function of the settled clock-to-output giving (guess, first step), or (None, None) with no source."""
-        def guess(settled):
-            base = self.base(point, settled, here, axes)
+        """A function of the settled clock-to-output, and of the floor of a pulse width, giving (guess, first step),
+        or (None, None) with no source."""
+        def guess(settled, floor=None):
+            base = self.base(point, settled, here, axes, floor)
             if base is None:
                 return None, None
-            value, step, carry = base
+            value, step, carry, share = base
             self.bases[point] = value
             residual = next((self.residuals[n] for n in neighbours if n in self.residuals), None)
             if residual is not None and carry:
+                # the neighbour's miss, not the change the prediction spans, says how far off the guess is
                 value += residual
-                if step is None or self.supply is not None:
-                    step = max(SMALLEST_STEP_PS, 0.5 * abs(residual))
-                elif self.shifts:
-                    # the neighbour's miss, not the change between shifts, says how far off the guess is
-                    step = max(SMALLEST_STEP_PS, abs(residual))
-            return value, SMALLEST_STEP_PS if step is None else step
+                step = max(SMALLEST_STEP_PS, share * abs(residual))
+            return value, step
         return guess
 
     def found(self, point, value):
@@ -266,6 +292,10 @@ class Prediction:
     def worse(self, point):
         """The data value that needed the wider pulse at this slew at the nearest earlier corner, or None."""
         return next((job.worse[point] for job in self.nearest if point in job.worse), None)
+
+    def history(self, point):
+        """The history that needed the larger answer at this point at the nearest earlier corner, or None."""
+        return next((job.histories[point] for job in self.nearest if point in job.histories), None)
 
     def slope(self, point, here, neighbours):
         """Slope of the excess where the search closed: at this point at the nearest earlier corner, else at the
@@ -306,19 +336,45 @@ def search_point(execute, make_trial, target, guess, step, where, floor=None, sl
     return Point(answer.value, answer.runs, slope=answer.slope)
 
 
-def setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
-                     guess=None, change=None, full=False, plan=None, slope=None):
-    """Setup or hold at one pair of slews; rise_constraint has the data rising."""
+def _after(history):
+    return "" if history is None else f", history {history}"
+
+
+def _setup_hold_trials(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, full,
+                       history):
+    """Where, runner, settled capture and a trial maker for one setup or hold point."""
     data_rising = table_name == "rise_constraint"
     where = (f"{description.cell} {constraint.timing_type} {table_name} at {corner.name}, "
-             f"{constraint.pin} slew {data_slew:g} ps, {constraint.related_pin} slew {clock_slew:g} ps")
+             f"{constraint.pin} slew {data_slew:g} ps, {constraint.related_pin} slew {clock_slew:g} ps"
+             f"{_after(history)}")
     execute = jobs.runner().execute
 
     def run(offset, stretch=1, ref=None):
         return constraint_run(setup, description, constraint, corner, data_rising, data_slew, clock_slew, offset, load,
-                              reference=ref, stretch=stretch, full=full)
+                              reference=ref, stretch=stretch, full=full, history=history)
 
     settled = reference(execute, lambda stretch, nearby=None: run(None, stretch, ref=nearby), where)
+    return where, execute, settled, run
+
+
+def setup_hold_passes(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, offset,
+                      history=None):
+    """Whether one setup or hold trial at this offset passes, which bounds the answer from above."""
+    where, execute, settled, run = _setup_hold_trials(setup, description, constraint, corner, table_name, data_slew,
+                                                      clock_slew, load, False, history)
+    judged = verdict(description, constraint, table_name)
+    try:
+        return judged(run_trial(execute, lambda trial_offset: run(trial_offset, ref=settled), offset),
+                      (1 + PUSHOUT) * settled[0]).passed
+    except MeasureError as error:
+        raise type(error)(f"{where}, trial at {offset:.3f} ps: {error}") from None
+
+
+def setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
+                     guess=None, change=None, full=False, plan=None, slope=None, history=None):
+    """Setup or hold at one pair of slews under one history; rise_constraint has the data rising."""
+    where, execute, settled, run = _setup_hold_trials(setup, description, constraint, corner, table_name, data_slew,
+                                                      clock_slew, load, full, history)
     step = None
     if plan is not None:
         planned, step = plan(settled[0])
@@ -335,25 +391,25 @@ def setup_hold_point(setup, description, constraint, corner, table_name, data_sl
     return Point(point.value, point.runs, settled[0], point.slope)
 
 
-def _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value, load, full):
+def _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value, load, full, history):
     """Where, runner, settled capture and a trial maker for one pulse-width point."""
     high = table_name == "rise_constraint"
     where = (f"{description.cell} min_pulse_width {table_name} at {corner.name}, "
-             f"{constraint.related_pin} slew {slew:g} ps, {constraint.data} = {data_value}")
+             f"{constraint.related_pin} slew {slew:g} ps, {constraint.data} = {data_value}{_after(history)}")
     execute = jobs.runner().execute
 
     def run(width, stretch=1, ref=None):
         return pulse_run(setup, description, constraint, corner, high, data_value, slew, width, load, reference=ref,
-                         stretch=stretch, full=full)
+                         stretch=stretch, full=full, history=history)
 
     settled = reference(execute, lambda stretch, nearby=None: run(None, stretch, ref=nearby), where)
     return where, execute, settled, run
 
 
-def pulse_passes(setup, description, constraint, corner, table_name, slew, data_value, load, width):
+def pulse_passes(setup, description, constraint, corner, table_name, slew, data_value, load, width, history=None):
     """Whether one pulse of this width passes, which bounds the narrowest one from above."""
     where, execute, settled, run = _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value,
-                                                 load, False)
+                                                 load, False, history)
     judged = pulse_verdict(description, constraint, table_name, data_value)
     try:
         return judged(run_trial(execute, lambda trial_width: run(trial_width, ref=settled), width),
@@ -363,14 +419,15 @@ def pulse_passes(setup, description, constraint, corner, table_name, slew, data_
 
 
 def pulse_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess=None, change=None,
-                full=False, plan=None, slope=None):
-    """Narrowest clock pulse at one slew with one data value; rise_constraint is the high pulse."""
+                full=False, plan=None, slope=None, history=None):
+    """Narrowest clock pulse at one slew with one data value under one history; rise_constraint is the high
+    pulse."""
     floor = pulse_floor(setup, slew, table_name == "rise_constraint")
     where, execute, settled, run = _pulse_trials(setup, description, constraint, corner, table_name, slew, data_value,
-                                                 load, full)
+                                                 load, full, history)
     step = None
     if plan is not None:
-        planned, step = plan(settled[0])
+        planned, step = plan(settled[0], floor)
         guess = planned if planned is not None else guess
     if step is None and guess is None:
         guess = max(floor, 0.6 * settled[0])
@@ -383,6 +440,40 @@ def pulse_point(setup, description, constraint, corner, table_name, slew, data_v
                          max(guess, floor), step, where, floor=floor, slope=slope,
                          judged=pulse_verdict(description, constraint, table_name, data_value))
     return Point(point.value, point.runs, settled[0], point.slope)
+
+
+def worst_setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, order,
+                           guess=None, change=None, plan=None, slope=None, gaps=None, expected=None):
+    """(Point, history, gaps) of the history in `order` that needs the larger setup or hold at one pair of slews,
+    with the answer of each history searched less that of the first.
+
+    The first is searched, and each other gets a single trial at the answer so far and is searched only where that
+    trial fails. That search starts from the first answer plus the history's gap in `gaps`, else from `expected`
+    where it lies above the answer so far, else from the answer so far, whose trial it finds in the cache.
+    """
+    first, *others = order
+    point = setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, guess,
+                             change, plan=plan, slope=slope, history=first)
+    start = point.value
+    worst, runs, found_gaps = first, point.runs, {}
+    for other in others:
+        runs += 1
+        if setup_hold_passes(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
+                             point.value, other):
+            continue
+        if gaps and other in gaps:
+            other_guess = start + gaps[other]
+        elif expected is not None and expected > point.value:
+            other_guess = expected
+        else:
+            other_guess = point.value
+        found = setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
+                                 other_guess, HISTORY_STEP_PS / STEP_SHARE, slope=point.slope, history=other)
+        runs += found.runs - (1 if other_guess == point.value else 0)
+        found_gaps[other] = found.value - start
+        if found.value > point.value:
+            point, worst = found, other
+    return Point(point.value, runs, point.settled, point.slope), worst, found_gaps
 
 
 def slices(rows):
@@ -404,14 +495,24 @@ def setup_hold_job(setup, short_name, constraint_index, corner, table_name, cons
     rows = tuple(range(len(constrained))) if rows is None else tuple(rows)
     prediction = Prediction(corner, earlier)
     found = Found(corner, source=prediction.source)
+    searched = histories(description, constraint, table_name)
+    last = searched[0]  # the history that needed the larger answer at the point before
+    gaps = {}  # the last answer of each history searched in full less that of the first searched with it
     for i in rows:
         data_slew = constrained[i]
         for j, clock_slew in enumerate(related):
             neighbours = ((i, j - 1), (i - 1, j))
             plan = prediction.plan((i, j), neighbours, found.answers, (constrained, related)) if prediction else None
             guess, change = predict(found.answers, i, j, constrained, related)
-            point = setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
-                                     guess, change, plan=plan, slope=prediction.slope((i, j), found.slopes, neighbours))
+            earlier_worst = prediction.history((i, j))
+            first = earlier_worst if earlier_worst in searched else last
+            order = (first, *(history for history in searched if history != first))
+            point, last, found_gaps = worst_setup_hold_point(
+                setup, description, constraint, corner, table_name, data_slew, clock_slew, load, order, guess, change,
+                plan=plan, slope=prediction.slope((i, j), found.slopes, neighbours),
+                gaps={name: gap for (name, after), gap in gaps.items() if after == first})
+            gaps.update({(name, first): gap for name, gap in found_gaps.items()})
+            found.histories[(i, j)] = last
             prediction.found((i, j), point.value)
             found.answers[(i, j)] = point.value
             found.settled[(i, j)] = point.settled
@@ -448,51 +549,54 @@ def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, lo
     """
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
-    answers = {0: {}, 1: {}}  # data value -> slew -> width, or the worst width where this one was not searched
     prediction = Prediction(corner, earlier)
     found = Found(corner, source=prediction.source)
-    values = pulse_values(description, constraint, table_name)
-    worse = [values[0]]  # the data value that needed the wider pulse last
+    searched = histories(description, constraint, table_name)
+    variants = [(value, history) for value in pulse_values(description, constraint, table_name)
+                for history in searched]
+    answers = {variant: {} for variant in variants}  # slew -> width, or the worst width where not searched
+    worse = [variants[0]]  # the data value and history that needed the wider pulse last
 
-    # Only the wider of the two pulses is written, so the other data value is searched only where a
-    # single trial at the wider one's answer fails.
+    # Only the widest pulse is written, so each other data value and history is searched only where a single
+    # trial at the widest answer so far fails.
     def search(slew, guesses, neighbours):
-        earlier_worse = prediction.worse(slew)
-        first = worse[0] if earlier_worse not in values else earlier_worse
-        second = 1 - first
+        earlier_worse = (prediction.worse(slew), prediction.history(slew) or searched[0])
+        first = earlier_worse if earlier_worse in variants else worse[0]
         guess, change = guesses(first)
         plan = prediction.plan(slew, neighbours) if prediction else None
-        point = pulse_point(setup, description, constraint, corner, table_name, slew, first, load, guess, change,
-                            plan=plan, slope=prediction.slope(slew, found.slopes, neighbours))
+        point = pulse_point(setup, description, constraint, corner, table_name, slew, first[0], load, guess, change,
+                            plan=plan, slope=prediction.slope(slew, found.slopes, neighbours), history=first[1])
         found.runs.append(point.runs)
         found.settled[slew] = point.settled
         if point.slope is not None:
             found.slopes[slew] = point.slope
-        answers[first][slew] = answers[second][slew] = point.value
-        if second not in values:
-            found.worse[slew] = first
-            prediction.found(slew, point.value)
-            return point.value
-        if pulse_passes(setup, description, constraint, corner, table_name, slew, second, load, point.value):
+        for variant in variants:
+            answers[variant][slew] = point.value
+        widest, value = first, point.value
+        for other in variants:
+            if other == first:
+                continue
             found.runs[-1] += 1
-            worse[0] = found.worse[slew] = first
-            prediction.found(slew, point.value)
-            return point.value
-        guess, change = guesses(second)
-        plan = prediction.plan(slew, neighbours) if prediction else None
-        other = pulse_point(setup, description, constraint, corner, table_name, slew, second, load, guess, change,
-                            plan=plan)
-        found.runs[-1] += 1 + other.runs
-        answers[second][slew] = other.value
-        worse[0] = second if other.value > point.value else first
-        found.worse[slew] = worse[0]
-        prediction.found(slew, max(point.value, other.value))
-        return max(point.value, other.value)
+            if pulse_passes(setup, description, constraint, corner, table_name, slew, other[0], load, value,
+                            other[1]):
+                continue
+            guess, change = guesses(other)
+            plan = prediction.plan(slew, neighbours) if prediction else None
+            wider = pulse_point(setup, description, constraint, corner, table_name, slew, other[0], load, guess,
+                                change, plan=plan, history=other[1])
+            found.runs[-1] += wider.runs
+            answers[other][slew] = wider.value
+            if wider.value > value:
+                widest, value = other, wider.value
+        worse[0] = widest
+        found.worse[slew], found.histories[slew] = widest
+        prediction.found(slew, value)
+        return value
 
     worst = {}
     for i, slew in enumerate(slews):
-        def from_grid(data_value):
-            known = answers[data_value]
+        def from_grid(variant):
+            known = answers[variant]
             return predict({(k, 0): known[slews[k]] for k in range(i)}, i, 0, slews)
         worst[slew] = search(slew, from_grid, (slews[i - 1],) if i else ())
 
@@ -506,8 +610,8 @@ def pulse_job(setup, short_name, constraint_index, corner, table_name, slews, lo
                 continue
             checked.add(middle)
 
-            def between(data_value):
-                known = answers[data_value]
+            def between(variant):
+                known = answers[variant]
                 return (known[low] + known[high]) / 2, abs(known[high] - known[low])
             value = search(middle, between, (low, high))
             if abs(value - (worst[low] + worst[high]) / 2) > REFINE_PS:

@@ -5,7 +5,7 @@ from figard import cells, jobs, verify
 from figard.characterise import prepare
 from figard.constraints import PUSHOUT, judge, reference, verdict
 from figard.measure import MeasureError
-from figard.measure.sequential import constraint_run
+from figard.measure.sequential import constraint_run, histories
 
 PROBED = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
 
@@ -76,7 +76,7 @@ def _positive(name, value):
 
 # WORKER SIDE
 
-def trials(setup, short_name, number, corner, table_name, slews, load, offsets):
+def trials(setup, short_name, number, corner, table_name, slews, load, offsets, history=None):
     """The settled delay and transition and the measured values of the trial at each offset."""
     description = cells.load(short_name)
     constraint = description.constraints[number]
@@ -87,7 +87,7 @@ def trials(setup, short_name, number, corner, table_name, slews, load, offsets):
 
     def run(offset, stretch=1, settled=None):
         return constraint_run(setup, description, constraint, corner, table_name == "rise_constraint", data_slew,
-                              clock_slew, offset, load, reference=settled, stretch=stretch)
+                              clock_slew, offset, load, reference=settled, stretch=stretch, history=history)
 
     settled = reference(execute, lambda stretch: run(None, stretch), where)
     measured = []
@@ -101,7 +101,7 @@ def trials(setup, short_name, number, corner, table_name, slews, load, offsets):
 
 # PARENT SIDE
 
-def probe(short_name, timing_type, table_name, slews, offsets, corner, build, load=None, pin=None):
+def probe(short_name, timing_type, table_name, slews, offsets, corner, build, load=None, pin=None, history=None):
     """Run the characterisation's trial of one setup or hold entry at each offset, one worker, cached runs."""
     description = cells.load(short_name)
     number = constraint_of(description, timing_type, table_name, pin)
@@ -114,9 +114,13 @@ def probe(short_name, timing_type, table_name, slews, offsets, corner, build, lo
         raise ValueError(f"offsets {list(offsets)!r} are not a list of finite ps")
     load = verify.constraint_load(description) if load is None else load
     _positive("load", load)
+    searched = histories(description, constraint, table_name)
+    if history is not None and history not in searched:
+        raise ValueError(f"{short_name} {timing_type} {table_name} is searched after {' and '.join(searched)}, "
+                         f"not {history!r}")
 
     _, _, setup = prepare([short_name], build)
-    task = (trials, (setup, short_name, number, corner, table_name, tuple(slews), load, tuple(offsets)))
+    task = (trials, (setup, short_name, number, corner, table_name, tuple(slews), load, tuple(offsets), history))
     values, failures = jobs.run_all(build.context(), [task], 1)
     if failures:
         raise failures[0][1]
@@ -134,5 +138,6 @@ def probe(short_name, timing_type, table_name, slews, offsets, corner, build, lo
 
     source = constraint.pin if description.is_latch else constraint.related_pin
     heading = (f"{short_name} {constraint.pin} {timing_type} {table_name} at {corner.name}, {constraint.pin} slew "
-               f"{slews[0]:g} ps, {constraint.related_pin} slew {slews[1]:g} ps, load {load:g} fF")
+               f"{slews[0]:g} ps, {constraint.related_pin} slew {slews[1]:g} ps, load {load:g} fF, history "
+               f"{history or searched[0]}")
     return Probe(heading, f"{source} to {constraint.output}", settled, held, tuple(outcomes))

@@ -3,10 +3,10 @@ import math
 from figard import cells, derate, fit, jobs, path
 from figard.characterise import bench, grid, measure_point, prepare
 from figard.compare import ArcCheck, ArcRow, Check, Row
-from figard.constraints import STEP_SHARE, Point, pulse_point, setup_hold_point
+from figard.constraints import STEP_SHARE, Point, pulse_point, worst_setup_hold_point
 from figard.corners import MODES, parse
 from figard.measure import MeasureError
-from figard.measure.sequential import pulse_values
+from figard.measure.sequential import histories, pulse_values
 from figard.tables import table_value
 from figard.written import FIGURES, PULSE, library_path, read_arc_tables, read_constraint_tables
 
@@ -60,20 +60,25 @@ def unseen_points(index_1, index_2=()):
 # SEARCHES AND SIMULATIONS
 
 def setup_hold_task(setup, short_name, constraint_index, corner, table_name, point, load, guess):
+    """The larger setup or hold over the histories the table is searched under, as the table holds it."""
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
     data_slew, clock_slew = point
-    return setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, guess,
-                            FIRST_STEP_PS / STEP_SHARE)
+    found, _, _ = worst_setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew,
+                                         load, histories(description, constraint, table_name), guess,
+                                         FIRST_STEP_PS / STEP_SHARE, expected=guess)
+    return found
 
 
 def pulse_task(setup, short_name, constraint_index, corner, table_name, point, load, guess):
-    """The wider of the narrowest pulses with each data value the table is searched with, as the table holds it."""
+    """The widest of the narrowest pulses with each data value and history the table is searched with, as the
+    table holds it."""
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
     found = [pulse_point(setup, description, constraint, corner, table_name, point[0], data_value, load, guess,
-                         FIRST_STEP_PS / STEP_SHARE)
-             for data_value in pulse_values(description, constraint, table_name)]
+                         FIRST_STEP_PS / STEP_SHARE, history=history)
+             for data_value in pulse_values(description, constraint, table_name)
+             for history in histories(description, constraint, table_name)]
     return Point(max(p.value for p in found), sum(p.runs for p in found))
 
 

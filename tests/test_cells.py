@@ -477,3 +477,35 @@ def test_every_constrained_pin_changes_the_next_state_under_its_side_state(short
         assert set(values) | {pin} == {p.name for p in d.inputs}, constraint
         assert logic.evaluate(d.next_state, {**values, pin: 0}) != logic.evaluate(d.next_state, {**values, pin: 1}), \
             (short, constraint.timing_type, pin, constraint.side)
+
+
+# HISTORIES
+# A flop's master holds its stored state through the phase before every edge, so no input sequence leaves it a
+# closed phase that held the other state; a latch or clock gate reaches both.
+
+def test_a_cell_without_histories_has_the_same_one():
+    assert cells.load("DFFHQNx1").histories[0] == "same"
+    assert cells.load("INVx1").histories == ("same",)
+
+
+def test_a_flop_that_lists_the_other_state_is_refused(tmp_path):
+    text = re.sub(r"\nhistories = \[[^\]]*\]\n", '\nhistories = ["same", "other"]\n', _flop_text())
+    _fails(tmp_path, text, "a flop reaches no closed phase that held the other state")
+
+
+def test_a_latch_may_list_the_other_state(tmp_path):
+    text = _latch_text()
+    text = re.sub(r"\nhistories = \[[^\]]*\]\n", "\n", text).replace("\n[latch]", '\nhistories = ["same", "other"]\n\n[latch]')
+    assert cells.load_file(_write(tmp_path, text, "DHLx1")).histories == ("same", "other")
+
+
+@pytest.mark.parametrize("value", ['["settled", "same"]', '["same", "same"]', '["same", "older"]', '[]', '"same"',
+                                   '["same", 1]'])
+def test_garbled_histories(tmp_path, value):
+    text = re.sub(r"\nhistories = \[[^\]]*\]\n", "\n", _latch_text())
+    _fails(tmp_path, text.replace("\n[latch]", f"\nhistories = {value}\n\n[latch]"), "histories", "DHLx1")
+
+
+def test_a_cell_without_floating_nodes_keeps_no_history(tmp_path):
+    text = _nand_text().replace("\n[[pin]]", '\nhistories = ["same", "settled"]\n\n[[pin]]', 1)
+    _fails(tmp_path, text, "no floating nodes keeps nothing", "NAND2xp33")

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -7,7 +8,7 @@ from figard.constraints import Point, judge, judge_held, predict, reference, sea
 from figard.measure import MeasureError, SettleError
 from figard.measure.delay import STRETCHES, Setup, ramp_ps
 from figard.measure.sequential import StartError, pulse_floor
-from figard.search import TOLERANCE_PS, Trial
+from figard.search import TOLERANCE_PS, SearchError, Trial, least_passing
 from figard.spice.session import SpiceError
 
 
@@ -205,6 +206,12 @@ def test_ramp_needs_equal_rising_and_falling_thresholds():
 
 # PULSE-WIDTH TABLE
 
+def _one_history(monkeypatch):
+    """The flop as if it listed its first history alone, so that a job varies the data value only."""
+    original = cells.load
+    monkeypatch.setattr(constraints.cells, "load", lambda name: replace(original(name), histories=("same",)))
+
+
 def _pulse_job(monkeypatch, curve, extra=lambda slew: -1.0):
     """pulse_job over three slews with fake searches: data 0 needs curve(slew), data 1 that plus extra(slew)."""
     calls, checks = [], []
@@ -213,16 +220,18 @@ def _pulse_job(monkeypatch, curve, extra=lambda slew: -1.0):
         return curve(slew) + extra(slew) * data_value
 
     def fake_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change,
-                   plan=None, slope=None):
+                   plan=None, slope=None, history=None):
         calls.append((slew, data_value))
         return Point(width(slew, data_value), 3, 50.0)
 
-    def fake_passes(setup, description, constraint, corner, table_name, slew, data_value, load, trial_width):
+    def fake_passes(setup, description, constraint, corner, table_name, slew, data_value, load, trial_width,
+                    history=None):
         checks.append((slew, data_value))
         return width(slew, data_value) <= trial_width
 
     monkeypatch.setattr(constraints, "pulse_point", fake_point)
     monkeypatch.setattr(constraints, "pulse_passes", fake_passes)
+    _one_history(monkeypatch)
     found = constraints.pulse_job(None, "DFFHQNx1", 2, corners.parse("tt_0p70v_fresh"), "rise_constraint",
                                   (10.0, 20.0, 40.0), 0.72)
     return constraints.pulse_table(found), found.runs, calls, checks
@@ -427,12 +436,13 @@ def test_setup_hold_job_searches_its_rows_with_the_earlier_answers(monkeypatch):
     calls = []
 
     def fake_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, guess=None,
-                   change=None, full=False, plan=None, slope=None):
+                   change=None, full=False, plan=None, slope=None, history=None):
         planned = plan(60.0) if plan else (None, None)
         calls.append((data_slew, clock_slew, planned))
         return Point(10.0 + data_slew + clock_slew / 100, 3, 60.0)
 
     monkeypatch.setattr(constraints, "setup_hold_point", fake_point)
+    _one_history(monkeypatch)
     slews = (5.0, 10.0, 20.0)
     fresh = _found("tt_0p50v_fresh", {(i, j): 1.0 for i in range(3) for j in range(3)})
     found = constraints.setup_hold_job(None, "DFFHQNx1", 0, corners.parse("tt_0p50v_both10"), "rise_constraint",
@@ -484,12 +494,13 @@ def test_pulse_search_starts_with_the_data_value_that_was_worse_before(monkeypat
     calls = []
 
     def fake_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change,
-                   plan=None, slope=None):
+                   plan=None, slope=None, history=None):
         calls.append((slew, data_value))
         return Point(30.0 + slew, 3, 50.0)
 
     monkeypatch.setattr(constraints, "pulse_point", fake_point)
     monkeypatch.setattr(constraints, "pulse_passes", lambda *arguments: True)
+    _one_history(monkeypatch)
     earlier = _found("tt_0p50v_fresh", {10.0: 40.0, 20.0: 50.0})
     earlier.worse = {10.0: earlier_worse, 20.0: 1 - earlier_worse}
     found = constraints.pulse_job(None, "DFFHQNx1", 2, corners.parse("tt_0p50v_both10"), "rise_constraint",
@@ -586,3 +597,179 @@ def test_another_ngspice_error_is_not_run_again():
     with pytest.raises(SpiceError, match="singular matrix"):
         constraints.run_trial(execute, lambda offset: offset, 12.0)
     assert asked == [12.0]
+
+
+# SINGLE EARLIER SHIFT
+# Where one earlier shift of the supply is built, its answer is scaled by the ratio of the settled clock-to-output
+# here to that there, and the first step is a tenth of the predicted change, at least 0.5 ps.
+
+@pytest.mark.parametrize("value, here, expected, step", [
+    (40.0, 75.0, 60.0, 2.0),
+    (10.0, 75.0, 15.0, 0.5),
+    (-0.60, 52.0, -0.624, 0.5),
+    (40.0, 45.0, 36.0, 0.5),
+])
+def test_a_single_earlier_shift_scales_by_the_settled_delay(value, here, expected, step):
+    earlier = [_found("tt_0p50v_fresh", {(0, 0): value}, {(0, 0): 50.0})]
+    _, (guess, first_step) = _plan("tt_0p50v_both44", earlier, settled=here)
+    assert guess == pytest.approx(expected)
+    assert first_step == pytest.approx(step)
+
+
+def test_a_single_shift_without_a_settled_delay_is_taken_as_it_is():
+    earlier = [_found("tt_0p50v_fresh", {(0, 0): 40.0})]
+    assert _plan("tt_0p50v_both44", earlier, settled=75.0)[1] == (40.0, constraints.SMALLEST_STEP_PS)
+
+
+# a pulse width on its floor (the slew) stays there; one just above it is scaled
+@pytest.mark.parametrize("value, expected", [(20.0, 20.0), (20.1, 30.15)])
+def test_a_pulse_width_on_its_floor_is_predicted_on_the_floor(value, expected):
+    earlier = [_found("tt_0p50v_fresh", {20.0: value}, {20.0: 50.0})]
+    prediction = constraints.Prediction(corners.parse("tt_0p50v_both44"), earlier)
+    guess, _ = prediction.plan(20.0, ())(75.0, 20.0)
+    assert guess == pytest.approx(expected)
+
+
+def test_a_fresh_supply_on_its_floor_is_predicted_on_the_floor():
+    earlier = [_found("tt_0p70v_fresh", {20.0: 20.0}, {20.0: 50.0})]
+    prediction = constraints.Prediction(corners.parse("tt_0p50v_fresh"), earlier)
+    assert prediction.plan(20.0, ())(100.0, 20.0) == (20.0, constraints.SMALLEST_STEP_PS)
+
+
+def _closes(guess, step, answer, floor=None):
+    found = least_passing(lambda offset: Trial(offset >= answer, None), guess, step, floor=floor)
+    assert answer <= found.value <= answer + TOLERANCE_PS
+    return found
+
+
+# DFFHQNx1's high pulse at CLK slew 5 ps and tt_0p50v_both44 is 127.14 ps against 81.86 ps at tt_0p50v_fresh; a
+# search from 45 ps below the answer with a 0.5 ps first step runs out of doublings, one with a tenth of the
+# predicted change closes.
+def test_a_search_45_ps_below_the_answer_closes_with_a_tenth_of_the_predicted_change():
+    earlier = [_found("tt_0p50v_fresh", {5.0: 81.86}, {5.0: 62.0})]
+    prediction = constraints.Prediction(corners.parse("tt_0p50v_both44"), earlier)
+    guess, step = prediction.plan(5.0, ())(90.0, 5.0)
+    assert step == pytest.approx(0.1 * (81.86 * 90.0 / 62.0 - 81.86))
+    _closes(guess, step, 127.14, floor=5.0)
+    _closes(127.14 - 45.0, step, 127.14, floor=5.0)
+    with pytest.raises(SearchError, match="no bracket"):
+        least_passing(lambda offset: Trial(offset >= 127.14, None), 127.14 - 45.0, constraints.SMALLEST_STEP_PS)
+
+
+# DFFHQNx1's hold fall at 80 / 5 ps and tt_0p50v_pbti10: fresh -0.60 ps, answer +1.16 ps
+def test_a_hold_near_zero_brackets_from_its_fresh_answer():
+    earlier = [_found("tt_0p50v_fresh", {(0, 0): -0.60}, {(0, 0): 50.0})]
+    guess, step = _plan("tt_0p50v_pbti10", earlier, settled=52.0)[1]
+    assert step == constraints.SMALLEST_STEP_PS
+    _closes(guess, step, 1.16)
+    _closes(-0.60, step, 1.16)
+
+
+# WORST HISTORY
+
+def _worst(monkeypatch, answers, order, gaps=None, expected=None):
+    """worst_setup_hold_point with fake searches: each history needs its answer, and passes a trial at or above."""
+    searched, tried = [], []
+
+    def fake_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, guess=None,
+                   change=None, full=False, plan=None, slope=None, history=None):
+        searched.append((history, guess))
+        return Point(answers[history], 4, 60.0 + len(searched), -1.0)
+
+    def fake_passes(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, offset,
+                    history=None):
+        tried.append((history, offset))
+        return answers[history] <= offset
+
+    monkeypatch.setattr(constraints, "setup_hold_point", fake_point)
+    monkeypatch.setattr(constraints, "setup_hold_passes", fake_passes)
+    found, worst, found_gaps = constraints.worst_setup_hold_point(None, None, None, None, "rise_constraint", 40.0,
+                                                                  40.0, 0.72, order, gaps=gaps, expected=expected)
+    assert found_gaps == {name: answers[name] - answers[order[0]] for name, _ in searched[1:]}
+    return found, worst, searched, tried
+
+
+def test_a_history_that_passes_at_the_first_answer_is_tried_once(monkeypatch):
+    found, worst, searched, tried = _worst(monkeypatch, {"same": 12.0, "other": 11.0}, ("same", "other"))
+    assert (found.value, found.runs, worst) == (12.0, 5, "same")
+    assert searched == [("same", None)] and tried == [("other", 12.0)]
+
+
+@pytest.mark.parametrize("order", [("same", "other"), ("other", "same")])
+def test_the_larger_of_two_unequal_histories_is_kept_in_both_orders(monkeypatch, order):
+    found, worst, searched, _ = _worst(monkeypatch, {"same": 12.0, "other": 18.5}, order)
+    assert (found.value, worst) == (18.5, "other")
+    if order[0] == "same":
+        # the second search starts from the first answer, whose trial it finds in the cache
+        assert searched == [("same", None), ("other", 12.0)] and found.runs == 4 + 1 + 3
+    else:
+        assert searched == [("other", None)] and found.runs == 5
+
+
+def test_every_history_after_the_first_is_checked(monkeypatch):
+    found, worst, _, tried = _worst(monkeypatch, {"same": 12.0, "other": 11.0, "settled": 13.0},
+                                    ("same", "other", "settled"))
+    assert (found.value, worst) == (13.0, "settled")
+    assert tried == [("other", 12.0), ("settled", 12.0)]
+
+
+def test_the_job_searches_first_the_history_that_was_worse_at_the_earlier_corner(monkeypatch):
+    order = []
+
+    def fake_worst(setup, description, constraint, corner, table_name, data_slew, clock_slew, load, histories,
+                   guess=None, change=None, plan=None, slope=None, gaps=None):
+        order.append(histories)
+        return Point(10.0, 3, 60.0), histories[-1], {}
+
+    monkeypatch.setattr(constraints, "worst_setup_hold_point", fake_worst)
+    fresh = _found("tt_0p50v_fresh", {(0, 0): 1.0, (0, 1): 1.0}, {(0, 0): 60.0, (0, 1): 60.0})
+    fresh.histories = {(0, 0): "other"}
+    found = constraints.setup_hold_job(None, "DHLx1", 0, corners.parse("tt_0p50v_both10"), "rise_constraint",
+                                       (5.0, 10.0), (5.0, 10.0), 0.72, (0,), [fresh])
+    listed = cells.load("DHLx1").histories
+    assert order[0][0] == "other"
+    assert order[1][0] == order[0][-1]  # the worse of the point before
+    assert set(order[0]) == set(listed)
+    assert found.histories == {(0, 0): order[0][-1], (0, 1): order[1][-1]}
+
+
+@pytest.mark.parametrize("histories", [{(0, 0): "older"}, {(0, 0): 1}])
+def test_a_garbled_earlier_history_fails(histories):
+    earlier = _found("tt_0p50v_fresh", {(0, 0): 40.0})
+    earlier.histories = histories
+    with pytest.raises(ValueError, match="history"):
+        constraints.Prediction(corners.parse("tt_0p50v_both10"), [earlier])
+
+
+# A history searched after another starts from the gap it showed at the point before, else from the table value
+# that verify checks, where that lies above the first answer.
+@pytest.mark.parametrize("gaps, expected, start", [({"other": 6.0}, None, 18.0), (None, 17.0, 17.0),
+                                                   (None, 11.0, 12.0), ({"settled": 4.0}, None, 12.0)])
+def test_a_later_search_starts_from_the_gap_or_the_expected_value(monkeypatch, gaps, expected, start):
+    found, worst, searched, _ = _worst(monkeypatch, {"same": 12.0, "other": 18.5}, ("same", "other"), gaps,
+                                       expected)
+    assert searched == [("same", None), ("other", start)]
+    assert found.runs == 4 + 1 + 4 - (1 if start == 12.0 else 0)
+
+
+# A pulse-width job tries every data value and history once at the widest answer so far, and writes the widest.
+def test_a_pulse_job_keeps_the_widest_history(monkeypatch):
+    calls, checks = [], []
+    extra = {"same": 0.0, "settled": 1.5, "other": -1.0}
+
+    def fake_point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change,
+                   plan=None, slope=None, history=None):
+        calls.append((slew, data_value, history))
+        return Point(30.0 + slew + extra[history], 3, 50.0)
+
+    def fake_passes(setup, description, constraint, corner, table_name, slew, data_value, load, width, history=None):
+        checks.append((slew, data_value, history))
+        return 30.0 + slew + extra[history] <= width
+
+    monkeypatch.setattr(constraints, "pulse_point", fake_point)
+    monkeypatch.setattr(constraints, "pulse_passes", fake_passes)
+    found = constraints.pulse_job(None, "ICGx2", 4, corners.parse("tt_0p70v_fresh"), "rise_constraint",
+                                  (10.0, 20.0), 1.44)
+    assert found.answers == {10.0: 41.5, 20.0: 51.5}
+    assert calls == [(10.0, 1, "same"), (10.0, 1, "settled"), (20.0, 1, "settled"), (15.0, 1, "settled")]
+    assert (10.0, 1, "other") in checks and found.histories == {10.0: "settled", 20.0: "settled", 15.0: "settled"}

@@ -187,7 +187,7 @@ def seeded(monkeypatch):
     asked = []
     monkeypatch.setattr(sequential, "history", lambda *arguments: _floating())
 
-    def operating_point(setup, description, stimulus, output, corner, floating=None):
+    def operating_point(setup, description, stimulus, output, corner, floating=None, seed=None):
         asked.append((stimulus, floating))
         return VOLTAGES
     monkeypatch.setattr(sequential, "operating_point", operating_point)

@@ -29,7 +29,7 @@ def _inline(context, tasks, count=None, weight=None):
 
 
 def _trial_offset(setup, description, constraint, corner, data_rising, constrained_ps, related_ps, offset_ps, load_ff,
-                  reference=None, stretch=1):
+                  reference=None, stretch=1, history=None):
     return offset_ps
 
 

@@ -157,7 +157,7 @@ def test_a_setup_job_measures_each_settled_run_once(monkeypatch):
     settled_runs = []
 
     def fake_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps, offset_ps, load_ff,
-                 reference=None, stretch=1, full=False):
+                 reference=None, stretch=1, full=False, history=None):
         return (related_ps, offset_ps, stretch, reference)
 
     def execute(run):

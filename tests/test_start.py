@@ -28,9 +28,10 @@ LOAD_FF = 0.72
 
 
 def searches(cell):
-    """(timing type, table, constrained slew, related slew, data value) of each search of a cell: both data edges
-    of setup and hold at 40 ps, and each pulse the kit gives, the high one storing 0 and the low one storing 1, off
-    the pulse floor at 10 ps."""
+    """(timing type, table, constrained slew, related slew, data value, history) of each search of a cell: both
+    data edges of setup and hold at 40 ps, and each pulse the kit gives, the high one storing 0 and the low one
+    storing 1, off the pulse floor at 10 ps, all after the first history; and a latch's or clock gate's setup with
+    the data rising after a closed phase that held the other state."""
     found = []
     description = cells.load(cell)
     for constraint in description.constraints:
@@ -42,9 +43,12 @@ def searches(cell):
                 # the clock gate's high pulse is searched enabled only
                 value = int(table == "fall_constraint")
                 value = value if value in pulse_values(description, constraint, table) else 1 - value
-                found.append((constraint.timing_type, table, 10.0, None, value))
+                found.append((constraint.timing_type, table, 10.0, None, value, None))
             else:
-                found.append((constraint.timing_type, table, 40.0, 40.0, None))
+                found.append((constraint.timing_type, table, 40.0, 40.0, None, None))
+    if "other" in description.histories:
+        setup = next(c for c in description.constraints if c.timing_type.startswith("setup"))
+        found.append((setup.timing_type, "rise_constraint", 40.0, 40.0, None, "other"))
     return found
 
 
@@ -61,16 +65,17 @@ def _clock_to_output(folder, cell, number, corner_name, full):
     return jobs.runner().execute(run)
 
 
-def _search(folder, cell, corner_name, timing_type, table_name, constrained, related, data_value, guess, full):
+def _search(folder, cell, corner_name, timing_type, table_name, constrained, related, data_value, history, guess,
+            full):
     """One search at the fine time step; a first search at the default one gives the guess if none is given."""
     description = cells.load(cell)
     constraint = next(c for c in description.constraints if c.timing_type == timing_type)
     corner = corners.parse(corner_name)
     if guess is None:
         guess = _point(_setup(folder, BENCH_TMAX_PS), description, constraint, corner, table_name, constrained,
-                       related, data_value, None, None, full)
+                       related, data_value, None, None, full, history)
     return _point(_setup(folder), description, constraint, corner, table_name, constrained, related, data_value, guess,
-                  2.0, full)  # a 0.2 ps first step around a known answer
+                  2.0, full, history)  # a 0.2 ps first step around a known answer
 
 
 def _search_decks(folder, cell, corner_name):
@@ -78,28 +83,29 @@ def _search_decks(folder, cell, corner_name):
     description = cells.load(cell)
     corner = corners.parse(corner_name)
     found = []
-    for timing_type, table_name, constrained, related, data_value in searches(cell):
+    for timing_type, table_name, constrained, related, data_value, history in searches(cell):
         constraint = next(c for c in description.constraints if c.timing_type == timing_type)
         rising = table_name == "rise_constraint"
         for full in (False, True):
             for offset, settled in ((None, None), (30.0, (60.0, 20.0))):
                 if timing_type == "min_pulse_width":
                     run = pulse_run(_setup(folder), description, constraint, corner, rising, data_value, constrained,
-                                    offset, LOAD_FF, reference=settled, full=full)
+                                    offset, LOAD_FF, reference=settled, full=full, history=history)
                 else:
                     run = constraint_run(_setup(folder), description, constraint, corner, rising, constrained, related,
-                                         offset, LOAD_FF, reference=settled, full=full)
+                                         offset, LOAD_FF, reference=settled, full=full, history=history)
                 found.append((timing_type, table_name, full, offset, ".nodeset" in run.deck))
     return found
 
 
-def _point(setup, description, constraint, corner, table_name, constrained, related, data_value, guess, change, full):
+def _point(setup, description, constraint, corner, table_name, constrained, related, data_value, guess, change, full,
+           history):
     if constraint.timing_type == "min_pulse_width":
         point = pulse_point(setup, description, constraint, corner, table_name, constrained, data_value, LOAD_FF,
-                            guess, change, full=full)
+                            guess, change, full=full, history=history)
     else:
         point = setup_hold_point(setup, description, constraint, corner, table_name, constrained, related, LOAD_FF,
-                                 guess, change, full=full)
+                                 guess, change, full=full, history=history)
     return point.value
 
 

@@ -802,22 +802,24 @@ def test_command_fails_where_the_path_is_built_but_not_timed(tmp_path, monkeypat
     assert capsys.readouterr().err.splitlines() == ["FAIL no timed path at tt_0p50v_both44"]
 
 
-# The clock gate's high pulse is searched with the gate enabled only, as the table is; a flop's with both values.
-@pytest.mark.parametrize("cell, table, values", [
-    ("ICGx2", "rise_constraint", [1]),
-    ("ICGx2", "fall_constraint", [0, 1]),
-    ("DFFHQNx1", "rise_constraint", [0, 1]),
+# The clock gate's high pulse is searched with the gate enabled only, under every history it lists, as the table
+# is; its low pulse starts closed and leaves out the other state; a flop's pulse has both values.
+@pytest.mark.parametrize("cell, table, variants", [
+    ("ICGx2", "rise_constraint", [(1, "same"), (1, "settled"), (1, "other")]),
+    ("ICGx2", "fall_constraint", [(0, "same"), (0, "settled"), (1, "same"), (1, "settled")]),
+    ("DFFHQNx1", "rise_constraint", [(0, "same"), (0, "settled"), (1, "same"), (1, "settled")]),
 ])
-def test_a_pulse_point_is_searched_with_the_tables_data_values(monkeypatch, cell, table, values):
+def test_a_pulse_point_is_searched_with_the_tables_data_values(monkeypatch, cell, table, variants):
     seen = []
 
-    def point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change):
-        seen.append(data_value)
-        return Point(10.0 + data_value, 3)
+    def point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change, history):
+        seen.append((data_value, history))
+        return Point(10.0 + data_value + (0.5 if history == "other" else 0.0), 3)
 
     monkeypatch.setattr(verify, "pulse_point", point)
     description = cells.load(cell)
     number = next(n for n, c in enumerate(description.constraints) if c.timing_type == "min_pulse_width")
     found = verify.pulse_task(None, cell, number, parse("tt_0p70v_fresh"), table, (20.0,), 1.44, 12.0)
-    assert seen == values
-    assert found == Point(10.0 + max(values), 3 * len(values))
+    assert seen == variants
+    widest = max(10.0 + value + (0.5 if history == "other" else 0.0) for value, history in variants)
+    assert found == Point(widest, 3 * len(variants))

@@ -15,7 +15,7 @@ CONSTRAINT_TIMING_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 TOP_KEYS = {"cell", "ports", "ff", "latch", "clock_gate", "storage", "floating", "leakage_from_operating_point",
-            "pin", "arc", "constraint", "capacitance"}
+            "histories", "pin", "arc", "constraint", "capacitance"}
 FF_KEYS = {"variables", "clocked_on", "next_state"}
 LATCH_KEYS = {"variables", "enable", "data_in"}
 CLOCK_GATE_KEYS = {"integrated_cell", "clock_pin", "enable_pin", "test_pin", "out_pin", "variables",
@@ -26,6 +26,12 @@ ARC_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "template", "da
 CAPACITANCE_KEYS = {"pin", "side"}
 CONSTRAINT_KEYS = {"pin", "related_pin", "timing_type", "template", "output", "data", "side", "tables", "extra_slews"}
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+# What a run's floating nodes remember. "same" and "other": a closed phase that held the state the run starts from,
+# or the other one, then a short open phase before a run that starts open. "settled": the inputs held at the run's
+# first levels until every floating node has settled. The first listed is the history of every bench that is not
+# searched under each.
+HISTORIES = ("same", "other", "settled")
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 _IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -116,6 +122,7 @@ class CellDescription:
     latch: Latch | None = None
     clock_gate: ClockGate | None = None
     leakage_from_operating_point: tuple = ()  # floating nodes that a held leakage state leaves to the operating point
+    histories: tuple = HISTORIES[:1]  # closed phases before an open start that setup, hold and pulse width are searched after
 
     @property
     def pins(self):
@@ -287,8 +294,25 @@ class _Validator:
         if group is not None:
             self.edges(arcs, constraints, group, ff is None)
             self.side_states(constraints, group, by_name)
+        histories = self.histories(data.get("histories", list(HISTORIES[:1])), ff, floating)
         return CellDescription(short_name, cell, ports, pins, arcs, capacitance, ff, storage, floating, constraints,
-                               self.path, latch, gate, tuple(operating))
+                               self.path, latch, gate, tuple(operating), histories)
+
+    def histories(self, names, ff, floating):
+        """The closed phases that a run starting open may follow. A flop's state is what its master held through
+        the last active phase, so no input sequence leaves it a closed phase that held the other state."""
+        if (not isinstance(names, list) or not names or len(set(names)) != len(names)
+                or not all(name in HISTORIES for name in names)):
+            self.fail(f"histories must list {', '.join(HISTORIES)} once each at most, got {names!r}")
+        if names[0] != HISTORIES[0]:
+            self.fail(f"histories must start with {HISTORIES[0]!r}, the history of the delay and leakage benches, "
+                      f"got {names!r}")
+        if "other" in names and ff is not None:
+            self.fail(f"histories {names!r}: a flop reaches no closed phase that held the other state, because its "
+                      "master holds the stored state through the phase before every edge")
+        if len(names) > 1 and not floating:
+            self.fail(f"histories {names!r}: a cell with no floating nodes keeps nothing of an earlier phase")
+        return tuple(names)
 
     def pins(self, entries):
         if not isinstance(entries, list) or not entries:

@@ -10,7 +10,7 @@ from figard.measure.delay import FAST_PS, cell_fields, ramp_ps, render, settle_p
 from figard.measure.delay import edges as output_edges
 from figard.measure.waveform import crossing, value_at
 from figard.spice.runner import Run
-from figard.spice.session import NODES
+from figard.spice.session import NODES, SpiceError
 
 CLOCK_EDGES = 3  # clock transitions in every sequential deck
 DATA_EDGES = 2
@@ -44,6 +44,7 @@ class Stimulus:
     state: int  # value of the first state variable at time zero
     side: dict  # other inputs, held
     side_moves: tuple = ()  # (pin, level, ps) of a side input that an initialising cycle holds at another level
+    history: str | None = None  # what the floating nodes remember, one of the cell's histories; None is the first
 
     def inputs(self, clock, data):
         values = dict(self.side)
@@ -220,16 +221,52 @@ def _subsets(items, count):
     return [(first, *rest) for k, first in enumerate(items) for rest in _subsets(items[k + 1:], count - 1)]
 
 
+def history_of(description, stimulus):
+    """The history a stimulus names, or the cell's first; one the cell does not list fails."""
+    if stimulus.history is None:
+        return description.histories[0]
+    if stimulus.history not in description.histories:
+        raise ValueError(f"{description.cell}: history {stimulus.history!r} is not one of "
+                         f"{', '.join(description.histories)}")
+    return stimulus.history
+
+
+def starts_open(description, stimulus):
+    """Whether a latch or clock gate starts the run open, after a closed phase that an initialising cycle sets."""
+    return description.transparent and stimulus.clock_start == active_level(description)
+
+
+def histories(description, constraint, table_name):
+    """The histories a constraint table is searched under: each one the cell lists, but "other" only where the
+    trials start with a latch or clock gate open, because a closed start holds the stored state through its own
+    closed phase."""
+    opens = description.transparent
+    if opens and constraint.timing_type == "min_pulse_width":
+        level = 1 if table_name == "rise_constraint" else 0
+        opens = 1 - level == active_level(description)
+    return tuple(name for name in description.histories if name != "other" or opens)
+
+
 def with_prelude(description, stimulus, corner):
     """The stimulus behind a cycle that stores its state, and the time by which every event moved.
 
     The data pin first holds the value that stores the state, the clock makes one active pulse, and then
     both settle at the levels at which the short stimulus starts. A side input that must sit at another level for
-    the state to be stored moves with the data.
+    the state to be stored moves with the data. A latch or clock gate that starts open is first closed on the
+    state its history names, so that the operating point chooses no closed phase.
     """
     active = active_level(description)
-    old, held = _prelude_levels(description, stimulus)
     wait = max(PRELUDE_SETTLE_PS, 1.5 * settle_ps(corner, HISTORY_LOAD_FF))
+    history = history_of(description, stimulus)
+    if history == "settled":
+        raise ValueError(f"{description.cell}: a settled start leaves its floating nodes to the operating point, "
+                         "and no initialising cycle reaches it in a transient of useful length")
+    if starts_open(description, stimulus):
+        return _open_prelude(description, stimulus, active, wait, history)
+    if history != description.histories[0]:
+        raise ValueError(f"{description.cell}: history {history!r} needs a run that starts with the latch open; "
+                         "a closed start holds its own state")
+    old, held = _prelude_levels(description, stimulus)
     clock_edges = [Transition(START_PS, FAST_PS, active)]
     time = START_PS + FAST_PS + wait
     if stimulus.clock_start != active:
@@ -242,6 +279,29 @@ def with_prelude(description, stimulus, corner):
     longer = replace(stimulus, clock_start=1 - active, clock_edges=tuple(clock_edges), data_start=old,
                      data_edges=tuple(data_edges),
                      side_moves=tuple((pin, level, time) for pin, level in sorted(held.items())))
+    return longer, shift
+
+
+def _open_prelude(description, stimulus, active, wait, history):
+    """An open start behind a closed phase that held the state named by its history: the latch opens on the
+    value that stores that state, closes on it, takes the run's first data level while closed and opens again."""
+    if captured(description, stimulus.inputs(active, stimulus.data_start)) != stimulus.state:
+        raise ValueError(f"{description.cell}: an open start holds the state its inputs give, not {stimulus.state}")
+    held = stimulus.state if history == "same" else 1 - stimulus.state
+    first = stimulus.data_start if history == "same" else storing(description, stimulus.data, stimulus.side, held)
+
+    clock_edges = [Transition(START_PS, FAST_PS, active)]
+    time = START_PS + FAST_PS + wait
+    clock_edges.append(Transition(time, FAST_PS, 1 - active))
+    time += FAST_PS + wait
+    data_edges = [Transition(time, FAST_PS, stimulus.data_start)]
+    time += FAST_PS + wait
+    clock_edges.append(Transition(time, FAST_PS, active))
+    shift = time + FAST_PS + wait
+    clock_edges += [replace(t, start=t.start + shift) for t in stimulus.clock_edges]
+    data_edges += [replace(t, start=t.start + shift) for t in stimulus.data_edges]
+    longer = replace(stimulus, clock_start=1 - active, clock_edges=tuple(clock_edges), data_start=first,
+                     data_edges=tuple(data_edges))
     return longer, shift
 
 
@@ -279,13 +339,21 @@ def build(setup, description, bench, stimulus, output, corner, load_ff, stop_ps,
     """
     shift = 0.0
     short = stimulus
+    seed = None
     if full:
         stimulus, shift = with_prelude(description, stimulus, corner)
+    elif history_of(description, short) == "settled":
+        # Held at the start levels for good, the floating nodes sit where the operating point puts them. ngspice
+        # stopped on a singular matrix in DFFHQNx1's at 0.50 V and 44 mV unless it started from the first
+        # history's voltages, and in ICGx2's high pulse there when it did, so it is solved free and then seeded.
+        seed = history(setup, description, replace(short, history=description.histories[0]), output, corner)
+        description = replace(description, floating=())
+        floating = None
     elif floating is None and description.floating:
         floating = history(setup, description, short, output, corner)
     voltages = None
     if nodeset and not full and measure.partition(":")[0] == __name__:
-        voltages = operating_point(setup, description, short, output, corner, floating)
+        voltages = operating_point(setup, description, short, output, corner, floating, seed)
     start = start_levels(description, short, output)
     quiet = max(min(short.first_event(), stop_ps) - 1.0, 0.0)
     names = ["time", f"v({stimulus.clock.lower()})", f"v({output.lower()})"]
@@ -387,12 +455,13 @@ def node_voltages(vectors, vdd, start, nodes):
 _operating_points = {}
 
 
-def operating_point_run(setup, description, stimulus, output, corner, floating=None):
+def operating_point_run(setup, description, stimulus, output, corner, floating=None, seed=None):
     """A short start at rest, read at time zero on every node. Edges, load and slews do not reach the operating
-    point, so every run that starts from the same levels, state and floating voltages shares it."""
+    point, so every run that starts from the same levels, state and floating voltages shares it. `seed` gives
+    nodeset voltages of nodes that no .ic sets."""
     resting = replace(stimulus, clock_edges=(), data_edges=())
     return Run(
-        deck=deck(setup, description, "start operating point", resting, output),
+        deck=deck(setup, description, "start operating point", resting, output, nodeset=seed),
         parameters=parameters(description, resting, corner, HISTORY_LOAD_FF, floating=floating),
         analysis=f"tran 1p 2p 0 {setup.tmax_ps:g}p",
         vectors=("time", NODES),
@@ -402,14 +471,21 @@ def operating_point_run(setup, description, stimulus, output, corner, floating=N
     )
 
 
-def operating_point(setup, description, stimulus, output, corner, floating=None):
-    """Node voltages of the operating point of a short start, from the worker's session."""
+def operating_point(setup, description, stimulus, output, corner, floating=None, seed=None):
+    """Node voltages of the operating point of a short start, from the worker's session. Where ngspice stops on
+    the solution, it is solved once more from the nodeset voltages of `seed`, and a second stop fails."""
     from figard import jobs
 
     run = operating_point_run(setup, description, stimulus, output, corner, floating)
     key = (run.deck, run.parameters, run.analysis)
     if key not in _operating_points:
-        _operating_points[key] = jobs.runner().execute(run)
+        try:
+            _operating_points[key] = jobs.runner().execute(run)
+        except SpiceError:
+            if not seed:
+                raise
+            again = operating_point_run(setup, description, stimulus, output, corner, floating, seed)
+            _operating_points[key] = jobs.runner().execute(again)
     return _operating_points[key]
 
 
@@ -694,7 +770,7 @@ def _window(reference, corner, load_ff, stretch):
 
 
 def constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps, offset_ps,
-                   load_ff, reference=None, stretch=1, full=False):
+                   load_ff, reference=None, stretch=1, full=False, history=None):
     """Setup or hold trial; offset_ps None gives the reference capture with the data long settled.
 
     A setup offset is the time from the data's threshold crossing to the clock's, a hold offset the time from
@@ -702,10 +778,10 @@ def constraint_run(setup, description, constraint, corner, data_rising, constrai
     """
     if description.is_latch:
         return _latch_constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps,
-                                     offset_ps, load_ff, reference, stretch, full)
+                                     offset_ps, load_ff, reference, stretch, full, history)
     if description.is_clock_gate:
         return _gate_constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps,
-                                    offset_ps, load_ff, reference, stretch, full)
+                                    offset_ps, load_ff, reference, stretch, full, history)
     active = _edge_of(description, constraint.timing_type)
     hold = constraint.timing_type.startswith("hold")
     data = constraint.pin
@@ -738,7 +814,7 @@ def constraint_run(setup, description, constraint, corner, data_rising, constrai
     stimulus = Stimulus(
         clock=constraint.related_pin, data=data, clock_start=1 - active,
         clock_edges=(Transition(clock_middle - clock_lead, clock_ramp, active),),
-        data_start=data_start, data_edges=data_edges, state=old_state, side=dict(constraint.side))
+        data_start=data_start, data_edges=data_edges, state=old_state, side=dict(constraint.side), history=history)
 
     arguments = _trial_arguments(setup, corner, stimulus, description, constraint.output, active == 1,
                                  clock_middle - clock_lead - 1.0, bool(new_output), new_state,
@@ -749,7 +825,7 @@ def constraint_run(setup, description, constraint, corner, data_rising, constrai
 
 
 def _latch_constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps, offset_ps,
-                          load_ff, reference, stretch, full):
+                          load_ff, reference, stretch, full, history):
     """Setup or hold of a latch against its closing edge, with the latch open at the start.
 
     Setup passes when the output ends at the new data and its data-to-output delay is within the pushout, hold
@@ -779,7 +855,7 @@ def _latch_constraint_run(setup, description, constraint, corner, data_rising, c
     data_edges = (Transition(data_middle - data_lead, data_ramp, new),)
     stimulus = Stimulus(
         clock=constraint.related_pin, data=data, clock_start=1 - closed, clock_edges=clock_edges,
-        data_start=1 - new, data_edges=data_edges, state=old_state, side=dict(constraint.side))
+        data_start=1 - new, data_edges=data_edges, state=old_state, side=dict(constraint.side), history=history)
     end_clock = closed if clock_edges else 1 - closed
     kind = "hold" if hold else "setup"
 
@@ -811,11 +887,11 @@ def pulse_floor(setup, slew_ps, high):
 
 
 def pulse_run(setup, description, constraint, corner, high, data_value, slew_ps, width_ps, load_ff,
-              reference=None, stretch=1, full=False):
+              reference=None, stretch=1, full=False, history=None):
     """Clock pulse of a given width between threshold crossings; width_ps None gives the reference capture."""
     if description.is_clock_gate:
         return _gate_pulse_run(setup, description, constraint, corner, high, data_value, slew_ps, width_ps, load_ff,
-                               reference, stretch, full)
+                               reference, stretch, full, history)
     active = active_level(description)
     level = 1 if high else 0
     ramp = ramp_ps(setup, slew_ps)
@@ -837,7 +913,7 @@ def pulse_run(setup, description, constraint, corner, high, data_value, slew_ps,
     strobe = max(opening, closing) + _window(reference, corner, load_ff, stretch)
     stimulus = Stimulus(
         clock=constraint.related_pin, data=constraint.data, clock_start=1 - level, clock_edges=edges,
-        data_start=data_value, data_edges=(), state=old_state, side=dict(constraint.side))
+        data_start=data_value, data_edges=(), state=old_state, side=dict(constraint.side), history=history)
 
     arguments = _trial_arguments(setup, corner, stimulus, description, constraint.output, active == 1,
                                  start - 1.0 if level == active else opening,
@@ -939,7 +1015,7 @@ def gated_clock_run(setup, description, arc, corner, slew_ps, load_ff, stretch=1
 
 
 def _gate_constraint_run(setup, description, constraint, corner, data_rising, constrained_ps, related_ps, offset_ps,
-                         load_ff, reference, stretch, full):
+                         load_ff, reference, stretch, full, history):
     """Setup or hold of a clock gate's enable or test pin against the clock edge that closes its latch.
 
     A trial that should leave the gate enabled passes on a whole GCLK pulse within the pushout, one that should
@@ -979,7 +1055,8 @@ def _gate_constraint_run(setup, description, constraint, corner, data_rising, co
         clock=constraint.related_pin, data=pin, clock_start=1 - closing,
         clock_edges=(Transition(clock_middle - clock_lead, clock_ramp, closing),),
         data_start=data_start, data_edges=data_edges,
-        state=captured(description, {**constraint.side, pin: data_start}), side=dict(constraint.side))
+        state=captured(description, {**constraint.side, pin: data_start}), side=dict(constraint.side),
+        history=history)
     final = tuple(sorted(levels(description, stimulus.inputs(closing, data_end), enabled, constraint.output).items()))
     kind = "hold" if hold else "setup"
     after = clock_middle - clock_lead - 1.0
@@ -988,7 +1065,7 @@ def _gate_constraint_run(setup, description, constraint, corner, data_rising, co
 
 
 def _gate_pulse_run(setup, description, constraint, corner, high, data_value, slew_ps, width_ps, load_ff, reference,
-                    stretch, full):
+                    stretch, full, history):
     """Clock pulse of a clock gate. During the high pulse the latch is closed and the enabled gate must pass a whole
     GCLK pulse. During the low pulse the latch is open and must take the data value, which the following rising
     edge shows as a whole GCLK pulse or as GCLK held low; the reference is the enabled gate with a long pulse."""
@@ -1018,7 +1095,7 @@ def _gate_pulse_run(setup, description, constraint, corner, high, data_value, sl
     strobe = closing + _window(reference, corner, load_ff, stretch)
     stimulus = Stimulus(
         clock=constraint.related_pin, data=pin, clock_start=1 - level, clock_edges=edges,
-        data_start=data_value, data_edges=(), state=old, side=dict(constraint.side))
+        data_start=data_value, data_edges=(), state=old, side=dict(constraint.side), history=history)
     final = tuple(sorted(levels(description, stimulus.inputs(1 - level, data_value), new, constraint.output).items()))
 
     # the GCLK pulse starts on the rising clock edge, the opening one of a high pulse and the closing one of a low

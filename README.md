@@ -22,12 +22,13 @@ The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fr
     build/venv/bin/python -m figard derate --cells DFFHQNx1 NAND2xp33 --corners tt_0p60v_fresh tt_0p60v_nbti20
     build/venv/bin/python -m figard shift-proof
     build/venv/bin/python -m figard grid-study
+    build/venv/bin/python -m figard history-study --cells DHLx1 ICGx2 --corners tt_0p70v_fresh tt_0p50v_both44 --jobs 8
     build/venv/bin/python -m figard budget
     build/venv/bin/python -m figard budget --compare-starts
     build/venv/bin/python -m figard map --corners tt_0p50v_both44
     build/venv/bin/python -m figard probe --cell DHLx1 --constraint setup_falling --table fall_constraint --slews 40 40 --offsets 14 16 18
 
-`figard verify` searches every setup, hold and pulse-width table directly at points the characterisation never measured and fails when one differs from the written table by more than 3 ps. At aged corners it also simulates every delay and slew table at those points and fails on a difference over 5 % or 2 ps, whichever is larger. Where an aged corner's fresh corner of the same supply is also given, verify plays the derates back at the same points, and times the flop-to-flop path of `sta/path.v` with the derate script against the aged libraries. Where a supply and mode has its fresh, 10, 20 and 44 mV corners, it fits Eq. 3 of the reference on 0, 10 and 44 mV and fails where the 20 mV prediction errs by more than 5 %. At every corner where DFFHQNx1 and NAND2xp33 are both built, verify also simulates the timed path of `sta/path.v` and times it in OpenSTA (section Timed path, mapping and SDF), and it names every other corner in its report. `figard derate` writes the derate tables to `build/derate/CORNER.csv` and the OpenSTA derate scripts to `build/derate/sta/derate_CORNER.tcl`. `figard budget` summarises the simulations that the workers logged under `build/runs`, and with `--compare-starts` times every sequential bench from its operating point and behind an initialising cycle on one worker. `figard probe` runs the characterisation's own setup or hold trial of one table entry at the offsets given and prints each verdict with its delay and pushout.
+`figard verify` searches every setup, hold and pulse-width table directly at points the characterisation never measured, under every history the cell lists, and fails when the largest answer differs from the written table by more than 3 ps. At aged corners it also simulates every delay and slew table at those points and fails on a difference over 5 % or 2 ps, whichever is larger. Where an aged corner's fresh corner of the same supply is also given, verify plays the derates back at the same points, and times the flop-to-flop path of `sta/path.v` with the derate script against the aged libraries. Where a supply and mode has its fresh, 10, 20 and 44 mV corners, it fits Eq. 3 of the reference on 0, 10 and 44 mV and fails where the 20 mV prediction errs by more than 5 %. At every corner where DFFHQNx1 and NAND2xp33 are both built, verify also simulates the timed path of `sta/path.v` and times it in OpenSTA (section Timed path, mapping and SDF), and it names every other corner in its report. `figard derate` writes the derate tables to `build/derate/CORNER.csv` and the OpenSTA derate scripts to `build/derate/sta/derate_CORNER.tcl`. `figard history-study` searches every setup, hold and pulse-width table of the cells on a 3 x 3 subgrid under every history that each cell's logic reaches (`doc/method.rst`, Histories), and its committed report `reports/history_study.md` decides which histories each cell description lists. `figard budget` summarises the simulations that the workers logged under `build/runs`, and with `--compare-starts` times every sequential bench from its operating point and behind an initialising cycle on one worker. `figard probe` runs the characterisation's own setup or hold trial of one table entry at the offsets given, under the history that `--history` names, and prints each verdict with its delay and pushout.
 
 ## Release build
 
@@ -81,7 +82,7 @@ The specification allows ctypes or InSpice for libngspice. We use ctypes, so no 
 - The DC operating point of DFFHQNx1 does not converge with ngspice's default sparse solver (Sparse 1.3), so every deck sets `.options klu`.
 - The kit netlists are read where they lie under `$PDK_ROOT/asap7`, and the shipped Liberty and LEF under `$FLOW_HOME/platforms/asap7`. Both variables must be set, as for signoff, and figard stops with an error naming the variable when it is unset, empty or names a folder without the kit. Nothing of the kit is copied into the repository.
 - The shift is the BSIM-CMG instance parameter `delvtrand`, set to `-dvthn` on NMOS and `-dvthp` on PMOS. `figard shift-proof` shows it on one-fin devices before anything uses it.
-- Stack nodes of the clocked inverters of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2 float in some states and keep the charge of the last clock phase. Every sequential bench sets them, with the master and slave, from a simulated initialising cycle (`doc/method.rst`, Starting a sequential bench).
+- Stack nodes of the clocked inverters of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2 float in some states and keep the charge of the last clock phase. Every sequential bench sets them, with the master and slave, from a simulated initialising cycle (`doc/method.rst`, Starting a sequential bench). Held for hundreds of ns they leak to where the operating point puts them, which moves setup and hold by up to 17 ps at 0.50 V and 44 mV, so the constraint tables hold the worst of the histories that each cell lists (`doc/method.rst`, Histories).
 
 ## Layout
 

@@ -18,6 +18,10 @@ Commands, in order:
     signoff run signoff/release.toml
     figard derate --cells INVx1 NAND2xp33 DFFHQNx1 DFFLQNx2 DHLx1 ICGx2 --corners all --sta sta --report build/release/derate.md
 
+## Found after this release
+
+This section was added after the release, from the runs named in `doc/design_review.rst` (tenth set, H1 to H3), and `figard release-report` does not write it. The setup, hold and pulse-width tables of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2 in this release were searched from one start, whose closed phase before an open latch the operating point chose, and they were not searched again for this section. A build of DHLx1 and ICGx2 at commit 9aa232c, each corner alone, missed by up to 19.12 ps at `tt_0p50v_both44` and 9.88 ps at `tt_0p50v_pbti10` when `figard verify` searched its unseen points under every history that each cell now lists (`doc/method.rst`, Histories), against the bound of 3 ps. In that build DHLx1's setup with D falling at `tt_0p50v_both44` reads 141.66 ps at 160 / 320 ps, 131.01 ps at 160 / 280 ps and 141.42 ps at 120 / 320 ps. Built with the histories it reads 147.81, 137.05 and 146.12 ps, and a hand-written deck of the latch held open on the old value found 147.65 ps at 160 / 320 ps. DFFHQNx1's setup with D rising at 320 / 5 ps there needs 3.60 ps more from its settled start than from the start these tables used. The four cells' tables stand as `release1:histories` on `signoff/pending` until the release of the scan flop rebuilds every cell under every listed history.
+
 ## Signoff
 
 | check | status | items passed | items |
