@@ -3,7 +3,7 @@ import math
 from figard import cells, derate, fit, jobs, path
 from figard.characterise import bench, grid, measure_point, prepare
 from figard.compare import ArcCheck, ArcRow, Check, Row
-from figard.constraints import STEP_SHARE, Point, pulse_point, worst_setup_hold_point
+from figard.constraints import STEP_SHARE, Point, pulse_passes, pulse_point, worst_setup_hold_point
 from figard.corners import MODES, parse
 from figard.measure import MeasureError
 from figard.measure.sequential import histories, pulse_values
@@ -72,14 +72,26 @@ def setup_hold_task(setup, short_name, constraint_index, corner, table_name, poi
 
 def pulse_task(setup, short_name, constraint_index, corner, table_name, point, load, guess):
     """The widest of the narrowest pulses with each data value and history the table is searched with, as the
-    table holds it."""
+    table holds it: the first searched, each other tried once at the widest so far and searched from the table's
+    value only where that trial fails."""
     description = cells.load(short_name)
     constraint = description.constraints[constraint_index]
-    found = [pulse_point(setup, description, constraint, corner, table_name, point[0], data_value, load, guess,
+    variants = [(data_value, history) for data_value in pulse_values(description, constraint, table_name)
+                for history in histories(description, constraint, table_name)]
+    (data_value, history), *others = variants
+    widest = pulse_point(setup, description, constraint, corner, table_name, point[0], data_value, load, guess,
                          FIRST_STEP_PS / STEP_SHARE, history=history)
-             for data_value in pulse_values(description, constraint, table_name)
-             for history in histories(description, constraint, table_name)]
-    return Point(max(p.value for p in found), sum(p.runs for p in found))
+    value, runs = widest.value, widest.runs
+    for data_value, history in others:
+        runs += 1
+        if pulse_passes(setup, description, constraint, corner, table_name, point[0], data_value, load, value,
+                        history):
+            continue
+        found = pulse_point(setup, description, constraint, corner, table_name, point[0], data_value, load,
+                            max(guess, value), FIRST_STEP_PS / STEP_SHARE, history=history)
+        runs += found.runs
+        value = max(value, found.value)
+    return Point(value, runs)
 
 
 def figures(values, where):

@@ -20,6 +20,12 @@ def start_corners(cell):
     """DFFHQNx1 at both corners; the later cells at the corner where the floating nodes move most, because CI has
     no room for both (reports/budget.md)."""
     return CORNERS if cell == CELL else CORNERS[1:]
+
+
+# Every cell's searches at the corner where the floating nodes move most only; DFFHQNx1's setup and hold at 0.70 V
+# are held to an initialising cycle by tests/test_constraint_sweep.py (reports/budget.md, Histories in CI).
+SEARCH_CORNERS = CORNERS[1:]
+OTHER_CELL = "DHLx1"  # the clock gate opens on the same initialising cycle
 TMAX_PS = 0.25  # fine enough that the bound measures the start, not the time step
 SETTLED_PS = 0.1
 ANSWER_PS = 0.2
@@ -30,8 +36,8 @@ LOAD_FF = 0.72
 def searches(cell):
     """(timing type, table, constrained slew, related slew, data value, history) of each search of a cell: both
     data edges of setup and hold at 40 ps, and each pulse the kit gives, the high one storing 0 and the low one
-    storing 1, off the pulse floor at 10 ps, all after the first history; and a latch's or clock gate's setup with
-    the data rising after a closed phase that held the other state."""
+    storing 1, off the pulse floor at 10 ps, all after the first history; and the latch's setup with the data
+    rising after a closed phase that held the other state."""
     found = []
     description = cells.load(cell)
     for constraint in description.constraints:
@@ -46,7 +52,7 @@ def searches(cell):
                 found.append((constraint.timing_type, table, 10.0, None, value, None))
             else:
                 found.append((constraint.timing_type, table, 40.0, 40.0, None, None))
-    if "other" in description.histories:
+    if cell == OTHER_CELL:
         setup = next(c for c in description.constraints if c.timing_type.startswith("setup"))
         found.append((setup.timing_type, "rise_constraint", 40.0, 40.0, None, "other"))
     return found
@@ -144,7 +150,7 @@ def test_clock_to_output_matches_the_full_stimulus(context, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_constraint_answers_match_the_full_stimulus(context, cell):
     folder = str(context[1])
-    cases = [(cell, corner, *search) for corner in start_corners(cell) for search in searches(cell)]
+    cases = [(cell, corner, *search) for corner in SEARCH_CORNERS for search in searches(cell)]
     short = _run(context, [(_search, (folder, *case, None, False)) for case in cases])
     full = _run(context, [(_search, (folder, *case, answer, True)) for case, answer in zip(cases, short)])
     misses = [(case, a, b) for case, a, b in zip(cases, short, full) if abs(a - b) > ANSWER_PS]

@@ -803,23 +803,36 @@ def test_command_fails_where_the_path_is_built_but_not_timed(tmp_path, monkeypat
 
 
 # The clock gate's high pulse is searched with the gate enabled only, under every history it lists, as the table
-# is; its low pulse starts closed and leaves out the other state; a flop's pulse has both values.
+# is; its low pulse starts closed and leaves out the other state; a flop's pulse has both values. The first is
+# searched, and each other tried once at the widest so far and searched where that fails.
 @pytest.mark.parametrize("cell, table, variants", [
     ("ICGx2", "rise_constraint", [(1, "same"), (1, "settled"), (1, "other")]),
     ("ICGx2", "fall_constraint", [(0, "same"), (0, "settled"), (1, "same"), (1, "settled")]),
     ("DFFHQNx1", "rise_constraint", [(0, "same"), (0, "settled"), (1, "same"), (1, "settled")]),
 ])
 def test_a_pulse_point_is_searched_with_the_tables_data_values(monkeypatch, cell, table, variants):
-    seen = []
+    searched, tried = [], []
+
+    def width(data_value, history):
+        return 10.0 + data_value + (0.5 if history == "settled" else 0.0)
 
     def point(setup, description, constraint, corner, table_name, slew, data_value, load, guess, change, history):
-        seen.append((data_value, history))
-        return Point(10.0 + data_value + (0.5 if history == "other" else 0.0), 3)
+        searched.append((data_value, history, guess))
+        return Point(width(data_value, history), 3)
+
+    def passes(setup, description, constraint, corner, table_name, slew, data_value, load, trial, history):
+        tried.append((data_value, history))
+        return width(data_value, history) <= trial
 
     monkeypatch.setattr(verify, "pulse_point", point)
+    monkeypatch.setattr(verify, "pulse_passes", passes)
     description = cells.load(cell)
     number = next(n for n, c in enumerate(description.constraints) if c.timing_type == "min_pulse_width")
     found = verify.pulse_task(None, cell, number, parse("tt_0p70v_fresh"), table, (20.0,), 1.44, 12.0)
-    assert seen == variants
-    widest = max(10.0 + value + (0.5 if history == "other" else 0.0) for value, history in variants)
-    assert found == Point(widest, 3 * len(variants))
+    assert tried == variants[1:]
+    widest = max(width(*variant) for variant in variants)
+    assert found.value == widest
+    failing = [variant for variant in variants[1:]
+               if width(*variant) > max(width(*v) for v in variants[:variants.index(variant)])]
+    assert [entry[:2] for entry in searched] == [variants[0], *failing]
+    assert found.runs == 3 + len(variants) - 1 + 3 * len(failing)
