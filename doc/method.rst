@@ -70,7 +70,7 @@ No sequential bench simulates an initialising cycle. Each starts from the operat
 
 The settled run of a constraint point takes its window from the settled run that its job measured last, 1.5 times that run's clock-to-output plus transition, and the first settled run of a job keeps the window of the supply, shift and load. The stretch retry stays. 1.5 covers the largest growth of the settled clock-to-output between neighbouring slews measured on DFFHQNx1, DFFLQNx2 and DHLx1 (1.47), and ``reports/budget.md`` (section Trial cost levers) gives what both levers saved.
 
-``tests/test_start.py`` holds every sequential bench of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2, with the nodeset, to the same bench behind an initialising cycle, both data polarities, with ``tmax`` at 0.25 ps: every delay arc within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps. DFFHQNx1 is held at 0.70 V and at 0.50 V and 44 mV, the later cells at 0.50 V and 44 mV only, where the floating nodes move the delay most, because CI has no room for both. ICGx2's test pin runs on the same benches as its enable and is left out there.
+``tests/test_start.py`` holds every sequential bench of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2, with the nodeset, to the same bench behind an initialising cycle, both data polarities, with ``tmax`` at 0.25 ps: every delay arc within 0.1 ps and every setup, hold and pulse-width answer within 0.2 ps, and DHLx1's setup also after a closed phase that held the other state. The delay arcs of DFFHQNx1 are held at 0.70 V and at 0.50 V and 44 mV, and every other case at 0.50 V and 44 mV only, where the floating nodes move the delay most, because CI has no room for both. DFFHQNx1's setup and hold at 0.70 V are compared with an initialising cycle in ``tests/test_constraint_sweep.py``. ICGx2's test pin runs on the same benches as its enable and is left out there.
 
 Every edge of a sequential stimulus starts and ends on a 1 fs grid. DHLx1 at ``tt_0p70v_fresh`` stopped on "timestep too small" in one hold trial whose clock ramp started 35 as after a time point of the solver, and ran with the start moved by 0.1 fs or more. ICGx2 at ``tt_0p70v_pbti10`` stopped the same way in one SE setup trial (SE slew 10 ps, CLK slew 80 ps) at its stop time, 4e-25 s short of it, so a search trial that stops on "Timestep too small" runs once more 1 fs later, a two-hundredth of the search's resolution, and fails if it stops again. Any other ngspice error fails the trial at once.
 
@@ -99,7 +99,7 @@ A settled start is the limit of a clock stopped at the run's first level, as a c
 
 A flop reaches no closed phase that held the other state, because its master holds the stored state through the phase before every edge, so the cell reader refuses ``other`` for it. Which histories a cell lists comes from ``reports/history_study.md``, made by ``figard history-study`` at ``tt_0p70v_fresh`` and ``tt_0p50v_both44``. It searches every constraint table under every history that the cell's logic reaches, at the first, middle and last slews of both axes, and lists ``same`` and then, while some history needs more than the search's 0.2 ps over all those listed at some point, the one that needs most. ``tests/test_historystudy.py`` holds every description to the committed study.
 
-Each point is searched first under the history that needed most at the same point at the nearest earlier corner, else at the point before it in the job, else under the first listed. Every other history gets its own settled run and one trial at that answer, and is searched from that answer with a 1 ps first step only where the trial fails. ``figard verify`` does the same at its unseen points, and searches each data value and history of a pulse-width point in full. ``tests/test_latch_history.py`` compares DHLx1's setup with D falling at 160 / 320 ps and ``tt_0p50v_both44`` with a sweep on a hand-written deck in which the latch has been open on the old value since the operating point, measured with ngspice's ``meas``.
+Each point is searched first under the history that needed most at the same point at the nearest earlier corner, else at the point before it in the job, else under the first listed. Every other history gets its own settled run and one trial at that answer, and is searched from that answer with a 1 ps first step only where the trial fails. ``figard verify`` does the same at its unseen points, searching the others from the table's value, and a pulse-width point the same way over each data value and history. ``tests/test_latch_history.py`` compares DHLx1's setup with D falling at 160 / 320 ps and ``tt_0p50v_both44`` with a sweep on a hand-written deck in which the latch has been open on the old value since the operating point, measured with ngspice's ``meas``.
 
 The settled start does not bound every open time. At ``tt_0p50v_both44`` ICGx2's SE setup with the pin falling at 5 / 320 ps needs 82.0 ps under ``same``, 91.5, 98.1 and 102.1 ps with the latch held open 10 ns, 100 ns and 1 us, and 99.1 ps settled, because N_M3_s passes 0.492 V at 1 us on its way to the 0.455 V of the operating point. That miss stands on ``signoff/pending``.
 
@@ -153,7 +153,7 @@ A search is bracketed from a guess and closed to 0.2 ps, taking the passing end.
 
 A constraint writes the tables that the kit gives it, listed as ``tables`` in the cell description where it is not both, and a test holds each list to the kit's. DHLx1's pulse width has the high pulse only.
 
-A description may add slews to both axes of a constraint's grid (``extra_slews``), and the tables are written on the merged index. DHLx1's setup takes 60, 120, 200, 240 and 280 ps, and its hold 60 and 120 ps. At 0.50 V the latch's D-to-Q pushout falls only about 0.35 ps for each ps of offset near the 10 % limit, so its setup bends between the kit's slews, and ``figard verify`` missed the midpoint 240 / 240 ps of the kit's grid by 7.0 ps at ``tt_0p50v_both44``. With 200, 240 and 280 ps added, every cell centre from 160 ps up lay within 0.9 ps of its direct search at that corner. The release of commit 6caf1d0 then missed four more points by 3.04 to 3.41 ps, in the setup at 120 / 120 ps (0.50 V) and 120 / 320 ps (0.60 V) and in the hold at 120 / 320 ps (``tt_0p60v_pbti44``), and passed 5 / 60 ps of the setup and 60 / 320 ps of the hold by less than 0.5 ps, so 60 and 120 ps were added to both.
+A description may add slews to both axes of a constraint's grid (``extra_slews``), and the tables are written on the merged index. DHLx1's setup takes 60, 120, 200, 240 and 280 ps, and its hold 60 and 120 ps. At 0.50 V the latch's D-to-Q pushout falls only about 0.35 ps for each ps of offset near the 10 % limit, so its setup bends between the kit's slews, and ``figard verify`` missed the midpoint 240 / 240 ps of the kit's grid by 7.0 ps at ``tt_0p50v_both44``. With 200, 240 and 280 ps added, every cell centre from 160 ps up lay within 0.9 ps of its direct search at that corner. The release of commit 6caf1d0 then missed four more points by 3.04 to 3.41 ps, in the setup at 120 / 120 ps (0.50 V) and 120 / 320 ps (0.60 V) and in the hold at 120 / 320 ps (``tt_0p60v_pbti44``), and passed 5 / 60 ps of the setup and 60 / 320 ps of the hold by less than 0.5 ps, so 60 and 120 ps were added to both. ICGx2's setup and hold take 240 ps. With every history searched, verify's worst points on the kit's grid lay at 240 / 240 ps, 2.62 ps from the direct search at ``tt_0p50v_both44``, 2.48 ps at ``tt_0p50v_pbti10`` and 2.45 ps at ``tt_0p50v_fresh``, and with 240 ps added the worst setup or hold point was 1.16 ps and 1.12 ps (``doc/design_review.rst``, H5).
 
 A pulse width extrapolated from the slews before it steps first by at least 2 % of its slew. Where the pulse gets narrower than its ramp the width bends up towards the ramp: the low pulse of DFFLQNx2 at ``tt_0p50v_both44`` and 160 ps passed between 200 and 240 ps, where the smaller slews pointed at 166 ps with a step of 0.5 ps, which six doublings cannot reach.
 

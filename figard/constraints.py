@@ -461,14 +461,16 @@ def worst_setup_hold_point(setup, description, constraint, corner, table_name, d
         if setup_hold_passes(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
                              point.value, other):
             continue
+        # a gap or the table's value puts the guess near the answer, so it brackets with the least step
+        step = SMALLEST_STEP_PS
         if gaps and other in gaps:
             other_guess = start + gaps[other]
         elif expected is not None and expected > point.value:
             other_guess = expected
         else:
-            other_guess = point.value
+            other_guess, step = point.value, HISTORY_STEP_PS
         found = setup_hold_point(setup, description, constraint, corner, table_name, data_slew, clock_slew, load,
-                                 other_guess, HISTORY_STEP_PS / STEP_SHARE, slope=point.slope, history=other)
+                                 other_guess, step / STEP_SHARE, slope=point.slope, history=other)
         runs += found.runs - (1 if other_guess == point.value else 0)
         found_gaps[other] = found.value - start
         if found.value > point.value:

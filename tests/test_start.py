@@ -22,9 +22,11 @@ def start_corners(cell):
     return CORNERS if cell == CELL else CORNERS[1:]
 
 
-# Every cell's searches at the corner where the floating nodes move most only; DFFHQNx1's setup and hold at 0.70 V
-# are held to an initialising cycle by tests/test_constraint_sweep.py (reports/budget.md, Histories in CI).
+# Searches at the corner where the floating nodes move most only; DFFHQNx1's setup and hold at 0.70 V are held to
+# an initialising cycle by tests/test_constraint_sweep.py. DFFLQNx2's searches run DFFHQNx1's benches with the
+# clock levels swapped and are left out with the cell's CI corner (reports/budget.md, Histories in CI).
 SEARCH_CORNERS = CORNERS[1:]
+SEARCH_CELLS = ("DFFHQNx1", "DHLx1", "ICGx2")
 OTHER_CELL = "DHLx1"  # the clock gate opens on the same initialising cycle
 TMAX_PS = 0.25  # fine enough that the bound measures the start, not the time step
 SETTLED_PS = 0.1
@@ -147,7 +149,7 @@ def test_clock_to_output_matches_the_full_stimulus(context, cell):
             assert abs(short[name] - full[name]) <= SETTLED_PS, (case, name, short[name], full[name])
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", SEARCH_CELLS)
 def test_constraint_answers_match_the_full_stimulus(context, cell):
     folder = str(context[1])
     cases = [(cell, corner, *search) for corner in SEARCH_CORNERS for search in searches(cell)]

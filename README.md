@@ -38,7 +38,7 @@ A release characterises the cells built so far (`RELEASE_CELLS` in `figard/corne
 
 Each step can also be run alone (`make release-characterise`, `release-verify`, `release-map`, `release-derate`, `release-signoff`, `release-report`). The characterisation resumes from `build/cache` after a kill, and a corner with any failed point is left out of the written library, with the pending row that names it printed at the end. `make release-derate` writes the derate scripts to `sta/`, and `make release-report` writes `reports/derate.md` from its report and `reports/release.md` with the commit, command, exit status, wall and core time of each step and signoff's items per check and corner. The records of a step first run from an empty cache may be moved to `build/release/cold/` before the step is resumed, and the report lists them beside it. The report also compares every fresh setup and hold table at the nominal supply with the kit's own, and fails where a table differs by more than 3 ps at any entry and `doc/kit_constraints.rst` holds no explanation of it.
 
-The release of `reports/release.md` (INVx1, NAND2xp33, DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2) was characterised from an empty cache, because the nodeset start changed the key of every run. It ran 22 minutes on five cores at commit 004b609, was stopped and resumed on eight cores at commit 1570d49 for about 50 minutes, and was resumed at commit 453fc2b for one ICGx2 job that ngspice had stopped. Verify took 58 minutes and 6.36 core-hours on eight cores, and signoff 0.30 core-hours. The simulations of the characterisation and verify logged 16.2 core-hours together, so the characterisation took about 10. The map and derate steps take seconds. That is about 2.2 hours on 8 cores and about 8.5 hours on 2.
+The release of `reports/release.md` (INVx1, NAND2xp33, DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2) was characterised from an empty cache, because the nodeset start changed the key of every run. It ran 22 minutes on five cores at commit 004b609, was stopped and resumed on eight cores at commit 1570d49 for about 50 minutes, and was resumed at commit 453fc2b for one ICGx2 job that ngspice had stopped. Verify took 58 minutes and 6.36 core-hours on eight cores, and signoff 0.30 core-hours. The simulations of the characterisation and verify logged 16.2 core-hours together, so the characterisation took about 10. The map and derate steps take seconds. That is about 2.2 hours on 8 cores and about 8.5 hours on 2. That release searched one history. Every history of `doc/method.rst` (section Histories) raised a constraint point's simulations 1.25 to 1.43 times in the cold jobs of the design review (`doc/design_review.rst`, S3), so the next release of these six cells should take about 20 to 23 core-hours; no release has been run with them yet.
 
 Liberty files are written as `build/lib/CORNER/CELL.lib` with the library name `figard_CELL_CORNER`.
 
