@@ -94,12 +94,15 @@ The floating stack nodes remember what the cell did before the run, and at 0.50 
    * - ``other``
      - as ``same``, but the closed phase holds the other state, and the data moves to its first level while the latch is closed
      - the constraint tables of DHLx1 and ICGx2 whose trials start with the latch open, which leaves out DHLx1's pulse and ICGx2's low pulse
+   * - ``closed``
+     - the clock held at the level that closes the master or latch on the run's state until every floating node has settled, with the data at the value that stored it. The history run starts from that DC operating point, with the floating nodes free, and then follows ``same`` from the opening edge: a flop's clock goes to rest and the data moves to its first level one wait later, and a latch opens, each one wait before the run
+     - the constraint tables of DFFHQNx1 and DHLx1 whose trials start with the master or latch open, which leaves out DFFHQNx1's low pulse and DHLx1's pulse
 
-A settled start is the limit of a clock stopped at the run's first level, as a clock gate or a wait during a voltage switch leaves it. The nodes take hundreds of ns to get there. DHLx1's setup with D falling at 320 / 320 ps and ``tt_0p50v_both44`` was 129.02 ps under ``same``, 134.87, 138.54 and 139.86 ps with the latch held open 10 ns, 100 ns and 1 us before the run (the history run at a 20 ps time step, the trials at 2 ps), and 139.86 ps settled. ngspice stopped on a singular matrix in some of these operating points, in DFFHQNx1's at 0.50 V and 44 mV when solved free and in ICGx2's high pulse there when solved from the floating voltages of ``same``. A settled operating point is therefore solved free and, where ngspice stops, once more from those voltages, and a second stop fails the run.
+A settled start is the limit of a clock stopped at the run's first level, as a clock gate or a wait during a voltage switch leaves it, and a closed start the limit of a clock stopped at the other level and then restarted. The nodes take hundreds of ns to get there. At ``tt_0p50v_both44`` DFFHQNx1's setup with D falling needs up to 5.11 ps more closed than under ``same`` (``reports/history_study.md``), and ``tests/test_stopped_clock.py`` holds that table within 3 ps of a hand-written bench whose clock stood high for 1 us before a low phase of 440 ps. DHLx1's setup with D falling at 320 / 320 ps and ``tt_0p50v_both44`` was 129.02 ps under ``same``, 134.87, 138.54 and 139.86 ps with the latch held open 10 ns, 100 ns and 1 us before the run (the history run at a 20 ps time step, the trials at 2 ps), and 139.86 ps settled. ngspice stopped on a singular matrix in some of these operating points, in DFFHQNx1's at 0.50 V and 44 mV when solved free and in ICGx2's high pulse there when solved from the floating voltages of ``same``. A settled or closed operating point is therefore solved free and, where ngspice stops, once more from those voltages, and a second stop fails the run.
 
 A flop reaches no closed phase that held the other state, because its master holds the stored state through the phase before every edge, so the cell reader refuses ``other`` for it. Which histories a cell lists comes from ``reports/history_study.md``, made by ``figard history-study`` at ``tt_0p70v_fresh`` and ``tt_0p50v_both44``. It searches every constraint table under every history that the cell's logic reaches, at the first, middle and last slews of both axes, and lists ``same`` and then, while some history needs more than the search's 0.2 ps over all those listed at some point, the one that needs most. ``tests/test_historystudy.py`` holds every description to the committed study.
 
-Each point is searched first under the history that needed most at the same point at the nearest earlier corner, else at the point before it in the job, else under the first listed. Every other history gets its own settled run and one trial at that answer, and is searched from that answer with a 1 ps first step only where the trial fails. ``figard verify`` does the same at its unseen points, searching the others from the table's value, and a pulse-width point the same way over each data value and history. ``tests/test_latch_history.py`` compares DHLx1's setup with D falling at 160 / 320 ps and ``tt_0p50v_both44`` with a sweep on a hand-written deck in which the latch has been open on the old value since the operating point, measured with ngspice's ``meas``.
+Each point is searched first under the history that needed most at the same point at the nearest earlier corner, else at the point before it in the job, else under the first listed. Every other history gets its own settled run and one trial at that answer, and is searched only where the trial fails: from that answer plus the gap it showed at the point before, with a 0.5 ps first step, else from that answer with a 1 ps first step. ``figard verify`` does the same at its unseen points, searching the others from the table's value with a 0.5 ps first step where it lies above the first answer. A pulse-width point is tried over each data value and history in the same way, and a later one is searched from the larger of the table's value and the widest answer so far with a 1 ps first step. ``tests/test_latch_history.py`` compares DHLx1's setup with D falling at 160 / 320 ps and ``tt_0p50v_both44`` with a sweep on a hand-written deck in which the latch has been open on the old value since the operating point, measured with ngspice's ``meas``.
 
 The settled start does not bound every open time. At ``tt_0p50v_both44`` ICGx2's SE setup with the pin falling at 5 / 320 ps needs 82.0 ps under ``same``, 91.5, 98.1 and 102.1 ps with the latch held open 10 ns, 100 ns and 1 us, and 99.1 ps settled, because N_M3_s passes 0.492 V at 1 us on its way to the 0.455 V of the operating point. That miss stands on ``signoff/pending``.
 

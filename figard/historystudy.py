@@ -15,12 +15,12 @@ PULSE = "min_pulse_width"
 
 def candidates(description):
     """Every history that the cell's logic reaches, in the order of HISTORIES: the other state only in a latch or
-    clock gate, and the settled start only where the cell has floating nodes."""
+    clock gate, and the settled and closed starts only where the cell has floating nodes."""
     found = ["same"]
     if description.transparent and description.floating:
         found.append("other")
     if description.floating:
-        found.append("settled")
+        found += ["settled", "closed"]
     return tuple(name for name in HISTORIES if name in found)
 
 

@@ -621,8 +621,9 @@ def test_a_single_shift_without_a_settled_delay_is_taken_as_it_is():
     assert _plan("tt_0p50v_both44", earlier, settled=75.0)[1] == (40.0, constraints.SMALLEST_STEP_PS)
 
 
-# a pulse width on its floor (the slew) stays there; one just above it is scaled
-@pytest.mark.parametrize("value, expected", [(20.0, 20.0), (20.1, 30.15)])
+# a pulse width on its floor (the slew), or within 1e-6 ps of it, stays there; one just past that is scaled
+@pytest.mark.parametrize("value, expected", [(20.0, 20.0), (20.0000009, 20.0), (20.0000011, 30.0000017),
+                                             (20.1, 30.15)])
 def test_a_pulse_width_on_its_floor_is_predicted_on_the_floor(value, expected):
     earlier = [_found("tt_0p50v_fresh", {20.0: value}, {20.0: 50.0})]
     prediction = constraints.Prediction(corners.parse("tt_0p50v_both44"), earlier)

@@ -10,6 +10,7 @@ from figard.measure.sequential import constraint_run, histories, pulse_run, with
 from figard.spice.session import SpiceError
 
 FRESH = corners.parse("tt_0p70v_fresh")
+BOTH44 = corners.parse("tt_0p50v_both44")
 
 
 def _setup():
@@ -28,16 +29,27 @@ def _constraint(description, timing_type, pin=None):
 # SEARCHED HISTORIES
 # "other" needs a run that starts with the latch open; a closed start holds its own state through its closed phase.
 
+# "closed" needs a run that starts with the master or latch open, so a flop's pulse that starts with the clock active
+# and a latch's that starts with it inactive leave it out.
+
 @pytest.mark.parametrize("short, timing_type, table, expected", [
-    ("DHLx1", "setup_falling", "rise_constraint", ("same", "other", "settled")),
-    ("DHLx1", "hold_falling", "fall_constraint", ("same", "other", "settled")),
+    ("DHLx1", "setup_falling", "rise_constraint", ("same", "other", "settled", "closed")),
+    ("DHLx1", "hold_falling", "fall_constraint", ("same", "other", "settled", "closed")),
     ("DHLx1", "min_pulse_width", "rise_constraint", ("same", "settled")),
-    ("ICGx2", "setup_rising", "rise_constraint", ("same", "other", "settled")),
-    ("ICGx2", "min_pulse_width", "rise_constraint", ("same", "other", "settled")),
+    ("ICGx2", "setup_rising", "rise_constraint", ("same", "other", "settled", "closed")),
+    ("ICGx2", "min_pulse_width", "rise_constraint", ("same", "other", "settled", "closed")),
     ("ICGx2", "min_pulse_width", "fall_constraint", ("same", "settled")),
+    ("DFFHQNx1", "setup_rising", "fall_constraint", ("same", "settled", "closed")),
+    ("DFFHQNx1", "hold_rising", "rise_constraint", ("same", "settled", "closed")),
+    ("DFFHQNx1", "min_pulse_width", "rise_constraint", ("same", "settled", "closed")),
+    ("DFFHQNx1", "min_pulse_width", "fall_constraint", ("same", "settled")),
+    ("DFFLQNx2", "setup_falling", "rise_constraint", ("same", "settled", "closed")),
+    ("DFFLQNx2", "min_pulse_width", "rise_constraint", ("same", "settled")),
+    ("DFFLQNx2", "min_pulse_width", "fall_constraint", ("same", "settled", "closed")),
 ])
-def test_other_only_where_the_trials_start_open(short, timing_type, table, expected):
-    description = _listing(short, ("same", "other", "settled"))
+def test_other_and_closed_only_where_the_trials_start_open(short, timing_type, table, expected):
+    listed = ("same", "other", "settled", "closed") if short in ("DHLx1", "ICGx2") else ("same", "settled", "closed")
+    description = _listing(short, listed)
     assert histories(description, _constraint(description, timing_type), table) == expected
 
 
@@ -51,7 +63,7 @@ def test_a_flop_keeps_the_histories_it_lists():
 # INITIALISING CYCLES
 
 def _latch_setup(history, full=True, offset=20.0):
-    description = _listing("DHLx1", ("same", "other", "settled"))
+    description = _listing("DHLx1", ("same", "other", "settled", "closed"))
     return constraint_run(_setup(), description, _constraint(description, "setup_falling"), FRESH, False, 40.0, 40.0,
                           offset, 0.72, reference=(60.0, 20.0), full=full, history=history)
 
@@ -91,9 +103,69 @@ def test_a_history_the_cell_does_not_list_is_refused():
                        20.0, 0.72, reference=(60.0, 20.0), full=True, history="other")
 
 
-def test_a_settled_start_has_no_initialising_cycle():
+@pytest.mark.parametrize("history", ["settled", "closed"])
+def test_a_start_from_an_operating_point_has_no_initialising_cycle(history):
     with pytest.raises(ValueError, match="no initialising cycle reaches it"):
-        _latch_setup("settled")
+        _latch_setup(history)
+
+
+# CLOSED HISTORY
+# The clock rests at the level that closes the master or latch on the run's state, then the run follows the waits
+# of an initialising cycle from the opening edge on.
+
+def test_a_flop_stands_closed_on_its_state_then_opens_and_takes_its_first_data_level():
+    description = _listing("DFFHQNx1", ("same", "settled", "closed"))
+    resting = sequential.Stimulus(clock="CLK", data="D", clock_start=0, clock_edges=(), data_start=0, data_edges=(),
+                                  state=0, side={}, history="closed")
+    longer, shift = sequential.closed_prelude(description, resting, BOTH44)
+
+    # D = 1 stores IQN = 0, CLK high closes the master on it, then CLK falls and D takes the trial's first level
+    assert (longer.clock_start, longer.data_start) == (1, 1)
+    assert [(t.level, t.start) for t in longer.clock_edges] == [(0, sequential.START_PS)]
+    wait = sequential._wait(BOTH44)
+    assert wait == pytest.approx(1.5 * 333.508, abs=0.01)
+    data_move = sequential.START_PS + sequential.FAST_PS + wait
+    assert [(t.level, t.start) for t in longer.data_edges] == [(0, pytest.approx(data_move))]
+    assert shift == pytest.approx(data_move + sequential.FAST_PS + wait)
+
+
+def test_a_latch_stands_closed_on_its_state_then_opens():
+    description = _listing("DHLx1", ("same", "other", "settled", "closed"))
+    resting = sequential.Stimulus(clock="CLK", data="D", clock_start=1, clock_edges=(), data_start=1, data_edges=(),
+                                  state=1, side={}, history="closed")
+    longer, shift = sequential.closed_prelude(description, resting, BOTH44)
+    assert (longer.clock_start, longer.data_start) == (0, 1)
+    assert [(t.level, t.start) for t in longer.clock_edges] == [(1, sequential.START_PS)]
+    assert longer.data_edges == ()
+    assert shift == pytest.approx(sequential.START_PS + sequential.FAST_PS + sequential._wait(BOTH44))
+
+
+@pytest.mark.parametrize("short, clock_start", [("DFFHQNx1", 1), ("DHLx1", 0)])
+def test_a_run_that_starts_closed_refuses_the_closed_history(short, clock_start):
+    description = _listing(short, ("same", "settled", "closed"))
+    resting = sequential.Stimulus(clock="CLK", data="D", clock_start=clock_start, clock_edges=(), data_start=1,
+                                  data_edges=(), state=0, side={}, history="closed")
+    with pytest.raises(ValueError, match="starts closed"):
+        sequential.closed_prelude(description, resting, BOTH44)
+
+
+def test_the_closed_history_run_frees_the_floating_nodes_and_reads_them_where_the_start_begins():
+    description = _listing("DFFHQNx1", ("same", "settled", "closed"))
+    resting = sequential.Stimulus(clock="CLK", data="D", clock_start=0, clock_edges=(), data_start=0, data_edges=(),
+                                  state=0, side={}, history="closed")
+    run = sequential.closed_history_run(_setup(), description, resting, "QN", BOTH44)
+    _, shift = sequential.closed_prelude(description, resting, BOTH44)
+    ic = run.deck[run.deck.index(".ic"):].split("\n\n")[0]
+    assert "v(xdut.N_M6_g)" in ic and "v(xdut.N_M11_g)" in ic
+    assert not any(f"xdut.{node}" in ic for node in description.floating)
+    arguments = dict(run.arguments)
+    assert arguments["when"] == pytest.approx(shift * 1e-12)
+    assert arguments["nodes"] == tuple(f"v(xdut.{node.lower()})" for node in description.floating)
+
+    # slave IQNN = 1 and master closed on IQN = 0 with CLK high, at 0.50 V
+    values = dict(run.parameters)
+    assert (values["ls1"], values["ls2"]) == (0.5, 0.0)
+    assert ".nodeset" not in run.deck
 
 
 def test_an_open_start_whose_inputs_give_another_state_is_refused():

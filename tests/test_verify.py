@@ -803,12 +803,14 @@ def test_command_fails_where_the_path_is_built_but_not_timed(tmp_path, monkeypat
 
 
 # The clock gate's high pulse is searched with the gate enabled only, under every history it lists, as the table
-# is; its low pulse starts closed and leaves out the other state; a flop's pulse has both values. The first is
+# is; its low pulse starts closed and leaves out the other state; a flop's high pulse has both values under every
+# history it lists. The first is
 # searched, and each other tried once at the widest so far and searched where that fails.
 @pytest.mark.parametrize("cell, table, variants", [
     ("ICGx2", "rise_constraint", [(1, "same"), (1, "settled"), (1, "other")]),
     ("ICGx2", "fall_constraint", [(0, "same"), (0, "settled"), (1, "same"), (1, "settled")]),
-    ("DFFHQNx1", "rise_constraint", [(0, "same"), (0, "settled"), (1, "same"), (1, "settled")]),
+    ("DFFHQNx1", "rise_constraint", [(0, "same"), (0, "closed"), (0, "settled"), (1, "same"), (1, "closed"),
+                                     (1, "settled")]),
 ])
 def test_a_pulse_point_is_searched_with_the_tables_data_values(monkeypatch, cell, table, variants):
     searched, tried = [], []

@@ -29,9 +29,10 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 # What a run's floating nodes remember. "same" and "other": a closed phase that held the state the run starts from,
 # or the other one, then a short open phase before a run that starts open. "settled": the inputs held at the run's
-# first levels until every floating node has settled. The first listed is the history of every bench that is not
-# searched under each.
-HISTORIES = ("same", "other", "settled")
+# first levels until every floating node has settled. "closed": the clock stopped until they settle at the level
+# that closes the master or latch on the run's state, then an ordinary open phase. The first listed is the history
+# of every bench that is not searched under each.
+HISTORIES = ("same", "other", "settled", "closed")
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 _IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")

@@ -236,15 +236,23 @@ def starts_open(description, stimulus):
     return description.transparent and stimulus.clock_start == active_level(description)
 
 
+def closing_level(description):
+    """Clock level at which the stage that the data writes is closed: the master of a flop while the clock is
+    active, a latch or clock gate while it is not."""
+    active = active_level(description)
+    return 1 - active if description.transparent else active
+
+
 def histories(description, constraint, table_name):
     """The histories a constraint table is searched under: each one the cell lists, but "other" only where the
-    trials start with a latch or clock gate open, because a closed start holds the stored state through its own
-    closed phase."""
-    opens = description.transparent
-    if opens and constraint.timing_type == "min_pulse_width":
-        level = 1 if table_name == "rise_constraint" else 0
-        opens = 1 - level == active_level(description)
-    return tuple(name for name in description.histories if name != "other" or opens)
+    trials start with a latch or clock gate open, and "closed" only where they start with the stage that the data
+    writes open, because a closed start holds its own state through its own closed phase."""
+    start = 1 - active_level(description) if not description.transparent else active_level(description)
+    if constraint.timing_type == "min_pulse_width":
+        start = 0 if table_name == "rise_constraint" else 1
+    opens = start != closing_level(description)
+    return tuple(name for name in description.histories
+                 if name == "same" or name == "settled" or (opens and (name == "closed" or description.transparent)))
 
 
 def with_prelude(description, stimulus, corner):
@@ -256,10 +264,10 @@ def with_prelude(description, stimulus, corner):
     state its history names, so that the operating point chooses no closed phase.
     """
     active = active_level(description)
-    wait = max(PRELUDE_SETTLE_PS, 1.5 * settle_ps(corner, HISTORY_LOAD_FF))
+    wait = _wait(corner)
     history = history_of(description, stimulus)
-    if history == "settled":
-        raise ValueError(f"{description.cell}: a settled start leaves its floating nodes to the operating point, "
+    if history in ("settled", "closed"):
+        raise ValueError(f"{description.cell}: a {history} start leaves its floating nodes to an operating point, "
                          "and no initialising cycle reaches it in a transient of useful length")
     if starts_open(description, stimulus):
         return _open_prelude(description, stimulus, active, wait, history)
@@ -278,6 +286,40 @@ def with_prelude(description, stimulus, corner):
     data_edges += [replace(t, start=t.start + shift) for t in stimulus.data_edges]
     longer = replace(stimulus, clock_start=1 - active, clock_edges=tuple(clock_edges), data_start=old,
                      data_edges=tuple(data_edges),
+                     side_moves=tuple((pin, level, time) for pin, level in sorted(held.items())))
+    return longer, shift
+
+
+def _wait(corner):
+    return max(PRELUDE_SETTLE_PS, 1.5 * settle_ps(corner, HISTORY_LOAD_FF))
+
+
+def closed_prelude(description, stimulus, corner):
+    """The stimulus after a clock stopped for good at the level that closes the master or latch, holding the
+    state the run starts from, and the time by which every event moved.
+
+    The run starts from the operating point of that closed phase, with the floating nodes free. The clock then
+    opens the stage, and the data moves to the run's first level, with the waits of an initialising cycle.
+    """
+    closing = closing_level(description)
+    if stimulus.clock_start == closing:
+        raise ValueError(f"{description.cell}: a run that starts closed follows its own closed phase, whose long "
+                         "limit is the settled start")
+    wait = _wait(corner)
+    clock_edges = (Transition(START_PS, FAST_PS, stimulus.clock_start),)
+    time = START_PS + FAST_PS + wait
+    if description.transparent:
+        if captured(description, stimulus.inputs(1 - closing, stimulus.data_start)) != stimulus.state:
+            raise ValueError(f"{description.cell}: an open start holds the state its inputs give, not "
+                             f"{stimulus.state}")
+        old, held, data_edges, shift = stimulus.data_start, {}, (), time
+    else:
+        old, held = _prelude_levels(description, stimulus)
+        data_edges = (Transition(time, FAST_PS, stimulus.data_start),)
+        shift = time + FAST_PS + wait
+    clock_edges += tuple(replace(t, start=t.start + shift) for t in stimulus.clock_edges)
+    data_edges += tuple(replace(t, start=t.start + shift) for t in stimulus.data_edges)
+    longer = replace(stimulus, clock_start=closing, clock_edges=clock_edges, data_start=old, data_edges=data_edges,
                      side_moves=tuple((pin, level, time) for pin, level in sorted(held.items())))
     return longer, shift
 
@@ -393,14 +435,46 @@ def history_run(setup, description, stimulus, output, corner):
     )
 
 
+def closed_history_run(setup, description, stimulus, output, corner, seed=None):
+    """The clock stopped at its closing level up to the short start, read on the floating nodes where it begins;
+    `seed` gives nodeset voltages of the floating nodes."""
+    resting = replace(stimulus, clock_edges=(), data_edges=())
+    longer, shift = closed_prelude(description, resting, corner)
+    free = replace(description, floating=())
+    names = ["time", f"v({output.lower()})", *(node_vector(node) for node in initial_nodes(description))]
+    return Run(
+        deck=deck(setup, free, "closed history", longer, output, nodeset=seed),
+        parameters=parameters(free, longer, corner, HISTORY_LOAD_FF),
+        analysis=f"tran 1p {shift + 2.0:.2f}p 0 {setup.tmax_ps:g}p",
+        vectors=tuple(dict.fromkeys(names)),
+        measure="figard.measure.sequential:snapshot",
+        arguments=(("vdd", corner.vdd), ("start", start_levels(description, resting, output)),
+                   ("when", shift * 1e-12), ("nodes", tuple(node_vector(node) for node in description.floating))),
+    )
+
+
 def history(setup, description, stimulus, output, corner):
-    """Voltages that the floating nodes hold after the initialising cycle, from the worker's session."""
+    """Voltages that the floating nodes hold where the short start begins, from the worker's session.
+
+    A closed history solves its operating point with the floating nodes free. Where ngspice stops on it, it is
+    solved once more from the voltages of the first history, and a second stop fails, as for a settled start.
+    """
     from figard import jobs
 
-    run = history_run(setup, description, stimulus, output, corner)
+    if history_of(description, stimulus) == "closed":
+        run = closed_history_run(setup, description, stimulus, output, corner)
+    else:
+        run = history_run(setup, description, stimulus, output, corner)
     key = (run.deck, run.parameters, run.analysis)
     if key not in _histories:
-        _histories[key] = jobs.runner().execute(run)
+        try:
+            _histories[key] = jobs.runner().execute(run)
+        except SpiceError:
+            if history_of(description, stimulus) != "closed":
+                raise
+            seed = history(setup, description, replace(stimulus, history=description.histories[0]), output, corner)
+            again = closed_history_run(setup, description, stimulus, output, corner, seed)
+            _histories[key] = jobs.runner().execute(again)
     return _histories[key]
 
 

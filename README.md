@@ -82,7 +82,7 @@ The specification allows ctypes or InSpice for libngspice. We use ctypes, so no 
 - The DC operating point of DFFHQNx1 does not converge with ngspice's default sparse solver (Sparse 1.3), so every deck sets `.options klu`.
 - The kit netlists are read where they lie under `$PDK_ROOT/asap7`, and the shipped Liberty and LEF under `$FLOW_HOME/platforms/asap7`. Both variables must be set, as for signoff, and figard stops with an error naming the variable when it is unset, empty or names a folder without the kit. Nothing of the kit is copied into the repository.
 - The shift is the BSIM-CMG instance parameter `delvtrand`, set to `-dvthn` on NMOS and `-dvthp` on PMOS. `figard shift-proof` shows it on one-fin devices before anything uses it.
-- Stack nodes of the clocked inverters of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2 float in some states and keep the charge of the last clock phase. Every sequential bench sets them, with the master and slave, from a simulated initialising cycle (`doc/method.rst`, Starting a sequential bench). Held for hundreds of ns they leak to where the operating point puts them, which moves setup and hold by up to 17 ps at 0.50 V and 44 mV, so the constraint tables hold the worst of the histories that each cell lists (`doc/method.rst`, Histories).
+- Stack nodes of the clocked inverters of DFFHQNx1, DFFLQNx2, DHLx1 and ICGx2 float in some states and keep the charge of the last clock phase. Every sequential bench sets them, with the master and slave, from a simulated initialising cycle (`doc/method.rst`, Starting a sequential bench). Held for hundreds of ns, behind a clock stopped at either level, they leak to where the operating point puts them, which moves setup and hold by up to 17 ps at 0.50 V and 44 mV, so the constraint tables hold the worst of the histories that each cell lists (`doc/method.rst`, Histories).
 
 ## Layout
 

@@ -246,3 +246,46 @@ The searches took the same trials at every point and gave answers within 0.0005 
 - Literal values in the deck were faster than brace parameters. Setting the parameters, with an `alterparam` for every node value, took 0.044 s a run against 0.011 s, while loading a changed deck takes 0.01 to 0.02 s and happens only when a job switches between start conditions. Over five alternating rounds the brace form took 0.151 s and 0.293 s a trial against 0.128 s and 0.232 s for literal values.
 - The window of `settle_ps` was too short at the largest clock slew (320 ps) at both corners, so that settled run ran twice. The sized window covers it, and at 0.70 V it is shorter than `settle_ps` below 80 ps. At 0.50 V and 44 mV it is about 3 % longer at the small slews (327 ps against 317 ps), so there the lever saves the repeated run only. The 1.5 covers the largest ratio we measured over DFFHQNx1, DFFLQNx2 and DHLx1 at both corners, 1.38 of the window needed to the last settled run's clock-to-output plus transition, and the largest growth of the settled clock-to-output between neighbouring slews, 1.47.
 - A table's settled runs depend on one slew only (the clock slew of a flop), and the rows after the first find them measured. They were 7 of the 138 and 135 constraint runs here, so the settled window is the smaller lever. The third of a point in the Figard architecture (section Budgets) assumed one settled run a point with a 1.5 ns window.
+
+## Histories in CI
+
+Every setup, hold and pulse-width point is now searched under each history that its cell lists (`doc/method.rst`, Histories): DFFHQNx1 and DFFLQNx2 under `same` and `settled`, DHLx1 and ICGx2 under `same`, `settled` and `other`, and ICGx2's setup and hold gained 240 ps on both axes. `figard budget --build build` after `make characterise JOBS=8` at commit d4a6c59 gave these trials a point at the sample's corners:
+
+| constraint | cell | supply V | predicted | points | trials a point | one history, earlier build |
+|---|---|---|---|---|---|---|
+| setup_rising | DFFHQNx1 | 0.70 | cold | 98 | 5.08 | 4.01 (commit 85def54) |
+| hold_rising | DFFHQNx1 | 0.70 | cold | 98 | 4.90 | 3.92 (commit 85def54) |
+| min_pulse_width | DFFHQNx1 | 0.70 | cold | 34 | 6.44 | 4.15 (commit 85def54) |
+| setup_rising | DFFHQNx1 | 0.50 | cold | 98 | 5.15 | |
+| min_pulse_width | DFFHQNx1 | 0.50 | cold | 44 | 9.80 | |
+| setup_falling | DFFLQNx2 | 0.70 | cold | 98 | 5.06 | 4.06 (section DFFLQNx2 and DHLx1 in CI) |
+| setup_falling | DHLx1 | 0.70 | cold | 288 | 6.01 | 4.81 (same section) |
+| hold_falling | DHLx1 | 0.70 | cold | 162 | 7.03 | 5.49 (same section) |
+| setup_rising | ICGx2 | 0.70 | cold | 256 | 6.39 | |
+| hold_rising | ICGx2 | 0.70 | cold | 256 | 6.36 | |
+
+The trials count each extra history's single trial and its search where that trial fails, but not its settled run, which a point of the same reference slew shares.
+
+Two runs of `.ci/run` on clean clones, each pinned to two cores with HOME empty and starting with no cache:
+
+| part | commit d4a6c59 | commit 4a902a2 |
+|---|---|---|
+| set-up | 0.5 min | 0.4 min |
+| characterise, sample, nbti and pbti corners and Eq. 3 corners | 10.3 min | 9.1 min |
+| characterise, small sample | 9.7 min (DFFLQNx2, DHLx1, ICGx2) | 6.9 min (DHLx1, ICGx2) |
+| map | 0.1 min | 0.1 min |
+| verify, sample with playback, Eq. 3, the derate script check and the timed path | 7.5 min | 7.4 min |
+| verify, small sample | 8.3 min | 6.9 min |
+| derate and shift proof | 0.2 min | 0.1 min |
+| unit and simulation tests | 12.0 min | 11.3 min |
+| signoff | 2.0 min | 1.7 min |
+| whole run | 50 min 32 s | 43 min 56 s |
+
+Each run gave SIGNOFF PASS for `signoff/figard.toml`, `signoff/figard-modes.toml` and `signoff/figard-small.toml`. During the first seven minutes of the run of commit d4a6c59 the characterisation at commit 9aa232c of `doc/design_review.rst` (H6) ran on five of the other cores; the later runs had the machine to themselves.
+
+The run of commit d4a6c59 passed 45 minutes, so the sample was cut by the rule of this report:
+
+- DFFLQNx2 leaves the small sample and is built in the release only. Its benches are DFFHQNx1's with the clock levels swapped, and DFFHQNx1 stays at three corners. CI keeps DFFLQNx2's delay arcs and wrong starts in `tests/test_start.py`, its setup against a sweep in `tests/test_latch_sweep.py` and the negative-edge mapping in `tests/test_mapping.py`; its tables, unseen points and signoff move to the release (`signoff/release.toml`).
+- `figard verify` tries each later data value and history of a pulse-width point once at the widest answer so far and searches it only where that trial fails, as the characterisation does.
+- `tests/test_start.py` compares the constraint searches of DFFHQNx1, DHLx1 and ICGx2 at `tt_0p50v_both44` only. DFFHQNx1's setup and hold at 0.70 V stay compared with an initialising cycle in `tests/test_constraint_sweep.py`, and DFFLQNx2's searches left with its CI corner. Only DHLx1's setup is compared after the other-state history, because ICGx2 opens on the same initialising cycle.
+- From commit ec6454a a later history's search starts from its gap at the point before, or from the table's value in verify, with a first step of 0.5 ps.
