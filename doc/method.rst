@@ -214,14 +214,14 @@ Derates and Eq. 3
 
 ``figard verify`` plays each derate back at the same unseen points as the direct runs: the interpolated ratio times the interpolated fresh table, or the fresh table plus the interpolated increase, against the same direct simulation or search, within 5 % or 2 ps for delay and slew and 3 ps for constraints. A point whose interpolation would use an entry with no ratio fails. The playback needs the fresh corner of the same supply, so the CI sample's ``tt_0p50v_both44`` is not played back, and verify says so.
 
-The derate script of an aged corner (``sta/derate_CORNER.tcl``) is plain OpenSTA, sourced after the fresh libraries of that supply are read and the design is linked, because ``link_design`` drops the derates set before it. It sets ``set_timing_derate -late -cell_delay`` per lib cell and defines ``set_aging_uncertainty``, which the user calls after ``create_clock`` with the setup and hold margins of their own constraints, and which sets every clock's uncertainty to each margin plus the corner's largest setup or hold increase of the flops. OpenSTA looks up a cell-delay derate by the edge at the arc's input, so each input edge of a cell gets the greater of the greatest ratios of the output edges it leads to, both of them for a clock edge. A ratio below 1 is written as 1 and an increase below 0 as 0, so the script never makes a cell faster or a margin smaller, and both are rounded up, ratios to 1e-4 and increases to 0.001 ps. The script is a bound. ``figard verify`` times the path of ``sta/path.v`` (DFFHQNx1, two NAND2xp33, DFFHQNx1) with ``sta/path.sdc``, once on the fresh libraries with the script and its procedure and once on the aged libraries, and fails where the derated setup or hold slack is larger than the aged one. The difference is reported as the script's pessimism.
+The derate script of an aged corner (``sta/derate_CORNER.tcl``) is plain OpenSTA, sourced after the fresh libraries of that supply are read and the design is linked, because ``link_design`` drops the derates set before it. It sets ``set_timing_derate -late -cell_delay`` per lib cell and defines ``set_aging_uncertainty``, which the user calls after ``create_clock`` with the setup and hold margins of their own constraints, and which sets every clock's uncertainty to each margin plus the corner's largest setup or hold increase of the flops. OpenSTA looks up a cell-delay derate by the edge at the arc's input, so each input edge of a cell gets the greater of the greatest ratios of the output edges it leads to, both of them for a clock edge. A ratio below 1 is written as 1 and an increase below 0 as 0, so the script never makes a cell faster or a margin smaller, and both are rounded up, ratios to 1e-4 and increases to 0.001 ps. Each factor bounds its cell's aged-over-fresh delay ratio at equal input slew and load. On a path the aged stages also see slower slews, which the derate does not carry, so at 0.50 V a derated path delay can fall short of the aged one. ``figard verify`` times the path of ``sta/path.v`` (DFFHQNx1, two NAND2xp33, DFFHQNx1) with ``sta/path.sdc``, once on the fresh libraries with the script and its procedure and once on the aged libraries, and fails where the derated setup or hold slack is larger than the aged one. On that path the setup uncertainty that ``set_aging_uncertainty`` adds covered the shorter derated delay. The slack difference is reported as the script's pessimism.
 
 Eq. 3 of *Aging-Aware Voltage Scaling* (Section I), ``t = k / (Vdd - Vth_eff - dVth)^2``, is fitted to each entry of each delay table (``cell_rise`` and ``cell_fall``) of one arc, supply and mode, on the fresh, 10 mV and 44 mV tables. With ``u = 1 / (Vdd - Vth_eff)`` it reads ``1 / sqrt(t) = (1 - u dVth) / (sqrt(k) u)``, a straight line in ``dVth``, so each entry is a linear least-squares fit in ``y = 1 / sqrt(t)`` with a closed form, each residual divided by ``y`` so that the residuals are relative. A flat entry gives ``u = 0`` and a falling one ``u < 0``, and both stay finite. A singular system, a delay that is not positive, or a line that reaches zero between 0 mV and the largest shift or at 20 mV is a failed fit and fails the check. The fit predicts the 20 mV table, which it never saw, and ``figard verify`` fails where any entry errs by more than 5 %. ``Vth_eff = Vdd - 1 / u`` is reported as a figure (least, median and greatest over the entries with ``u > 0``, and the count of flat or falling entries), never gated.
 
 Leakage and internal power
 --------------------------
 
-Leakage is taken in every state: every input combination and, for a flop or a closed latch, both stored states. An open latch holds its data, so it has one state for each input combination (six states for DHLx1 and twelve for ICGx2, as in the kit). The history run of a held state stores it through the first input that can store it with the others at their levels, else with the other inputs moved to levels that store it and back once the latch has closed (ICGx2 in ``CLK * ENA * SE`` with IQ low). A cell description may leave some floating nodes to the operating point in the held states (``leakage_from_operating_point``). ICGx2 does so for the stack of its output NAND, which sits a threshold below the supply with CLK high and IQ low, where rounding puts it at the supply. Rounded, it gave 174.7 pW in ``CLK * ENA * SE * !GCLK`` at ``tt_0p70v_fresh`` against signoff's 254.1 pW, and 239.4 pW left to the operating point. The benches keep these nodes' history voltages, because at 0.50 V and 44 mV the NAND stack moved the setup with ENA rising by 2.3 ps. Both leakage benches set ngspice's ``gmin`` to 1e-15 S. At its default of 1e-12 S every node at the supply leaks about 1 pA through ``gmin``, which in the release build's first run put DFFHQNx1 at 225 pW in the state ``!CLK * D * !QN`` at ``tt_0p70v_nbti10``, where the same held run gives 134 pW with 1e-15 S and signoff's own simulation gave 139.7 pW. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, because a clocked cell never reaches the operating point's stack equilibrium. With the operating point's equilibrium and the default ``gmin``, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW. That comparison has not been repeated with the smaller ``gmin``. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
+Leakage is taken in every state: every input combination and, for a flop or a closed latch, both stored states. An open latch holds its data, so it has one state for each input combination (six states for DHLx1 and twelve for ICGx2, as in the kit). The history run of a held state stores it through the first input that can store it with the others at their levels, else with the other inputs moved to levels that store it and back once the latch has closed (ICGx2 in ``CLK * ENA * SE`` with IQ low). A cell description may leave some floating nodes to the operating point in the held states (``leakage_from_operating_point``). ICGx2 does so for the stack of its output NAND, which sits a threshold below the supply with CLK high and IQ low, where rounding puts it at the supply. Rounded, it gave 174.7 pW in ``CLK * ENA * SE * !GCLK`` at ``tt_0p70v_fresh`` against signoff's 254.1 pW, and 239.4 pW left to the operating point. The benches keep these nodes' history voltages, because at 0.50 V and 44 mV the NAND stack moved the setup with ENA rising by 2.3 ps. Both leakage benches set ngspice's ``gmin`` to 1e-15 S. At its default of 1e-12 S every node at the supply leaks about 1 pA through ``gmin``, which in the release build's first run put DFFHQNx1 at 225 pW in the state ``!CLK * D * !QN`` at ``tt_0p70v_nbti10``, where the same held run gives 134 pW with 1e-15 S and signoff's own simulation gave 139.7 pW. A combinational cell is solved for its DC operating point. A flop is held in its state for 200 ps from the start above and its supply current is read at the end, where it must have moved less than 2 % over the last tenth. Its floating nodes start at the rail that last drove them, the history run's voltage rounded to the nearest rail, so the figure is the leakage of the state about 200 ps after it is reached. A cell held longer in the state, as behind a stopped clock, leaks more, because its floating nodes leave the rails for the operating point's equilibrium. With the operating point's equilibrium and the default ``gmin``, DFFHQNx1 drew 244 pW in the state ``CLK * !D * QN`` at 0.70 V in the first characterisation of the sample, where signoff's own simulation gave 146.8 pW. That comparison has not been repeated with the smaller ``gmin``. The Liberty file carries each state with its ``when`` and the mean as ``cell_leakage_power``.
 
 Internal energy comes from the delay runs. It is the supply energy drawn from the edge to the next change of the stimulus, less the quiet current just before the edge times the window, and for a rising output less the load's C V\ :sup:`2`, which the supply delivers into the load. It is written per arc as ``rise_power`` and ``fall_power`` on the output pin, over the arc's own grid.
 

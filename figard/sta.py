@@ -69,7 +69,7 @@ def _description(lib_cell):
 
 
 def derate_script(corner_name, ratios, setup_increase_ps, hold_increase_ps, origin):
-    """OpenSTA Tcl that bounds an aged corner on the fresh libraries of its supply.
+    """OpenSTA Tcl that derates the fresh libraries of a supply towards one aged corner of it.
 
     ratios maps a lib cell name to its greatest (rise, fall) delay ratio by output edge. OpenSTA derates a
     cell delay by the edge at the arc's input, so each input edge gets the greater ratio of the output edges
@@ -92,8 +92,11 @@ def derate_script(corner_name, ratios, setup_increase_ps, hold_increase_ps, orig
 
     lines = [
         f"# {corner_name} timing derates, {origin}",
-        f"# Source after reading the {fresh} libraries. The factors and increases bound {corner_name}",
-        "# from above and are not a model of it. Times are in ps, the time unit of these libraries.",
+        f"# Source after reading the {fresh} libraries. Each factor bounds its cell's aged-over-fresh delay",
+        "# ratio, and each uncertainty increase the flops' setup or hold increase, at equal input slew and",
+        "# load. On a path the aged stages also see slower slews, which the derate does not carry, so a",
+        "# derated path delay can fall short of the aged one. Times are in ps, the time unit of these",
+        "# libraries.",
         "",
         "# Source after link_design too, because OpenSTA drops derates set before it.",
         "if { [catch current_design] } {",

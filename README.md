@@ -42,7 +42,7 @@ The release of `reports/release.md` (INVx1, NAND2xp33, DFFHQNx1, DFFLQNx2, DHLx1
 
 Liberty files are written as `build/lib/CORNER/CELL.lib` with the library name `figard_CELL_CORNER`.
 
-The release's derate scripts are committed as `sta/derate_CORNER.tcl`. Each bounds one aged corner on the fresh libraries of its supply and is used like this in OpenSTA:
+The release's derate scripts are committed as `sta/derate_CORNER.tcl`, one for each aged corner, sourced over the fresh libraries of its supply. Each factor bounds its cell's aged-over-fresh delay ratio at equal input slew and load. On a path the aged stages also see slower slews, which the derate does not carry, so at 0.50 V a derated path delay can fall short of the aged one. On the path of `sta/path.v` the setup uncertainty of `set_aging_uncertainty` covered the difference. A script is used like this in OpenSTA:
 
     read_liberty ...                                  ;# the fresh libraries of the corner's supply
     read_verilog design.v
