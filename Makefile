@@ -60,8 +60,9 @@ test: setup
 	$(MAKE) unit
 	$(MAKE) signoff
 
+# one test process a core; a test's own simulations share them
 unit: setup
-	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q
+	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q -n auto
 
 # every verdict counts; the planted faults run with the first
 signoff:

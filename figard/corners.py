@@ -22,8 +22,9 @@ RELEASE_ONLY = {"DFFHQNx1": ("tt_0p70v_nbti44", "tt_0p70v_pbti44")}
 
 # Later cells join CI at the nominal fresh corner only, which is what the budget allows (reports/budget.md); their
 # other corners, derates and Eq. 3 fits run in the release build. DFFLQNx2, whose benches are DFFHQNx1's with the
-# clock levels swapped, is built in the release only since its searches take every listed history.
-SMALL_SAMPLE_CELLS = ("DHLx1", "ICGx2")
+# clock levels swapped, is built in the release only since its searches take every listed history, and DHLx1 since
+# DFFHQNx1's and its own searches took the closed history as well.
+SMALL_SAMPLE_CELLS = ("ICGx2",)
 SMALL_SAMPLE_CORNERS = ("tt_0p70v_fresh",)
 
 # release run, every cell built so far

@@ -140,13 +140,13 @@ def test_modes_sample_needs_one_cell_set(monkeypatch, release_only, count):
 
 def test_ci_cells_follow_the_sample_per_corner():
     held = corners.ci_cells()
-    assert held["tt_0p70v_fresh"] == ("INVx1", "NAND2xp33", "DFFHQNx1", "DHLx1", "ICGx2")
+    assert held["tt_0p70v_fresh"] == ("INVx1", "NAND2xp33", "DFFHQNx1", "ICGx2")
     assert all(held[name] == ("INVx1", "NAND2xp33") for name in LEFT_TO_RELEASE)
     assert all(held[name] == corners.SAMPLE_CELLS for name in WHOLE_SAMPLE[1:])
     assert held["tt_0p70v_both10"] == held["tt_0p70v_both20"] == corners.FIT_SAMPLE_CELLS
 
 
 def test_clock_gate_joins_the_small_sample_and_the_release():
-    assert corners.SMALL_SAMPLE_CELLS == ("DHLx1", "ICGx2")
+    assert corners.SMALL_SAMPLE_CELLS == ("ICGx2",)
     assert corners.SMALL_SAMPLE_CORNERS == ("tt_0p70v_fresh",)
     assert corners.RELEASE_CELLS == ("INVx1", "NAND2xp33", "DFFHQNx1", "DFFLQNx2", "DHLx1", "ICGx2")

@@ -65,7 +65,7 @@ def test_ci_corners_hold_the_sample_fit_and_small_cells():
     small = corners.SMALL_SAMPLE_CELLS
     assert all(held[name] == corners.sample_cells(name) + (small if name in corners.SMALL_SAMPLE_CORNERS else ())
                for name in corners.SAMPLE_CORNERS)
-    assert held["tt_0p70v_fresh"] == ("INVx1", "NAND2xp33", "DFFHQNx1", "DHLx1", "ICGx2")
+    assert held["tt_0p70v_fresh"] == ("INVx1", "NAND2xp33", "DFFHQNx1", "ICGx2")
     assert held["tt_0p70v_nbti44"] == held["tt_0p70v_pbti44"] == LOGIC_CELLS
     assert held["tt_0p70v_both10"] == held["tt_0p70v_both20"] == LOGIC_CELLS
     assert set(held) == {*corners.SAMPLE_CORNERS, *corners.FIT_SAMPLE_CORNERS, *corners.SMALL_SAMPLE_CORNERS}
