@@ -493,14 +493,20 @@ def test_a_flop_that_lists_the_other_state_is_refused(tmp_path):
     _fails(tmp_path, text, "a flop reaches no closed phase that held the other state")
 
 
+# a clock can stop at either level, so a flop reaches the closed history as a latch does
+def test_a_flop_may_list_the_closed_history(tmp_path):
+    text = re.sub(r"\nhistories = \[[^\]]*\]\n", '\nhistories = ["same", "closed"]\n', _flop_text())
+    assert cells.load_file(_write(tmp_path, text)).histories == ("same", "closed")
+
+
 def test_a_latch_may_list_the_other_state(tmp_path):
     text = _latch_text()
     text = re.sub(r"\nhistories = \[[^\]]*\]\n", "\n", text).replace("\n[latch]", '\nhistories = ["same", "other"]\n\n[latch]')
     assert cells.load_file(_write(tmp_path, text, "DHLx1")).histories == ("same", "other")
 
 
-@pytest.mark.parametrize("value", ['["settled", "same"]', '["same", "same"]', '["same", "older"]', '[]', '"same"',
-                                   '["same", 1]'])
+@pytest.mark.parametrize("value", ['["settled", "same"]', '["closed", "same"]', '["same", "same"]',
+                                   '["same", "closed", "closed"]', '["same", "older"]', '[]', '"same"', '["same", 1]'])
 def test_garbled_histories(tmp_path, value):
     text = re.sub(r"\nhistories = \[[^\]]*\]\n", "\n", _latch_text())
     _fails(tmp_path, text.replace("\n[latch]", f"\nhistories = {value}\n\n[latch]"), "histories", "DHLx1")

@@ -260,3 +260,63 @@ def test_a_settled_operating_point_is_seeded_only_where_the_free_one_stops(monke
 def test_a_settled_operating_point_that_stops_twice_fails(monkeypatch):
     with pytest.raises(SpiceError):
         _settled_point(monkeypatch, {False, True})
+
+
+# CLOSED OPERATING POINT
+# Solved free first; where ngspice stops, once more from the floating voltages of the first history, whose own
+# initialising cycle runs only then.
+
+class _HistoryRunner:
+    def __init__(self, failing):
+        self.failing = failing  # closed decks that stop, by whether they carry a nodeset
+        self.decks = []
+
+    def execute(self, run):
+        self.decks.append(run.deck)
+        if "closed history" not in run.deck:
+            return {f"v(xdut.{node.lower()})": 0.125 for node in cells.load("DFFHQNx1").floating}
+        seeded = ".nodeset" in run.deck
+        if seeded in self.failing:
+            raise SpiceError("singular matrix")
+        return {"seeded": seeded}
+
+
+def _closed_history(monkeypatch, failing, history="closed"):
+    from figard import jobs
+    runner = _HistoryRunner(failing)
+    monkeypatch.setattr(jobs, "runner", lambda: runner)
+    monkeypatch.setattr(sequential, "_histories", {})
+    description = _listing("DFFHQNx1", ("same", "settled", "closed"))
+    stimulus = sequential.Stimulus(clock="CLK", data="D", clock_start=0, clock_edges=(), data_start=0, data_edges=(),
+                                   state=0, side={}, history=history)
+    return sequential.history(_setup(), description, stimulus, "QN", BOTH44), runner
+
+
+@pytest.mark.parametrize("failing, seeded, runs", [(set(), False, 1), ({False}, True, 3)])
+def test_a_closed_operating_point_is_seeded_only_where_the_free_one_stops(monkeypatch, failing, seeded, runs):
+    found, runner = _closed_history(monkeypatch, failing)
+    assert found == {"seeded": seeded} and len(runner.decks) == runs
+    if seeded:
+        assert "start history" in runner.decks[1]
+        assert ".nodeset v(xdut.n_m14_d)=0.125" in runner.decks[2]
+
+
+def test_a_closed_operating_point_that_stops_twice_fails(monkeypatch):
+    with pytest.raises(SpiceError):
+        _closed_history(monkeypatch, {False, True})
+
+
+# an initialising cycle that stops is a failure, with no second try
+def test_a_history_run_of_the_first_history_that_stops_fails(monkeypatch):
+    from figard import jobs
+
+    class Stopping:
+        def execute(self, run):
+            raise SpiceError("timestep too small")
+    monkeypatch.setattr(jobs, "runner", lambda: Stopping())
+    monkeypatch.setattr(sequential, "_histories", {})
+    description = _listing("DFFHQNx1", ("same", "settled", "closed"))
+    stimulus = sequential.Stimulus(clock="CLK", data="D", clock_start=0, clock_edges=(), data_start=0, data_edges=(),
+                                   state=0, side={}, history="same")
+    with pytest.raises(SpiceError):
+        sequential.history(_setup(), description, stimulus, "QN", BOTH44)

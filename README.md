@@ -15,7 +15,7 @@ Two commands do everything on a fresh machine:
 
 `.ci/run` calls `make test`, then prints `signoff/pending` and its own wall time.
 
-The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fresh`, `tt_0p70v_both44` and `tt_0p50v_both44`. INVx1 and NAND2xp33 are also built at `tt_0p70v_nbti44` and `tt_0p70v_pbti44` for the playback of delay derates in those modes, and at `tt_0p70v_both10` and `tt_0p70v_both20` for the Eq. 3 check. DFFHQNx1 at `tt_0p70v_nbti44` and `tt_0p70v_pbti44` is built in the release only. `RELEASE_ONLY` in `figard/corners.py` holds that exception, and the default cells of `characterise`, `verify`, `derate` and `map` follow it corner by corner. The small sample adds ICGx2 (clock gate) at `tt_0p70v_fresh` only, and the release covers its other corners, DFFLQNx2 (negative-edge flop), whose benches are DFFHQNx1's with the clock levels swapped, and DHLx1 (latch). CI keeps the simulation tests of both. `reports/budget.md` gives the reasons in its sections DFFLQNx2 and DHLx1 in CI, DFFHQNx1's nbti44 and pbti44 in the release and Histories in CI. signoff judges every cell of a configuration at each of its corners, so the nbti and pbti corners have their own configuration, `signoff/figard-modes.toml`, as does the small sample, `signoff/figard-small.toml`. All three runs must end in `SIGNOFF PASS`. Other cells and corners are chosen on the command line:
+The sample is INVx1, NAND2xp33 and DFFHQNx1 (all `_ASAP7_75t_R`) at `tt_0p70v_fresh`, `tt_0p70v_both44` and `tt_0p50v_both44`. INVx1 and NAND2xp33 are also built at `tt_0p70v_nbti44` and `tt_0p70v_pbti44` for the playback of delay derates in those modes, and at `tt_0p70v_both10` and `tt_0p70v_both20` for the Eq. 3 check. DFFHQNx1 at `tt_0p70v_nbti44` and `tt_0p70v_pbti44` is built in the release only. `RELEASE_ONLY` in `figard/corners.py` holds that exception, and the default cells of `characterise`, `verify`, `derate` and `map` follow it corner by corner. The small sample adds ICGx2 (clock gate) at `tt_0p70v_fresh` only, and the release covers its other corners, DFFLQNx2 (negative-edge flop), whose benches are DFFHQNx1's with the clock levels swapped, and DHLx1 (latch). CI keeps the simulation tests of both. `reports/budget.md` gives the reasons in its sections DFFLQNx2 and DHLx1 in CI, DFFHQNx1's nbti44 and pbti44 in the release, Histories in CI and The closed history in CI. signoff judges every cell of a configuration at each of its corners, so the nbti and pbti corners have their own configuration, `signoff/figard-modes.toml`, as does the small sample, `signoff/figard-small.toml`. All three runs must end in `SIGNOFF PASS`. Other cells and corners are chosen on the command line:
 
     build/venv/bin/python -m figard characterise --cells DFFHQNx1 --corners tt_0p60v_nbti20 --jobs 8
     build/venv/bin/python -m figard verify --cells DFFHQNx1 --corners tt_0p60v_nbti20 --jobs 8

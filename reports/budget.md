@@ -289,3 +289,44 @@ The run of commit d4a6c59 passed 45 minutes, so the sample was cut by the rule o
 - `figard verify` tries each later data value and history of a pulse-width point once at the widest answer so far and searches it only where that trial fails, as the characterisation does.
 - `tests/test_start.py` compares the constraint searches of DFFHQNx1, DHLx1 and ICGx2 at `tt_0p50v_both44` only. DFFHQNx1's setup and hold at 0.70 V stay compared with an initialising cycle in `tests/test_constraint_sweep.py`, and DFFLQNx2's searches left with its CI corner. Only DHLx1's setup is compared after the other-state history, because ICGx2 opens on the same initialising cycle.
 - From commit ec6454a a later history's search starts from its gap at the point before, or from the table's value in verify, with a first step of 0.5 ps.
+
+## The closed history in CI
+
+DFFHQNx1 now lists `same`, `closed` and `settled`, and DHLx1 `same`, `settled`, `other` and `closed` (`reports/history_study.md`). `figard budget --build build` after `make characterise JOBS=7` with the package of commit a3b7cd2 gave these trials a point, against a characterisation of the same sample at commit ec6454a with `--jobs 2` on the same machine:
+
+| constraint | cell | supply V | predicted | points | trials a point, a3b7cd2 | trials a point, ec6454a |
+|---|---|---|---|---|---|---|
+| setup_rising | DFFHQNx1 | 0.70 | cold | 98 | 6.12 | 5.08 |
+| hold_rising | DFFHQNx1 | 0.70 | cold | 98 | 5.90 | 4.90 |
+| min_pulse_width | DFFHQNx1 | 0.70 | cold | 34 | 7.44 | 6.44 |
+| setup_rising | DFFHQNx1 | 0.50 | cold | 98 | 6.17 | 5.15 |
+| hold_rising | DFFHQNx1 | 0.50 | cold | 98 | 5.81 | 4.81 |
+| min_pulse_width | DFFHQNx1 | 0.50 | cold | 44 | 10.84 | 9.80 |
+| setup_rising | DFFHQNx1 | 0.70 | aged, from earlier shifts | 98 | 6.03 | 5.00 |
+| hold_rising | DFFHQNx1 | 0.70 | aged, from earlier shifts | 98 | 6.77 | 5.77 |
+| min_pulse_width | DFFHQNx1 | 0.70 | aged, from earlier shifts | 34 | 7.47 | 6.47 |
+| setup_falling | DHLx1 | 0.70 | cold | 288 | 7.00 | 6.01 (commit d4a6c59, above) |
+| hold_falling | DHLx1 | 0.70 | cold | 162 | 8.03 | 7.03 (commit d4a6c59, above) |
+
+Each listed history adds about one trial a point, the single trial at the first history's answer. The closed history run of a start condition took 1.4 to 2.5 s at 0.70 V and 3.5 to 7.2 s at 0.50 V and 44 mV for DFFHQNx1, whose operating point with CLK high and the floating nodes free is slow to solve, against 0.2 to 1.0 s for the other cells. A start condition needs one such run.
+
+Measured side by side, each run pinned to two cores of its own, the package of commit a3b7cd2 logged 2,128 core-seconds of DFFHQNx1 simulation in the sample's characterisation, and commit ec6454a 1,721 (+24 %). One `setup_hold_job` of DFFHQNx1 `setup_rising` `rise_constraint` over rows 0, 3 and 6 at `tt_0p70v_fresh` and `tt_0p50v_both44`, on one worker with an empty cache and alone on the machine, took 159.6 s at commit a3b7cd2 and 133.6 s at commit ec6454a. Its setup runs, settled runs included, took 0.262 s at 0.70 V and 0.466 s at 0.50 V at commit ec6454a, against 0.124 s and 0.232 s a trial for the same job in section Trial cost levers, so the machine of these runs was about twice as slow as the one behind the earlier CI figures.
+
+The run of commit 4a902a2 took 43 min 56 s, and by our estimate the increase above would have put CI past 45 minutes on that machine. By the rule of this report DHLx1 leaves the small sample for the release, as DFFLQNx2 did. CI keeps its short start against the full stimulus (`tests/test_start.py`), its setup and hold against sweeps (`tests/test_latch_sweep.py`), its open-latch history (`tests/test_latch_history.py`) and the latch kind of the mapping check on made-up libraries (`tests/test_mapping.py`). Its tables, unseen points and signoff move to the release (`signoff/release.toml`). The tests now run in one pytest process a core (pytest-xdist, `-n auto`). On two cores shared with other runs the suite took 14 min 23 s that way against 18 min 7 s in one process, and 1,603 tests passed both ways.
+
+`.ci/run` on a clean clone of commit c0921cc, pinned to two cores with HOME empty, starting with no cache and alone on the machine:
+
+| part | commit c0921cc |
+|---|---|
+| set-up | 0.7 min |
+| characterise, sample, nbti and pbti corners and Eq. 3 corners | 21.0 min |
+| characterise, small sample | 8.6 min (ICGx2) |
+| map | 0.4 min |
+| verify, sample with playback, Eq. 3, the derate script check and the timed path | 15.2 min |
+| verify, small sample | 8.1 min |
+| derate and shift proof | 0.1 min |
+| unit and simulation tests | 10.8 min (1,603 tests) |
+| signoff | 2.4 min |
+| whole run | 67 min 23 s |
+
+The run ended in SIGNOFF PASS for `signoff/figard.toml`, `signoff/figard-modes.toml` and `signoff/figard-small.toml`. Its 67 min 23 s are past the 45 minutes of this report and the 60 of the specification. No run of commit ec6454a alone on two cores was made on this machine, so the run does not show how much of the time is the machine's, and the row `ci:two-core-time` of `signoff/pending` stands until a run on two cores ends within 45 minutes.
