@@ -247,12 +247,13 @@ def histories(description, constraint, table_name):
     """The histories a constraint table is searched under: each one the cell lists, but "other" only where the
     trials start with a latch or clock gate open, and "closed" only where they start with the stage that the data
     writes open, because a closed start holds its own state through its own closed phase."""
-    start = 1 - active_level(description) if not description.transparent else active_level(description)
+    closing = closing_level(description)
+    start = 1 - closing  # setup and hold trials start open
     if constraint.timing_type == "min_pulse_width":
         start = 0 if table_name == "rise_constraint" else 1
-    opens = start != closing_level(description)
-    return tuple(name for name in description.histories
-                 if name == "same" or name == "settled" or (opens and (name == "closed" or description.transparent)))
+    if start == closing:
+        return tuple(name for name in description.histories if name not in ("other", "closed"))
+    return tuple(name for name in description.histories if name != "other" or description.transparent)
 
 
 def with_prelude(description, stimulus, corner):
@@ -461,7 +462,8 @@ def history(setup, description, stimulus, output, corner):
     """
     from figard import jobs
 
-    if history_of(description, stimulus) == "closed":
+    closed = history_of(description, stimulus) == "closed"
+    if closed:
         run = closed_history_run(setup, description, stimulus, output, corner)
     else:
         run = history_run(setup, description, stimulus, output, corner)
@@ -470,7 +472,7 @@ def history(setup, description, stimulus, output, corner):
         try:
             _histories[key] = jobs.runner().execute(run)
         except SpiceError:
-            if history_of(description, stimulus) != "closed":
+            if not closed:
                 raise
             seed = history(setup, description, replace(stimulus, history=description.histories[0]), output, corner)
             again = closed_history_run(setup, description, stimulus, output, corner, seed)
